@@ -1,0 +1,3 @@
+from azocol.cli import main
+
+raise SystemExit(main())

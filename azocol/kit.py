@@ -1,0 +1,85 @@
+"""The SKY130 process kit and the locked corners."""
+
+import os
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT = "sky130"
+LIMITS = ROOT / "signoff" / "col_disc.limits.toml"
+
+DEVICES = {
+    "nfet_01v8_lvt": {"polarity": "n", "lengths": [0.15, 0.18, 0.25, 0.35, 0.5, 0.75, 1.0, 1.5, 2.0]},
+    "pfet_01v8_lvt": {"polarity": "p", "lengths": [0.35, 0.5, 0.75, 1.0, 1.5, 2.0]},
+}
+
+
+class KitError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    res: str = "nom"
+    cap: str = "nom"
+
+    @property
+    def temp_tag(self) -> str:
+        # File names carry the temperature with m for minus
+        return f"{self.temp:g}".replace("-", "m")
+
+
+def pdk_root() -> Path:
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise KitError("PDK_ROOT is not set")
+    return Path(root)
+
+
+def model_library(kit: str = KIT) -> Path:
+    if kit != KIT:
+        raise KitError(f"kit {kit!r} is not supported, only {KIT}")
+    library = pdk_root() / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    if not library.is_file():
+        raise KitError(f"model library missing: {library}")
+    return library
+
+
+def load_corners(limits: Path = LIMITS) -> list[Corner]:
+    if not limits.is_file():
+        raise KitError(f"limits file missing: {limits}")
+    with open(limits, "rb") as handle:
+        spec = tomllib.load(handle)
+    model_library(spec.get("kit", ""))
+    corners = []
+    for entry in spec.get("corner", []):
+        corners.append(Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]),
+                              entry.get("res", "nom"), entry.get("cap", "nom")))
+    if not corners:
+        raise KitError(f"no corner in {limits}")
+    return corners
+
+
+def corner_by_name(name: str, limits: Path = LIMITS) -> Corner:
+    for corner in load_corners(limits):
+        if corner.name == name:
+            return corner
+    raise KitError(f"no corner named {name!r} in {limits}")
+
+
+def model_lines(corner: Corner, kit: str = KIT) -> str:
+    library = model_library(kit)
+    lines = [f".lib {library} {corner.process}"]
+    # The process sections load nominal passives, so the corner's own parameter sets are read after them
+    continuous = library.parent / "continuous"
+    if corner.res != "nom":
+        lines.append(f".include {continuous}/parameters_res_{corner.res}.spice")
+    if corner.cap != "nom":
+        lines.append(f".include {continuous}/parameters_cap_{corner.cap}.spice")
+    lines.append(f".temp {corner.temp:g}")
+    return "\n".join(lines) + "\n"

@@ -1,0 +1,50 @@
+"""Batch ngspice runs, one thread each, in their own folders."""
+
+import os
+import re
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+ERRORS = ("error", "could not find a valid modelname", "simulation interrupted", "doanalyses: ")
+
+
+class SimulationError(Exception):
+    pass
+
+
+def workers() -> int:
+    return int(os.environ.get("AZOCOL_JOBS", os.cpu_count() or 1))
+
+
+def run(deck: str, folder: Path, name: str = "run") -> str:
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    # A .spiceinit in the run folder keeps ngspice to one thread whatever the deck says
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    (folder / f"{name}.out").write_text(output)
+    if result.returncode != 0:
+        raise SimulationError(f"ngspice exited {result.returncode} on {path}")
+    for line in output.splitlines():
+        lowered = line.lower()
+        if any(word in lowered for word in ERRORS) and "warning" not in lowered:
+            raise SimulationError(f"{path}: {line.strip()}")
+    return output
+
+
+def figures(output: str) -> dict[str, float]:
+    values = {}
+    for line in output.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            values[match.group(1)] = float(match.group(2))
+    return values
+
+
+def run_all(jobs: list, function) -> list:
+    with ThreadPoolExecutor(max_workers=workers()) as pool:
+        return list(pool.map(function, jobs))

@@ -1,0 +1,256 @@
+"""First gm/ID sizing of the discriminator's central cells, with its budget at every corner."""
+
+import json
+import math
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from azocol import kit, lut
+
+BUILD = kit.ROOT / "build" / "sizing"
+NFET, PFET = "nfet_01v8_lvt", "pfet_01v8_lvt"
+
+
+@dataclass
+class Targets:
+    """Design choices of the first pass; currents at tt, where ibias is 1 uA. Finger widths are table widths."""
+
+    ibias: float = 1.0e-6
+    pre_ratio: int = 5
+    latch_ratio: int = 3
+    tail_length: float = 1.0
+    tail_gm_id: float = 10.0
+    tail_finger: float = 1.0
+    pre_length: float = 0.5
+    pre_gm_id: float = 16.0
+    pre_finger: float = 4.0
+    pre_swing: float = 0.22
+    latch_length: float = 0.5
+    latch_gm_id: float = 16.0
+    latch_finger: float = 4.0
+    latch_swing: float = 0.28
+    cross_finger: float = 2.0
+    cross_length: float = 1.0
+    switch_length: float = 0.15
+    switch_finger: float = 2.0
+    az_ohms: float = 1500.0
+    load_switch_finger: float = 0.5
+    load_switch_fraction: float = 0.01
+    cin: float = 300e-15
+    segment_max: float = 12.0
+
+
+@dataclass
+class Fet:
+    w: float
+    l: float
+    nf: int
+
+    @property
+    def finger(self) -> float:
+        return self.w / self.nf
+
+    def as_dict(self) -> dict:
+        return {"kind": "fet", "w": round(self.w, 4), "l": self.l, "nf": self.nf}
+
+
+def worst(values: dict, lowest: bool = True):
+    """Name and value of the least (or greatest) entry."""
+    if not values:
+        raise ValueError("no values to pick from")
+    for name, value in values.items():
+        if value is None or math.isnan(value):
+            raise ValueError(f"no value for {name}")
+    pick = min if lowest else max
+    name = pick(values, key=values.get)
+    return name, values[name]
+
+
+def round_up(value: float, grid: float = 0.01) -> float:
+    return math.ceil(value / grid - 1e-9) * grid
+
+
+def by_current(table, current: float, gm_id: float, length: float, finger: float, vds: float) -> Fet:
+    per_finger = table.lookup("id", gm_id, length, vds, width=finger) * finger
+    count = max(1, round(current / per_finger))
+    return Fet(count * finger, length, count)
+
+
+def by_conductance(conductance: float, per_um: float, length: float, finger: float) -> Fet:
+    count = max(1, math.ceil(conductance / (per_um * finger)))
+    return Fet(count * finger, length, count)
+
+
+def size(targets: Targets, tables: dict, passives: dict) -> dict:
+    """Device sizes from the tables at tt, switches from slow_cold."""
+    table_p, rc = tables[("tt", PFET)], passives["tt"]
+    t = targets
+    i_pre, i_latch = t.ibias * t.pre_ratio / 2, t.ibias * t.latch_ratio / 2
+
+    # mirror of unit fingers, two for the diode
+    unit = by_current(table_p, t.ibias / 2, t.tail_gm_id, t.tail_length, t.tail_finger, 0.4)
+    if unit.nf != 1:
+        raise ValueError(f"the bias unit needs {unit.nf} fingers; pick a wider tail finger")
+    bias = Fet(2 * t.tail_finger, t.tail_length, 2)
+    pre_tail = Fet(2 * t.pre_ratio * t.tail_finger, t.tail_length, 2 * t.pre_ratio)
+    latch_tail = Fet(2 * t.latch_ratio * t.tail_finger, t.tail_length, 2 * t.latch_ratio)
+
+    # input pairs
+    pre_pair = by_current(table_p, i_pre, t.pre_gm_id, t.pre_length, t.pre_finger, 0.5)
+    latch_pair = by_current(table_p, i_latch, t.latch_gm_id, t.latch_length, t.latch_finger, 0.4)
+
+    # loads
+    r_pre, r_latch = t.pre_swing / i_pre, t.latch_swing / i_latch
+    pre_load = {"kind": "res", "l": round(rc.length_for(r_pre), 2)}
+    latch_load = {"kind": "res", "l": round(rc.length_for(r_latch), 2)}
+    for load in (pre_load, latch_load):
+        load["segments"] = max(1, math.ceil(load["l"] / t.segment_max))
+
+    # switches at slow_cold, where they conduct least
+    cold_n = tables[("slow_cold", NFET)]
+    vdd_cold = kit.corner_by_name("slow_cold").vdd
+    az_per_um = cold_n.at(t.switch_length, vdd_cold - t.latch_swing, 0.0, t.latch_swing, t.switch_finger)["gds"][0]
+    az_switch = by_conductance(1.0 / t.az_ohms, az_per_um, t.switch_length, t.switch_finger)
+    load_per_um = cold_n.at(t.switch_length, vdd_cold, 0.0, 0.0, t.load_switch_finger)["gds"][0]
+    load_switch = by_conductance(1.0 / (t.load_switch_fraction * r_latch), load_per_um, t.switch_length,
+                                 t.load_switch_finger)
+    cross = Fet(t.cross_finger, t.cross_length, 1)
+    cross_switch = Fet(1.0, t.switch_length, 1)
+
+    side = round(round_up(rc.side_for(t.cin), 0.05), 2)
+    return {
+        "col_disc_amp": {
+            "bias": bias.as_dict(), "pre_tail": pre_tail.as_dict(), "pre_pair": pre_pair.as_dict(),
+            "pre_load": pre_load, "latch_tail": latch_tail.as_dict(), "latch_pair": latch_pair.as_dict(),
+            "latch_load": latch_load, "load_switch": load_switch.as_dict(), "cross": cross.as_dict(),
+            "cross_switch": cross_switch.as_dict(), "az_switch": az_switch.as_dict(),
+        },
+        "col_disc_cin": {"cin": {"kind": "cap", "w": side, "l": side}},
+    }
+
+
+def pair_stage(table, fet: dict, current: float, load: float, vdd: float, gate: float):
+    """Source voltage, gain and gm of a pfet pair side with its n-well at the source."""
+    per_um, finger = current / fet["w"], fet["w"] / fet["nf"]
+    output = current * load
+    vsg = table.vgs_for_current(per_um, fet["l"], 0.5, 0.0, finger)
+    for _ in range(3):
+        vsg = table.vgs_for_current(per_um, fet["l"], min(max(gate + vsg - output, 0.0), 1.25), 0.0, finger)
+    vsd = min(max(gate + vsg - output, 0.0), 1.25)
+    point = table.at(fet["l"], vsg, vsd, 0.0, finger)
+    gm, gds = point["gm"][0] * fet["w"], point["gds"][0] * fet["w"]
+    gain = gm / (1.0 / load + gds)
+    return gate + vsg, gain, gm, vsg
+
+
+def budget(corner: kit.Corner, cells: dict, targets: Targets, tables: dict, passives: dict) -> dict:
+    amp, rc = cells["col_disc_amp"], passives[corner.name]
+    table_p = tables[(corner.name, PFET)]
+    table_n = tables[(corner.name, NFET)]
+
+    # ibias is made across an xhigh_po resistor, so it scales with 1/R
+    ibias = targets.ibias * passives["tt"].rsq / rc.rsq
+    unit = ibias / amp["bias"]["nf"]
+    i_pre, i_latch = unit * amp["pre_tail"]["nf"], unit * amp["latch_tail"]["nf"]
+    r_pre, r_latch = rc.resistance(amp["pre_load"]["l"]), rc.resistance(amp["latch_load"]["l"])
+
+    pre_cm = i_pre / 2 * r_pre
+    latch_cm = i_latch / 2 * r_latch
+    pre_source, a0, gm_pre, vsg_pre = pair_stage(table_p, amp["pre_pair"], i_pre / 2, r_pre, corner.vdd, latch_cm)
+    latch_source, a_latch, gm_latch, vsg_latch = pair_stage(table_p, amp["latch_pair"], i_latch / 2, r_latch,
+                                                            corner.vdd, pre_cm)
+    finger = amp["bias"]["w"] / amp["bias"]["nf"]
+    diode_vsg = table_p.vgs_for_current(unit / finger, amp["bias"]["l"], 0.5, 0.0, finger)
+    diode_vsg = table_p.vgs_for_current(unit / finger, amp["bias"]["l"], diode_vsg, 0.0, finger)
+    az = amp["az_switch"]
+    az_gds = table_n.at(az["l"], corner.vdd - latch_cm, 0.0, latch_cm, az["w"] / az["nf"])["gds"][0] * az["w"]
+    cin = rc.capacitance(cells["col_disc_cin"]["cin"]["w"])
+    return {
+        "corner": corner.name,
+        "ibias_ua": ibias * 1e6,
+        "pre_tail_ua": i_pre * 1e6,
+        "latch_tail_ua": i_latch * 1e6,
+        "supply_ua": (ibias + i_pre + i_latch) * 1e6,
+        "r_pre_kohm": r_pre / 1e3,
+        "r_latch_kohm": r_latch / 1e3,
+        "pre_out_cm_v": pre_cm,
+        "latch_cm_v": latch_cm,
+        "pre_gm_id": gm_pre / (i_pre / 2),
+        "latch_gm_id": gm_latch / (i_latch / 2),
+        "a0": a0,
+        "a_latch": a_latch,
+        "loop_gain": a0 * a_latch,
+        "pre_vsg_v": vsg_pre,
+        "pre_tail_vsd_v": corner.vdd - pre_source,
+        "latch_tail_vsd_v": corner.vdd - latch_source,
+        "diode_vsg_v": diode_vsg,
+        "ibias_pin_v": corner.vdd - diode_vsg,
+        "az_switch_kohm": 1e-3 / az_gds,
+        "cin_ff": cin * 1e15,
+    }
+
+
+BUDGET_ROWS = [
+    ("ibias_ua", "ibias (uA)", 2), ("pre_tail_ua", "Preamplifier tail (uA)", 2),
+    ("latch_tail_ua", "Latch tail (uA)", 2), ("supply_ua", "Supply current of these cells (uA)", 2),
+    ("r_pre_kohm", "Preamplifier load (kOhm)", 1), ("r_latch_kohm", "Latch load (kOhm)", 1),
+    ("pre_out_cm_v", "Preamplifier output common mode (V)", 3), ("latch_cm_v", "Latch common mode and input common mode (V)", 3),
+    ("pre_gm_id", "Preamplifier gm/ID (1/V)", 1), ("latch_gm_id", "Latch gm/ID (1/V)", 1),
+    ("a0", "A0", 2), ("a_latch", "A_latch", 2), ("loop_gain", "Loop gain T", 1),
+    ("pre_vsg_v", "Preamplifier VSG (V)", 3), ("pre_tail_vsd_v", "Preamplifier tail headroom (V)", 3),
+    ("latch_tail_vsd_v", "Latch tail headroom (V)", 3), ("ibias_pin_v", "ibias pin voltage (V)", 3),
+    ("az_switch_kohm", "Auto-zero switch (kOhm)", 2), ("cin_ff", "Input capacitor (fF)", 0),
+]
+
+
+def budget_table(budgets: list[dict]) -> str:
+    names = [entry["corner"] for entry in budgets]
+    lines = ["| Quantity | " + " | ".join(names) + " |", "| --- |" + " --- |" * len(names)]
+    for key, label, digits in BUDGET_ROWS:
+        lines.append(f"| {label} | " + " | ".join(f"{entry[key]:.{digits}f}" for entry in budgets) + " |")
+    return "\n".join(lines) + "\n"
+
+
+def sizes_tcl(cells: dict) -> str:
+    lines = ["# col_disc sizes in um, written by azocol size"]
+    for entries in cells.values():
+        for name, entry in entries.items():
+            for key, value in entry.items():
+                if key != "kind":
+                    lines.append(f"set size({name}.{key}) {value}")
+    return "\n".join(lines) + "\n"
+
+
+def run(targets: Targets | None = None, folder: Path = BUILD) -> dict:
+    targets = targets or Targets()
+    corners = kit.load_corners()
+    tables = {(corner.name, device): lut.load(device, corner) for corner in corners for device in (NFET, PFET)}
+    passives = {corner.name: lut.load_passives(corner) for corner in corners}
+    if "tt" not in passives or "slow_cold" not in passives:
+        raise kit.KitError("the sizing needs the tt and slow_cold corners")
+    cells = size(targets, tables, passives)
+    budgets = [budget(corner, cells, targets, tables, passives) for corner in corners]
+    headroom = {entry["corner"]: min(entry["pre_tail_vsd_v"], entry["latch_tail_vsd_v"]) for entry in budgets}
+    switch = {entry["corner"]: entry["az_switch_kohm"] for entry in budgets}
+    result = {
+        "cell": "col_disc",
+        "generator": "azocol size col_disc",
+        "cells": cells,
+        "budget": budgets,
+        "worst": {"headroom": worst(headroom, lowest=True), "az_switch": worst(switch, lowest=False)},
+    }
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "col_disc.json").write_text(json.dumps(result, indent=1) + "\n")
+    (folder / "col_disc_sizes.tcl").write_text(sizes_tcl(cells))
+    (folder / "col_disc_budget.md").write_text(budget_table(budgets))
+    return result
+
+
+def main(cell: str) -> int:
+    if cell != "col_disc":
+        raise kit.KitError(f"no sizing for cell {cell!r}")
+    result = run()
+    print(budget_table(result["budget"]), end="")
+    for name, (corner, value) in result["worst"].items():
+        print(f"worst {name}: {corner} ({value:.3f})")
+    return 0

@@ -1,0 +1,85 @@
+"""Central cell of the column discriminator: bias mirrors, preamplifier, static latch and auto-zero switches."""
+
+import hdl21 as h
+from sky130_hdl21.pdk_data import MosParams, Sky130PrecResParams
+from sky130_hdl21.primitives import primitives
+from sky130_hdl21.primitives.prim_dicts import ress
+
+from device import Fet, Res
+
+
+@h.paramclass
+class AmpParams:
+    bias = h.Param(dtype=Fet, desc="diode fed by ibias")
+    pre_tail = h.Param(dtype=Fet, desc="preamplifier tail")
+    pre_pair = h.Param(dtype=Fet, desc="preamplifier input device, each side")
+    pre_load = h.Param(dtype=Res, desc="preamplifier load, each side")
+    latch_tail = h.Param(dtype=Fet, desc="latch tail")
+    latch_pair = h.Param(dtype=Fet, desc="latch input device, each side")
+    latch_load = h.Param(dtype=Res, desc="latch track-mode load, each side")
+    load_switch = h.Param(dtype=Fet, desc="switch in series with each latch load")
+    cross = h.Param(dtype=Fet, desc="cross-coupled device, each side")
+    cross_switch = h.Param(dtype=Fet, desc="source switch of the cross-coupled pair")
+    az_switch = h.Param(dtype=Fet, desc="auto-zero switch, each side")
+
+
+NFET = primitives.NMOS_1p8V_LOW
+PFET = primitives.PMOS_1p8V_LOW
+XHIGH = ress["PM_PREC_0p35"]
+
+
+def fingers(module, name: str, fet: Fet, device, **conns):
+    # One kit device per finger, so the schematic matches the extracted layout one to one
+    for index in range(fet.nf):
+        params = MosParams(w=fet.w / fet.nf, l=fet.l, nf=1)
+        module.add(device(params)(**conns), name=f"{name}_{index}")
+
+
+def segments(module, name: str, res: Res, top, bottom, body):
+    # Straight pieces in series, since bent xhigh_po bodies extract with a different length
+    nodes = [top]
+    for index in range(1, res.segments):
+        nodes.append(module.add(h.Signal(name=f"{name}_n{index}")))
+    nodes.append(bottom)
+    for index in range(res.segments):
+        params = Sky130PrecResParams(l=res.l / res.segments)
+        module.add(XHIGH(params)(p=nodes[index], n=nodes[index + 1], b=body), name=f"{name}_{index}")
+
+
+@h.generator
+def col_disc_amp(params: AmpParams) -> h.Module:
+    @h.module
+    class col_disc_amp:
+        vdd, vss = h.Inouts(2)
+        ibias, tp, tn, latch, latch_b, az = h.Inouts(6)
+        l1, l2 = h.Inouts(2)
+        sp, o1, o2, sl, x1, x2, xs = h.Signals(7)
+
+    m = col_disc_amp
+
+    # bias mirror, ibias is the diode node
+    fingers(m, "mb", params.bias, PFET, d=m.ibias, g=m.ibias, s=m.vdd, b=m.vdd)
+    fingers(m, "mtp", params.pre_tail, PFET, d=m.sp, g=m.ibias, s=m.vdd, b=m.vdd)
+    fingers(m, "mtl", params.latch_tail, PFET, d=m.sl, g=m.ibias, s=m.vdd, b=m.vdd)
+
+    # preamplifier, n-well at the common source
+    fingers(m, "mp1", params.pre_pair, PFET, d=m.o1, g=m.tp, s=m.sp, b=m.sp)
+    fingers(m, "mp2", params.pre_pair, PFET, d=m.o2, g=m.tn, s=m.sp, b=m.sp)
+    segments(m, "rp1", params.pre_load, m.o1, m.vss, m.vss)
+    segments(m, "rp2", params.pre_load, m.o2, m.vss, m.vss)
+
+    # static latch
+    fingers(m, "ml1", params.latch_pair, PFET, d=m.l1, g=m.o1, s=m.sl, b=m.sl)
+    fingers(m, "ml2", params.latch_pair, PFET, d=m.l2, g=m.o2, s=m.sl, b=m.sl)
+    segments(m, "rl1", params.latch_load, m.l1, m.x1, m.vss)
+    segments(m, "rl2", params.latch_load, m.l2, m.x2, m.vss)
+    fingers(m, "ms1", params.load_switch, NFET, d=m.x1, g=m.latch_b, s=m.vss, b=m.vss)
+    fingers(m, "ms2", params.load_switch, NFET, d=m.x2, g=m.latch_b, s=m.vss, b=m.vss)
+    fingers(m, "mx1", params.cross, NFET, d=m.l1, g=m.l2, s=m.xs, b=m.vss)
+    fingers(m, "mx2", params.cross, NFET, d=m.l2, g=m.l1, s=m.xs, b=m.vss)
+    fingers(m, "mxs", params.cross_switch, NFET, d=m.xs, g=m.latch, s=m.vss, b=m.vss)
+
+    # auto-zero, each top plate to the opposite latch node
+    fingers(m, "ma1", params.az_switch, NFET, d=m.tp, g=m.az, s=m.l2, b=m.vss)
+    fingers(m, "ma2", params.az_switch, NFET, d=m.tn, g=m.az, s=m.l1, b=m.vss)
+    return m

@@ -1,0 +1,71 @@
+import json
+import math
+
+import pytest
+
+from azocol import kit, ngspice, sizing
+
+SIZING = kit.ROOT / "build" / "sizing" / "col_disc.json"
+NETLIST = kit.ROOT / "build" / "netlist" / "col_disc_amp.spice"
+
+
+@pytest.mark.parametrize("values", [{"tt": 0.5, "slow_cold": 0.3}, {"slow_cold": 0.3, "tt": 0.5}])
+def test_worst_picks_least(values):
+    assert sizing.worst(values, lowest=True) == ("slow_cold", 0.3)
+
+
+@pytest.mark.parametrize("values", [{"tt": 0.6, "slow_hot": 1.2}, {"slow_hot": 1.2, "tt": 0.6}])
+def test_worst_picks_greatest(values):
+    assert sizing.worst(values, lowest=False) == ("slow_hot", 1.2)
+
+
+def test_worst_refuses_missing_values():
+    with pytest.raises(ValueError):
+        sizing.worst({})
+    with pytest.raises(ValueError, match="fast_cold"):
+        sizing.worst({"tt": 0.4, "fast_cold": math.nan})
+
+
+def test_by_current_rounds_to_whole_fingers():
+    class Flat:
+        def lookup(self, quantity, gm_id, length, vds, width):
+            return 0.25e-6
+
+    fet = sizing.by_current(Flat(), 2.6e-6, 16.0, 0.5, 4.0, 0.5)
+    assert (fet.nf, fet.w) == (3, 12.0)
+
+
+def test_sizes_tcl_lists_every_size():
+    text = sizing.sizes_tcl({"cell": {"pair": {"kind": "fet", "w": 8.0, "l": 0.5, "nf": 4}}})
+    assert "set size(pair.w) 8.0" in text and "set size(pair.nf) 4" in text and "kind" not in text
+
+
+def test_budget_at_slow_cold_matches_operating_point(tmp_path):
+    if not (SIZING.is_file() and NETLIST.is_file()):
+        pytest.fail("build the sizing and the netlist first (make size netlist)")
+    result = json.loads(SIZING.read_text())
+    predicted = next(entry for entry in result["budget"] if entry["corner"] == "slow_cold")
+    corner = kit.corner_by_name("slow_cold")
+    deck = "\n".join([
+        "* col_disc_amp operating point with the loop closed", kit.model_lines(corner),
+        f".include {NETLIST}",
+        "xamp vdd 0 ibias tp tn 0 vdd vdd l1 l2 col_disc_amp",
+        f"vdd vdd 0 {corner.vdd}", f"iref ibias 0 {predicted['ibias_ua']:.4f}u",
+        ".control", "op",
+        "let latch_cm=(v(l1)+v(l2))/2", "let latch_split=abs(v(l1)-v(l2))",
+        "let pre_cm=(v(xamp.o1)+v(xamp.o2))/2", f"let pre_tail={corner.vdd}-v(xamp.sp)",
+        f"let latch_tail={corner.vdd}-v(xamp.sl)", "let supply=-i(vdd)*1e6",
+        "print latch_cm latch_split pre_cm pre_tail latch_tail supply", ".endc", ".end", ""])
+    output = ngspice.run(deck, tmp_path / "op", "op")
+    simulated = {}
+    for line in output.splitlines():
+        name, _, value = line.partition("=")
+        if value and name.strip() in {"latch_cm", "latch_split", "pre_cm", "pre_tail", "latch_tail", "supply"}:
+            simulated[name.strip()] = float(value)
+    # Negative feedback holds both latch nodes together, a swapped sense latches them apart
+    assert simulated["latch_split"] < 0.005
+    assert simulated["latch_cm"] == pytest.approx(predicted["latch_cm_v"], rel=0.15)
+    assert simulated["pre_cm"] == pytest.approx(predicted["pre_out_cm_v"], rel=0.15)
+    assert simulated["pre_tail"] == pytest.approx(predicted["pre_tail_vsd_v"], abs=0.06)
+    assert simulated["latch_tail"] == pytest.approx(predicted["latch_tail_vsd_v"], abs=0.06)
+    assert simulated["supply"] == pytest.approx(predicted["supply_ua"], rel=0.15)
