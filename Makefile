@@ -1,28 +1,47 @@
-PYTHON ?= .venv/bin/python
+PYTHON311 ?= $(shell command -v python3.11 || ls /root/.pyenv/versions/3.11*/bin/python3.11 2>/dev/null | head -n 1)
+PYTHON = .venv/bin/python
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUT_CELLS = col_disc_amp col_disc_cin
+CELLS = col_disc_amp col_disc_cin
+TOOLS = ngspice magic netgen klayout signoff
 
-.PHONY: all lut size netlist layout signoff test clean
+.PHONY: all tools venv lut size netlist layout signoff test clean
 
-all: layout netlist
+all: signoff
+
+tools:
+	@for tool in $(TOOLS); do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
+	@test -n "$(PDK_ROOT)" && test -d "$(PDK_ROOT)/sky130A" || { echo "PDK_ROOT does not hold sky130A"; exit 1; }
+	@test -n "$(PYTHON311)" || { echo "missing python3.11"; exit 1; }
+
+venv: .venv/.done .venv-hdl21/.done
+
+.venv/.done: requirements.txt | tools
+	$(PYTHON311) -m venv .venv
+	.venv/bin/pip install -q -r requirements.txt
+	touch $@
+
+.venv-hdl21/.done: generators/requirements.txt | tools
+	$(PYTHON311) -m venv .venv-hdl21
+	.venv-hdl21/bin/pip install -q -r generators/requirements.txt
+	touch $@
 
 lut: build/lut/.done
 
-build/lut/.done:
+build/lut/.done: .venv/.done azocol/lut.py azocol/kit.py signoff/col_disc.limits.toml
 	$(PYTHON) -m azocol lut
 	touch $@
 
 size: build/sizing/col_disc.json
 
-build/sizing/col_disc.json build/sizing/col_disc_sizes.tcl: build/lut/.done azocol/sizing.py
+build/sizing/col_disc.json build/sizing/col_disc_sizes.tcl &: build/lut/.done azocol/sizing.py
 	$(PYTHON) -m azocol size col_disc
 
-netlist: $(LAYOUT_CELLS:%=build/netlist/%.spice)
+netlist: $(CELLS:%=build/netlist/%.spice)
 
-build/netlist/%.spice: build/sizing/col_disc.json generators/%.py generators/device.py generators/netlist.py
+build/netlist/%.spice: build/sizing/col_disc.json .venv-hdl21/.done azocol.toml generators/%.py generators/device.py generators/netlist.py
 	$(PYTHON) -m azocol netlist $*
 
-layout: $(LAYOUT_CELLS:%=build/gds/%.gds)
+layout: $(CELLS:%=build/gds/%.gds)
 
 build/gds/%.gds: layout/%.tcl layout/common.tcl build/sizing/col_disc_sizes.tcl
 	mkdir -p build/gds build/lef build/mag
@@ -30,6 +49,9 @@ build/gds/%.gds: layout/%.tcl layout/common.tcl build/sizing/col_disc_sizes.tcl
 
 signoff: layout netlist
 	signoff run signoff/col_disc.toml
+
+test: netlist
+	$(PYTHON) -m pytest -q tests
 
 clean:
 	rm -rf build

@@ -16,8 +16,11 @@ HDL21_PYTHON = kit.ROOT / ".venv-hdl21" / "bin" / "python"
 def netlist_path(settings: Path = SETTINGS) -> str:
     if not settings.is_file():
         raise kit.KitError(f"no settings file {settings}")
-    with open(settings, "rb") as handle:
-        path = tomllib.load(handle).get("netlist", {}).get("path")
+    try:
+        with open(settings, "rb") as handle:
+            path = tomllib.load(handle).get("netlist", {}).get("path")
+    except tomllib.TOMLDecodeError as error:
+        raise kit.KitError(f"{settings} is not valid TOML: {error}") from error
     if path not in ("hdl21", "plain"):
         raise kit.KitError(f"{settings}: netlist path must be hdl21 or plain, not {path!r}")
     return path

@@ -1,0 +1,54 @@
+# azocol
+
+azocol sizes analog blocks in the SKY130 low-threshold devices (`nfet_01v8_lvt`, and `pfet_01v8_lvt` at L of 0.35 um or more) for a 1.2 V supply. It builds its own gm/ID lookup tables in ngspice, sizes a block from them, writes the block through Hdl21 generators and draws it with Magic Tcl. The first block is `col_disc`, the column auto-zero discriminator of a monolithic pixel sensor. Its central cells (`col_disc_amp` with the bias mirror, preamplifier, static latch and auto-zero switches, and `col_disc_cin` with the stacked input capacitors) are drawn and pass DRC, LVS and extraction. The rest of the block, its benches and the hit-buffer bitcell are on the open list in `signoff/pending`.
+
+## Setting up a fresh machine
+
+The machine needs `ngspice`, `magic`, `netgen`, `klayout`, Python 3.11 and the SKY130A kit under `$PDK_ROOT`, which the project's machine image provides, and the sign-off command `signoff`. Everything else (two virtual environments, the tables, the sizing, the netlists and the layouts) is built by `make`.
+
+Run the main job (tables, sizing, netlists, layouts and `signoff run signoff/col_disc.toml`):
+
+```
+make signoff
+```
+
+Pass the tests (the same build up to the netlists, then pytest):
+
+```
+make test
+```
+
+`.ci/run` runs `make test`, then `make signoff`, and prints `signoff/pending`.
+
+## Sign-off
+
+`signoff` is a tool this project needs and does not contain. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed with its reason in `signoff/pending`. The corners and limits are the locked copies `signoff/col_disc.limits.toml` and `signoff/hitbuf.limits.toml`, and `signoff run` compares them with the locked originals itself.
+
+## Netlist path
+
+The netlist path in use is **hdl21**, set in `azocol.toml`. The generators in `generators/` run in their own environment `.venv-hdl21` (hdl21 and sky130-hdl21 7.0.0). If that environment is missing or cannot import its packages, `azocol netlist` stops with an error and never falls back to another path by itself. The plain ngspice deck path is not written yet and is listed as open.
+
+## Commands
+
+| Command | Output |
+| --- | --- |
+| `azocol lut` | `build/lut/DEVICE_PROCESS_TEMP.npz` for each locked corner, and `build/lut/passives_CORNER.json` |
+| `azocol size col_disc` | `build/sizing/col_disc.json`, `col_disc_sizes.tcl` for the layout and `col_disc_budget.md` |
+| `azocol netlist col_disc` | `build/netlist/col_disc_amp.spice` and `col_disc_cin.spice` |
+| `make layout` | `build/gds/CELL.gds` and `build/lef/CELL.lef` from `layout/CELL.tcl` |
+
+Run them as `.venv/bin/python -m azocol ...`. Table builds and simulations use one ngspice thread per run, each in its own folder, spread over `AZOCOL_JOBS` workers (all cores by default).
+
+The tables hold id, gm, gds, gmbs, vth, cgg, cgs, cgd and cdd per um of width, over finger width, L, VSB, VGS and VDS. Finger width is an axis because the kit's models are binned in W. A pfet at L of 0.5 um carries about 25 percent less current per um in a 4 um finger than in a 2 um finger at the same bias, so the sizing only uses finger widths that the tables hold (0.5, 1, 2 and 4 um).
+
+## Layout
+
+| Folder | Contents |
+| --- | --- |
+| `azocol/` | the Python package: tables, sizing, netlist step |
+| `generators/` | Hdl21 generators, run in `.venv-hdl21` |
+| `layout/` | Magic Tcl that draws each cell from the sizes |
+| `benches/col_disc/` | ngspice benches (none yet) |
+| `signoff/` | `col_disc.toml`, the locked limits, `pending` |
+| `doc/` | `design_review.rst` and the design notes |
+| `tests/` | pytest, with `cases/`, `fixtures/` and `faults/` |
