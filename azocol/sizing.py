@@ -151,17 +151,25 @@ def budget(corner: kit.Corner, cells: dict, targets: Targets, tables: dict, pass
     # ibias is made across an xhigh_po resistor, so it scales with 1/R
     ibias = targets.ibias * passives["tt"].rsq / rc.rsq
     unit = ibias / amp["bias"]["nf"]
-    i_pre, i_latch = unit * amp["pre_tail"]["nf"], unit * amp["latch_tail"]["nf"]
+    bias_l, finger = amp["bias"]["l"], amp["bias"]["w"] / amp["bias"]["nf"]
+    diode_vsg = table_p.vgs_for_current(unit / finger, bias_l, 0.5, 0.0, finger)
+    diode_vsg = table_p.vgs_for_current(unit / finger, bias_l, diode_vsg, 0.0, finger)
     r_pre, r_latch = rc.resistance(amp["pre_load"]["l"]), rc.resistance(amp["latch_load"]["l"])
 
-    pre_cm = i_pre / 2 * r_pre
-    latch_cm = i_latch / 2 * r_latch
-    pre_source, a0, gm_pre, vsg_pre = pair_stage(table_p, amp["pre_pair"], i_pre / 2, r_pre, corner.vdd, latch_cm)
-    latch_source, a_latch, gm_latch, vsg_latch = pair_stage(table_p, amp["latch_pair"], i_latch / 2, r_latch,
-                                                            corner.vdd, pre_cm)
-    finger = amp["bias"]["w"] / amp["bias"]["nf"]
-    diode_vsg = table_p.vgs_for_current(unit / finger, amp["bias"]["l"], 0.5, 0.0, finger)
-    diode_vsg = table_p.vgs_for_current(unit / finger, amp["bias"]["l"], diode_vsg, 0.0, finger)
+    # The tails sit at a lower VSD than the diode, so they copy a little less than the unit ratio
+    copy = {"pre": 1.0, "latch": 1.0}
+    for _ in range(4):
+        i_pre = unit * amp["pre_tail"]["nf"] * copy["pre"]
+        i_latch = unit * amp["latch_tail"]["nf"] * copy["latch"]
+        pre_cm, latch_cm = i_pre / 2 * r_pre, i_latch / 2 * r_latch
+        pre_source, a0, gm_pre, vsg_pre = pair_stage(table_p, amp["pre_pair"], i_pre / 2, r_pre, corner.vdd,
+                                                     latch_cm)
+        latch_source, a_latch, gm_latch, vsg_latch = pair_stage(table_p, amp["latch_pair"], i_latch / 2, r_latch,
+                                                                corner.vdd, pre_cm)
+        reference = table_p.at(bias_l, diode_vsg, diode_vsg, 0.0, finger)["id"][0]
+        for name, source in (("pre", pre_source), ("latch", latch_source)):
+            vsd = min(max(corner.vdd - source, 0.0), 1.25)
+            copy[name] = table_p.at(bias_l, diode_vsg, vsd, 0.0, finger)["id"][0] / reference
     az = amp["az_switch"]
     az_gds = table_n.at(az["l"], corner.vdd - latch_cm, 0.0, latch_cm, az["w"] / az["nf"])["gds"][0] * az["w"]
     cin = rc.capacitance(cells["col_disc_cin"]["cin"]["w"])

@@ -64,8 +64,35 @@ def test_budget_at_slow_cold_matches_operating_point(tmp_path):
             simulated[name.strip()] = float(value)
     # Negative feedback holds both latch nodes together, a swapped sense latches them apart
     assert simulated["latch_split"] < 0.005
-    assert simulated["latch_cm"] == pytest.approx(predicted["latch_cm_v"], rel=0.15)
-    assert simulated["pre_cm"] == pytest.approx(predicted["pre_out_cm_v"], rel=0.15)
-    assert simulated["pre_tail"] == pytest.approx(predicted["pre_tail_vsd_v"], abs=0.06)
-    assert simulated["latch_tail"] == pytest.approx(predicted["latch_tail_vsd_v"], abs=0.06)
-    assert simulated["supply"] == pytest.approx(predicted["supply_ua"], rel=0.15)
+    assert simulated["latch_cm"] == pytest.approx(predicted["latch_cm_v"], rel=0.05)
+    assert simulated["pre_cm"] == pytest.approx(predicted["pre_out_cm_v"], rel=0.05)
+    assert simulated["pre_tail"] == pytest.approx(predicted["pre_tail_vsd_v"], abs=0.02)
+    assert simulated["latch_tail"] == pytest.approx(predicted["latch_tail_vsd_v"], abs=0.02)
+    assert simulated["supply"] == pytest.approx(predicted["supply_ua"], rel=0.05)
+
+
+def test_gains_at_slow_cold_match_a_dc_sweep(tmp_path):
+    if not (SIZING.is_file() and NETLIST.is_file()):
+        pytest.fail("build the sizing and the netlist first (make size netlist)")
+    result = json.loads(SIZING.read_text())
+    predicted = next(entry for entry in result["budget"] if entry["corner"] == "slow_cold")
+    corner = kit.corner_by_name("slow_cold")
+    cm, step = predicted["latch_cm_v"], 0.5e-3
+    deck = "\n".join([
+        "* col_disc_amp open-loop gains", kit.model_lines(corner), f".include {NETLIST}",
+        "xamp vdd 0 ibias tp tn 0 vdd 0 l1 l2 col_disc_amp",
+        f"vdd vdd 0 {corner.vdd}", f"iref ibias 0 {predicted['ibias_ua']:.4f}u",
+        f"vp tp 0 {cm + step}", f"vn tn 0 {cm - step}",
+        ".control", "op",
+        f"let a0=(v(xamp.o1)-v(xamp.o2))/{2 * step}",
+        "let a_latch=(v(l1)-v(l2))/(v(xamp.o1)-v(xamp.o2))",
+        "print a0 a_latch", ".endc", ".end", ""])
+    output = ngspice.run(deck, tmp_path / "gain", "gain")
+    simulated = {}
+    for line in output.splitlines():
+        name, _, value = line.partition("=")
+        if value and name.strip() in {"a0", "a_latch"}:
+            simulated[name.strip()] = float(value)
+    # Each stage inverts from gate to its own drain
+    assert simulated["a0"] == pytest.approx(-predicted["a0"], rel=0.1)
+    assert simulated["a_latch"] == pytest.approx(-predicted["a_latch"], rel=0.1)
