@@ -22,18 +22,25 @@ def operating_point(tmp_path, corner, device, width, length, vgs, vds, vsb=0.0):
     return values
 
 
-@pytest.mark.parametrize("device,length,vgs,vds,vsb", [
-    ("pfet_01v8_lvt", 0.5, 0.4113, 0.6, 0.0),
-    ("nfet_01v8_lvt", 0.35, 0.5237, 0.45, 0.2),
+@pytest.mark.parametrize("device,width,length,vgs,vds,vsb", [
+    ("pfet_01v8_lvt", 2.0, 0.5, 0.4113, 0.6, 0.0),
+    ("pfet_01v8_lvt", 4.0, 0.5, 0.4113, 0.6, 0.0),
+    ("nfet_01v8_lvt", 0.5, 0.35, 0.5237, 0.45, 0.2),
 ])
-def test_lookup_matches_operating_point(tmp_path, corners, tables_built, device, length, vgs, vds, vsb):
+def test_lookup_matches_operating_point(tmp_path, corners, tables_built, device, width, length, vgs, vds, vsb):
     corner = corners["tt"]
     table = lut.load(device, corner)
-    width = 2.0
-    expected = table.at(length, vgs, vds, vsb)
+    expected = table.at(length, vgs, vds, vsb, width)
     simulated = operating_point(tmp_path, corner, device, width, length, vgs, vds, vsb)
     for quantity in ("id", "gm", "gds"):
         assert expected[quantity][0] * width == pytest.approx(simulated[quantity], rel=0.02), quantity
+
+
+def test_current_density_depends_on_finger_width(corners, tables_built):
+    table = lut.load("pfet_01v8_lvt", corners["tt"])
+    narrow = table.at(0.5, 0.4113, 0.6, 0.0, 2.0)["id"][0]
+    wide = table.at(0.5, 0.4113, 0.6, 0.0, 4.0)["id"][0]
+    assert wide < 0.8 * narrow
 
 
 def test_gm_id_lookup_lands_on_its_gm_id(tmp_path, corners, tables_built):

@@ -39,7 +39,7 @@ The netlist path in use is **hdl21**, set in `azocol.toml`. The generators in `g
 
 Run them as `.venv/bin/python -m azocol ...`. Table builds and simulations use one ngspice thread per run, each in its own folder, spread over `AZOCOL_JOBS` workers (all cores by default).
 
-The tables hold id, gm, gds, gmbs, vth, cgg, cgs, cgd and cdd per um of width, over finger width, L, VSB, VGS and VDS. Finger width is an axis because the kit's models are binned in W. A pfet at L of 0.5 um carries about 25 percent less current per um in a 4 um finger than in a 2 um finger at the same bias, so the sizing only uses finger widths that the tables hold (0.5, 1, 2 and 4 um).
+The tables hold id, gm, gds, gmbs, vth, cgg, cgs, cgd and cdd per um of width, over finger width, L, VSB, VGS and VDS. Finger width is an axis because the kit's models are binned in W. A pfet at L of 0.5 um carries about a quarter less current per um in a 4 um finger than in a 2 um finger at the same bias (`doc/col_disc.md`), so the sizing only uses finger widths that the tables hold (0.5, 1, 2 and 4 um).
 
 ## Layout
 
