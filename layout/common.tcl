@@ -1,7 +1,7 @@
-# Shared procedures for the column discriminator layout scripts
+# Shared procedures for the col_disc layout scripts
 
-# Geometry is kept in Magic internal units (5 nm). Every coordinate below is an
-# integer in those units unless a name says um.
+# Geometry is held in Magic internal units (5 nm) as integers. Names that end
+# in um hold microns.
 
 set ::magdir [file normalize build/mag]
 set ::pitch_half 2500
@@ -19,7 +19,8 @@ proc to_um {value} {
     return [format %.3f [expr {$value * 0.005}]]
 }
 
-# Round to the 10 nm grid so that kit devices centred on their origin stay on grid
+# Kit devices are drawn about their origin. Sizes go on the 10 nm grid to keep
+# every half width on the 5 nm manufacturing grid.
 proc grid10 {value} {
     return [format %.2f [expr {round($value * 100.0) / 100.0}]]
 }
@@ -56,8 +57,17 @@ proc start_cell {name} {
     set ::risers {}
     set ::segments {}
     set ::slot_count 0
+    set ::probe_count 0
     set ::cursor 0
     set ::last_well {}
+}
+
+# Magic exits with status 0 after a script error. We exit with 1 to stop make.
+proc run_cell {script} {
+    if {[catch {uplevel #0 $script} message]} {
+        puts stderr "[file tail [info script]]: $message"
+        exit 1
+    }
 }
 
 proc rect {layer x1 y1 x2 y2} {
@@ -67,7 +77,6 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# Shift everything so that the cell's lower left corner sits at the origin
 proc move_to_origin {} {
     select top cell
     lassign [box values] x1 y1
@@ -82,34 +91,25 @@ proc report_drc {} {
     select top cell
     drc check
     drc catchup
-    set found [drc listall why]
     set count 0
-    foreach {why boxes} $found {
+    foreach {why boxes} [drc listall why] {
         incr count [llength $boxes]
-        puts "DRC $why: [llength $boxes] at [lrange $boxes 0 2]"
+        puts "DRC $why: [llength $boxes], first at [lindex $boxes 0]"
     }
     puts "DRC errors in $::top: $count"
     drc off
 }
 
+# Kit cells were saved when they were generated
 proc write_cell {} {
-    set cells [list $::top]
-    foreach child [cellname list allcells] {
-        if {[string match sky130_fd_pr__* $child]} {
-            lappend cells $child
-        }
-    }
-    foreach cell $cells {
-        cellname filepath $cell $::magdir
-    }
     load $::top
-    select top cell
-    writeall force {*}$cells
+    cellname filepath $::top $::magdir
+    writeall force $::top
     gds write build/gds/$::top.gds
     lef write build/lef/$::top.lef
 }
 
-# Kit devices
+# Reading kit cells
 
 proc read_mag {path} {
     set handle [open $path]
@@ -122,6 +122,7 @@ proc read_mag {path} {
         if {[regexp {^magscale (\d+) (\d+)} $line -> upper lower]} {
             set scale [expr {2 * $upper / $lower}]
         } elseif {[regexp {^<< (\S+) >>} $line -> layer]} {
+            continue
         } elseif {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
             if {$layer ne "checkpaint"} {
                 dict lappend shapes $layer [list [expr {$x1 * $scale}] [expr {$y1 * $scale}] \
@@ -133,8 +134,7 @@ proc read_mag {path} {
 }
 
 proc bbox_of {boxes} {
-    set first [lindex $boxes 0]
-    lassign $first x1 y1 x2 y2
+    lassign [lindex $boxes 0] x1 y1 x2 y2
     foreach one $boxes {
         lassign $one a b c d
         set x1 [expr {min($x1, $a)}]
@@ -156,6 +156,11 @@ proc grow {one dx dy} {
     return [list [expr {$x1 - $dx}] [expr {$y1 - $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
 }
 
+proc shift {one x y} {
+    lassign $one x1 y1 x2 y2
+    return [list [expr {$x1 + $x}] [expr {$y1 + $y}] [expr {$x2 + $x}] [expr {$y2 + $y}]]
+}
+
 proc shapes_of {shapes layers} {
     set found {}
     foreach layer $layers {
@@ -166,17 +171,34 @@ proc shapes_of {shapes layers} {
     return $found
 }
 
-# Generate a kit device once and record the geometry that the router needs
+# Metal1 over the mcons on a contact layer
+proc landed {shapes contacts dx dy} {
+    set found {}
+    foreach contact [shapes_of $shapes $contacts] {
+        foreach via [shapes_of $shapes viali] {
+            if {[overlaps $via $contact]} {
+                lappend found [grow $via $dx $dy]
+            }
+        }
+    }
+    return [lsort -integer -index 0 $found]
+}
+
+# Kit devices
+
 proc kit_cell {model args} {
     set key [list $model {*}$args]
     if {[info exists ::kit($key)]} {
         return $::kit($key)
     }
+
+    # Every call needs a fresh instance name, or gencell edits the earlier device
     load $::top
     box values 0 0 0 0
-    magic::gencell sky130::$model probe {*}$args
-    set cell [instance list celldef probe]
-    select cell probe
+    set probe probe[incr ::probe_count]
+    magic::gencell sky130::$model $probe {*}$args
+    set cell [instance list celldef $probe]
+    select cell $probe
     delete
     select clear
     load $::top
@@ -186,52 +208,29 @@ proc kit_cell {model args} {
 
     set all {}
     dict for {layer boxes} $shapes {
-        if {$layer ni {properties labels}} {
-            lappend all {*}$boxes
-        }
+        lappend all {*}$boxes
     }
-    set info [dict create name $cell bbox [bbox_of $all]]
-    set vias [shapes_of $shapes viali]
+    set info [dict create name $cell bbox [bbox_of $all] shapes $shapes]
     set ring [shapes_of $shapes {psubdiff psubdiffcont nsubdiff nsubdiffcont}]
     if {[llength $ring]} {
         dict set info ring [bbox_of $ring]
     }
     if {[string match *fet* $model]} {
-        set columns {}
-        foreach contact [shapes_of $shapes {pdiffc ndiffc}] {
-            foreach via $vias {
-                if {[overlaps $via $contact]} {
-                    lappend columns [grow $via 6 12]
-                }
-            }
-        }
-        set pads {}
-        foreach contact [shapes_of $shapes polycont] {
-            foreach via $vias {
-                if {[overlaps $via $contact]} {
-                    lappend pads [grow $via 12 6]
-                }
-            }
-        }
-        dict set info columns [lsort -integer -index 0 $columns]
-        dict set info pads [lsort -integer -index 0 $pads]
+        dict set info columns [landed $shapes {pdiffc ndiffc} 6 12]
+        dict set info pads [landed $shapes polycont 12 6]
         dict set info well [shapes_of $shapes nwell]
     } elseif {[string match *res* $model]} {
-        set pads {}
-        foreach contact [shapes_of $shapes xpolycontact] {
-            foreach via $vias {
-                if {[overlaps $via $contact]} {
-                    lappend pads [grow $via 6 12]
-                }
-            }
-        }
-        dict set info pads [lsort -integer -index 0 $pads]
+        dict set info pads [landed $shapes xpolycontact 6 12]
     }
     set ::kit($key) $info
     return $info
 }
 
 proc mos_cell {model width length fingers} {
+    set shortest [dict get [sky130::${model}_defaults] lmin]
+    if {$length < $shortest} {
+        error "$model needs l >= $shortest um, the sizes ask for $length um"
+    }
     return [kit_cell $model w [grid10 $width] l [grid10 $length] nf $fingers \
         guard 1 topc 1 botc 0 viasrc 100 viadrn 100 viagate 100]
 }
@@ -254,11 +253,6 @@ proc place {info x y} {
     return $name
 }
 
-proc shift {one x y} {
-    lassign $one x1 y1 x2 y2
-    return [list [expr {$x1 + $x}] [expr {$y1 + $y}] [expr {$x2 + $x}] [expr {$y2 + $y}]]
-}
-
 # Contacts
 
 proc via1_at {x y} {
@@ -275,10 +269,10 @@ proc via2_at {x y} {
 
 # Tracks
 #
-# A track is a horizontal metal2 wire at a fixed height. Its spec holds one net
-# (the wire may run across the whole cell) or a left and a right net, each kept
-# to its own half. Connections are collected first and the wires are drawn at
-# the end, once the risers have been placed.
+# A track is a horizontal metal2 wire at a fixed height. Its spec names one net,
+# or a left and a right net that each keep to their own half of the cell. We
+# collect the connections first and draw the wires at the end, once the risers
+# are known. Rails run across the whole cell so that columns join by abutment.
 
 proc track_new {spec y rail} {
     set id [llength $::tracks]
@@ -294,7 +288,7 @@ proc track_add {id net x} {
     }
     if {[llength $spec] == 2} {
         if {($net eq [lindex $spec 0] && $x > -60) || ($net eq [lindex $spec 1] && $x < 60)} {
-            error "net $net at [to_um $x] is on the wrong half of track $spec"
+            error "net $net at [to_um $x] um is on the wrong half of track $spec"
         }
     }
     dict lappend track points [list $net $x]
@@ -305,8 +299,8 @@ proc track_y {id} {
     return [dict get [lindex $::tracks $id] y]
 }
 
-# Lay out a stack of tracks downwards from top; returns net -> track id
-proc track_stack {specs top {rails {}}} {
+# Tracks stacked down from top, as a dict of net and track id
+proc track_stack {specs top rails} {
     set found [dict create]
     set y [expr {$top - $::track_pitch / 2}]
     foreach spec $specs {
@@ -320,12 +314,12 @@ proc track_stack {specs top {rails {}}} {
     return $found
 }
 
-# Rows of devices
+# Rows
 #
-# A slot is one kit cell. MOS slots give the net of every diffusion column from
-# left to right, the gate net and the body net; resistor slots give the chain
-# of bars and the nets at both ends. Rows are built from the top of the cell
-# downwards, each with its own tracks above (gates) and below (the rest).
+# A slot is one kit cell. A MOS slot names the net of every diffusion column
+# from left to right, its gate net and its body net. A resistor slot names the
+# nets at both ends of its series chain. Rows go from the top of the cell down,
+# gate nets on the tracks above a row and all other nets on the tracks below.
 
 proc slot_mos {info nets gate body} {
     set columns [llength [dict get $info columns]]
@@ -339,25 +333,20 @@ proc slot_res {info first last mirrored} {
     return [dict create kind res info $info first $first last $last mirrored $mirrored body vss]
 }
 
-proc slot_nets {slot} {
-    set nets [list [dict get $slot body]]
-    if {[dict get $slot kind] eq "mos"} {
-        lappend nets {*}[dict get $slot nets]
-    } else {
-        lappend nets [dict get $slot last]
-    }
-    return $nets
+proc res_last_on_top {slot} {
+    set bars [expr {[llength [dict get $slot info pads]] / 2}]
+    return [expr {$bars % 2 == 0}]
 }
 
-# Track specs that a row needs, in the order given, dropping unused ones
 proc used_specs {specs nets} {
     set kept {}
     foreach spec $specs {
-        set used 0
         foreach net $spec {
-            if {$net in $nets} {set used 1}
+            if {$net in $nets} {
+                lappend kept $spec
+                break
+            }
         }
-        if {$used} {lappend kept $spec}
     }
     return $kept
 }
@@ -371,30 +360,33 @@ proc row_width {slots gap} {
 }
 
 proc build_row {slots above below args} {
-    set options [dict merge {gap 80 well {} rails {}} $args]
+    set options [dict merge {gap 80 well {} rails {} base {}} $args]
     set gap [dict get $options gap]
     set well [dict get $options well]
+    set rails [dict get $options rails]
 
-    # Tracks above carry gate nets
-    set gates {}
-    set lower {}
+    # Nets above and below
+    set upper_nets $rails
+    set lower_nets {}
     foreach slot $slots {
+        lappend lower_nets [dict get $slot body]
         if {[dict get $slot kind] eq "mos"} {
-            lappend gates [dict get $slot gate]
+            lappend upper_nets [dict get $slot gate]
+            lappend lower_nets {*}[dict get $slot nets]
         } else {
-            lappend gates [dict get $slot first]
+            lappend upper_nets [dict get $slot first]
             if {[res_last_on_top $slot]} {
-                lappend gates [dict get $slot last]
+                lappend upper_nets [dict get $slot last]
+            } else {
+                lappend lower_nets [dict get $slot last]
             }
         }
-        lappend lower {*}[slot_nets $slot]
     }
-    set rails [dict get $options rails]
-    set above [used_specs $above [concat $gates $rails]]
+    set above [used_specs $above $upper_nets]
     set upper [track_stack $above $::cursor $rails]
     set ring_top [expr {$::cursor - $::track_pitch * [llength $above] - 60}]
 
-    # Keep wells of other nets apart, and join wells of the same net
+    # Wells of other nets stay 1.27 um away, wells of the same net are joined
     set bridge 0
     if {[llength $::last_well]} {
         lassign $::last_well last_net last_box
@@ -406,67 +398,58 @@ proc build_row {slots above below args} {
         }
     }
 
-    # Place the slots side by side about the centre line
+    # Slots about the centre line, ring tops aligned
     set x [expr {-[row_width $slots $gap] / 2}]
     set bottom $ring_top
     set placed {}
     foreach slot $slots {
         set info [dict get $slot info]
         lassign [dict get $info ring] rx1 ry1 rx2 ry2
-        set ox [expr {$x - $rx1}]
-        set oy [expr {$ring_top - $ry2}]
-        place $info $ox $oy
-        dict set slot ox $ox
-        dict set slot oy $oy
+        dict set slot origin_x [expr {$x - $rx1}]
+        dict set slot origin_y [expr {$ring_top - $ry2}]
+        place $info [dict get $slot origin_x] [dict get $slot origin_y]
         lappend placed $slot
-        set bottom [expr {min($bottom, $oy + $ry1)}]
+        set bottom [expr {min($bottom, [dict get $slot origin_y] + $ry1)}]
         set x [expr {$x + $rx2 - $rx1 + $gap}]
     }
 
-    # Tracks below carry the diffusion, resistor and body nets
-    set below [used_specs $below $lower]
+    set below [used_specs $below $lower_nets]
     set first [expr {$bottom - 80 + $::track_pitch / 2}]
-    set lower_ids [track_stack $below $first $rails]
+    set lower [track_stack $below $first [dict get $options base]]
     set ::cursor [expr {$first - $::track_pitch * [llength $below]}]
 
     foreach slot $placed {
         if {[dict get $slot kind] eq "mos"} {
-            wire_mos $slot $upper $lower_ids
+            wire_mos $slot $upper $lower
         } else {
-            wire_res $slot $upper $lower_ids
+            wire_res $slot $upper $lower
         }
-        wire_body $slot $lower_ids
+        wire_body $slot $lower
     }
 
-    # One well over the whole row, joined to the row above when it is the same net
+    # One well over the row
     if {$well ne ""} {
         set boxes {}
         foreach slot $placed {
             foreach one [dict get $slot info well] {
-                lappend boxes [shift $one [dict get $slot ox] [dict get $slot oy]]
+                lappend boxes [shift $one [dict get $slot origin_x] [dict get $slot origin_y]]
             }
         }
         set box [bbox_of $boxes]
         rect nwell {*}$box
         if {$bridge} {
             lassign $box x1 y1 x2 y2
-            lassign [lindex $::last_well 1] a1 b1 a2 b2
+            lassign $last_box a1 b1 a2 b2
             rect nwell [expr {max($x1, $a1)}] $y2 [expr {min($x2, $a2)}] $b1
             set box [list [expr {min($x1, $a1)}] $y1 [expr {max($x2, $a2)}] $b2]
         }
         set ::last_well [list $well $box]
     } elseif {[llength $::last_well]} {
-        set ::last_well [list "" [lindex $::last_well 1]]
+        lset ::last_well 0 ""
     }
-    return [dict create above $upper below $lower_ids]
 }
 
-proc res_last_on_top {slot} {
-    set bars [expr {[llength [dict get $slot info pads]] / 2}]
-    return [expr {$bars % 2 == 0}]
-}
-
-# Drop a metal1 wire from a pad or stripe to a track and land it with a via
+# Pad or stripe to its track
 proc drop {net box tracks {width 0}} {
     set id [dict get $tracks $net]
     set y [track_y $id]
@@ -487,36 +470,34 @@ proc drop {net box tracks {width 0}} {
 
 proc wire_mos {slot upper lower} {
     set info [dict get $slot info]
-    set ox [dict get $slot ox]
-    set oy [dict get $slot oy]
+    set origin_x [dict get $slot origin_x]
+    set origin_y [dict get $slot origin_y]
 
-    # Gate pads joined into one bar, taken up to the gate track
+    # Gate contacts joined into a bar
     set pads {}
     foreach pad [dict get $info pads] {
-        lappend pads [shift $pad $ox $oy]
+        lappend pads [shift $pad $origin_x $origin_y]
     }
     set bar [bbox_of $pads]
     rect metal1 {*}$bar
     drop [dict get $slot gate] $bar $upper 46
 
-    # Source and drain stripes down to their tracks
+    # Diffusion stripes
     foreach column [dict get $info columns] net [dict get $slot nets] {
-        drop $net [shift $column $ox $oy] $lower
+        drop $net [shift $column $origin_x $origin_y] $lower
     }
 }
 
 proc wire_res {slot upper lower} {
     set info [dict get $slot info]
-    set ox [dict get $slot ox]
-    set oy [dict get $slot oy]
-    set pads {}
-    foreach pad [dict get $info pads] {
-        lappend pads [shift $pad $ox $oy]
-    }
+    set origin_x [dict get $slot origin_x]
+    set origin_y [dict get $slot origin_y]
 
-    # Pads come sorted by x; each bar has a bottom and a top pad
+    # Bars as bottom and top pads
     set bars {}
-    foreach {one other} [lsort -integer -index 0 $pads] {
+    foreach {one other} [dict get $info pads] {
+        set one [shift $one $origin_x $origin_y]
+        set other [shift $other $origin_x $origin_y]
         if {[lindex $one 1] > [lindex $other 1]} {
             lappend bars [list $other $one]
         } else {
@@ -527,28 +508,27 @@ proc wire_res {slot upper lower} {
         set bars [lreverse $bars]
     }
 
-    # Series chain, joined alternately at the bottom and at the top
+    # Series chain
     set count [llength $bars]
     for {set index 1} {$index < $count} {incr index} {
         set end [expr {$index % 2 == 1 ? 0 : 1}]
-        set one [lindex $bars [expr {$index - 1}] $end]
-        set other [lindex $bars $index $end]
-        rect metal1 {*}[bbox_of [list $one $other]]
+        rect metal1 {*}[bbox_of [list [lindex $bars $index-1 $end] [lindex $bars $index $end]]]
     }
 
+    # Ends
     drop [dict get $slot first] [lindex $bars 0 1] $upper
     set top [expr {$count % 2 == 0}]
     set end [lindex $bars end $top]
     set net [dict get $slot last]
     if {$net eq "vss"} {
-        # The grounded end is tied to the guard ring in local interconnect
+        # The grounded end goes straight to the guard ring in local interconnect
         lassign $end x1 y1 x2 y2
-        lassign [dict get $info ring] rx1 ry1 rx2 ry2
+        lassign [shift [dict get $info ring] $origin_x $origin_y] rx1 ry1 rx2 ry2
         set x [expr {($x1 + $x2) / 2}]
         if {$top} {
-            rect locali [expr {$x - 17}] [expr {$y2 - 40}] [expr {$x + 17}] [expr {$ry2 + $oy}]
+            rect locali [expr {$x - 17}] [expr {$y2 - 40}] [expr {$x + 17}] $ry2
         } else {
-            rect locali [expr {$x - 17}] [expr {$ry1 + $oy}] [expr {$x + 17}] [expr {$y1 + 40}]
+            rect locali [expr {$x - 17}] $ry1 [expr {$x + 17}] [expr {$y1 + 40}]
         }
     } elseif {$top} {
         drop $net $end $upper
@@ -557,10 +537,10 @@ proc wire_res {slot upper lower} {
     }
 }
 
-# Guard ring tied at both bottom corners to the body track
+# Guard ring to body track
 proc wire_body {slot lower} {
     set info [dict get $slot info]
-    lassign [shift [dict get $info ring] [dict get $slot ox] [dict get $slot oy]] x1 y1 x2 y2
+    lassign [shift [dict get $info ring] [dict get $slot origin_x] [dict get $slot origin_y]] x1 y1 x2 y2
     foreach x [list [expr {$x1 + 17}] [expr {$x2 - 17}]] {
         set corner [list [expr {$x - 17}] $y1 [expr {$x + 17}] [expr {$y1 + 34}]]
         rect viali {*}$corner
@@ -571,9 +551,9 @@ proc wire_body {slot lower} {
 
 # Risers
 #
-# Nets that sit on more than one track are joined by vertical metal3 risers.
-# Lane 0 is the centre line; lanes 1, 2, ... step outwards on both halves, and
-# the edge lanes run just inside the cell sides.
+# A net on more than one track is joined by vertical metal3 risers. Lane 0 is
+# the centre line, lanes 1, 2 and so on step outwards on both halves, and the
+# edge lanes run just inside the sides of the cell.
 
 proc net_tracks {net} {
     set found {}
@@ -596,11 +576,11 @@ proc net_span {net} {
     return [list [expr {[lindex $ys 0] - 60}] [expr {[lindex $ys end] + 60}]]
 }
 
-proc lane_free {lane span} {
+proc lane_free {x span} {
     lassign $span low high
     foreach riser $::risers {
-        lassign $riser net x other_low other_high
-        if {$x == $lane && $low < $other_high + 80 && $other_low < $high + 80} {
+        lassign $riser net other low_other high_other
+        if {$other == $x && $low < $high_other + 80 && $low_other < $high + 80} {
             return 0
         }
     }
@@ -615,18 +595,21 @@ proc add_riser {net x} {
     }
 }
 
-# mode: centre, edge, both, or a pair {left right}
+# Modes centre and edge take one net each, pair takes a left and a right net.
+# A centre net that needs risers on both halves is its own pair.
 proc route {mode args} {
-    foreach net $args {
-        if {[llength [net_tracks $net]] < 2 && $mode ne "edge"} {
-            return
+    if {$mode ne "edge"} {
+        foreach net $args {
+            if {[llength [net_tracks $net]] < 2} {
+                return
+            }
         }
     }
     switch -- $mode {
         centre {
             set net [lindex $args 0]
             if {![lane_free 0 [net_span $net]]} {
-                error "centre lane is taken where $net needs it"
+                error "the centre lane is taken where $net needs it"
             }
             add_riser $net 0
         }
@@ -636,30 +619,25 @@ proc route {mode args} {
                 add_riser $net $::edge_lane
             }
         }
-        default {
-            set left [lindex $args 0]
-            set right [lindex $args end]
-            set span_left [net_span $left]
-            set span_right [net_span $right]
+        pair {
+            lassign $args left right
             for {set lane 1} {$lane < 16} {incr lane} {
                 set x [expr {$lane * $::lane_pitch}]
-                if {[lane_free -$x $span_left] && [lane_free $x $span_right]} {
+                if {[lane_free -$x [net_span $left]] && [lane_free $x [net_span $right]]} {
                     add_riser $left -$x
                     add_riser $right $x
                     return
                 }
             }
-            error "no lane left for $args"
+            error "no lane left for $left and $right"
         }
     }
 }
 
-# Draw every track and riser once all connections are known
 proc draw_wires {} {
     foreach track $::tracks {
         set spec [dict get $track spec]
         set y [dict get $track y]
-        set rail [dict get $track rail]
         set segments {}
         foreach net $spec {
             set xs {}
@@ -667,24 +645,15 @@ proc draw_wires {} {
                 lassign $point name x
                 if {$name eq $net} {lappend xs $x}
             }
-            if {![llength $xs]} {
-                if {$rail} {
-                    set xs [list 0]
-                } else {
-                    continue
-                }
+            if {[dict get $track rail]} {
+                lappend segments [list $net -$::pitch_half $::pitch_half]
+            } elseif {[llength $xs]} {
+                set xs [lsort -integer $xs]
+                lappend segments [list $net [expr {[lindex $xs 0] - 40}] [expr {[lindex $xs end] + 40}]]
             }
-            set xs [lsort -integer $xs]
-            set x1 [expr {[lindex $xs 0] - 40}]
-            set x2 [expr {[lindex $xs end] + 40}]
-            if {$rail} {
-                set x1 -$::pitch_half
-                set x2 $::pitch_half
-            }
-            lappend segments [list $net $x1 $x2]
         }
         if {[llength $segments] == 2 && [lindex $segments 0 2] + 28 > [lindex $segments 1 1]} {
-            error "track $spec at [to_um $y] has its halves touching"
+            error "the halves of track $spec at [to_um $y] um touch"
         }
         foreach segment $segments {
             lassign $segment net x1 x2
@@ -702,24 +671,22 @@ proc draw_wires {} {
     }
 }
 
-# Ports are labelled on the first metal2 segment of their net, in schematic order
-proc label_ports {ports {choice {}}} {
+# Port labels on the first metal2 of each net
+proc label_ports {ports} {
     set index 0
     foreach port $ports {
         incr index
-        set boxes {}
+        set box {}
         foreach segment $::segments {
-            lassign $segment net box
-            if {$net eq $port} {lappend boxes $box}
+            lassign $segment net one
+            if {$net eq $port} {
+                set box $one
+                break
+            }
         }
-        if {![llength $boxes]} {
+        if {![llength $box]} {
             error "port $port has no metal2 to carry its label"
         }
-        set pick 0
-        if {[dict exists $choice $port]} {
-            set pick [dict get $choice $port]
-        }
-        set box [lindex $boxes $pick]
         box values {*}$box
         label $port c metal2
         port make $index
