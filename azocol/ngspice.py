@@ -1,12 +1,10 @@
 """Batch ngspice runs, one thread each, in their own folders."""
 
 import os
-import re
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 ERRORS = ("error", "could not find a valid modelname", "simulation interrupted", "doanalyses: ")
 
 
@@ -34,15 +32,6 @@ def run(deck: str, folder: Path, name: str = "run") -> str:
         if any(word in lowered for word in ERRORS) and "warning" not in lowered:
             raise SimulationError(f"{path}: {line.strip()}")
     return output
-
-
-def figures(output: str) -> dict[str, float]:
-    values = {}
-    for line in output.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            values[match.group(1)] = float(match.group(2))
-    return values
 
 
 def run_all(jobs: list, function) -> list:

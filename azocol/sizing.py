@@ -81,6 +81,25 @@ def by_conductance(conductance: float, per_um: float, length: float, finger: flo
     return Fet(count * finger, length, count)
 
 
+MINIMUM_LENGTH = {"nfet": 0.15, "pfet": 0.35}
+MINIMUM_FINGER = 0.42
+FET_KINDS = {"bias": "pfet", "pre_tail": "pfet", "pre_pair": "pfet", "latch_tail": "pfet", "latch_pair": "pfet",
+             "load_switch": "nfet", "cross": "nfet", "cross_switch": "nfet", "az_switch": "nfet"}
+
+
+def check_sizes(cells: dict) -> None:
+    """Refuse sizes that the kit's models or the layout generators cannot take."""
+    for name, polarity in FET_KINDS.items():
+        fet = cells["col_disc_amp"][name]
+        finger = fet["w"] / fet["nf"]
+        if fet["l"] < MINIMUM_LENGTH[polarity] - 1e-9:
+            raise ValueError(f"{name}: L {fet['l']} is under the {polarity} minimum of {MINIMUM_LENGTH[polarity]}")
+        if finger < MINIMUM_FINGER - 1e-9:
+            raise ValueError(f"{name}: finger width {finger:.3f} is under {MINIMUM_FINGER}")
+        if abs(finger * 100 - round(finger * 100)) > 1e-6:
+            raise ValueError(f"{name}: finger width {finger} is off the 10 nm grid")
+
+
 def size(targets: Targets, tables: dict, passives: dict) -> dict:
     """Device sizes from the tables at tt, switches from slow_cold."""
     table_p, rc = tables[("tt", PFET)], passives["tt"]
@@ -101,10 +120,13 @@ def size(targets: Targets, tables: dict, passives: dict) -> dict:
 
     # loads
     r_pre, r_latch = t.pre_swing / i_pre, t.latch_swing / i_latch
-    pre_load = {"kind": "res", "l": round(rc.length_for(r_pre), 2)}
-    latch_load = {"kind": "res", "l": round(rc.length_for(r_latch), 2)}
-    for load in (pre_load, latch_load):
-        load["segments"] = max(1, math.ceil(load["l"] / t.segment_max))
+    loads = {}
+    for name, resistance in (("pre_load", r_pre), ("latch_load", r_latch)):
+        length = rc.length_for(resistance)
+        count = max(1, math.ceil(length / t.segment_max))
+        # Each straight piece on the 10 nm grid, so layout and netlist agree exactly
+        piece = round(length / count, 2)
+        loads[name] = {"kind": "res", "l": round(piece * count, 2), "segments": count}
 
     # switches at slow_cold, where they conduct least
     cold_n = tables[("slow_cold", NFET)]
@@ -121,8 +143,8 @@ def size(targets: Targets, tables: dict, passives: dict) -> dict:
     return {
         "col_disc_amp": {
             "bias": bias.as_dict(), "pre_tail": pre_tail.as_dict(), "pre_pair": pre_pair.as_dict(),
-            "pre_load": pre_load, "latch_tail": latch_tail.as_dict(), "latch_pair": latch_pair.as_dict(),
-            "latch_load": latch_load, "load_switch": load_switch.as_dict(), "cross": cross.as_dict(),
+            "pre_load": loads["pre_load"], "latch_tail": latch_tail.as_dict(), "latch_pair": latch_pair.as_dict(),
+            "latch_load": loads["latch_load"], "load_switch": load_switch.as_dict(), "cross": cross.as_dict(),
             "cross_switch": cross_switch.as_dict(), "az_switch": az_switch.as_dict(),
         },
         "col_disc_cin": {"cin": {"kind": "cap", "w": side, "l": side}},
@@ -237,6 +259,7 @@ def run(targets: Targets | None = None, folder: Path = BUILD) -> dict:
     if "tt" not in passives or "slow_cold" not in passives:
         raise kit.KitError("the sizing needs the tt and slow_cold corners")
     cells = size(targets, tables, passives)
+    check_sizes(cells)
     budgets = [budget(corner, cells, targets, tables, passives) for corner in corners]
     headroom = {entry["corner"]: min(entry["pre_tail_vsd_v"], entry["latch_tail_vsd_v"]) for entry in budgets}
     switch = {entry["corner"]: entry["az_switch_kohm"] for entry in budgets}

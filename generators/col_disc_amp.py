@@ -31,7 +31,7 @@ XHIGH = ress["PM_PREC_0p35"]
 def fingers(module, name: str, fet: Fet, device, **conns):
     # One kit device per finger, so the schematic matches the extracted layout one to one
     for index in range(fet.nf):
-        params = MosParams(w=fet.w / fet.nf, l=fet.l, nf=1)
+        params = MosParams(w=round(fet.w / fet.nf, 4), l=fet.l, nf=1)
         module.add(device(params)(**conns), name=f"{name}_{index}")
 
 
@@ -42,7 +42,7 @@ def segments(module, name: str, res: Res, top, bottom, body):
         nodes.append(module.add(h.Signal(name=f"{name}_n{index}")))
     nodes.append(bottom)
     for index in range(res.segments):
-        params = Sky130PrecResParams(l=res.l / res.segments)
+        params = Sky130PrecResParams(l=round(res.l / res.segments, 4))
         module.add(XHIGH(params)(p=nodes[index], n=nodes[index + 1], b=body), name=f"{name}_{index}")
 
 

@@ -96,3 +96,24 @@ def test_gains_at_slow_cold_match_a_dc_sweep(tmp_path):
     # Each stage inverts from gate to its own drain
     assert simulated["a0"] == pytest.approx(-predicted["a0"], rel=0.1)
     assert simulated["a_latch"] == pytest.approx(-predicted["a_latch"], rel=0.1)
+
+
+def sized_cells(**changes):
+    amp = {name: {"kind": "fet", "w": 2.0, "l": 1.0, "nf": 2} for name in sizing.FET_KINDS}
+    for name, entry in changes.items():
+        amp[name] = {"kind": "fet", **entry}
+    return {"col_disc_amp": amp}
+
+
+@pytest.mark.parametrize("changes,message", [
+    ({"pre_pair": {"w": 4.0, "l": 0.34, "nf": 1}}, "pfet minimum"),
+    ({"az_switch": {"w": 0.82, "l": 0.15, "nf": 2}}, "finger width"),
+    ({"cross": {"w": 1.005, "l": 1.0, "nf": 1}}, "10 nm grid"),
+])
+def test_sizes_just_past_a_limit_are_refused(changes, message):
+    with pytest.raises(ValueError, match=message):
+        sizing.check_sizes(sized_cells(**changes))
+
+
+def test_sizes_at_the_limits_pass():
+    sizing.check_sizes(sized_cells(pre_pair={"w": 0.84, "l": 0.35, "nf": 2}, az_switch={"w": 0.42, "l": 0.15, "nf": 1}))

@@ -1,0 +1,16 @@
+import pytest
+
+from azocol import ngspice
+
+
+def test_deck_with_an_unknown_device_fails(tmp_path):
+    deck = "* unknown device\nx1 a 0 no_such_subcircuit\nv1 a 0 1\n.control\nop\n.endc\n.end\n"
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.run(deck, tmp_path / "bad", "bad")
+
+
+def test_good_deck_runs_in_its_own_folder(tmp_path):
+    deck = "* divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 3k\n.control\nop\nprint v(b)\n.endc\n.end\n"
+    output = ngspice.run(deck, tmp_path / "good", "good")
+    assert "v(b) = 7.5" in output
+    assert (tmp_path / "good" / ".spiceinit").read_text() == "set num_threads=1\n"

@@ -36,13 +36,13 @@ The budget below is what `azocol size col_disc` printed from the tables of `azoc
 | Latch tail (uA) | 3.05 | 2.64 | 2.38 | 3.57 |
 | Supply current of these cells (uA) | 9.06 | 7.85 | 7.11 | 10.61 |
 | Preamplifier load (kOhm) | 88.0 | 101.2 | 101.2 | 74.8 |
-| Latch load (kOhm) | 186.7 | 214.7 | 214.7 | 158.7 |
+| Latch load (kOhm) | 186.8 | 214.8 | 214.8 | 158.8 |
 | Preamplifier output common mode (V) | 0.220 | 0.220 | 0.195 | 0.219 |
-| Latch common mode and input common mode (V) | 0.284 | 0.284 | 0.255 | 0.283 |
+| Latch common mode and input common mode (V) | 0.285 | 0.284 | 0.255 | 0.283 |
 | Preamplifier gm/ID (1/V) | 15.8 | 15.0 | 18.4 | 17.4 |
 | Latch gm/ID (1/V) | 16.3 | 15.4 | 18.7 | 17.9 |
 | A0 | 2.93 | 2.80 | 3.09 | 3.17 |
-| A_latch | 3.54 | 3.35 | 3.85 | 3.85 |
+| A_latch | 3.54 | 3.35 | 3.86 | 3.85 |
 | Loop gain T | 10.4 | 9.4 | 11.9 | 12.2 |
 | Preamplifier VSG (V) | 0.378 | 0.354 | 0.589 | 0.427 |
 | Preamplifier tail headroom (V) | 0.537 | 0.503 | 0.296 | 0.550 |
