@@ -61,9 +61,9 @@ The plan of the column discriminator was reviewed before design work began, and 
      - CI time was not budgeted.
      - moderate
      - The first full run is timed on two cores.
-     - The CI time of ``.ci/run`` on two cores is recorded in ``doc/col_disc.md``. The offset rows, the heaviest part, are not built yet.
+     - The CI time of ``.ci/run`` on two cores (under 2 minutes for the central cells) is recorded in ``doc/col_disc.md``. The offset rows, the heaviest part, are not built yet.
    * - S1
      - The wake row can pass although the first auto-zero after power-down has not worked. At slow_cold the bias node takes about 55 ns, so the first ``rd`` hardly runs the loop, and matched devices hide a column with real offset.
      - serious
      - The wake bench releases ``pd`` 100 ns before the first ``rd``, starts with the idle column well above and then well below the first signal level, runs each polarity, and reports the worst time.
-     - Not built yet. The rule is written in the wake row of ``signoff/pending``.
+     - Not built yet, and not simulated, since power-down does not exist yet. Our sizing gives 0.87 uA of ``ibias`` at slow_cold, close to the case's figure. The rule is written in the wake row of ``signoff/pending``.

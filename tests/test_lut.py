@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from azocol import kit, lut, ngspice
+from conftest import printed
 
 
 def operating_point(tmp_path, corner, device, width, length, vgs, vds, vsb=0.0):
@@ -11,15 +12,9 @@ def operating_point(tmp_path, corner, device, width, length, vgs, vds, vsb=0.0):
         f"vg g 0 {sign * vgs}", f"vd d 0 {sign * vds}", f"vb b 0 {-sign * vsb}",
         f"x1 d g 0 b sky130_fd_pr__{device} w={width} l={length} nf=1",
         ".control", "op",
-        *[f"print abs(@m.x1.msky130_fd_pr__{device}[{quantity}])" for quantity in ("id", "gm", "gds")],
-        ".endc", ".end", ""])
-    output = ngspice.run(deck, tmp_path / "op", "op")
-    values = {}
-    for line in output.splitlines():
-        if line.startswith("abs(@m.x1"):
-            quantity = line.split("[")[1].split("]")[0]
-            values[quantity] = float(line.split("=")[1])
-    return values
+        *[f"let {quantity}=abs(@m.x1.msky130_fd_pr__{device}[{quantity}])" for quantity in ("id", "gm", "gds")],
+        "print id gm gds", ".endc", ".end", ""])
+    return printed(ngspice.run(deck, tmp_path / "op", "op"), ["id", "gm", "gds"])
 
 
 @pytest.mark.parametrize("device,width,length,vgs,vds,vsb", [
@@ -106,12 +101,7 @@ def test_passives_against_direct_simulation(tmp_path, corners, tables_built):
         "vc c 0 dc 0 ac 1", "xc c 0 sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1",
         ".control", "op", "let resistance=-0.1/i(vr)", "print resistance", "ac lin 1 1e6 1e6",
         "let capacitance=-imag(i(vc))/(2*pi*1e6)", "print capacitance", ".endc", ".end", ""])
-    output = ngspice.run(deck, tmp_path / "passives", "passives")
-    values = {}
-    for line in output.splitlines():
-        for name in ("resistance", "capacitance"):
-            if line.startswith(name):
-                values[name] = float(line.split("=")[1])
+    values = printed(ngspice.run(deck, tmp_path / "passives", "passives"), ["resistance", "capacitance"])
     assert passives.resistance(12.0) == pytest.approx(values["resistance"], rel=0.01)
     assert passives.capacitance(12.1) == pytest.approx(values["capacitance"], rel=0.01)
     # The planning figure is about 2.6 kOhm per drawn square at tt and 15 percent more at this corner

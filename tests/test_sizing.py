@@ -4,6 +4,7 @@ import math
 import pytest
 
 from azocol import kit, ngspice, sizing
+from conftest import printed
 
 SIZING = kit.ROOT / "build" / "sizing" / "col_disc.json"
 NETLIST = kit.ROOT / "build" / "netlist" / "col_disc_amp.spice"
@@ -40,12 +41,17 @@ def test_sizes_tcl_lists_every_size():
     assert "set size(pair.w) 8.0" in text and "set size(pair.nf) 4" in text and "kind" not in text
 
 
-def test_budget_at_slow_cold_matches_operating_point(tmp_path):
+@pytest.fixture
+def slow_cold():
     if not (SIZING.is_file() and NETLIST.is_file()):
         pytest.fail("build the sizing and the netlist first (make size netlist)")
     result = json.loads(SIZING.read_text())
     predicted = next(entry for entry in result["budget"] if entry["corner"] == "slow_cold")
-    corner = kit.corner_by_name("slow_cold")
+    return predicted, kit.corner_by_name("slow_cold")
+
+
+def test_budget_at_slow_cold_matches_operating_point(tmp_path, slow_cold):
+    predicted, corner = slow_cold
     deck = "\n".join([
         "* col_disc_amp operating point with the loop closed", kit.model_lines(corner),
         f".include {NETLIST}",
@@ -57,11 +63,7 @@ def test_budget_at_slow_cold_matches_operating_point(tmp_path):
         f"let latch_tail={corner.vdd}-v(xamp.sl)", "let supply=-i(vdd)*1e6",
         "print latch_cm latch_split pre_cm pre_tail latch_tail supply", ".endc", ".end", ""])
     output = ngspice.run(deck, tmp_path / "op", "op")
-    simulated = {}
-    for line in output.splitlines():
-        name, _, value = line.partition("=")
-        if value and name.strip() in {"latch_cm", "latch_split", "pre_cm", "pre_tail", "latch_tail", "supply"}:
-            simulated[name.strip()] = float(value)
+    simulated = printed(output, ["latch_cm", "latch_split", "pre_cm", "pre_tail", "latch_tail", "supply"])
     # Negative feedback holds both latch nodes together, a swapped sense latches them apart
     assert simulated["latch_split"] < 0.005
     assert simulated["latch_cm"] == pytest.approx(predicted["latch_cm_v"], rel=0.05)
@@ -71,12 +73,8 @@ def test_budget_at_slow_cold_matches_operating_point(tmp_path):
     assert simulated["supply"] == pytest.approx(predicted["supply_ua"], rel=0.05)
 
 
-def test_gains_at_slow_cold_match_a_dc_sweep(tmp_path):
-    if not (SIZING.is_file() and NETLIST.is_file()):
-        pytest.fail("build the sizing and the netlist first (make size netlist)")
-    result = json.loads(SIZING.read_text())
-    predicted = next(entry for entry in result["budget"] if entry["corner"] == "slow_cold")
-    corner = kit.corner_by_name("slow_cold")
+def test_gains_at_slow_cold_match_a_dc_sweep(tmp_path, slow_cold):
+    predicted, corner = slow_cold
     cm, step = predicted["latch_cm_v"], 0.5e-3
     deck = "\n".join([
         "* col_disc_amp open-loop gains", kit.model_lines(corner), f".include {NETLIST}",
@@ -87,12 +85,7 @@ def test_gains_at_slow_cold_match_a_dc_sweep(tmp_path):
         f"let a0=(v(xamp.o1)-v(xamp.o2))/{2 * step}",
         "let a_latch=(v(l1)-v(l2))/(v(xamp.o1)-v(xamp.o2))",
         "print a0 a_latch", ".endc", ".end", ""])
-    output = ngspice.run(deck, tmp_path / "gain", "gain")
-    simulated = {}
-    for line in output.splitlines():
-        name, _, value = line.partition("=")
-        if value and name.strip() in {"a0", "a_latch"}:
-            simulated[name.strip()] = float(value)
+    simulated = printed(ngspice.run(deck, tmp_path / "gain", "gain"), ["a0", "a_latch"])
     # Each stage inverts from gate to its own drain
     assert simulated["a0"] == pytest.approx(-predicted["a0"], rel=0.1)
     assert simulated["a_latch"] == pytest.approx(-predicted["a_latch"], rel=0.1)

@@ -56,3 +56,7 @@ The tails sit at a lower VSD than the diode, so at slow_cold they copy about 11 
 ## How the predictions are checked
 
 `tests/test_sizing.py` simulates the generated netlist of `col_disc_amp` at slow_cold. With the loop closed, the operating point gives the common modes, both tail voltages and the supply current, which the test compares with the budget within 5 percent or 20 mV. With the loop open and 1 mV across the inputs, a DC run gives A0 and A_latch, compared within 10 percent together with their sign. In the run of this commit the simulated figures were within 1 percent of the budget. `tests/test_lut.py` compares table lookups with a direct operating point of one device within 2 percent, and the xhigh_po and MIM values with a direct simulation within 1 percent.
+
+## CI time
+
+`.ci/run` on a clean clone of commit e80111f, limited to two cores with `taskset -c 0,1` and an empty HOME, took 1 min 59 s on 2026-12-21. Of that, pytest took 39 s, the two venvs and the tables most of the rest, and `signoff run` about 10 s. The benches and the 40-sample offset rows are not in it yet.
