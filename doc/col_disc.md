@@ -59,4 +59,4 @@ The tails sit at a lower VSD than the diode, so at slow_cold they copy about 11 
 
 ## CI time
 
-`.ci/run` on a clean clone of commit e80111f, limited to two cores with `taskset -c 0,1` and an empty HOME, took 1 min 59 s on 2026-12-21. Of that, pytest took 39 s, the two venvs and the tables most of the rest, and `signoff run` about 10 s. The benches and the 40-sample offset rows are not in it yet.
+`.ci/run` on a clean clone of commit 52be9ad, limited to two cores with `taskset -c 0,1` and an empty HOME, took 2 min 37 s on 2026-12-21 (an earlier commit with the same build took 1 min 59 s). Of that, pytest took 47 s, the two venvs and the tables most of the rest, and `signoff run` about 10 s. The benches and the 40-sample offset rows are not in it yet.
