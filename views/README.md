@@ -1,0 +1,1 @@
+xschem symbols, behavioural Verilog and committed LEF of the blocks. None is written yet.
