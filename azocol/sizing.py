@@ -151,7 +151,7 @@ def size(targets: Targets, tables: dict, passives: dict) -> dict:
     }
 
 
-def pair_stage(table, fet: dict, current: float, load: float, vdd: float, gate: float):
+def pair_stage(table, fet: dict, current: float, load: float, gate: float):
     """Source voltage, gain and gm of a pfet pair side with its n-well at the source."""
     per_um, finger = current / fet["w"], fet["w"] / fet["nf"]
     output = current * load
@@ -179,16 +179,15 @@ def budget(corner: kit.Corner, cells: dict, targets: Targets, tables: dict, pass
     r_pre, r_latch = rc.resistance(amp["pre_load"]["l"]), rc.resistance(amp["latch_load"]["l"])
 
     # The tails sit at a lower VSD than the diode, so they copy a little less than the unit ratio
+    reference = table_p.at(bias_l, diode_vsg, diode_vsg, 0.0, finger)["id"][0]
     copy = {"pre": 1.0, "latch": 1.0}
     for _ in range(4):
         i_pre = unit * amp["pre_tail"]["nf"] * copy["pre"]
         i_latch = unit * amp["latch_tail"]["nf"] * copy["latch"]
         pre_cm, latch_cm = i_pre / 2 * r_pre, i_latch / 2 * r_latch
-        pre_source, a0, gm_pre, vsg_pre = pair_stage(table_p, amp["pre_pair"], i_pre / 2, r_pre, corner.vdd,
-                                                     latch_cm)
+        pre_source, a0, gm_pre, vsg_pre = pair_stage(table_p, amp["pre_pair"], i_pre / 2, r_pre, latch_cm)
         latch_source, a_latch, gm_latch, vsg_latch = pair_stage(table_p, amp["latch_pair"], i_latch / 2, r_latch,
-                                                                corner.vdd, pre_cm)
-        reference = table_p.at(bias_l, diode_vsg, diode_vsg, 0.0, finger)["id"][0]
+                                                                pre_cm)
         for name, source in (("pre", pre_source), ("latch", latch_source)):
             vsd = min(max(corner.vdd - source, 0.0), 1.25)
             copy[name] = table_p.at(bias_l, diode_vsg, vsd, 0.0, finger)["id"][0] / reference
