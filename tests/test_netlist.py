@@ -44,7 +44,7 @@ def test_committed_path_is_hdl21():
     assert netlist.netlist_path() == "hdl21"
 
 
-def test_generated_netlists_use_kit_devices_once_each():
+def test_generated_netlists_use_kit_devices_without_multipliers():
     for cell in netlist.BLOCKS["col_disc"]:
         text = (NETLISTS / f"{cell}.spice").read_text()
         devices = re.findall(r"^\+ (sky130_fd_pr__\w+)", text, flags=re.M)

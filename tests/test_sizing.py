@@ -73,7 +73,7 @@ def test_budget_at_slow_cold_matches_operating_point(tmp_path, slow_cold):
     assert simulated["supply"] == pytest.approx(predicted["supply_ua"], rel=0.05)
 
 
-def test_gains_at_slow_cold_match_a_dc_sweep(tmp_path, slow_cold):
+def test_gains_at_slow_cold_match_an_operating_point(tmp_path, slow_cold):
     predicted, corner = slow_cold
     cm, step = predicted["latch_cm_v"], 0.5e-3
     deck = "\n".join([
