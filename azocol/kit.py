@@ -9,9 +9,10 @@ ROOT = Path(__file__).resolve().parent.parent
 KIT = "sky130"
 LIMITS = ROOT / "signoff" / "col_disc.limits.toml"
 
+# Length bin edges of the kit's models over the range we tabulate, in um
 DEVICES = {
-    "nfet_01v8_lvt": {"polarity": "n", "lengths": [0.15, 0.18, 0.25, 0.35, 0.5, 0.75, 1.0, 1.5, 2.0]},
-    "pfet_01v8_lvt": {"polarity": "p", "lengths": [0.35, 0.5, 0.75, 1.0, 1.5, 2.0]},
+    "nfet_01v8_lvt": {"polarity": "n", "bins": [0.15, 0.18, 0.25, 0.5, 1.0, 2.0]},
+    "pfet_01v8_lvt": {"polarity": "p", "bins": [0.35, 0.5, 1.0, 1.5, 2.0]},
 }
 
 
@@ -65,8 +66,16 @@ def load_corners(limits: Path = LIMITS) -> list[Corner]:
     return corners
 
 
+# Crossings of the specification's ranges that no locked corner holds, checked by the sizing as well
+CROSSINGS = [
+    Corner("fast_hot", "ff", 1.14, 85.0, "low", "low"),
+    Corner("slow_cold_low_rc", "ss", 1.14, -40.0, "low", "low"),
+    Corner("fast_cold_high_rc", "ff", 1.26, -40.0, "high", "high"),
+]
+
+
 def corner_by_name(name: str, limits: Path = LIMITS) -> Corner:
-    for corner in load_corners(limits):
+    for corner in load_corners(limits) + CROSSINGS:
         if corner.name == name:
             return corner
     raise KitError(f"no corner named {name!r} in {limits}")

@@ -6,7 +6,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
-from scipy.interpolate import RegularGridInterpolator
+from scipy.interpolate import CubicSpline
 
 from azocol import kit, ngspice
 
@@ -14,11 +14,16 @@ BUILD = kit.ROOT / "build" / "lut"
 # Finger widths: the kit's models are binned in W, so current density is not one number per L
 WIDTHS = np.array([0.5, 1.0, 2.0, 4.0])
 VGS = np.round(np.arange(0.0, 1.2751, 0.025), 4)
-VDS = np.round(np.arange(0.0, 1.2501, 0.05), 4)
+# Finer drain steps below 0.2 V, where the triode knee bends gds sharply
+VDS_SWEEPS = [(0.0, 0.175, 0.025), (0.2, 1.25, 0.05)]
+VDS = np.round(np.concatenate([np.arange(start, stop + 1e-6, step) for start, stop, step in VDS_SWEEPS]), 4)
 VSB = np.array([0.0, 0.1, 0.2, 0.3, 0.4])
 QUANTITIES = ["id", "gm", "gds", "gmbs", "vth", "cgg", "cgs", "cgd", "cdd"]
 # Interpolated on a log scale, since they span decades in weak inversion
 LOGARITHMIC = {"id", "gm", "gds", "gmbs"}
+# ngspice keeps a length up to about 1 nm above a bin edge in the shorter bin
+BIN_GUARD = 0.002
+COLUMNS_PER_BIN = 6
 RES_LENGTHS = (5.0, 20.0)
 MIM_SIDES = (10.0, 20.0)
 
@@ -35,10 +40,21 @@ def passives_path(corner: kit.Corner, folder: Path = BUILD) -> Path:
     return folder / f"passives_{corner.name}.json"
 
 
-def fet_deck(device: str, corner: kit.Corner) -> str:
-    polarity = kit.DEVICES[device]["polarity"]
-    sign = 1 if polarity == "n" else -1
-    lengths = kit.DEVICES[device]["lengths"]
+def length_columns(device: str) -> list[tuple[int, float]]:
+    """Bin index and length of every table column, the same number in each model bin."""
+    edges = kit.DEVICES[device]["bins"]
+    columns = []
+    for index, (low, high) in enumerate(zip(edges[:-1], edges[1:])):
+        start = low if index == 0 else low + BIN_GUARD
+        # Even steps in 1/L put more columns at the short end, where id bends most
+        points = 1.0 / np.linspace(1.0 / start, 1.0 / high, COLUMNS_PER_BIN)
+        points[1:-1] = np.round(points[1:-1] / 0.005) * 0.005
+        columns += [(index, round(float(point), 4)) for point in points]
+    return columns
+
+
+def fet_deck(device: str, corner: kit.Corner, lengths: list[float]) -> str:
+    sign = 1 if kit.DEVICES[device]["polarity"] == "n" else -1
     lines = [f"* {device} lookup table at {corner.process} {corner.temp:g} C", kit.model_lines(corner),
              "vg g 0 0", "vd d 0 0", "vb b 0 0"]
     index = 0
@@ -48,16 +64,20 @@ def fet_deck(device: str, corner: kit.Corner) -> str:
             index += 1
     lines.append(".control")
     vectors = []
+    # One save line per device, since ngspice drops a save list of more than about a thousand vectors
+    # and then prints the last operating point in every row
     for index in range(len(WIDTHS) * len(lengths)):
-        for quantity in QUANTITIES:
-            vectors.append(f"@m.x{index}.msky130_fd_pr__{device}[{quantity}]")
-    lines.append("save " + " ".join(vectors))
+        names = [f"@m.x{index}.msky130_fd_pr__{device}[{quantity}]" for quantity in QUANTITIES]
+        lines.append("save " + " ".join(names))
+        vectors += names
     lines.append("set wr_singlescale")
-    step_vds, step_vgs = VDS[1] - VDS[0], VGS[1] - VGS[0]
+    step_vgs = VGS[1] - VGS[0]
     for number, vsb in enumerate(VSB):
         lines.append(f"alter vb dc = {-sign * vsb:g}")
-        lines.append(f"dc vd 0 {sign * VDS[-1]:g} {sign * step_vds:g} vg 0 {sign * VGS[-1]:g} {sign * step_vgs:g}")
-        lines.append(f"wrdata table_{number}.txt " + " ".join(vectors))
+        for part, (start, stop, step) in enumerate(VDS_SWEEPS):
+            lines.append(f"dc vd {sign * start:g} {sign * stop:g} {sign * step:g} "
+                         f"vg 0 {sign * VGS[-1]:g} {sign * step_vgs:g}")
+            lines.append(f"wrdata table_{number}_{part}.txt " + " ".join(vectors))
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -71,30 +91,48 @@ def read_columns(path: Path, columns: int) -> np.ndarray:
     return data[:, 1:]
 
 
+def check_sweeps(current: np.ndarray, name: str) -> None:
+    """Refuse sweeps whose drain current hardly rises from the lowest to the highest VGS at the top VDS."""
+    rise = current[..., -1, -1] / np.maximum(current[..., 0, -1], 1e-30)
+    if np.any(rise < 100.0):
+        raise TableError(f"{name}: id hardly rises from VGS {VGS[0]:g} to {VGS[-1]:g} V in "
+                         f"{np.count_nonzero(rise < 100.0)} sweeps, so ngspice did not record them")
+
+
 def build_fet(device: str, corner: kit.Corner, folder: Path = BUILD) -> Path:
     run_folder = folder / "run" / f"{device}_{corner.name}"
-    ngspice.run(fet_deck(device, corner), run_folder, "table")
-    lengths = kit.DEVICES[device]["lengths"]
+    columns = length_columns(device)
+    lengths = [length for _, length in columns]
+    ngspice.run(fet_deck(device, corner, lengths), run_folder, "table")
     shape = (len(WIDTHS), len(lengths), len(VSB), len(VGS), len(VDS))
     tables = {quantity: np.zeros(shape) for quantity in QUANTITIES}
+    instances = len(WIDTHS) * len(lengths)
     for number in range(len(VSB)):
-        data = read_columns(run_folder / f"table_{number}.txt", len(WIDTHS) * len(lengths) * len(QUANTITIES))
-        if data.shape[0] != len(VGS) * len(VDS):
-            raise TableError(f"{device} {corner.name}: {data.shape[0]} points, expected {len(VGS) * len(VDS)}")
-        for index in range(len(WIDTHS) * len(lengths)):
+        parts = []
+        for part, (start, stop, step) in enumerate(VDS_SWEEPS):
+            data = read_columns(run_folder / f"table_{number}_{part}.txt", instances * len(QUANTITIES))
+            points = len(np.arange(start, stop + 1e-6, step))
+            if data.shape[0] != len(VGS) * points:
+                raise TableError(f"{device} {corner.name}: {data.shape[0]} points, expected {len(VGS) * points}")
+            # The drain sweep is the inner loop
+            parts.append(data.reshape(len(VGS), points, -1))
+        data = np.concatenate(parts, axis=1)
+        for index in range(instances):
             width, length = divmod(index, len(lengths))
             for position, quantity in enumerate(QUANTITIES):
-                column = data[:, index * len(QUANTITIES) + position]
-                # The drain sweep is the inner loop
-                tables[quantity][width, length, number] = column.reshape(len(VGS), len(VDS))
+                tables[quantity][width, length, number] = data[:, :, index * len(QUANTITIES) + position]
     # Magnitudes, per um of width; transcapacitances come as -dQ/dV
     for quantity in QUANTITIES:
         tables[quantity] = np.abs(tables[quantity])
+    check_sweeps(tables["id"], f"{device} {corner.name}")
+    for quantity in QUANTITIES:
         if quantity != "vth":
             tables[quantity] /= WIDTHS[:, None, None, None, None]
+        tables[quantity] = tables[quantity].astype(np.float32)
     path = table_path(device, corner, folder)
     np.savez_compressed(path, device=device, corner=corner.name, process=corner.process, temp=corner.temp,
-                        w=WIDTHS, l=np.array(lengths), vsb=VSB, vgs=VGS, vds=VDS, **tables)
+                        w=WIDTHS, l=np.array(lengths), l_bin=np.array([index for index, _ in columns]),
+                        bins=np.array(kit.DEVICES[device]["bins"]), vsb=VSB, vgs=VGS, vds=VDS, **tables)
     return path
 
 
@@ -138,7 +176,11 @@ def build_passives(corner: kit.Corner, folder: Path = BUILD) -> Path:
 
 def build(corners: list[kit.Corner], folder: Path = BUILD) -> list[Path]:
     folder.mkdir(parents=True, exist_ok=True)
-    jobs = [("fet", device, corner) for corner in corners for device in kit.DEVICES]
+    # Device tables go by process and temperature, so corners that differ only in supply or passives share one
+    shared = {}
+    for corner in corners:
+        shared.setdefault((corner.process, corner.temp), corner)
+    jobs = [("fet", device, corner) for corner in shared.values() for device in kit.DEVICES]
     jobs += [("passives", None, corner) for corner in corners]
 
     def one(job):
@@ -183,6 +225,11 @@ def load_passives(corner: kit.Corner, folder: Path = BUILD) -> Passives:
         raise TableError(f"{path} is not a passives table: {error}") from error
 
 
+def spline_weights(axis: np.ndarray, value: float) -> np.ndarray:
+    """Weights of the axis points in a not-a-knot cubic spline through them, at one value."""
+    return CubicSpline(axis, np.eye(len(axis)))(value)
+
+
 class Table:
     """One device at one process and temperature, per um of width of a finger of width w."""
 
@@ -194,31 +241,49 @@ class Table:
                 self.device = str(data["device"])
                 self.widths = data["w"]
                 self.lengths = data["l"]
+                self.length_bins = data["l_bin"]
+                self.bins = data["bins"]
                 self.vsb = data["vsb"]
                 self.vgs = data["vgs"]
                 self.vds = data["vds"]
                 arrays = {quantity: data[quantity] for quantity in QUANTITIES}
         except (OSError, ValueError, KeyError, EOFError, zipfile.BadZipFile) as error:
             raise TableError(f"{path} is not a lookup table: {error}") from error
-        axes = (self.widths, self.lengths, self.vsb, self.vgs, self.vds)
-        expected = tuple(len(axis) for axis in axes)
-        self.interpolators = {}
+        expected = tuple(len(axis) for axis in (self.widths, self.lengths, self.vsb, self.vgs, self.vds))
+        if len(self.length_bins) != len(self.lengths) or set(self.length_bins) != set(range(len(self.bins) - 1)):
+            raise TableError(f"{path}: the length columns do not match the bin edges {list(self.bins)}")
+        self.values = {}
         for quantity, values in arrays.items():
             if values.shape != expected or not np.all(np.isfinite(values)):
                 raise TableError(f"{path}: {quantity} has shape {values.shape} or values that are not finite")
             if quantity in LOGARITHMIC:
                 values = np.log(np.maximum(values, 1e-30))
-            self.interpolators[quantity] = RegularGridInterpolator(axes, values)
+            self.values[quantity] = values.astype(np.float32)
 
     def at(self, length: float, vgs, vds: float, vsb: float = 0.0, width: float = 2.0) -> dict:
-        self._check(length, vds, vsb, width)
         vgs = np.atleast_1d(np.asarray(vgs, dtype=float))
-        points = np.column_stack([np.full_like(vgs, width), np.full_like(vgs, length), np.full_like(vgs, vsb), vgs,
-                                  np.full_like(vgs, vds)])
+        self._check(length, vgs, vds, vsb, width)
+        row = int(np.argmin(np.abs(self.widths - width)))
+        columns = self._columns(length)
+        # Cubic in 1/L within one model bin, never across a bin edge
+        inverse = 1.0 / self.lengths[columns]
+        along_length = spline_weights(inverse[::-1], 1.0 / length)[::-1]
+        along_vsb = spline_weights(self.vsb, vsb)
         result = {}
-        for quantity, interpolator in self.interpolators.items():
-            values = interpolator(points)
-            result[quantity] = np.exp(values) if quantity in LOGARITHMIC else values
+        for quantity in QUANTITIES:
+            block = self.values[quantity][row, columns]
+            plane = np.tensordot(along_vsb, np.tensordot(along_length, block, axes=1), axes=1)
+            if quantity in LOGARITHMIC:
+                # id, gm and gmbs vanish at VDS = 0, so the log spline starts at the first step
+                if vds == 0.0 and quantity != "gds":
+                    result[quantity] = np.zeros_like(vgs)
+                    continue
+                start = 0 if quantity == "gds" else 1
+            else:
+                start = 0
+            line = plane[:, start:] @ spline_weights(self.vds[start:], vds)
+            curve = CubicSpline(self.vgs, line)(vgs)
+            result[quantity] = np.exp(curve) if quantity in LOGARITHMIC else curve
         return result
 
     def vgs_for(self, gm_id: float, length: float, vds: float, vsb: float = 0.0, width: float = 2.0) -> float:
@@ -235,10 +300,11 @@ class Table:
 
     def vgs_for_current(self, id_per_um: float, length: float, vds: float, vsb: float = 0.0,
                         width: float = 2.0) -> float:
-        values = self.at(length, self.vgs, vds, vsb, width)["id"]
-        if not values[1] <= id_per_um <= values[-1]:
+        grid = np.linspace(self.vgs[1], self.vgs[-1], 2001)
+        values = self.at(length, grid, vds, vsb, width)["id"]
+        if not values[0] <= id_per_um <= values[-1]:
             raise TableError(f"{id_per_um:.3g} A/um out of reach for {self.device} at L {length}")
-        return float(np.interp(np.log(id_per_um), np.log(values[1:]), self.vgs[1:]))
+        return float(np.interp(np.log(id_per_um), np.log(values), grid))
 
     def lookup(self, quantity: str, gm_id: float, length: float, vds: float, vsb: float = 0.0,
                width: float = 2.0) -> float:
@@ -251,14 +317,109 @@ class Table:
             raise TableError(f"no quantity {quantity}")
         return float(values[quantity][0])
 
-    def _check(self, length, vds, vsb, width):
-        for name, value, axis in (("L", length, self.lengths), ("VDS", vds, self.vds), ("VSB", vsb, self.vsb),
-                                  ("W", width, self.widths)):
-            if not axis[0] <= value <= axis[-1]:
-                raise TableError(f"{name} {value} outside the table ({axis[0]} to {axis[-1]}) of {self.device}")
+    def _columns(self, length: float) -> np.ndarray:
+        edges = self.bins
+        index = int(np.searchsorted(edges, length - 1e-9)) - 1
+        index = min(max(index, 0), len(edges) - 2)
+        if index > 0 and length < edges[index] + BIN_GUARD - 1e-9:
+            raise TableError(f"L {length} lies within {BIN_GUARD * 1e3:g} nm above the model bin edge at "
+                             f"{edges[index]:g} um of {self.device}, where the table has no column; "
+                             f"use {edges[index]:g} or from {edges[index] + BIN_GUARD:g}")
+        return np.flatnonzero(self.length_bins == index)
+
+    def _check(self, length, vgs, vds, vsb, width):
+        for name, value, low, high in (("L", length, self.lengths[0], self.lengths[-1]),
+                                       ("VGS", vgs.min(), self.vgs[0], self.vgs[-1]),
+                                       ("VGS", vgs.max(), self.vgs[0], self.vgs[-1]),
+                                       ("VDS", vds, self.vds[0], self.vds[-1]),
+                                       ("VSB", vsb, self.vsb[0], self.vsb[-1])):
+            if not low - 1e-9 <= value <= high + 1e-9:
+                raise TableError(f"{name} {value} outside the table ({low:g} to {high:g}) of {self.device}")
+        if 0.0 < vds < self.vds[1]:
+            raise TableError(f"VDS {vds} lies between 0 and the first drain step {self.vds[1]:g} V of "
+                             f"{self.device}, where the table only serves 0 V")
+        if not np.any(np.abs(self.widths - width) < 1e-6):
+            raise TableError(f"finger width {width} is not in the table of {self.device} "
+                             f"({', '.join(f'{value:g}' for value in self.widths)} um); the models are binned in W")
 
 
 def load(device: str, corner: kit.Corner, folder: Path = BUILD) -> Table:
     if device not in kit.DEVICES:
         raise TableError(f"no device {device}")
     return Table(table_path(device, corner, folder))
+
+
+def operating_points(device: str, corner: kit.Corner, points: list, folder: Path) -> list[dict]:
+    """id, gm and gds of a direct operating point for each (width, length, VGS, VDS, VSB), per device."""
+    sign = 1 if kit.DEVICES[device]["polarity"] == "n" else -1
+    lines = [f"* {device} operating points", kit.model_lines(corner)]
+    for index, (width, length, vgs, vds, vsb) in enumerate(points):
+        lines += [f"vg{index} g{index} 0 {sign * vgs}", f"vd{index} d{index} 0 {sign * vds}",
+                  f"vb{index} b{index} 0 {-sign * vsb}",
+                  f"x{index} d{index} g{index} 0 b{index} sky130_fd_pr__{device} w={width} l={length} nf=1"]
+    lines += [".control", "op"]
+    names = []
+    for index in range(len(points)):
+        for quantity in ("id", "gm", "gds"):
+            names.append(f"{quantity}{index}")
+            lines.append(f"let {names[-1]}=abs(@m.x{index}.msky130_fd_pr__{device}[{quantity}])")
+    lines += [f"print {name}" for name in names] + [".endc", ".end", ""]
+    values = ngspice.printed(ngspice.run("\n".join(lines), folder, "op"), names)
+    return [{quantity: values[f"{quantity}{index}"] for quantity in ("id", "gm", "gds")}
+            for index in range(len(points))]
+
+
+def lookup_errors(table: Table, points: list, simulated: list[dict]) -> list[dict]:
+    """Relative error of each lookup against its operating point; at VDS = 0 only gds is compared."""
+    rows = []
+    for (width, length, vgs, vds, vsb), direct in zip(points, simulated):
+        expected = table.at(length, vgs, vds, vsb, width)
+        for quantity in ("gds",) if vds == 0.0 else ("id", "gm", "gds"):
+            rows.append({"device": table.device, "w": width, "l": length, "vgs": vgs, "vds": vds, "vsb": vsb,
+                         "quantity": quantity, "error": float(expected[quantity][0] * width / direct[quantity] - 1)})
+    return rows
+
+
+def score(corners: list[kit.Corner], count: int, seed: int, folder: Path) -> list[dict]:
+    """Lookups at random lengths and biases against direct operating points, per device and table."""
+    rng = np.random.default_rng(seed)
+    shared = {}
+    for corner in corners:
+        shared.setdefault((corner.process, corner.temp), corner)
+    jobs = []
+    for corner in shared.values():
+        for device in kit.DEVICES:
+            table = load(device, corner)
+            points = []
+            while len(points) < count:
+                length = round(float(rng.uniform(table.lengths[0], table.lengths[-1])), 4)
+                try:
+                    table._columns(length)
+                except TableError:
+                    continue
+                points.append((float(rng.choice(table.widths)), length, round(float(rng.uniform(0.0, 1.2)), 4),
+                               round(float(rng.uniform(table.vds[1], 1.2)), 4), round(float(rng.uniform(0.0, 0.4)), 4)))
+            jobs.append((device, corner, table, points))
+
+    def one(job):
+        device, corner, table, points = job
+        simulated = operating_points(device, corner, points, folder / f"{device}_{corner.name}")
+        return [dict(row, corner=corner.name) for row in lookup_errors(table, points, simulated)]
+
+    return [row for rows in ngspice.run_all(jobs, one) for row in rows]
+
+
+def score_table(rows: list[dict]) -> str:
+    lines = ["| Quantity | Points | Median error (%) | 90th percentile (%) | Largest error (%) | Where |",
+             "| --- | --- | --- | --- | --- | --- |"]
+    for quantity in ("id", "gm", "gds"):
+        chosen = [row for row in rows if row["quantity"] == quantity]
+        if not chosen:
+            raise TableError(f"no {quantity} in the score")
+        errors = np.abs([row["error"] for row in chosen])
+        worst = chosen[int(np.argmax(errors))]
+        where = (f"{worst['device']} {worst['corner']} W {worst['w']:g} L {worst['l']:g} VGS {worst['vgs']:g} "
+                 f"VDS {worst['vds']:g} VSB {worst['vsb']:g}")
+        lines.append(f"| {quantity} | {len(chosen)} | {np.median(errors) * 100:.2f} | "
+                     f"{np.percentile(errors, 90) * 100:.2f} | {errors.max() * 100:.2f} | {where} |")
+    return "\n".join(lines) + "\n"

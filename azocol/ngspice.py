@@ -34,6 +34,22 @@ def run(deck: str, folder: Path, name: str = "run") -> str:
     return output
 
 
+def printed(output: str, names) -> dict:
+    """Values of print lines 'name = value' for the given names; a missing or garbled one raises."""
+    values = {}
+    for line in output.splitlines():
+        name, _, value = line.partition("=")
+        if value and name.strip() in names:
+            try:
+                values[name.strip()] = float(value)
+            except ValueError as error:
+                raise SimulationError(f"ngspice printed {line.strip()!r}, which is not a number") from error
+    missing = set(names) - set(values)
+    if missing:
+        raise SimulationError(f"ngspice printed no {sorted(missing)}")
+    return values
+
+
 def run_all(jobs: list, function) -> list:
     with ThreadPoolExecutor(max_workers=workers()) as pool:
         return list(pool.map(function, jobs))

@@ -14,3 +14,13 @@ def test_good_deck_runs_in_its_own_folder(tmp_path):
     output = ngspice.run(deck, tmp_path / "good", "good")
     assert "v(b) = 7.5" in output
     assert (tmp_path / "good" / ".spiceinit").read_text() == "set num_threads=1\n"
+
+
+def test_printed_values_are_read():
+    assert ngspice.printed("a0 = -3.81\nnoise\nsupply = 9.94e+00\n", ["a0", "supply"]) == {"a0": -3.81, "supply": 9.94}
+
+
+@pytest.mark.parametrize("output", ["a0 = -3.81\n", "a0 = -3.81\nsupply = nine\n", ""])
+def test_missing_or_garbled_print_fails(output):
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.printed(output, ["a0", "supply"])

@@ -1,1 +1,1 @@
-Inputs written for the tests. The current tests write theirs into pytest's temporary folders.
+Inputs written for the tests. `lut_points.toml` holds the off-grid lengths and biases at which `tests/test_lut.py` compares table lookups with direct operating points.
