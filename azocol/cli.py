@@ -1,13 +1,16 @@
-"""Command line: azocol lut | size CELL | netlist CELL."""
+"""Command line: azocol lut | size CELL | netlist CELL | sim STUDY."""
 
 import argparse
+import json
 import sys
 
-from azocol import kit, lut, ngspice
+from azocol import kit, loop, lut, ngspice, sizing
+
+SIM = kit.ROOT / "build" / "sim"
 
 
 def command_lut(args) -> int:
-    corners = kit.load_corners()
+    corners = kit.load_corners() + kit.CROSSINGS
     if args.corner:
         corners = [corner for corner in corners if corner.name in args.corner]
     for path in lut.build(corners):
@@ -16,13 +19,31 @@ def command_lut(args) -> int:
 
 
 def command_size(args) -> int:
-    from azocol import sizing
     return sizing.main(args.cell)
 
 
 def command_netlist(args) -> int:
     from azocol import netlist
     return netlist.main(args.cell)
+
+
+def command_sim(args) -> int:
+    folder = SIM / (args.study + ("_extracted" if args.extracted else ""))
+    if args.study == "lookup":
+        rows = lut.score(kit.load_corners() + kit.CROSSINGS, args.count, args.seed, folder)
+        table = lut.score_table(rows)
+    else:
+        path = sizing.BUILD / "col_disc.json"
+        if not path.is_file():
+            raise kit.KitError("no sizing result; run azocol size col_disc")
+        # The extracted cells are the ones that signoff's pex step leaves behind
+        source = kit.ROOT / "build" / ("signoff/col_disc/netlists" if args.extracted else "netlist")
+        rows = loop.study(json.loads(path.read_text()), folder, source / "col_disc_amp.spice",
+                          source / "col_disc_cin.spice")
+        table = loop.study_table(rows)
+    (folder / "report.md").write_text(table)
+    print(table, end="")
+    return 0
 
 
 def main(argv=None) -> int:
@@ -37,9 +58,15 @@ def main(argv=None) -> int:
     netlist = commands.add_parser("netlist", help="write a cell's netlist")
     netlist.add_argument("cell")
     netlist.set_defaults(function=command_netlist)
+    sim = commands.add_parser("sim", help="run a design study outside signoff")
+    sim.add_argument("study", choices=["loop_gain", "lookup"])
+    sim.add_argument("--extracted", action="store_true", help="loop_gain on the cells that signoff extracted")
+    sim.add_argument("--count", type=int, default=120, help="lookup points per device and table")
+    sim.add_argument("--seed", type=int, default=1)
+    sim.set_defaults(function=command_sim)
     args = parser.parse_args(argv)
     try:
         return args.function(args)
-    except (kit.KitError, lut.TableError, ngspice.SimulationError) as error:
+    except (kit.KitError, lut.TableError, ngspice.SimulationError, sizing.SizingError, loop.LoopError) as error:
         print(f"azocol: {error}", file=sys.stderr)
         return 1

@@ -11,24 +11,28 @@ BUILD = kit.ROOT / "build" / "sizing"
 NFET, PFET = "nfet_01v8_lvt", "pfet_01v8_lvt"
 
 
+class SizingError(ValueError):
+    pass
+
+
 @dataclass
 class Targets:
     """Design choices of the first pass; currents at tt, where ibias is 1 uA. Finger widths are table widths."""
 
     ibias: float = 1.0e-6
-    pre_ratio: int = 5
+    pre_ratio: int = 6
     latch_ratio: int = 3
     tail_length: float = 1.0
     tail_gm_id: float = 10.0
     tail_finger: float = 1.0
-    pre_length: float = 0.5
+    pre_length: float = 1.0
     pre_gm_id: float = 16.0
     pre_finger: float = 4.0
-    pre_swing: float = 0.22
-    latch_length: float = 0.5
+    pre_swing: float = 0.26
+    latch_length: float = 0.75
     latch_gm_id: float = 16.0
     latch_finger: float = 4.0
-    latch_swing: float = 0.28
+    latch_swing: float = 0.26
     cross_finger: float = 2.0
     cross_length: float = 1.0
     switch_length: float = 0.15
@@ -38,6 +42,7 @@ class Targets:
     load_switch_fraction: float = 0.01
     cin: float = 300e-15
     segment_max: float = 12.0
+    loop_gain_min: float = 10.0
 
 
 @dataclass
@@ -57,10 +62,10 @@ class Fet:
 def worst(values: dict, lowest: bool = True):
     """Name and value of the least (or greatest) entry."""
     if not values:
-        raise ValueError("no values to pick from")
+        raise SizingError("no values to pick from")
     for name, value in values.items():
         if value is None or math.isnan(value):
-            raise ValueError(f"no value for {name}")
+            raise SizingError(f"no value for {name}")
     pick = min if lowest else max
     name = pick(values, key=values.get)
     return name, values[name]
@@ -93,11 +98,11 @@ def check_sizes(cells: dict) -> None:
         fet = cells["col_disc_amp"][name]
         finger = fet["w"] / fet["nf"]
         if fet["l"] < MINIMUM_LENGTH[polarity] - 1e-9:
-            raise ValueError(f"{name}: L {fet['l']} is under the {polarity} minimum of {MINIMUM_LENGTH[polarity]}")
+            raise SizingError(f"{name}: L {fet['l']} is under the {polarity} minimum of {MINIMUM_LENGTH[polarity]}")
         if finger < MINIMUM_FINGER - 1e-9:
-            raise ValueError(f"{name}: finger width {finger:.3f} is under {MINIMUM_FINGER}")
+            raise SizingError(f"{name}: finger width {finger:.3f} is under {MINIMUM_FINGER}")
         if abs(finger * 100 - round(finger * 100)) > 1e-6:
-            raise ValueError(f"{name}: finger width {finger} is off the 10 nm grid")
+            raise SizingError(f"{name}: finger width {finger} is off the 10 nm grid")
 
 
 def size(targets: Targets, tables: dict, passives: dict) -> dict:
@@ -109,7 +114,7 @@ def size(targets: Targets, tables: dict, passives: dict) -> dict:
     # mirror of unit fingers, two for the diode
     unit = by_current(table_p, t.ibias / 2, t.tail_gm_id, t.tail_length, t.tail_finger, 0.4)
     if unit.nf != 1:
-        raise ValueError(f"the bias unit needs {unit.nf} fingers; pick a wider tail finger")
+        raise SizingError(f"the bias unit needs {unit.nf} fingers; pick a wider tail finger")
     bias = Fet(2 * t.tail_finger, t.tail_length, 2)
     pre_tail = Fet(2 * t.pre_ratio * t.tail_finger, t.tail_length, 2 * t.pre_ratio)
     latch_tail = Fet(2 * t.latch_ratio * t.tail_finger, t.tail_length, 2 * t.latch_ratio)
@@ -250,9 +255,16 @@ def sizes_tcl(cells: dict) -> str:
     return "\n".join(lines) + "\n"
 
 
+def check_budget(budgets: list[dict], targets: Targets) -> None:
+    """Refuse a sizing whose loop gain falls under the design minimum at any corner or crossing."""
+    corner, value = worst({entry["corner"]: entry["loop_gain"] for entry in budgets}, lowest=True)
+    if value < targets.loop_gain_min:
+        raise SizingError(f"loop gain {value:.2f} at {corner} is under the design minimum of {targets.loop_gain_min:g}")
+
+
 def run(targets: Targets | None = None, folder: Path = BUILD) -> dict:
     targets = targets or Targets()
-    corners = kit.load_corners()
+    corners = kit.load_corners() + kit.CROSSINGS
     tables = {(corner.name, device): lut.load(device, corner) for corner in corners for device in (NFET, PFET)}
     passives = {corner.name: lut.load_passives(corner) for corner in corners}
     if "tt" not in passives or "slow_cold" not in passives:
@@ -260,14 +272,18 @@ def run(targets: Targets | None = None, folder: Path = BUILD) -> dict:
     cells = size(targets, tables, passives)
     check_sizes(cells)
     budgets = [budget(corner, cells, targets, tables, passives) for corner in corners]
+    check_budget(budgets, targets)
     headroom = {entry["corner"]: min(entry["pre_tail_vsd_v"], entry["latch_tail_vsd_v"]) for entry in budgets}
     switch = {entry["corner"]: entry["az_switch_kohm"] for entry in budgets}
+    loop = {entry["corner"]: entry["loop_gain"] for entry in budgets}
     result = {
         "cell": "col_disc",
         "generator": "azocol size col_disc",
         "cells": cells,
+        "crossings": [corner.name for corner in kit.CROSSINGS],
         "budget": budgets,
-        "worst": {"headroom": worst(headroom, lowest=True), "az_switch": worst(switch, lowest=False)},
+        "worst": {"headroom": worst(headroom, lowest=True), "az_switch": worst(switch, lowest=False),
+                  "loop_gain": worst(loop, lowest=True)},
     }
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "col_disc.json").write_text(json.dumps(result, indent=1) + "\n")
@@ -281,6 +297,7 @@ def main(cell: str) -> int:
         raise kit.KitError(f"no sizing for cell {cell!r}")
     result = run()
     print(budget_table(result["budget"]), end="")
+    print(f"crossings, which no locked corner holds: {', '.join(result['crossings'])}")
     for name, (corner, value) in result["worst"].items():
         print(f"worst {name}: {corner} ({value:.3f})")
     return 0

@@ -4,7 +4,6 @@ import math
 import pytest
 
 from azocol import kit, ngspice, sizing
-from conftest import printed
 
 SIZING = kit.ROOT / "build" / "sizing" / "col_disc.json"
 NETLIST = kit.ROOT / "build" / "netlist" / "col_disc_amp.spice"
@@ -63,7 +62,7 @@ def test_budget_at_slow_cold_matches_operating_point(tmp_path, slow_cold):
         f"let latch_tail={corner.vdd}-v(xamp.sl)", "let supply=-i(vdd)*1e6",
         "print latch_cm latch_split pre_cm pre_tail latch_tail supply", ".endc", ".end", ""])
     output = ngspice.run(deck, tmp_path / "op", "op")
-    simulated = printed(output, ["latch_cm", "latch_split", "pre_cm", "pre_tail", "latch_tail", "supply"])
+    simulated = ngspice.printed(output, ["latch_cm", "latch_split", "pre_cm", "pre_tail", "latch_tail", "supply"])
     # Negative feedback holds both latch nodes together, a swapped sense latches them apart
     assert simulated["latch_split"] < 0.005
     assert simulated["latch_cm"] == pytest.approx(predicted["latch_cm_v"], rel=0.05)
@@ -85,7 +84,7 @@ def test_gains_at_slow_cold_match_an_operating_point(tmp_path, slow_cold):
         f"let a0=(v(xamp.o1)-v(xamp.o2))/{2 * step}",
         "let a_latch=(v(l1)-v(l2))/(v(xamp.o1)-v(xamp.o2))",
         "print a0 a_latch", ".endc", ".end", ""])
-    simulated = printed(ngspice.run(deck, tmp_path / "gain", "gain"), ["a0", "a_latch"])
+    simulated = ngspice.printed(ngspice.run(deck, tmp_path / "gain", "gain"), ["a0", "a_latch"])
     # Each stage inverts from gate to its own drain
     assert simulated["a0"] == pytest.approx(-predicted["a0"], rel=0.1)
     assert simulated["a_latch"] == pytest.approx(-predicted["a_latch"], rel=0.1)
@@ -110,3 +109,24 @@ def test_sizes_just_past_a_limit_are_refused(changes, message):
 
 def test_sizes_at_the_limits_pass():
     sizing.check_sizes(sized_cells(pre_pair={"w": 0.84, "l": 0.35, "nf": 2}, az_switch={"w": 0.42, "l": 0.15, "nf": 1}))
+
+
+def loop_budgets(**gains):
+    return [{"corner": corner, "loop_gain": gain} for corner, gain in gains.items()]
+
+
+@pytest.mark.parametrize("budgets", [loop_budgets(tt=13.7, fast_hot=9.99), loop_budgets(fast_hot=9.99, tt=13.7)])
+def test_loop_gain_just_under_the_minimum_is_refused(budgets):
+    with pytest.raises(sizing.SizingError, match="9.99 at fast_hot"):
+        sizing.check_budget(budgets, sizing.Targets())
+
+
+def test_loop_gain_at_the_minimum_passes():
+    sizing.check_budget(loop_budgets(tt=13.7, fast_hot=10.0), sizing.Targets())
+
+
+def test_sizing_covers_the_crossings():
+    result = json.loads(SIZING.read_text())
+    names = [entry["corner"] for entry in result["budget"]]
+    assert names == [corner.name for corner in kit.load_corners() + kit.CROSSINGS]
+    assert result["worst"]["loop_gain"][1] >= sizing.Targets().loop_gain_min
