@@ -1,7 +1,7 @@
 Design review of col_disc
 =========================
 
-The plan of the column discriminator was reviewed before design work began, and a second set of cases was added later. Each finding is kept here with its failing case, its fix and what covers it now. "Not built yet" means the part or bench that would show the case does not exist, and the matching row stays in ``signoff/pending``.
+The plan of the column discriminator was reviewed before design work began, and a second set of cases was added later. P1 and P2 came from probing the landed tool and sizing from outside its own tests (issue 8). Each finding is kept here with its failing case, its fix and what covers it now. "Not built yet" means the part or bench that would show the case does not exist, and the matching row stays in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -41,7 +41,7 @@ The plan of the column discriminator was reviewed before design work began, and 
      - Resistor spread and the cold corner raised the common mode and cut the tail headroom to about 0.15 V and the phase margin below 45 degrees.
      - moderate
      - ``ibias`` scales as 1/R, the pair n-wells are tied to their sources, no tail switch, and the tables hold the xhigh_po and MIM values per corner.
-     - ``tests/test_sizing.py`` compares the predicted common modes and tail voltages at slow_cold with an operating point of the generated netlist. ``tests/test_lut.py`` checks the resistor and capacitor per corner against a direct simulation. The phase margin and the loop-gain study are not built yet.
+     - ``tests/test_sizing.py`` compares the predicted common modes and tail voltages at slow_cold with an operating point of the generated netlist. ``tests/test_lut.py`` checks the resistor and capacitor per corner against a direct simulation. ``azocol sim loop_gain`` gives T and the phase margin at every corner and crossing (at least 54 degrees, ``doc/col_disc.md``), and ``tests/test_loop.py`` checks at least 45 degrees at slow_cold and fast_hot.
    * - R7
      - After a large hit the top plates' common mode settles only through R_latch times cin.
      - moderate
@@ -67,3 +67,13 @@ The plan of the column discriminator was reviewed before design work began, and 
      - serious
      - The wake bench releases ``pd`` 100 ns before the first ``rd``, starts with the idle column well above and then well below the first signal level, runs each polarity, and reports the worst time.
      - Not built yet, and not simulated, since power-down does not exist yet. Our sizing gives 0.87 uA of ``ibias`` at slow_cold, close to the case's figure. The rule is written in the wake row of ``signoff/pending``.
+   * - P1
+     - Table lookups at an L between columns were off by up to 22 percent in id, gm and gds, because log(id) bows in L at short lengths and the models step by 4 to 15 percent at the nfet bin edges of 0.18 and 0.25 um at ss and ff. A column at exactly 0.18 um belongs to the shorter bin.
+     - moderate
+     - Six columns in each model bin, the first 2 nm above its edge, a cubic spline in 1/L that stays within one bin, and cubic splines in VSB, VDS and VGS. Lookups refuse an L outside the range or less than 2 nm above a bin edge, a finger width that is not tabulated and a VDS between 0 and 25 mV.
+     - ``tests/test_lut.py`` compares a fixed set of off-grid lengths (``tests/cases/lut_points.toml``, 5 nm above every bin edge among them) at five biases and every table corner with direct operating points within 2 percent, and refuses an L just past each end of the range and just above a bin edge. ``azocol sim lookup`` over 9000 random points gave at most 1.5 percent (``doc/col_disc.md``).
+   * - P2
+     - The auto-zero loop gain fell from 10.4 at tt to 5.3 at ff, 85 C and low passives, a crossing that no locked corner holds. The latch common mode sat 65 mV above its input, so the latch pair's VSD was its VSG less 65 mV, about 0.13 V there.
+     - moderate
+     - The same I R of 0.26 V in both stages, the preamplifier pair at L of 1 um, the latch pair at 0.75 um and one more unit in the preamplifier tail. The sizing prints three crossings next to the locked corners and stops when T is under 10 at any of them. T is now at least 10.5 everywhere, with at least 54 degrees of phase margin.
+     - ``tests/test_sizing.py`` refuses a T of 9.99 at fast_hot in either order of the corners, and ``tests/test_loop.py`` compares the budget's T with a double-injection loop-gain simulation at slow_cold and fast_hot within 10 percent.

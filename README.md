@@ -32,14 +32,16 @@ The netlist path in use is **hdl21**, set in `azocol.toml`. The generators in `g
 
 | Command | Output |
 | --- | --- |
-| `azocol lut` | `build/lut/DEVICE_PROCESS_TEMP.npz` for each locked corner, and `build/lut/passives_CORNER.json` |
+| `azocol lut` | `build/lut/DEVICE_PROCESS_TEMP.npz` for each locked corner and crossing, and `build/lut/passives_CORNER.json` |
 | `azocol size col_disc` | `build/sizing/col_disc.json`, `col_disc_sizes.tcl` for the layout and `col_disc_budget.md` |
 | `azocol netlist col_disc` | `build/netlist/col_disc_amp.spice` and `col_disc_cin.spice` |
 | `make layout` | `build/gds/CELL.gds` and `build/lef/CELL.lef` from `layout/CELL.tcl` |
+| `azocol sim loop_gain` | T, unity-gain frequency and phase margin of the auto-zero loop at every corner and crossing, `--extracted` on the cells that signoff extracted |
+| `azocol sim lookup` | table lookups at random points against direct operating points (`--count`, `--seed`) |
 
 Run them as `.venv/bin/python -m azocol ...`. Table builds and simulations use one ngspice thread per run, each in its own folder, spread over `AZOCOL_JOBS` workers (all cores by default).
 
-The tables hold id, gm, gds, gmbs, vth, cgg, cgs, cgd and cdd per um of width, over finger width, L, VSB, VGS and VDS. Finger width is an axis because the kit's models are binned in W. A pfet at L of 0.5 um carries about a quarter less current per um in a 4 um finger than in a 2 um finger at the same bias (`doc/col_disc.md`), so the sizing only uses finger widths that the tables hold (0.5, 1, 2 and 4 um).
+The tables hold id, gm, gds, gmbs, vth, cgg, cgs, cgd and cdd per um of width, over finger width, L, VSB, VGS and VDS. The kit's models are binned in W and L. A pfet at L of 0.5 um carries about a quarter less current per um in a 4 um finger than in a 2 um finger at the same bias, so a lookup only serves the finger widths that the tables hold (0.5, 1, 2 and 4 um). In L the tables hold six columns in each model bin and interpolate within that bin only, so a lookup at any L in the range is within 2 percent of a direct simulation, except less than 2 nm above a bin edge, which is refused (`doc/col_disc.md`). Besides the four locked corners, the tables and the sizing cover three crossings that no locked corner holds (`kit.CROSSINGS`).
 
 ## Layout
 
