@@ -13,10 +13,16 @@ from azocol import kit, ngspice
 BUILD = kit.ROOT / "build" / "lut"
 # Finger widths: the kit's models are binned in W, so current density is not one number per L
 WIDTHS = np.array([0.5, 1.0, 2.0, 4.0])
-VGS = np.round(np.arange(0.0, 1.2751, 0.025), 4)
+
+
+def steps(start: float, stop: float, step: float) -> np.ndarray:
+    return np.round(np.arange(start, stop + 1e-6, step), 4)
+
+
+VGS = steps(0.0, 1.275, 0.025)
 # Finer drain steps below 0.2 V, where the triode knee bends gds sharply
 VDS_SWEEPS = [(0.0, 0.175, 0.025), (0.2, 1.25, 0.05)]
-VDS = np.round(np.concatenate([np.arange(start, stop + 1e-6, step) for start, stop, step in VDS_SWEEPS]), 4)
+VDS = np.concatenate([steps(*sweep) for sweep in VDS_SWEEPS])
 VSB = np.array([0.0, 0.1, 0.2, 0.3, 0.4])
 QUANTITIES = ["id", "gm", "gds", "gmbs", "vth", "cgg", "cgs", "cgd", "cdd"]
 # Interpolated on a log scale, since they span decades in weak inversion
@@ -111,7 +117,7 @@ def build_fet(device: str, corner: kit.Corner, folder: Path = BUILD) -> Path:
         parts = []
         for part, (start, stop, step) in enumerate(VDS_SWEEPS):
             data = read_columns(run_folder / f"table_{number}_{part}.txt", instances * len(QUANTITIES))
-            points = len(np.arange(start, stop + 1e-6, step))
+            points = len(steps(start, stop, step))
             if data.shape[0] != len(VGS) * points:
                 raise TableError(f"{device} {corner.name}: {data.shape[0]} points, expected {len(VGS) * points}")
             # The drain sweep is the inner loop
@@ -174,13 +180,18 @@ def build_passives(corner: kit.Corner, folder: Path = BUILD) -> Path:
     return path
 
 
-def build(corners: list[kit.Corner], folder: Path = BUILD) -> list[Path]:
-    folder.mkdir(parents=True, exist_ok=True)
-    # Device tables go by process and temperature, so corners that differ only in supply or passives share one
+def table_corners(corners: list[kit.Corner]) -> list[kit.Corner]:
+    """One corner for each process and temperature, since corners that differ only in supply or passives share
+    their device tables."""
     shared = {}
     for corner in corners:
         shared.setdefault((corner.process, corner.temp), corner)
-    jobs = [("fet", device, corner) for corner in shared.values() for device in kit.DEVICES]
+    return list(shared.values())
+
+
+def build(corners: list[kit.Corner], folder: Path = BUILD) -> list[Path]:
+    folder.mkdir(parents=True, exist_ok=True)
+    jobs = [("fet", device, corner) for corner in table_corners(corners) for device in kit.DEVICES]
     jobs += [("passives", None, corner) for corner in corners]
 
     def one(job):
@@ -383,11 +394,8 @@ def lookup_errors(table: Table, points: list, simulated: list[dict]) -> list[dic
 def score(corners: list[kit.Corner], count: int, seed: int, folder: Path) -> list[dict]:
     """Lookups at random lengths and biases against direct operating points, per device and table."""
     rng = np.random.default_rng(seed)
-    shared = {}
-    for corner in corners:
-        shared.setdefault((corner.process, corner.temp), corner)
     jobs = []
-    for corner in shared.values():
+    for corner in table_corners(corners):
         for device in kit.DEVICES:
             table = load(device, corner)
             points = []

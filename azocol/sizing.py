@@ -1,4 +1,4 @@
-"""First gm/ID sizing of the discriminator's central cells, with its budget at every corner."""
+"""First gm/ID sizing of the discriminator's central cells, with its budget at every corner and crossing."""
 
 import json
 import math

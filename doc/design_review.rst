@@ -61,7 +61,7 @@ The plan of the column discriminator was reviewed before design work began, and 
      - CI time was not budgeted.
      - moderate
      - The first full run is timed on two cores.
-     - The CI time of ``.ci/run`` on two cores (under 2 minutes for the central cells) is recorded in ``doc/col_disc.md``. The offset rows, the heaviest part, are not built yet.
+     - The CI time of ``.ci/run`` on two cores (4 min 47 s with the denser tables and the loop-gain tests) is recorded in ``doc/col_disc.md``. The offset rows, the heaviest part, are not built yet.
    * - S1
      - The wake row can pass although the first auto-zero after power-down has not worked. At slow_cold the bias node takes about 55 ns, so the first ``rd`` hardly runs the loop, and matched devices hide a column with real offset.
      - serious

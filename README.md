@@ -26,7 +26,7 @@ make test
 
 ## Netlist path
 
-The netlist path in use is **hdl21**, set in `azocol.toml`. The generators in `generators/` run in their own environment `.venv-hdl21` (hdl21 and sky130-hdl21 7.0.0). If that environment is missing or cannot import its packages, `azocol netlist` stops with an error and never falls back to another path by itself. The plain ngspice deck path is not written yet and is listed as open.
+The netlist path in use is **hdl21**, set in `azocol.toml`. The generators in `generators/` run in their own environment `.venv-hdl21` (hdl21 and sky130-hdl21 7.0.0). If that environment is missing or cannot import its packages, `azocol netlist` stops with an error and never falls back to another path by itself. The plain ngspice deck path is not written yet. It has no row in `signoff/pending`, because signoff refuses a row under which none of its checks fails, and it is part of issue 9.
 
 ## Commands
 

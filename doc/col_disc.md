@@ -48,7 +48,7 @@ The build checks that the drain current of every sweep rises at least a hundredf
 
 The largest id and gm errors sit between the first two drain steps. Issue 8 reported errors of up to 22 percent in id for the earlier tables, which interpolated linearly in L across bin edges. `tests/test_lut.py` holds the fixed set of `tests/cases/lut_points.toml`, 14 nfet and 11 pfet lengths between columns (5 nm above every bin edge among them) at five biases and at all five table corners, with a bound of 2 percent on id, gm and gds.
 
-A table build takes about 45 s on eight cores and 3.7 minutes of processor time for the five tables of each device (ten ngspice runs), and the files take about 24 MB (nfet) and 19 MB (pfet) each.
+A table build takes about 45 s on eight cores and 1 min 36 s on two, for the five tables of each device (ten ngspice runs) and the passives, and the files take about 24 MB (nfet) and 19 MB (pfet) each.
 
 ## Sizing
 
@@ -117,4 +117,4 @@ On the sizes of commit b114c1a the same deck, then without its `.nodeset` line, 
 
 ## CI time
 
-`.ci/run` on a clean clone of commit 52be9ad, limited to two cores with `taskset -c 0,1` and an empty HOME, took 2 min 37 s on 2026-12-21 (an earlier commit with the same build took 1 min 59 s). Of that, pytest took 47 s, the two venvs and the tables most of the rest, and `signoff run` about 10 s. The benches and the 40-sample offset rows are not in it yet.
+`.ci/run` on a clean clone of commit 1f29dd8, limited to two cores with `taskset -c 0,1` and an empty HOME, took 4 min 47 s on 2026-12-21. Of that, pytest took 1 min 54 s (92 tests), the tables about 1 min 36 s (timed alone on the same two cores), and `signoff run` about 10 s. The benches and the 40-sample offset rows are not in it yet.
