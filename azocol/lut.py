@@ -70,8 +70,8 @@ def fet_deck(device: str, corner: kit.Corner, lengths: list[float]) -> str:
             index += 1
     lines.append(".control")
     vectors = []
-    # One save line per device, since ngspice drops a save list of more than about a thousand vectors
-    # and then prints the last operating point in every row
+    # One save line per device. A single line of 1080 vectors was dropped by ngspice without a message
+    # (900 had worked), and every row then repeated the last operating point.
     for index in range(len(WIDTHS) * len(lengths)):
         names = [f"@m.x{index}.msky130_fd_pr__{device}[{quantity}]" for quantity in QUANTITIES]
         lines.append("save " + " ".join(names))
@@ -284,14 +284,13 @@ class Table:
         for quantity in QUANTITIES:
             block = self.values[quantity][row, columns]
             plane = np.tensordot(along_vsb, np.tensordot(along_length, block, axes=1), axes=1)
-            if quantity in LOGARITHMIC:
-                # id, gm and gmbs vanish at VDS = 0, so the log spline starts at the first step
-                if vds == 0.0 and quantity != "gds":
+            start = 0
+            if quantity in LOGARITHMIC and quantity != "gds":
+                # id, gm and gmbs vanish at VDS = 0, so their log spline starts at the first step
+                if vds == 0.0:
                     result[quantity] = np.zeros_like(vgs)
                     continue
-                start = 0 if quantity == "gds" else 1
-            else:
-                start = 0
+                start = 1
             line = plane[:, start:] @ spline_weights(self.vds[start:], vds)
             curve = CubicSpline(self.vgs, line)(vgs)
             result[quantity] = np.exp(curve) if quantity in LOGARITHMIC else curve

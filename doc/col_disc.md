@@ -34,7 +34,7 @@ The kit's models are binned in W and in L, and the model parameters step at each
 
 A lookup refuses what the table cannot serve, with an error that names the reason. That covers an L outside the range, an L less than 2 nm above a bin edge, a finger width that is not one of 0.5, 1, 2 and 4 um, and a VDS between 0 and 25 mV. At a VDS of exactly 0 V only gds and the capacitances are served, and id, gm and gmbs are 0 (a closed switch).
 
-The build checks that the drain current of every sweep rises at least a hundredfold from VGS of 0 to 1.275 V. A `save` list of over about a thousand vectors is dropped by ngspice without a message, and the sweep then repeats the last operating point in every row, so we write one `save` line per device.
+The build checks that the drain current of every sweep rises at least a hundredfold from VGS of 0 to 1.275 V. A single `save` line of 1080 vectors (30 lengths by four widths by nine quantities) was dropped by ngspice without a message, where 900 had worked, and every row of the sweep then repeated the last operating point. We therefore write one `save` line per device.
 
 ### Accuracy
 
