@@ -10,7 +10,7 @@ SIM = kit.ROOT / "build" / "sim"
 
 
 def command_lut(args) -> int:
-    corners = kit.load_corners() + kit.CROSSINGS
+    corners = kit.design_corners()
     if args.corner:
         corners = [corner for corner in corners if corner.name in args.corner]
     for path in lut.build(corners):
@@ -30,7 +30,7 @@ def command_netlist(args) -> int:
 def command_sim(args) -> int:
     folder = SIM / (args.study + ("_extracted" if args.extracted else ""))
     if args.study == "lookup":
-        rows = lut.score(kit.load_corners() + kit.CROSSINGS, args.count, args.seed, folder)
+        rows = lut.score(kit.design_corners(), args.count, args.seed, folder)
         table = lut.score_table(rows)
     else:
         path = sizing.BUILD / "col_disc.json"

@@ -74,8 +74,13 @@ CROSSINGS = [
 ]
 
 
+def design_corners(limits: Path = LIMITS) -> list[Corner]:
+    """The locked corners followed by the crossings."""
+    return load_corners(limits) + CROSSINGS
+
+
 def corner_by_name(name: str, limits: Path = LIMITS) -> Corner:
-    for corner in load_corners(limits) + CROSSINGS:
+    for corner in design_corners(limits):
         if corner.name == name:
             return corner
     raise KitError(f"no corner named {name!r} in {limits}")

@@ -264,7 +264,7 @@ def check_budget(budgets: list[dict], targets: Targets) -> None:
 
 def run(targets: Targets | None = None, folder: Path = BUILD) -> dict:
     targets = targets or Targets()
-    corners = kit.load_corners() + kit.CROSSINGS
+    corners = kit.design_corners()
     tables = {(corner.name, device): lut.load(device, corner) for corner in corners for device in (NFET, PFET)}
     passives = {corner.name: lut.load_passives(corner) for corner in corners}
     if "tt" not in passives or "slow_cold" not in passives:

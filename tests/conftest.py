@@ -5,7 +5,7 @@ from azocol import kit, lut
 
 @pytest.fixture(scope="session")
 def corners():
-    return {corner.name: corner for corner in kit.load_corners() + kit.CROSSINGS}
+    return {corner.name: corner for corner in kit.design_corners()}
 
 
 @pytest.fixture(scope="session")

@@ -128,5 +128,5 @@ def test_loop_gain_at_the_minimum_passes():
 def test_sizing_covers_the_crossings():
     result = json.loads(SIZING.read_text())
     names = [entry["corner"] for entry in result["budget"]]
-    assert names == [corner.name for corner in kit.load_corners() + kit.CROSSINGS]
+    assert names == [corner.name for corner in kit.design_corners()]
     assert result["worst"]["loop_gain"][1] >= sizing.Targets().loop_gain_min
