@@ -255,27 +255,31 @@ def sizes_tcl(cells: dict) -> str:
     return "\n".join(lines) + "\n"
 
 
-def check_budget(budgets: list[dict], targets: Targets) -> None:
-    """Refuse a sizing whose loop gain falls under the design minimum at any corner or crossing."""
+def check_budget(budgets: list[dict], targets: Targets) -> tuple[str, float]:
+    """Worst loop gain over the corners and crossings, refused under the design minimum."""
     corner, value = worst({entry["corner"]: entry["loop_gain"] for entry in budgets}, lowest=True)
     if value < targets.loop_gain_min:
         raise SizingError(f"loop gain {value:.2f} at {corner} is under the design minimum of {targets.loop_gain_min:g}")
+    return corner, value
 
 
 def run(targets: Targets | None = None, folder: Path = BUILD) -> dict:
     targets = targets or Targets()
     corners = kit.design_corners()
-    tables = {(corner.name, device): lut.load(device, corner) for corner in corners for device in (NFET, PFET)}
+    # Corners that differ only in supply or passives share one table object
+    shared = {(corner.process, corner.temp, device): lut.load(device, corner)
+              for corner in lut.table_corners(corners) for device in (NFET, PFET)}
+    tables = {(corner.name, device): shared[(corner.process, corner.temp, device)]
+              for corner in corners for device in (NFET, PFET)}
     passives = {corner.name: lut.load_passives(corner) for corner in corners}
     if "tt" not in passives or "slow_cold" not in passives:
         raise kit.KitError("the sizing needs the tt and slow_cold corners")
     cells = size(targets, tables, passives)
     check_sizes(cells)
     budgets = [budget(corner, cells, targets, tables, passives) for corner in corners]
-    check_budget(budgets, targets)
+    loop_gain = check_budget(budgets, targets)
     headroom = {entry["corner"]: min(entry["pre_tail_vsd_v"], entry["latch_tail_vsd_v"]) for entry in budgets}
     switch = {entry["corner"]: entry["az_switch_kohm"] for entry in budgets}
-    loop = {entry["corner"]: entry["loop_gain"] for entry in budgets}
     result = {
         "cell": "col_disc",
         "generator": "azocol size col_disc",
@@ -283,7 +287,7 @@ def run(targets: Targets | None = None, folder: Path = BUILD) -> dict:
         "crossings": [corner.name for corner in kit.CROSSINGS],
         "budget": budgets,
         "worst": {"headroom": worst(headroom, lowest=True), "az_switch": worst(switch, lowest=False),
-                  "loop_gain": worst(loop, lowest=True)},
+                  "loop_gain": loop_gain},
     }
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "col_disc.json").write_text(json.dumps(result, indent=1) + "\n")
