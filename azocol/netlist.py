@@ -7,7 +7,7 @@ from pathlib import Path
 from azocol import kit
 
 SETTINGS = kit.ROOT / "azocol.toml"
-BLOCKS = {"col_disc": ["col_disc_amp", "col_disc_cin"]}
+BLOCKS = {"col_disc": ["col_disc_amp", "col_disc_cin", "col_disc_ctl", "col_disc_out", "col_disc"]}
 SIZING = kit.ROOT / "build" / "sizing" / "col_disc.json"
 OUT = kit.ROOT / "build" / "netlist"
 HDL21_PYTHON = kit.ROOT / ".venv-hdl21" / "bin" / "python"

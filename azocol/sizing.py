@@ -20,8 +20,8 @@ class Targets:
     """Design choices of the first pass; currents at tt, where ibias is 1 uA. Finger widths are table widths."""
 
     ibias: float = 1.0e-6
-    pre_ratio: int = 6
-    latch_ratio: int = 3
+    pre_ratio: int = 8
+    latch_ratio: int = 5
     tail_length: float = 1.0
     tail_gm_id: float = 10.0
     tail_finger: float = 1.0
@@ -33,8 +33,8 @@ class Targets:
     latch_gm_id: float = 16.0
     latch_finger: float = 4.0
     latch_swing: float = 0.26
-    cross_finger: float = 2.0
-    cross_length: float = 1.0
+    cross_finger: float = 3.0
+    cross_length: float = 0.6
     switch_length: float = 0.15
     switch_finger: float = 2.0
     az_ohms: float = 1500.0
@@ -43,6 +43,13 @@ class Targets:
     cin: float = 300e-15
     segment_max: float = 12.0
     loop_gain_min: float = 10.0
+    reference_level: float = 0.35
+    ref_ohms: float = 4000.0
+    reset_ohms: float = 4000.0
+    logic_length: float = 0.15
+    logic_p_length: float = 0.5
+    sense_length: float = 0.15
+    delay_length: float = 1.5
 
 
 @dataclass
@@ -88,21 +95,30 @@ def by_conductance(conductance: float, per_um: float, length: float, finger: flo
 
 MINIMUM_LENGTH = {"nfet": 0.15, "pfet": 0.35}
 MINIMUM_FINGER = 0.42
-FET_KINDS = {"bias": "pfet", "pre_tail": "pfet", "pre_pair": "pfet", "latch_tail": "pfet", "latch_pair": "pfet",
-             "load_switch": "nfet", "cross": "nfet", "cross_switch": "nfet", "az_switch": "nfet"}
+FET_KINDS = {
+    "col_disc_amp": {"bias": "pfet", "pre_tail": "pfet", "pre_pair": "pfet", "latch_tail": "pfet",
+                     "latch_pair": "pfet", "load_switch": "nfet", "cross": "nfet", "cross_switch": "nfet",
+                     "az_switch": "nfet"},
+    "col_disc_ctl": {"logic_n": "nfet", "logic_p": "pfet", "delay_n": "nfet", "delay_p": "pfet",
+                     "driver_n": "nfet", "driver_p": "pfet"},
+    "col_disc_out": {"sense_n": "nfet", "sense_p": "pfet", "logic_n": "nfet", "logic_p": "pfet",
+                     "driver_n": "nfet", "driver_p": "pfet"},
+    "col_disc": {"ref_switch": "nfet", "reset_switch": "nfet", "bias_switch": "nfet", "bias_pullup": "pfet"},
+}
 
 
 def check_sizes(cells: dict) -> None:
     """Refuse sizes that the kit's models or the layout generators cannot take."""
-    for name, polarity in FET_KINDS.items():
-        fet = cells["col_disc_amp"][name]
-        finger = fet["w"] / fet["nf"]
-        if fet["l"] < MINIMUM_LENGTH[polarity] - 1e-9:
-            raise SizingError(f"{name}: L {fet['l']} is under the {polarity} minimum of {MINIMUM_LENGTH[polarity]}")
-        if finger < MINIMUM_FINGER - 1e-9:
-            raise SizingError(f"{name}: finger width {finger:.3f} is under {MINIMUM_FINGER}")
-        if abs(finger * 100 - round(finger * 100)) > 1e-6:
-            raise SizingError(f"{name}: finger width {finger} is off the 10 nm grid")
+    for cell, kinds in FET_KINDS.items():
+        for name, polarity in kinds.items():
+            fet = cells[cell][name]
+            finger = fet["w"] / fet["nf"]
+            if fet["l"] < MINIMUM_LENGTH[polarity] - 1e-9:
+                raise SizingError(f"{name}: L {fet['l']} is under the {polarity} minimum of {MINIMUM_LENGTH[polarity]}")
+            if finger < MINIMUM_FINGER - 1e-9:
+                raise SizingError(f"{name}: finger width {finger:.3f} is under {MINIMUM_FINGER}")
+            if abs(finger * 100 - round(finger * 100)) > 1e-6:
+                raise SizingError(f"{name}: finger width {finger} is off the 10 nm grid")
 
 
 def size(targets: Targets, tables: dict, passives: dict) -> dict:
@@ -144,6 +160,19 @@ def size(targets: Targets, tables: dict, passives: dict) -> dict:
     cross = Fet(t.cross_finger, t.cross_length, 1)
     cross_switch = Fet(1.0, t.switch_length, 1)
 
+    # reference and reset switches pass the reference level, at most 0.35 V
+    level = t.reference_level
+    ref_per_um = cold_n.at(t.switch_length, vdd_cold - level, 0.0, level, t.switch_finger)["gds"][0]
+    ref_switch = by_conductance(1.0 / t.ref_ohms, ref_per_um, t.switch_length, t.switch_finger)
+    reset_switch = by_conductance(1.0 / t.reset_ohms, ref_per_um, t.switch_length, t.switch_finger)
+
+    # logic of minimum devices, a long delay chain and wider drivers
+    logic_n, logic_p = Fet(0.5, t.logic_length, 1), Fet(1.0, t.logic_p_length, 1)
+    delay_n, delay_p = Fet(0.5, t.delay_length, 1), Fet(0.5, t.delay_length, 1)
+    driver_n, driver_p = Fet(1.0, t.logic_length, 1), Fet(2.0, t.logic_p_length, 2)
+    # strong nfets and weak pfets put the sense gates' threshold under the latch's top level
+    sense_n, sense_p = Fet(4.0, t.sense_length, 1), Fet(0.5, 0.5, 1)
+
     side = round(round_up(rc.side_for(t.cin), 0.05), 2)
     return {
         "col_disc_amp": {
@@ -153,6 +182,18 @@ def size(targets: Targets, tables: dict, passives: dict) -> dict:
             "cross_switch": cross_switch.as_dict(), "az_switch": az_switch.as_dict(),
         },
         "col_disc_cin": {"cin": {"kind": "cap", "w": side, "l": side}},
+        "col_disc_ctl": {
+            "logic_n": logic_n.as_dict(), "logic_p": logic_p.as_dict(), "delay_n": delay_n.as_dict(),
+            "delay_p": delay_p.as_dict(), "driver_n": driver_n.as_dict(), "driver_p": driver_p.as_dict(),
+        },
+        "col_disc_out": {
+            "sense_n": sense_n.as_dict(), "sense_p": sense_p.as_dict(), "logic_n": logic_n.as_dict(),
+            "logic_p": logic_p.as_dict(), "driver_n": driver_n.as_dict(), "driver_p": driver_p.as_dict(),
+        },
+        "col_disc": {
+            "ref_switch": ref_switch.as_dict(), "reset_switch": reset_switch.as_dict(),
+            "bias_switch": Fet(0.5, 0.5, 1).as_dict(), "bias_pullup": Fet(0.5, t.logic_p_length, 1).as_dict(),
+        },
     }
 
 

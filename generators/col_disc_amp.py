@@ -1,11 +1,11 @@
 """Central cell of the column discriminator: bias mirrors, preamplifier, static latch and auto-zero switches."""
 
 import hdl21 as h
-from sky130_hdl21.pdk_data import MosParams, Sky130PrecResParams
-from sky130_hdl21.primitives import primitives
+from sky130_hdl21.pdk_data import Sky130PrecResParams
 from sky130_hdl21.primitives.prim_dicts import ress
 
 from device import Fet, Res
+from gates import NFET, PFET, fingers
 
 
 @h.paramclass
@@ -23,16 +23,7 @@ class AmpParams:
     az_switch = h.Param(dtype=Fet, desc="auto-zero switch, each side")
 
 
-NFET = primitives.NMOS_1p8V_LOW
-PFET = primitives.PMOS_1p8V_LOW
 XHIGH = ress["PM_PREC_0p35"]
-
-
-def fingers(module, name: str, fet: Fet, device, **conns):
-    # One kit device per finger, so the schematic matches the extracted layout one to one
-    for index in range(fet.nf):
-        params = MosParams(w=round(fet.w / fet.nf, 4), l=fet.l, nf=1)
-        module.add(device(params)(**conns), name=f"{name}_{index}")
 
 
 def segments(module, name: str, res: Res, top, bottom, body):

@@ -6,29 +6,48 @@ from pathlib import Path
 
 import hdl21 as h
 
+from col_disc import DiscParams, SwitchParams, col_disc
 from col_disc_amp import AmpParams, col_disc_amp
 from col_disc_cin import CinParams, col_disc_cin
+from col_disc_ctl import CtlParams, col_disc_ctl
+from col_disc_out import OutParams, col_disc_out
 from device import Cap, Fet, Res
 
 GENERATORS = {
     "col_disc_amp": (col_disc_amp, AmpParams),
     "col_disc_cin": (col_disc_cin, CinParams),
+    "col_disc_ctl": (col_disc_ctl, CtlParams),
+    "col_disc_out": (col_disc_out, OutParams),
 }
+# The top cell's parameters hold those of its cells
+TOP = {"col_disc": (col_disc, DiscParams, SwitchParams,
+                    {"amp": "col_disc_amp", "cin": "col_disc_cin", "ctl": "col_disc_ctl", "out": "col_disc_out"})}
 KINDS = {"fet": Fet, "res": Res, "cap": Cap}
 
 
-def params_for(cell: str, sizing: dict):
-    generator, paramtype = GENERATORS[cell]
+def fields_of(entries: dict) -> dict:
     fields = {}
-    for name, entry in sizing["cells"][cell].items():
-        entry = dict(entry)
-        kind = KINDS[entry.pop("kind")]
-        fields[name] = kind(**entry)
-    return generator, paramtype(**fields)
+    for name, entry in entries.items():
+        if isinstance(entry, dict):
+            entry = dict(entry)
+            fields[name] = KINDS[entry.pop("kind")](**entry)
+        else:
+            fields[name] = entry
+    return fields
+
+
+def params_for(cell: str, sizing: dict):
+    if cell in TOP:
+        generator, paramtype, own, parts = TOP[cell]
+        fields = {field: params_for(part, sizing)[1] for field, part in parts.items()}
+        fields["switches"] = own(**fields_of(sizing["cells"][cell]))
+        return generator, paramtype(**fields)
+    generator, paramtype = GENERATORS[cell]
+    return generator, paramtype(**fields_of(sizing["cells"][cell]))
 
 
 def main(cell: str, sizing_path: str, out_path: str) -> None:
-    if cell not in GENERATORS:
+    if cell not in GENERATORS and cell not in TOP:
         sys.exit(f"netlist: no generator for cell {cell}")
     sizing = json.loads(Path(sizing_path).read_text())
     generator, params = params_for(cell, sizing)

@@ -90,21 +90,24 @@ def test_gains_at_slow_cold_match_an_operating_point(tmp_path, slow_cold):
     assert simulated["a_latch"] == pytest.approx(-predicted["a_latch"], rel=0.1)
 
 
-def sized_cells(**changes):
-    amp = {name: {"kind": "fet", "w": 2.0, "l": 1.0, "nf": 2} for name in sizing.FET_KINDS}
+def sized_cells(cell="col_disc_amp", **changes):
+    cells = {name: {device: {"kind": "fet", "w": 2.0, "l": 1.0, "nf": 2} for device in kinds}
+             for name, kinds in sizing.FET_KINDS.items()}
     for name, entry in changes.items():
-        amp[name] = {"kind": "fet", **entry}
-    return {"col_disc_amp": amp}
+        cells[cell][name] = {"kind": "fet", **entry}
+    return cells
 
 
-@pytest.mark.parametrize("changes,message", [
-    ({"pre_pair": {"w": 4.0, "l": 0.34, "nf": 1}}, "pfet minimum"),
-    ({"az_switch": {"w": 0.82, "l": 0.15, "nf": 2}}, "finger width"),
-    ({"cross": {"w": 1.005, "l": 1.0, "nf": 1}}, "10 nm grid"),
+@pytest.mark.parametrize("cell,changes,message", [
+    ("col_disc_amp", {"pre_pair": {"w": 4.0, "l": 0.34, "nf": 1}}, "pfet minimum"),
+    ("col_disc_amp", {"az_switch": {"w": 0.82, "l": 0.15, "nf": 2}}, "finger width"),
+    ("col_disc_amp", {"cross": {"w": 1.005, "l": 1.0, "nf": 1}}, "10 nm grid"),
+    ("col_disc_out", {"sense_p": {"w": 0.5, "l": 0.34, "nf": 1}}, "pfet minimum"),
+    ("col_disc", {"ref_switch": {"w": 4.0, "l": 0.149, "nf": 2}}, "nfet minimum"),
 ])
-def test_sizes_just_past_a_limit_are_refused(changes, message):
+def test_sizes_just_past_a_limit_are_refused(cell, changes, message):
     with pytest.raises(ValueError, match=message):
-        sizing.check_sizes(sized_cells(**changes))
+        sizing.check_sizes(sized_cells(cell, **changes))
 
 
 def test_sizes_at_the_limits_pass():
