@@ -1,7 +1,7 @@
 PYTHON311 ?= $(shell command -v python3.11 || ls /root/.pyenv/versions/3.11*/bin/python3.11 2>/dev/null | head -n 1)
 PYTHON = .venv/bin/python
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-CELLS = col_disc_amp col_disc_cin
+DRAWN = col_disc_amp col_disc_cin
 TOOLS = ngspice magic netgen klayout signoff
 
 .PHONY: all tools venv lut size netlist layout signoff test clean
@@ -36,12 +36,14 @@ size: build/sizing/col_disc.json
 build/sizing/col_disc.json build/sizing/col_disc_sizes.tcl &: build/lut/.done azocol/sizing.py
 	$(PYTHON) -m azocol size col_disc
 
-netlist: $(CELLS:%=build/netlist/%.spice)
+netlist: build/netlist/.done
 
-build/netlist/%.spice: build/sizing/col_disc.json .venv-hdl21/.done azocol.toml generators/%.py generators/device.py generators/netlist.py
-	$(PYTHON) -m azocol netlist $*
+# One generator run writes every cell of the block
+build/netlist/.done: build/sizing/col_disc.json .venv-hdl21/.done azocol.toml $(wildcard generators/*.py)
+	$(PYTHON) -m azocol netlist col_disc
+	touch $@
 
-layout: $(CELLS:%=build/gds/%.gds)
+layout: $(DRAWN:%=build/gds/%.gds)
 
 build/gds/%.gds: layout/%.tcl layout/common.tcl build/sizing/col_disc_sizes.tcl
 	mkdir -p build/gds build/lef build/mag

@@ -44,10 +44,11 @@ class Targets:
     segment_max: float = 12.0
     loop_gain_min: float = 10.0
     reference_level: float = 0.35
-    ref_ohms: float = 4000.0
+    ref_ohms: float = 1000.0
     reset_ohms: float = 4000.0
     logic_length: float = 0.15
-    logic_p_length: float = 0.5
+    logic_p_length: float = 1.0
+    driver_p_length: float = 0.5
     sense_length: float = 0.15
     delay_length: float = 1.5
 
@@ -100,7 +101,7 @@ FET_KINDS = {
                      "latch_pair": "pfet", "load_switch": "nfet", "cross": "nfet", "cross_switch": "nfet",
                      "az_switch": "nfet"},
     "col_disc_ctl": {"logic_n": "nfet", "logic_p": "pfet", "delay_n": "nfet", "delay_p": "pfet",
-                     "driver_n": "nfet", "driver_p": "pfet"},
+                     "switch_n": "nfet", "switch_p": "pfet", "driver_n": "nfet", "driver_p": "pfet"},
     "col_disc_out": {"sense_n": "nfet", "sense_p": "pfet", "logic_n": "nfet", "logic_p": "pfet",
                      "driver_n": "nfet", "driver_p": "pfet"},
     "col_disc": {"ref_switch": "nfet", "reset_switch": "nfet", "bias_switch": "nfet", "bias_pullup": "pfet"},
@@ -166,10 +167,11 @@ def size(targets: Targets, tables: dict, passives: dict) -> dict:
     ref_switch = by_conductance(1.0 / t.ref_ohms, ref_per_um, t.switch_length, t.switch_finger)
     reset_switch = by_conductance(1.0 / t.reset_ohms, ref_per_um, t.switch_length, t.switch_finger)
 
-    # logic of minimum devices, a long delay chain and wider drivers
-    logic_n, logic_p = Fet(0.5, t.logic_length, 1), Fet(1.0, t.logic_p_length, 1)
+    # Logic away from the strobe path has long pfets, which leak about 50 times less than at 0.35 um at ff and 85 C
+    logic_n, logic_p = Fet(0.5, t.logic_length, 1), Fet(0.5, t.logic_p_length, 1)
     delay_n, delay_p = Fet(0.5, t.delay_length, 1), Fet(0.5, t.delay_length, 1)
-    driver_n, driver_p = Fet(1.0, t.logic_length, 1), Fet(2.0, t.logic_p_length, 2)
+    switch_n, switch_p = Fet(1.0, t.logic_length, 1), Fet(1.0, t.logic_p_length, 1)
+    driver_n, driver_p = Fet(1.0, t.logic_length, 1), Fet(2.0, t.driver_p_length, 2)
     # strong nfets and weak pfets put the sense gates' threshold under the latch's top level
     sense_n, sense_p = Fet(4.0, t.sense_length, 1), Fet(0.5, 0.5, 1)
 
@@ -184,15 +186,16 @@ def size(targets: Targets, tables: dict, passives: dict) -> dict:
         "col_disc_cin": {"cin": {"kind": "cap", "w": side, "l": side}},
         "col_disc_ctl": {
             "logic_n": logic_n.as_dict(), "logic_p": logic_p.as_dict(), "delay_n": delay_n.as_dict(),
-            "delay_p": delay_p.as_dict(), "driver_n": driver_n.as_dict(), "driver_p": driver_p.as_dict(),
+            "delay_p": delay_p.as_dict(), "switch_n": switch_n.as_dict(), "switch_p": switch_p.as_dict(),
+            "driver_n": driver_n.as_dict(), "driver_p": driver_p.as_dict(),
         },
         "col_disc_out": {
-            "sense_n": sense_n.as_dict(), "sense_p": sense_p.as_dict(), "logic_n": logic_n.as_dict(),
-            "logic_p": logic_p.as_dict(), "driver_n": driver_n.as_dict(), "driver_p": driver_p.as_dict(),
+            "sense_n": sense_n.as_dict(), "sense_p": sense_p.as_dict(), "logic_n": driver_n.as_dict(),
+            "logic_p": driver_p.as_dict(), "driver_n": driver_n.as_dict(), "driver_p": driver_p.as_dict(),
         },
         "col_disc": {
             "ref_switch": ref_switch.as_dict(), "reset_switch": reset_switch.as_dict(),
-            "bias_switch": Fet(0.5, 0.5, 1).as_dict(), "bias_pullup": Fet(0.5, t.logic_p_length, 1).as_dict(),
+            "bias_switch": Fet(0.5, 0.5, 1).as_dict(), "bias_pullup": Fet(0.5, t.driver_p_length, 1).as_dict(),
         },
     }
 
