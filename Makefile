@@ -27,13 +27,16 @@ venv: .venv/.done .venv-hdl21/.done
 
 lut: build/lut/.done
 
-build/lut/.done: .venv/.done azocol/lut.py azocol/kit.py signoff/col_disc.limits.toml
+build/lut/.done: .venv/.done azocol/lut.py azocol/kit.py signoff/col_disc.limits.toml | build/lut/mismatch.json
 	$(PYTHON) -m azocol lut
 	touch $@
 
+build/lut/mismatch.json: .venv/.done azocol/mismatch.py azocol/kit.py
+	$(PYTHON) -m azocol lut --mismatch
+
 size: build/sizing/col_disc.json
 
-build/sizing/col_disc.json build/sizing/col_disc_sizes.tcl &: build/lut/.done azocol/sizing.py
+build/sizing/col_disc.json build/sizing/col_disc_sizes.tcl &: build/lut/.done build/lut/mismatch.json azocol/sizing.py azocol/rows.py
 	$(PYTHON) -m azocol size col_disc
 
 netlist: build/netlist/.done

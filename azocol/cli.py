@@ -4,12 +4,17 @@ import argparse
 import json
 import sys
 
-from azocol import kit, loop, lut, ngspice, sizing
+from azocol import benches, kit, loop, lut, mismatch, noise, ngspice, offset, sizing, switches
 
 SIM = kit.ROOT / "build" / "sim"
 
 
 def command_lut(args) -> int:
+    if args.mismatch:
+        if args.corner:
+            raise kit.KitError("the mismatch fit runs at tt only, so it takes no --corner")
+        print(f"wrote {mismatch.build().relative_to(kit.ROOT)}")
+        return 0
     corners = kit.design_corners()
     if args.corner:
         corners = [corner for corner in corners if corner.name in args.corner]
@@ -27,19 +32,27 @@ def command_netlist(args) -> int:
     return netlist.main(args.cell)
 
 
+def sizing_result() -> dict:
+    path = sizing.BUILD / "col_disc.json"
+    if not path.is_file():
+        raise kit.KitError("no sizing result; run azocol size col_disc")
+    return json.loads(path.read_text())
+
+
 def command_sim(args) -> int:
     folder = SIM / (args.study + ("_extracted" if args.extracted else ""))
     if args.study == "lookup":
-        rows = lut.score(kit.design_corners(), args.count, args.seed, folder)
-        table = lut.score_table(rows)
+        table = lut.score_table(lut.score(kit.design_corners(), args.count, args.seed, folder))
+    elif args.study == "ref_switch":
+        table = switches.study_table(switches.study(sizing_result(), folder))
+    elif args.study == "noise":
+        table = noise.study_table(noise.study(args.corner or ["tt", "slow_cold"], folder))
+    elif args.study == "offset":
+        table = offset.study_table(offset.study(args.corner or ["tt"], args.sample, folder))
     else:
-        path = sizing.BUILD / "col_disc.json"
-        if not path.is_file():
-            raise kit.KitError("no sizing result; run azocol size col_disc")
         # The extracted cells are the ones that signoff's pex step leaves behind
         source = kit.ROOT / "build" / ("signoff/col_disc/netlists" if args.extracted else "netlist")
-        rows = loop.study(json.loads(path.read_text()), folder, source / "col_disc_amp.spice",
-                          source / "col_disc_cin.spice")
+        rows = loop.study(sizing_result(), folder, source / "col_disc_amp.spice", source / "col_disc_cin.spice")
         table = loop.study_table(rows)
     (folder / "report.md").write_text(table)
     print(table, end="")
@@ -51,6 +64,8 @@ def main(argv=None) -> int:
     commands = parser.add_subparsers(dest="command", required=True)
     table = commands.add_parser("lut", help="build the lookup tables")
     table.add_argument("--corner", action="append", help="only this corner (repeatable)")
+    table.add_argument("--mismatch", action="store_true",
+                       help="fit the Pelgrom coefficients into build/lut/mismatch.json instead")
     table.set_defaults(function=command_lut)
     size = commands.add_parser("size", help="size a block from the tables")
     size.add_argument("cell")
@@ -59,7 +74,9 @@ def main(argv=None) -> int:
     netlist.add_argument("cell")
     netlist.set_defaults(function=command_netlist)
     sim = commands.add_parser("sim", help="run a design study outside signoff")
-    sim.add_argument("study", choices=["loop_gain", "lookup"])
+    sim.add_argument("study", choices=["loop_gain", "lookup", "ref_switch", "noise", "offset"])
+    sim.add_argument("--corner", action="append", help="noise and offset: this corner (repeatable)")
+    sim.add_argument("--sample", type=int, help="offset: a mismatch sample drawn with this seed")
     sim.add_argument("--extracted", action="store_true", help="loop_gain on the cells that signoff extracted")
     sim.add_argument("--count", type=int, default=120, help="lookup points per device and table")
     sim.add_argument("--seed", type=int, default=1)
@@ -67,6 +84,8 @@ def main(argv=None) -> int:
     args = parser.parse_args(argv)
     try:
         return args.function(args)
-    except (kit.KitError, lut.TableError, ngspice.SimulationError, sizing.SizingError, loop.LoopError) as error:
+    except (kit.KitError, lut.TableError, ngspice.SimulationError, sizing.SizingError, loop.LoopError,
+            switches.SwitchError, noise.NoiseError, offset.OffsetError, benches.BenchError,
+            mismatch.MismatchError) as error:
         print(f"azocol: {error}", file=sys.stderr)
         return 1

@@ -27,6 +27,21 @@ VSB = np.array([0.0, 0.1, 0.2, 0.3, 0.4])
 QUANTITIES = ["id", "gm", "gds", "gmbs", "vth", "cgg", "cgs", "cgd", "cdd"]
 # Interpolated on a log scale, since they span decades in weak inversion
 LOGARITHMIC = {"id", "gm", "gds", "gmbs"}
+# Drain noise current densities in A^2/Hz per um of width, sth the white part and sfl the flicker part at
+# 1 Hz, which falls as 1/f^flicker_exponent. A .noise run at one frequency takes 9 to 12 ms per bias for the
+# 96 or 120 devices of a table, so the full grid would cost some 80 s per table. We tabulate noise on every
+# other VGS point, VDS = 0 and every other drain step from 0.2 V, and VSB of 0, 0.2 and 0.4 V (1053 biases,
+# about 12 s per table). Lookups between these points stay within 1.5 percent of a direct .noise, except for
+# the white part of a device that is off (below 1 nA, or an open switch), which can be 25 percent off between
+# VSB points.
+NOISE = ["sth", "sfl"]
+NOISE_VGS = np.append(VGS[:-1:2], VGS[-1])
+NOISE_VDS = np.concatenate([[0.0], VDS[VDS > 0.19][::2], VDS[-1:]])
+NOISE_VSB = VSB[::2]
+# A second frequency doubles the run time, so the flicker exponent and the flatness of the white part are
+# taken at one VGS only, over every noise VDS above 0 and VSB
+SLOPE_VGS = 0.6
+SLOPE_FREQUENCIES = (1.0, 10.0)
 # ngspice keeps a length up to about 1 nm above a bin edge in the shorter bin
 BIN_GUARD = 0.002
 COLUMNS_PER_BIN = 6
@@ -61,8 +76,10 @@ def length_columns(device: str) -> list[tuple[int, float]]:
 
 def fet_deck(device: str, corner: kit.Corner, lengths: list[float]) -> str:
     sign = 1 if kit.DEVICES[device]["polarity"] == "n" else -1
+    # KLU runs these sweeps a third faster than the default solver and writes the same digits. The noise deck
+    # keeps the default, since ngspice 45 refuses .noise under KLU.
     lines = [f"* {device} lookup table at {corner.process} {corner.temp:g} C", kit.model_lines(corner),
-             "vg g 0 0", "vd d 0 0", "vb b 0 0"]
+             ".option klu", "vg g 0 0", "vd d 0 0", "vb b 0 0"]
     index = 0
     for width in WIDTHS:
         for length in lengths:
@@ -105,11 +122,105 @@ def check_sweeps(current: np.ndarray, name: str) -> None:
                          f"{np.count_nonzero(rise < 100.0)} sweeps, so ngspice did not record them")
 
 
+def noise_deck(device: str, corner: kit.Corner, lengths: list[float]) -> str:
+    """One .noise per bias point. Each drain current is copied by a noiseless unity CCCS into a common 1 Ohm
+    load, so every device's own contribution there is its drain noise current density."""
+    sign = 1 if kit.DEVICES[device]["polarity"] == "n" else -1
+    lines = [f"* {device} noise densities at {corner.process} {corner.temp:g} C", kit.model_lines(corner),
+             "vg g 0 0", "vd d 0 0", "vb b 0 0", "vin in 0 dc 0 ac 1", "rsum sum 0 1 noisy=0"]
+    index = 0
+    for width in WIDTHS:
+        for length in lengths:
+            lines += [f"vm{index} d d{index} 0",
+                      f"x{index} d{index} g 0 b sky130_fd_pr__{device} w={width:g} l={length:g} nf=1",
+                      f"f{index} 0 sum vm{index} 1"]
+            index += 1
+    # Naming 240 vectors in wrdata costs 80 ms per point, writing the whole plot a few ms. Only the first
+    # write to each file carries the names, which are 70 kB.
+    lines += [".control", "set wr_singlescale", "set appendwrite"]
+    named = set()
+
+    def point(vgs: float, frequencies: tuple, output: str) -> list[str]:
+        header = ["set wr_vecnames"] if output not in named else []
+        named.add(output)
+        return [f"alter vg dc = {sign * vgs:g}", f"noise v(sum) vin dec 1 {frequencies[0]:g} {frequencies[-1]:g} 1",
+                "setplot noise1"] + header + [f"wrdata {output} all", "unset wr_vecnames", "destroy all"]
+
+    for vsb in NOISE_VSB:
+        lines.append(f"alter vb dc = {-sign * vsb:g}")
+        for vds in NOISE_VDS:
+            lines.append(f"alter vd dc = {sign * vds:g}")
+            for vgs in NOISE_VGS:
+                lines += point(vgs, SLOPE_FREQUENCIES[:1], "noise.txt")
+            if vds > 0.0:
+                lines += point(SLOPE_VGS, SLOPE_FREQUENCIES, "slope.txt")
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_noise(path: Path, device: str, instances: int, points: int, frequencies: int) -> tuple[np.ndarray, np.ndarray]:
+    """White and flicker drain noise (A^2/Hz) of every device, over (point, frequency, device)."""
+    if not path.is_file():
+        raise TableError(f"ngspice wrote no noise table {path}")
+    header, _, body = path.read_text().partition("\n")
+    names = header.split()
+    try:
+        values = np.array(body.split(), dtype=float)
+    except ValueError as error:
+        raise TableError(f"{path}: {error}") from error
+    if values.size != points * frequencies * len(names):
+        raise TableError(f"{path}: {values.size} values, expected {points} points of {len(names)} vectors")
+    values = values.reshape(points, frequencies, len(names)) ** 2
+    white, flicker = [], []
+    for index in range(instances):
+        prefix = f"onoise.m.x{index}.msky130_fd_pr__{device}."
+        parts = {name[len(prefix):]: position for position, name in enumerate(names) if name.startswith(prefix)}
+        if "id" not in parts or "1overf" not in parts:
+            raise TableError(f"{path}: no channel noise of x{index}")
+        # Every source but 1overf is white: channel, gate current, terminal and body resistors
+        white.append(values[:, :, [position for name, position in parts.items() if name != "1overf"]].sum(axis=2))
+        flicker.append(values[:, :, parts["1overf"]])
+    return np.stack(white, axis=-1), np.stack(flicker, axis=-1)
+
+
+def flicker_exponent(white: np.ndarray, flicker: np.ndarray, name: str) -> float:
+    """The exponent of f in the flicker noise, from read_noise at the two slope frequencies."""
+    # Differences below a thousandth of a gigaohm's thermal noise are left alone. A device that is off at
+    # -40 C has some 1e-42 A^2/Hz, which moves in its fourth digit between the two frequencies.
+    if not np.all(np.isfinite(white)) or np.any(np.abs(white[:, 1] - white[:, 0]) > 1e-3 * white[:, 0] + 1e-32):
+        raise TableError(f"{name}: the white noise differs between {SLOPE_FREQUENCIES[0]:g} and "
+                         f"{SLOPE_FREQUENCIES[1]:g} Hz")
+    if not np.all(np.isfinite(flicker)) or not np.all(flicker > 0.0):
+        raise TableError(f"{name}: flicker noise that is not positive and finite at VGS {SLOPE_VGS:g} V")
+    exponents = np.log(flicker[:, 0] / flicker[:, 1]) / np.log(SLOPE_FREQUENCIES[1] / SLOPE_FREQUENCIES[0])
+    if exponents.max() - exponents.min() > 0.01:
+        raise TableError(f"{name}: the flicker exponent spans {exponents.min():.3f} to {exponents.max():.3f}")
+    return float(np.median(exponents))
+
+
+def noise_tables(white: np.ndarray, flicker: np.ndarray, name: str) -> dict:
+    """sth and sfl over (device, VSB, VGS, VDS) from read_noise at 1 Hz."""
+    shape = (len(NOISE_VSB), len(NOISE_VDS), len(NOISE_VGS), -1)
+    if not np.all(np.isfinite(white)) or not np.all(white > 0.0):
+        raise TableError(f"{name}: white noise that is not positive and finite")
+    # The model's flicker noise scales with the drain current, so it is stored as zero at VDS = 0, where
+    # ngspice gives zero or, at -40 C and VGS = 0, NaN
+    flicker = flicker.reshape(shape).copy()
+    if not np.all(np.isfinite(flicker[:, 1:])) or not np.all(flicker[:, 1:] > 0.0):
+        raise TableError(f"{name}: flicker noise that is not positive and finite at VDS > 0")
+    flicker[:, 0] = 0.0
+    return {"sth": white.reshape(shape).transpose(3, 0, 2, 1), "sfl": flicker.transpose(3, 0, 2, 1)}
+
+
 def build_fet(device: str, corner: kit.Corner, folder: Path = BUILD) -> Path:
     run_folder = folder / "run" / f"{device}_{corner.name}"
     columns = length_columns(device)
     lengths = [length for _, length in columns]
     ngspice.run(fet_deck(device, corner, lengths), run_folder, "table")
+    # The noise deck appends to its output
+    for output in ("noise.txt", "slope.txt"):
+        (run_folder / output).unlink(missing_ok=True)
+    ngspice.run(noise_deck(device, corner, lengths), run_folder, "noise")
     shape = (len(WIDTHS), len(lengths), len(VSB), len(VGS), len(VDS))
     tables = {quantity: np.zeros(shape) for quantity in QUANTITIES}
     instances = len(WIDTHS) * len(lengths)
@@ -135,10 +246,24 @@ def build_fet(device: str, corner: kit.Corner, folder: Path = BUILD) -> Path:
         if quantity != "vth":
             tables[quantity] /= WIDTHS[:, None, None, None, None]
         tables[quantity] = tables[quantity].astype(np.float32)
+
+    name = f"{device} {corner.name}"
+    points = len(NOISE_VSB) * len(NOISE_VDS) * len(NOISE_VGS)
+    white, flicker = read_noise(run_folder / "noise.txt", device, instances, points, 1)
+    noise = noise_tables(white[:, 0], flicker[:, 0], name)
+    points = len(NOISE_VSB) * (len(NOISE_VDS) - 1)
+    white, flicker = read_noise(run_folder / "slope.txt", device, instances, points, len(SLOPE_FREQUENCIES))
+    exponent = flicker_exponent(white, flicker, name)
+    for quantity, values in noise.items():
+        # Kept in float64, since an off device's noise lies below the float32 range
+        values = values.reshape((len(WIDTHS), len(lengths)) + values.shape[1:])
+        tables[quantity] = values / WIDTHS[:, None, None, None, None]
     path = table_path(device, corner, folder)
     np.savez_compressed(path, device=device, corner=corner.name, process=corner.process, temp=corner.temp,
                         w=WIDTHS, l=np.array(lengths), l_bin=np.array([index for index, _ in columns]),
-                        bins=np.array(kit.DEVICES[device]["bins"]), vsb=VSB, vgs=VGS, vds=VDS, **tables)
+                        bins=np.array(kit.DEVICES[device]["bins"]), vsb=VSB, vgs=VGS, vds=VDS,
+                        noise_vsb=NOISE_VSB, noise_vgs=NOISE_VGS, noise_vds=NOISE_VDS,
+                        flicker_exponent=exponent, **tables)
     return path
 
 
@@ -236,6 +361,17 @@ def load_passives(corner: kit.Corner, folder: Path = BUILD) -> Passives:
         raise TableError(f"{path} is not a passives table: {error}") from error
 
 
+class Values(dict):
+    """What Table.at returns. A missing key raises TableError, with the reason when it is a noise density."""
+
+    gap = ""
+
+    def __missing__(self, key):
+        if key in NOISE and self.gap:
+            raise TableError(self.gap)
+        raise TableError(f"no quantity {key}")
+
+
 def spline_weights(axis: np.ndarray, value: float) -> np.ndarray:
     """Weights of the axis points in a not-a-knot cubic spline through them, at one value."""
     return CubicSpline(axis, np.eye(len(axis)))(value)
@@ -258,6 +394,14 @@ class Table:
                 self.vgs = data["vgs"]
                 self.vds = data["vds"]
                 arrays = {quantity: data[quantity] for quantity in QUANTITIES}
+                if "sth" not in data.files:
+                    raise TableError(f"{path} holds no noise densities (sth, sfl), it predates them; "
+                                     f"run azocol lut")
+                self.noise_vsb = data["noise_vsb"]
+                self.noise_vgs = data["noise_vgs"]
+                self.noise_vds = data["noise_vds"]
+                self.flicker_exponent = float(data["flicker_exponent"])
+                noise = {quantity: data[quantity] for quantity in NOISE}
         except (OSError, ValueError, KeyError, EOFError, zipfile.BadZipFile) as error:
             raise TableError(f"{path} is not a lookup table: {error}") from error
         expected = tuple(len(axis) for axis in (self.widths, self.lengths, self.vsb, self.vgs, self.vds))
@@ -270,6 +414,7 @@ class Table:
             if quantity in LOGARITHMIC:
                 values = np.log(np.maximum(values, 1e-30))
             self.values[quantity] = values.astype(np.float32)
+        self._check_noise(path, noise)
 
     def at(self, length: float, vgs, vds: float, vsb: float = 0.0, width: float = 2.0) -> dict:
         vgs = np.atleast_1d(np.asarray(vgs, dtype=float))
@@ -280,7 +425,7 @@ class Table:
         inverse = 1.0 / self.lengths[columns]
         along_length = spline_weights(inverse[::-1], 1.0 / length)[::-1]
         along_vsb = spline_weights(self.vsb, vsb)
-        result = {}
+        result = Values()
         for quantity in QUANTITIES:
             block = self.values[quantity][row, columns]
             plane = np.tensordot(along_vsb, np.tensordot(along_length, block, axes=1), axes=1)
@@ -294,6 +439,7 @@ class Table:
             line = plane[:, start:] @ spline_weights(self.vds[start:], vds)
             curve = CubicSpline(self.vgs, line)(vgs)
             result[quantity] = np.exp(curve) if quantity in LOGARITHMIC else curve
+        self._noise_at(result, row, columns, along_length, vgs, vds, vsb)
         return result
 
     def vgs_for(self, gm_id: float, length: float, vds: float, vsb: float = 0.0, width: float = 2.0) -> float:
@@ -322,10 +468,45 @@ class Table:
         vgs = self.vgs_for(gm_id, length, vds, vsb, width)
         if quantity == "vgs":
             return vgs
-        values = self.at(length, vgs, vds, vsb, width)
-        if quantity not in values:
-            raise TableError(f"no quantity {quantity}")
-        return float(values[quantity][0])
+        return float(self.at(length, vgs, vds, vsb, width)[quantity][0])
+
+    def _noise_at(self, result: Values, row: int, columns: np.ndarray, along_length: np.ndarray, vgs: np.ndarray,
+                  vds: float, vsb: float) -> None:
+        if 0.0 < vds < self.noise_vds[1]:
+            result.gap = (f"VDS {vds} lies between 0 and the first drain step {self.noise_vds[1]:g} V of the noise "
+                          f"grid of {self.device}, where sth and sfl are not tabulated")
+            return
+        along_vsb = spline_weights(self.noise_vsb, vsb)
+        for quantity in NOISE:
+            # The model has no flicker noise without drain current. The white noise at VDS = 0 is simulated
+            # like every other point. Note that the model puts it below 4kT gds, at 0.4 to 0.9 of it.
+            if quantity == "sfl" and vds == 0.0:
+                result[quantity] = np.zeros_like(vgs)
+                continue
+            block = self.noise[quantity][row, columns]
+            plane = np.tensordot(along_vsb, np.tensordot(along_length, block, axes=1), axes=1)
+            if vds == 0.0:
+                line = plane[:, 0]
+            else:
+                line = plane[:, 1:] @ spline_weights(self.noise_vds[1:], vds)
+            result[quantity] = np.exp(CubicSpline(self.noise_vgs, line)(vgs))
+
+    def _check_noise(self, path: Path, noise: dict) -> None:
+        axes = ((self.noise_vsb, self.vsb), (self.noise_vgs, self.vgs), (self.noise_vds, self.vds))
+        for part, whole in axes:
+            if len(part) < 3 or not np.all(np.isin(part, whole)) or part[0] != whole[0] or part[-1] != whole[-1]:
+                raise TableError(f"{path}: a noise axis {list(part)} is not a span of the table's own points")
+        if not self.flicker_exponent > 0.0:
+            raise TableError(f"{path}: flicker exponent {self.flicker_exponent}")
+        expected = (len(self.widths), len(self.lengths), len(self.noise_vsb), len(self.noise_vgs),
+                    len(self.noise_vds))
+        self.noise = {}
+        for quantity, values in noise.items():
+            served = values if quantity == "sth" else values[..., 1:]
+            if values.shape != expected or not np.all(np.isfinite(served)) or not np.all(served > 0.0):
+                raise TableError(f"{path}: {quantity} has shape {values.shape} or values that are not "
+                                 f"positive and finite")
+            self.noise[quantity] = np.log(np.maximum(values, 1e-300))
 
     def _columns(self, length: float) -> np.ndarray:
         edges = self.bins

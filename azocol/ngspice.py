@@ -1,11 +1,14 @@
 """Batch ngspice runs, one thread each, in their own folders."""
 
 import os
+import re
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-ERRORS = ("error", "could not find a valid modelname", "simulation interrupted", "doanalyses: ")
+ERRORS = ("error", "could not find a valid modelname", "simulation interrupted", "doanalyses: ", "timestep too small")
+# A printed figure such as "errors = 0" is not an error message
+FIGURE = re.compile(r"^\s*\w+\s*=\s*[-+0-9.eE]+\s*$")
 
 
 class SimulationError(Exception):
@@ -29,6 +32,8 @@ def run(deck: str, folder: Path, name: str = "run") -> str:
         raise SimulationError(f"ngspice exited {result.returncode} on {path}")
     for line in output.splitlines():
         lowered = line.lower()
+        if FIGURE.match(line):
+            continue
         if any(word in lowered for word in ERRORS) and "warning" not in lowered:
             raise SimulationError(f"{path}: {line.strip()}")
     return output

@@ -2,10 +2,11 @@
 
 import json
 import math
+import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from azocol import kit, lut
+from azocol import kit, lut, mismatch, rows
 
 BUILD = kit.ROOT / "build" / "sizing"
 NFET, PFET = "nfet_01v8_lvt", "pfet_01v8_lvt"
@@ -43,6 +44,7 @@ class Targets:
     cin: float = 300e-15
     segment_max: float = 12.0
     loop_gain_min: float = 10.0
+    phase_margin_min: float = 45.0
     reference_level: float = 0.35
     ref_ohms: float = 1000.0
     reset_ohms: float = 4000.0
@@ -211,10 +213,10 @@ def pair_stage(table, fet: dict, current: float, load: float, gate: float):
     point = table.at(fet["l"], vsg, vsd, 0.0, finger)
     gm, gds = point["gm"][0] * fet["w"], point["gds"][0] * fet["w"]
     gain = gm / (1.0 / load + gds)
-    return gate + vsg, gain, gm, vsg
+    return gate + vsg, gain, gm, vsg, 1.0 / (1.0 / load + gds)
 
 
-def budget(corner: kit.Corner, cells: dict, targets: Targets, tables: dict, passives: dict) -> dict:
+def budget(corner: kit.Corner, cells: dict, targets: Targets, tables: dict, passives: dict, avt: dict) -> dict:
     amp, rc = cells["col_disc_amp"], passives[corner.name]
     table_p = tables[(corner.name, PFET)]
     table_n = tables[(corner.name, NFET)]
@@ -234,16 +236,17 @@ def budget(corner: kit.Corner, cells: dict, targets: Targets, tables: dict, pass
         i_pre = unit * amp["pre_tail"]["nf"] * copy["pre"]
         i_latch = unit * amp["latch_tail"]["nf"] * copy["latch"]
         pre_cm, latch_cm = i_pre / 2 * r_pre, i_latch / 2 * r_latch
-        pre_source, a0, gm_pre, vsg_pre = pair_stage(table_p, amp["pre_pair"], i_pre / 2, r_pre, latch_cm)
-        latch_source, a_latch, gm_latch, vsg_latch = pair_stage(table_p, amp["latch_pair"], i_latch / 2, r_latch,
-                                                                pre_cm)
+        pre_source, a0, gm_pre, vsg_pre, pre_out = pair_stage(table_p, amp["pre_pair"], i_pre / 2, r_pre, latch_cm)
+        latch_source, a_latch, gm_latch, vsg_latch, latch_out = pair_stage(table_p, amp["latch_pair"], i_latch / 2,
+                                                                           r_latch, pre_cm)
         for name, source in (("pre", pre_source), ("latch", latch_source)):
             vsd = min(max(corner.vdd - source, 0.0), 1.25)
             copy[name] = table_p.at(bias_l, diode_vsg, vsd, 0.0, finger)["id"][0] / reference
     az = amp["az_switch"]
     az_gds = table_n.at(az["l"], corner.vdd - latch_cm, 0.0, latch_cm, az["w"] / az["nf"])["gds"][0] * az["w"]
     cin = rc.capacitance(cells["col_disc_cin"]["cin"]["w"])
-    return {
+    pre_vsd, latch_vsd = pre_source - pre_cm, latch_source - latch_cm
+    entry = {
         "corner": corner.name,
         "ibias_ua": ibias * 1e6,
         "pre_tail_ua": i_pre * 1e6,
@@ -265,7 +268,29 @@ def budget(corner: kit.Corner, cells: dict, targets: Targets, tables: dict, pass
         "ibias_pin_v": corner.vdd - diode_vsg,
         "az_switch_kohm": 1e-3 / az_gds,
         "cin_ff": cin * 1e15,
+        "pre_gm_s": gm_pre,
+        "latch_gm_s": gm_latch,
+        "pre_vsd_v": pre_vsd,
+        "latch_vsg_v": vsg_latch,
+        "latch_vsd_v": latch_vsd,
+        "r_latch_out_ohm": latch_out,
+        "pre_input_f": rows.cap(table_p, amp["pre_pair"], "cgg", vsg_pre, pre_vsd),
     }
+
+    # preamplifier output: the latch pair's gate with its Miller part, and the preamplifier's drain
+    latch_pair = amp["latch_pair"]
+    output_cap = (rows.cap(table_p, latch_pair, "cgg", vsg_latch, latch_vsd)
+                  + a_latch * rows.cap(table_p, latch_pair, "cgd", vsg_latch, latch_vsd)
+                  + rows.cap(table_p, amp["pre_pair"], "cdd", vsg_pre, pre_vsd))
+    node_cap = rows.latch_node_cap(cells, entry, corner, table_n, table_p)
+    entry.update(rows.phase_margin(entry, cin, node_cap, output_cap))
+    entry.update(rows.noise(cells, entry, corner, table_p, cin, output_cap, node_cap))
+    entry.update(rows.offset_sigma(cells, entry, corner, table_n, cin, avt))
+    entry.update(rows.decision_time(cells, entry, corner, table_n, table_p, node_cap))
+    entry["switched_ff"] = rows.switched_cap(cells, corner, table_n) * 1e15
+    entry["current_ua"] = entry["supply_ua"] + entry["switched_ff"] * 1e-15 * corner.vdd * rows.ROW_RATE * 1e6
+    entry.update(rows.wake(cells, entry, corner, table_p, entry["decision_ns"]))
+    return entry
 
 
 BUDGET_ROWS = [
@@ -278,14 +303,26 @@ BUDGET_ROWS = [
     ("pre_vsg_v", "Preamplifier VSG (V)", 3), ("pre_tail_vsd_v", "Preamplifier tail headroom (V)", 3),
     ("latch_tail_vsd_v", "Latch tail headroom (V)", 3), ("ibias_pin_v", "ibias pin voltage (V)", 3),
     ("az_switch_kohm", "Auto-zero switch (kOhm)", 2), ("cin_ff", "Input capacitor (fF)", 0),
+    ("f_unity_hz", "Loop unity-gain frequency, estimate (MHz)", 1, 1e-6),
+    ("phase_margin_deg", "Loop phase margin, estimate (degrees)", 1),
+    ("offset_stored_mv", "Offset left by the auto-zero, sigma (mV)", 3),
+    ("offset_cross_mv", "Offset of the cross-coupled pair, sigma (mV)", 3),
+    ("offset_injection_mv", "Offset of az injection mismatch, sigma (mV)", 3),
+    ("offset_sigma_mv", "Residual offset, sigma (mV)", 3),
+    ("noise_loop_mv", "Noise stored by the loop (mV rms)", 3), ("noise_switch_mv", "Noise of the vref1 switch (mV rms)", 3),
+    ("noise_compare_mv", "Noise up to the strobe (mV rms)", 3), ("noise_mv", "Input noise (mV rms)", 3),
+    ("latch_node_ff", "Latch node capacitance (fF)", 1), ("decision_ns", "Decision time (ns)", 2),
+    ("switched_ff", "Switch gates charged each row (fF)", 0), ("current_ua", "Supply current with switching (uA)", 2),
+    ("bias_settle_ns", "Bias node settling after pd (ns)", 1), ("wake_ns", "Wake-up to the first decision (ns)", 0),
 ]
 
 
 def budget_table(budgets: list[dict]) -> str:
     names = [entry["corner"] for entry in budgets]
     lines = ["| Quantity | " + " | ".join(names) + " |", "| --- |" + " --- |" * len(names)]
-    for key, label, digits in BUDGET_ROWS:
-        lines.append(f"| {label} | " + " | ".join(f"{entry[key]:.{digits}f}" for entry in budgets) + " |")
+    for key, label, digits, *scale in BUDGET_ROWS:
+        factor = scale[0] if scale else 1.0
+        lines.append(f"| {label} | " + " | ".join(f"{entry[key] * factor:.{digits}f}" for entry in budgets) + " |")
     return "\n".join(lines) + "\n"
 
 
@@ -300,11 +337,40 @@ def sizes_tcl(cells: dict) -> str:
 
 
 def check_budget(budgets: list[dict], targets: Targets) -> tuple[str, float]:
-    """Worst loop gain over the corners and crossings, refused under the design minimum."""
+    """Worst loop gain over the corners and crossings, refused under the design minimum, and the phase
+    margin at slow_cold, where the compensation is set."""
     corner, value = worst({entry["corner"]: entry["loop_gain"] for entry in budgets}, lowest=True)
     if value < targets.loop_gain_min:
         raise SizingError(f"loop gain {value:.2f} at {corner} is under the design minimum of {targets.loop_gain_min:g}")
+    cold = [entry for entry in budgets if entry["corner"] == "slow_cold"]
+    if len(cold) != 1:
+        raise SizingError("the budget has no slow_cold corner for the phase margin")
+    if cold[0]["phase_margin_deg"] < targets.phase_margin_min:
+        raise SizingError(f"phase margin {cold[0]['phase_margin_deg']:.1f} degrees at slow_cold is under "
+                          f"{targets.phase_margin_min:g}")
     return corner, value
+
+
+# Rows of the specification with the budget figure that predicts them; offset_sigma is drawn at tt only
+PREDICTED = {"offset_sigma": ("offset_sigma_mv", ["tt"]), "noise_rms": ("noise_mv", None),
+             "decision_time": ("decision_ns", None), "current": ("current_ua", None), "wake": ("wake_ns", None)}
+
+
+def predicted_misses(budgets: list[dict], limits: Path = kit.LIMITS) -> list[str]:
+    """The rows whose predicted figure lies past the specification's maximum, worst corner each."""
+    if not limits.is_file():
+        raise SizingError(f"limits file missing: {limits}")
+    with open(limits, "rb") as handle:
+        specs = {entry["name"]: entry for entry in tomllib.load(handle).get("spec", [])}
+    misses = []
+    for row, (key, only) in PREDICTED.items():
+        if row not in specs or "max" not in specs[row]:
+            raise SizingError(f"{limits} has no maximum for row {row}")
+        values = {entry["corner"]: entry[key] for entry in budgets if only is None or entry["corner"] in only}
+        corner, value = worst(values, lowest=False)
+        if value > specs[row]["max"]:
+            misses.append(f"{row}: predicted {value:.3g} at {corner}, limit {specs[row]['max']:g}")
+    return misses
 
 
 def run(targets: Targets | None = None, folder: Path = BUILD) -> dict:
@@ -320,7 +386,8 @@ def run(targets: Targets | None = None, folder: Path = BUILD) -> dict:
         raise kit.KitError("the sizing needs the tt and slow_cold corners")
     cells = size(targets, tables, passives)
     check_sizes(cells)
-    budgets = [budget(corner, cells, targets, tables, passives) for corner in corners]
+    avt = mismatch.load()
+    budgets = [budget(corner, cells, targets, tables, passives, avt) for corner in corners]
     loop_gain = check_budget(budgets, targets)
     headroom = {entry["corner"]: min(entry["pre_tail_vsd_v"], entry["latch_tail_vsd_v"]) for entry in budgets}
     switch = {entry["corner"]: entry["az_switch_kohm"] for entry in budgets}
@@ -332,6 +399,7 @@ def run(targets: Targets | None = None, folder: Path = BUILD) -> dict:
         "budget": budgets,
         "worst": {"headroom": worst(headroom, lowest=True), "az_switch": worst(switch, lowest=False),
                   "loop_gain": loop_gain},
+        "predicted_misses": predicted_misses(budgets),
     }
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "col_disc.json").write_text(json.dumps(result, indent=1) + "\n")
@@ -348,4 +416,6 @@ def main(cell: str) -> int:
     print(f"crossings, which no locked corner holds: {', '.join(result['crossings'])}")
     for name, (corner, value) in result["worst"].items():
         print(f"worst {name}: {corner} ({value:.3f})")
+    for miss in result["predicted_misses"]:
+        print(f"predicted miss, {miss}")
     return 0

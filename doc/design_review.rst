@@ -1,7 +1,7 @@
 Design review of col_disc
 =========================
 
-The plan of the column discriminator was reviewed before design work began, and a second set of cases was added later. P1 and P2 came from probing the landed tool and sizing from outside its own tests (issue 8). Each finding is kept here with its failing case, its fix and what covers it now. "Not built yet" means the part or bench that would show the case does not exist, and the matching row stays in ``signoff/pending``.
+The plan of the column discriminator was reviewed before design work began, and a second set of cases was added later. P1 and P2 came from probing the landed tool and sizing from outside its own tests (issue 8). D1 to D8 come from a review of the plan of the complete circuit (reference switches, common-mode reset, phase logic, output stage and power-down), run on a transistor-level model of the block with the reviewer's own sizes for the parts not yet sized, and from probes of the schematic that followed (issue 3). Each finding is kept here with its failing case, its fix and what covers it now. "Not built yet" means the part or bench that would show the case does not exist, and the matching row stays in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -16,27 +16,27 @@ The plan of the column discriminator was reviewed before design work began, and 
      - Transmission gates on the column line hardly conduct near 0.6 V at slow_cold, so a 12 mV hit reaches the capacitor as under 2 mV.
      - serious
      - No switch on the column line side. The column line is wired to the bottom plate of ``cin_p`` (port ``vin`` of ``col_disc_cin``), and the references reach ``cin_n`` through nfet switches at 0.25 to 0.35 V.
-     - The wiring is in ``generators/col_disc_cin.py``. The reference switches, the decision rows at vcol 0.35 to 0.65 V and the switch conductance study are not built yet.
+     - The wiring is in ``generators/col_disc_cin.py`` and the reference switches in ``generators/col_disc.py``. ``decision_errors`` and ``decision_time`` at vcol 0.35, 0.5, 0.6 and 0.65 V are met on the schematic at the four corners (``benches/col_disc/decision.sp``). ``azocol sim ref_switch`` gives 1.0 kOhm at 0.35 V and slow_cold (``doc/col_disc.md``).
    * - R2
      - The input switches opened at the strobe onto floating bottom plates, injecting 1.3 to 2 mV.
      - serious
      - No column line switch, and ``calib`` holds the vref2 switch closed through the decision.
-     - Not built yet (offset_nominal and the strobe-timing study).
+     - ``offset_nominal`` at vcol 0.35 and 0.65 V is met on the schematic (0.22 to 0.28 mV). The strobe-timing study is not built yet.
    * - R3
      - A bias line shared by 1000 columns recovers in 1.3 to 4 us after power-down, against 300 ns.
      - serious
      - Each column has its own ``ibias`` into a local diode (``mb`` in ``col_disc_amp``), and the tails have no series switch.
-     - The local diode and mirrors are in ``col_disc_amp``. Power-down and the wake row are not built yet.
+     - The local diode and mirrors are in ``col_disc_amp``, and power-down (``mbs``, ``mbu``) in ``col_disc``. ``wake`` is met on the schematic at 249.75 ns with the bench's DAC as a real mirror leg. A single-column bench cannot show the shared-line case, which this fix removes.
    * - R4
      - The noise budget was low, and errors at 2 mV overdrive could land at random.
      - serious
      - A 0.4 mV design target, ``trnoise`` scaled for the two sampling instants, few decision rows and ``.noise`` at the active operating point.
-     - Not built yet (noise_rms, decision_errors, and the noise studies).
+     - ``noise_rms`` (0.23 to 0.32 mV) and ``decision_errors`` (0) are met on the schematic. ``azocol sim noise`` compares a noise-only transient and the flip rates with the ``.noise`` figure (``doc/col_disc_noise.md``).
    * - R5
      - A minimum cross-coupled pair has about 31 mV sigma and is never auto-zeroed, giving 1.1 to 2 mV at the input.
      - serious
      - Each cross-coupled device is larger. The sizing gives 2 um by 1 um (2 um2), and the term goes into the offset budget.
-     - Size in ``build/sizing/col_disc.json``. offset_sigma and the 10 mV shift study are not built yet.
+     - The pair is now 3 um by 0.6 um (1.8 um2) for the decision time (D2). ``offset_sigma`` over 40 samples at tt is 0.65 mV on the schematic, where the budget estimates 0.46 mV with 0.42 mV from this pair. The 10 mV shift study is not built yet.
    * - R6
      - Resistor spread and the cold corner raised the common mode and cut the tail headroom to about 0.15 V and the phase margin below 45 degrees.
      - moderate
@@ -46,12 +46,12 @@ The plan of the column discriminator was reviewed before design work began, and 
      - After a large hit the top plates' common mode settles only through R_latch times cin.
      - moderate
      - A common-mode reset of the top plates at the start of ``rd``.
-     - Not built yet (the reset and the decision bench's 300 mV row).
+     - The reset pulse ``cmr`` in ``generators/col_disc_ctl.py``. The decision bench's 300 mV hit followed by -2 mV at a 20 mV threshold decides right at every corner and vcol on the schematic. D1 shows what the reset level costs.
    * - R8
      - The planted fault could end as a void run, because the bisection window was too narrow and transient decks started from the active operating point.
      - moderate
      - The offset bench searches plus and minus 100 mV, and transient decks start with ``pd`` high.
-     - Not built yet (offset bench and ``tests/faults/az_switch_open.patch``).
+     - The offset bench searches plus and minus 100 mV (``benches/col_disc/offset.sp``), and every transient deck starts with ``pd`` high. With ``az`` tied low on copies of the cells, 10 samples gave a sigma of 3.45 mV, found inside the window. The planted fault waits for the layout of the top cell (issue 4).
    * - R9
      - A failed Hdl21 install would switch the netlist path silently.
      - moderate
@@ -61,12 +61,12 @@ The plan of the column discriminator was reviewed before design work began, and 
      - CI time was not budgeted.
      - moderate
      - The first full run is timed on two cores.
-     - The CI time of ``.ci/run`` on two cores (4 min 47 s with the denser tables and the loop-gain tests) is recorded in ``doc/col_disc.md``. The offset rows, the heaviest part, are not built yet.
+     - The CI time of ``.ci/run`` on two cores is recorded in ``doc/col_disc.md``. The offset rows on the schematic take about three quarters of the processor time of ``signoff run``. Their run on the extracted netlist and with the planted fault is not built yet.
    * - S1
      - The wake row can pass although the first auto-zero after power-down has not worked. At slow_cold the bias node takes about 55 ns, so the first ``rd`` hardly runs the loop, and matched devices hide a column with real offset.
      - serious
      - The wake bench releases ``pd`` 100 ns before the first ``rd``, starts with the idle column well above and then well below the first signal level, runs each polarity, and reports the worst time.
-     - Not built yet, and not simulated, since power-down does not exist yet. Our sizing gives 0.87 uA of ``ibias`` at slow_cold, close to the case's figure. The rule is written in the wake row of ``signoff/pending``.
+     - ``benches/col_disc/wake.sp`` follows the rule with four cases. The first row decides right in every case at every corner, and at slow_cold ``l1 - l2`` one ns before the first strobe is within 0.06 mV of its value in later rows.
    * - P1
      - Table lookups at an L between columns were off by up to 22 percent in id, gm and gds, because log(id) bows in L at short lengths and the models step by 4 to 15 percent at the nfet bin edges of 0.18 and 0.25 um at ss and ff. A column at exactly 0.18 um belongs to the shorter bin.
      - moderate
@@ -77,3 +77,43 @@ The plan of the column discriminator was reviewed before design work began, and 
      - moderate
      - The same I R of 0.26 V in both stages, the preamplifier pair at L of 1 um, the latch pair at 0.75 um and one more unit in the preamplifier tail. The sizing prints three crossings next to the locked corners and stops when T is under 10 at any of them. T is now at least 10.5 everywhere, with at least 54 degrees of phase margin.
      - ``tests/test_sizing.py`` refuses a T of 9.99 at fast_hot in either order of the corners, and ``tests/test_loop.py`` compares the budget's T with a double-injection loop-gain simulation at slow_cold and fast_hot within 10 percent.
+   * - D1
+     - The common-mode reset took the top plates to vref1, up to 0.12 V above the latch track level, so their common mode was still moving when ``az`` opened. The current that this drift draws through the vref1 switch (8 kOhm at 0.35 V and slow_cold in the review's model) left a step on ``vr`` that was stored as an offset of about -1.5 mV at slow_cold. With a column line driven through 20 kOhm and 2 pF the same mechanism gave +1.8 mV.
+     - serious
+     - The vref1 and vref2 switches are sized for 1 kOhm at 0.35 V and slow_cold (8 fingers of 2 um), and ``vref2`` is switched only after ``vref1`` opens (D7). The reset to ``vr`` stays, because it makes every row start from the same top-plate level whatever the previous row did (R7). A probe of the schematic with a 300 mV hit in the row before gave -0.66 to +0.04 mV at the four corners with vref1 of 0.25 and 0.35 V, and the reset changed the result by under 0.1 mV at slow_cold.
+     - ``offset_nominal`` on the schematic (``benches/col_disc/offset.sp``). A column line with its own source impedance is not in any bench, since the specification drives ``vin`` from an ideal source. The probe with 20 kOhm and 2 pF gave -16 to -20 mV with and without the reset, so the block needs a column line that settles its own kickback within ``rd``. This is written in ``doc/col_disc.md`` as a condition of use.
+   * - D2
+     - The decision time at slow_cold had almost no margin with the review's output stage (9.8 ns), because both latch nodes must first charge from about 0.23 V to the cross pair's threshold.
+     - serious
+     - The latch tail has 10 units (5 uA at tt), the cross pair is 3 um by 0.6 um (1.8 um2), and the sense gates have 4 um nfets. The preamplifier tail went to 16 units to keep the phase margin (P2).
+     - ``decision_time`` on the schematic (``benches/col_disc/decision.sp``). A hand-deck run gave 8.3 ns at slow_cold, 6.9 ns at slow_hot, 5.2 ns at tt and 3.9 ns at fast_cold. The budget of ``azocol size col_disc`` predicts the same row within 10 percent.
+   * - D3
+     - Both sense gates fire while the two latch nodes rise together at ff, 85 C and 1.14 V, where the winner only reaches about 0.55 V, so the hold latch sat with q and qb both high.
+     - serious
+     - Not seen with our sizes. The sense gates' nfets are 4 um by 0.15 um and their pfets 0.5 um by 0.5 um.
+     - A probe of the schematic with two equal decisions in a row: the losing sense gate's output fell only to 0.77 V at ff, 85 C and 1.14 V (1.0 V at slow_cold), and ``out`` stayed above 1.138 V between the two strobes. No CI bench repeats a decision, so this is not covered in CI.
+   * - D4
+     - The hold latch powered up metastable, with q and qb at about 0.65 V and 7.5 uA of supply current at the powered-down operating point.
+     - serious
+     - ``pd`` clears the hold latch (``pdb`` is the third input of the gate that drives ``qb``), so ``out`` is 0 after a release until the first decision.
+     - ``pd_current`` on the schematic (``benches/col_disc/power.sp``).
+   * - D5
+     - LVT pfets of 0.35 um leak about 0.26 uA per um at ff and 85 C, so the logic drew over 1 uA with ``pd`` high at that crossing.
+     - moderate
+     - Logic away from the strobe path has pfets of 1 um length, and the strobe path 0.5 um. The operating point with ``pd`` high drew 0.46 uA at ff, 85 C and 1.14 V, 7 nA at slow_hot and 2.4 nA at tt.
+     - ``pd_current`` (a stretch row) at the locked corners. The crossing is left to the crossings study of issue 9.
+   * - D6
+     - A switch written as one device with nf=2 made ngspice stop at every ff corner, and a 12-unit tail written as one wide device copied 4.1 uA instead of 6 uA.
+     - moderate
+     - The generators write one kit device per finger (nf=1), as the layout draws them.
+     - ``tests/test_sizing.py`` checks the tail currents of the generated netlist against the budget at slow_cold, and every bench runs at fast_cold.
+   * - D7
+     - ``s1`` and ``s2`` overlapped for a few ns at slow corners, which on a chip of 1000 columns shorts the two reference lines.
+     - minor
+     - Break before make: ``s2`` is ``calib`` and not ``s1``.
+     - The generator (``generators/col_disc_ctl.py``). Only a chip-level check of the reference lines would show the short, so no bench covers it.
+   * - D8
+     - The residual offset on the schematic is +0.53 to +0.84 mV at the four corners with no mismatch, close to the 1 mV limit of ``offset_nominal``. It comes from the latch's common-mode kick at the strobe, which reaches the top plates through the pairs' gate-drain capacitance and is absorbed unequally by the ideal column source and by ``vr`` behind its switch. A 400 Ohm source resistance on ``vin`` took it to 0.16 to 0.41 mV and 800 Ohm to -0.22 to +0.22 mV.
+     - moderate
+     - Not mended. The figure depends on the impedance of the column line, which the specification's ideal source does not model.
+     - ``offset_nominal`` on the schematic. The dependence on the source impedance is from a probe, and is given in ``doc/col_disc.md``.

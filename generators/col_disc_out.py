@@ -26,10 +26,13 @@ def col_disc_out(params: OutParams) -> h.Module:
     m = col_disc_out
 
     # The winning latch node only rises to about the latch's common source, so the sense gates have
-    # strong nfets and weak pfets. Both sides are the same gate, to load l1 and l2 alike.
+    # strong nfets and weak pfets. Both sides are the same gate, to load l1 and l2 alike. The strobe
+    # drives the nfet next to ground, so the node between the two nfets is discharged on both sides
+    # during every strobe; with the latch node next to ground that node kept the last decision and
+    # kicked the next one by about 7 mV at the latch nodes.
     g1, g2 = signal(m, "g1"), signal(m, "g2")
-    nand(m, "ng1", m.l1, m.lat, g1, params.sense_n, params.sense_p)
-    nand(m, "ng2", m.l2, m.lat, g2, params.sense_n, params.sense_p)
+    nand(m, "ng1", m.lat, m.l1, g1, params.sense_n, params.sense_p)
+    nand(m, "ng2", m.lat, m.l2, g2, params.sense_n, params.sense_p)
 
     # hold latch, q high for a hit, cleared while powered down
     q, qb = signal(m, "q"), signal(m, "qb")

@@ -214,3 +214,219 @@ def test_score_without_a_quantity_fails():
     rows = [row for row in score_rows((0.3, 0.01)) if row["quantity"] != "gds"]
     with pytest.raises(lut.TableError, match="no gds"):
         lut.score_table(rows)
+
+
+# Noise densities
+NOISE_POINTS = {
+    # Width, L, VGS, VDS and VSB, on the noise grid and between its points, and a closed switch
+    "pfet_01v8_lvt": [(4.0, 1.0, 0.6, 0.6, 0.0), (4.0, 1.0, 0.625, 0.65, 0.1), (4.0, 1.0, 1.0, 0.0, 0.0)],
+    "nfet_01v8_lvt": [(1.0, 0.43, 0.52, 0.27, 0.13), (2.0, 0.15, 0.87, 1.1, 0.0)],
+}
+
+
+def direct_noise(folder, corner, device, points):
+    """Output noise spectra (V^2/Hz at 1 Hz to 1 GHz) of single devices, each with its drain on its own
+    noiseless 1 Ohm, so a spectrum is the device's drain noise current density in A^2/Hz."""
+    sign = 1 if kit.DEVICES[device]["polarity"] == "n" else -1
+    lines = [f"* {device} noise of single devices", kit.model_lines(corner)]
+    for index, (width, length, vgs, vds, vsb) in enumerate(points):
+        lines += [f"vg{index} g{index} 0 dc {sign * vgs} ac 1", f"vd{index} dd{index} 0 {sign * vds}",
+                  f"vb{index} b{index} 0 {-sign * vsb}", f"r{index} dd{index} d{index} 1 noisy=0",
+                  f"x{index} d{index} g{index} 0 b{index} sky130_fd_pr__{device} w={width} l={length} nf=1"]
+    lines += [".control", "set wr_singlescale"]
+    for index in range(len(points)):
+        lines += [f"noise v(d{index}) vg{index} dec 1 1 1e9", "setplot noise1",
+                  f"wrdata spectrum{index}.txt onoise_spectrum", "destroy all"]
+    lines += [".endc", ".end", ""]
+    ngspice.run("\n".join(lines), folder, "noise")
+    spectra = []
+    for index in range(len(points)):
+        frequency, density = np.loadtxt(folder / f"spectrum{index}.txt").T
+        assert list(frequency) == pytest.approx([10.0**power for power in range(10)])
+        spectra.append(density**2)
+    return spectra
+
+
+@pytest.mark.parametrize("device", list(NOISE_POINTS))
+def test_noise_matches_a_single_device(tmp_path, corners, tables_built, device):
+    # At these biases the flicker noise at 1 GHz is below 0.1 percent of the white noise, and a lookup is
+    # within 1 percent, so 2 percent catches a factor of two or a swap of the two densities
+    table = lut.load(device, corners["tt"])
+    points = NOISE_POINTS[device]
+    for point, spectrum in zip(points, direct_noise(tmp_path / "noise", corners["tt"], device, points)):
+        width, length, vgs, vds, vsb = point
+        expected = table.at(length, vgs, vds, vsb, width)
+        white = spectrum[-1]
+        assert expected["sth"][0] * width == pytest.approx(white, rel=0.02), point
+        if vds == 0.0:
+            assert expected["sfl"][0] == 0.0 and spectrum[0] - white < 1e-3 * white, point
+            continue
+        assert expected["sfl"][0] * width == pytest.approx(spectrum[0] - white, rel=0.02), point
+        at_100_hz = expected["sfl"][0] * width / 100.0**table.flicker_exponent
+        assert at_100_hz == pytest.approx(spectrum[2] - white, rel=0.02), point
+
+
+def test_noise_density_in_saturation_is_near_the_long_channel_figure(corners, tables_built):
+    # 4kT gamma gm, with gamma near 1/2 in weak inversion and from 2/3 to 1 in strong inversion
+    table = lut.load("pfet_01v8_lvt", corners["tt"])
+    values = table.at(1.0, [0.45, 0.6, 0.9], 0.6, 0.0, 4.0)
+    gamma = values["sth"] / (4 * 1.380649e-23 * 300.15 * values["gm"])
+    assert np.all((gamma > 0.5) & (gamma < 1.0)), gamma
+
+
+def test_noise_between_zero_and_the_first_noise_drain_step_fails(corners, tables_built):
+    table = lut.load("nfet_01v8_lvt", corners["tt"])
+    values = table.at(0.5, 0.8, 0.1)
+    assert values["gds"][0] > 0.0
+    with pytest.raises(lut.TableError, match="noise grid"):
+        values["sth"]
+    with pytest.raises(lut.TableError, match="noise grid"):
+        table.lookup("sfl", 12.0, 0.5, 0.15)
+    assert table.lookup("sfl", 12.0, 0.5, 0.2) > 0.0
+    with pytest.raises(lut.TableError, match="no quantity noise"):
+        table.lookup("noise", 12.0, 0.5, 0.5)
+
+
+def test_closed_switch_has_white_noise_only(corners, tables_built):
+    closed = lut.load("nfet_01v8_lvt", corners["tt"]).at(0.15, [0.6, 1.2], 0.0, 0.2, 2.0)
+    assert np.all(closed["sth"] > 0.0) and np.all(closed["sfl"] == 0.0)
+
+
+def rewritten(tmp_path, corners, change):
+    source = lut.table_path("nfet_01v8_lvt", corners["tt"])
+    with np.load(source) as data:
+        arrays = dict(data)
+    change(arrays)
+    np.savez(lut.table_path("nfet_01v8_lvt", corners["tt"], folder=tmp_path), **arrays)
+    return tmp_path
+
+
+def test_table_without_noise_fails(tmp_path, corners, tables_built):
+    def drop(arrays):
+        for name in ("sth", "sfl", "noise_vsb", "noise_vgs", "noise_vds", "flicker_exponent"):
+            del arrays[name]
+    with pytest.raises(lut.TableError, match="predates"):
+        lut.load("nfet_01v8_lvt", corners["tt"], folder=rewritten(tmp_path, corners, drop))
+
+
+def test_table_with_noise_off_its_own_points_fails(tmp_path, corners, tables_built):
+    def shift(arrays):
+        arrays["noise_vgs"] = arrays["noise_vgs"] + np.where(arrays["noise_vgs"] == 0.6, 0.01, 0.0)
+    with pytest.raises(lut.TableError, match="noise axis"):
+        lut.load("nfet_01v8_lvt", corners["tt"], folder=rewritten(tmp_path, corners, shift))
+
+
+def test_table_with_garbled_noise_fails(tmp_path, corners, tables_built):
+    def garble(arrays):
+        arrays["sfl"][1, 2, 0, 5, 3] = np.nan
+    with pytest.raises(lut.TableError, match="sfl has shape"):
+        lut.load("nfet_01v8_lvt", corners["tt"], folder=rewritten(tmp_path, corners, garble))
+
+
+@pytest.mark.parametrize("exponent", [0.0, np.nan])
+def test_table_with_a_garbled_flicker_exponent_fails(tmp_path, corners, tables_built, exponent):
+    def garble(arrays):
+        arrays["flicker_exponent"] = np.array(exponent)
+    with pytest.raises(lut.TableError, match="flicker exponent"):
+        lut.load("nfet_01v8_lvt", corners["tt"], folder=rewritten(tmp_path, corners, garble))
+
+
+def grid_runs(white=1e-25, flicker=1e-20, instances=2):
+    """White and flicker noise at 1 Hz, shaped as noise_tables takes them."""
+    shape = (len(lut.NOISE_VSB), len(lut.NOISE_VDS), len(lut.NOISE_VGS), instances)
+    flicker_runs = np.full(shape, flicker)
+    flicker_runs[:, 0] = 0.0
+    return np.full(shape, white).reshape(-1, instances), flicker_runs.reshape(-1, instances)
+
+
+def slope_runs(exponent=1.0, instances=2):
+    """White and flicker noise at the two slope frequencies, shaped as flicker_exponent takes them."""
+    shape = (len(lut.NOISE_VSB) * (len(lut.NOISE_VDS) - 1), len(lut.SLOPE_FREQUENCIES), instances)
+    flicker = np.full(shape, 1e-20)
+    flicker[:, 1] /= lut.SLOPE_FREQUENCIES[1] ** exponent
+    return np.full(shape, 1e-25), flicker
+
+
+def test_noise_tables_keep_the_axes_apart():
+    white, flicker = grid_runs()
+    white *= 1.0 + np.arange(white.shape[0])[:, None]
+    tables = lut.noise_tables(white, flicker, "nfet_01v8_lvt tt")
+    vsb, vds, vgs = 2, 5, 7
+    number = (vsb * len(lut.NOISE_VDS) + vds) * len(lut.NOISE_VGS) + vgs
+    assert tables["sth"][1, vsb, vgs, vds] == pytest.approx(1e-25 * (1.0 + number))
+    assert tables["sfl"][0, vsb, vgs, 0] == 0.0 and tables["sfl"][0, vsb, vgs, 1] == 1e-20
+
+
+@pytest.mark.parametrize("spread,fails", [(1.1e-3, True), (0.9e-3, False)])
+def test_white_noise_check_at_its_limit(spread, fails):
+    white, flicker = slope_runs()
+    white[7, 1, 1] *= 1.0 + spread
+    if fails:
+        with pytest.raises(lut.TableError, match="white noise differs"):
+            lut.flicker_exponent(white, flicker, "nfet_01v8_lvt tt")
+    else:
+        lut.flicker_exponent(white, flicker, "nfet_01v8_lvt tt")
+
+
+@pytest.mark.parametrize("spread,fails", [(0.011, True), (0.009, False)])
+def test_flicker_exponent_check_at_its_limit(spread, fails):
+    white, flicker = slope_runs(exponent=1.2)
+    flicker[-1, 1, 0] /= lut.SLOPE_FREQUENCIES[1] ** spread
+    if fails:
+        with pytest.raises(lut.TableError, match="flicker exponent spans"):
+            lut.flicker_exponent(white, flicker, "nfet_01v8_lvt tt")
+    else:
+        assert lut.flicker_exponent(white, flicker, "nfet_01v8_lvt tt") == pytest.approx(1.2)
+
+
+@pytest.mark.parametrize("value", [0.0, np.nan])
+def test_flicker_slope_without_flicker_fails(value):
+    white, flicker = slope_runs()
+    flicker[3, 0, 1] = value
+    with pytest.raises(lut.TableError, match="not positive and finite at VGS 0.6"):
+        lut.flicker_exponent(white, flicker, "nfet_01v8_lvt tt")
+
+
+def test_flicker_may_vanish_at_zero_drain_voltage_only():
+    white, flicker = grid_runs()
+    # What ngspice gives at -40 C for a device without current
+    flicker[0, 1] = np.nan
+    assert np.all(lut.noise_tables(white, flicker, "nfet_01v8_lvt slow_cold")["sfl"][..., 0] == 0.0)
+    flicker[len(lut.NOISE_VGS), 1] = 0.0
+    with pytest.raises(lut.TableError, match="flicker noise that is not positive"):
+        lut.noise_tables(white, flicker, "nfet_01v8_lvt tt")
+
+
+@pytest.mark.parametrize("value", [0.0, np.nan])
+def test_white_noise_that_is_not_positive_fails(value):
+    white, flicker = grid_runs()
+    white[3, 1] = value
+    with pytest.raises(lut.TableError, match="white noise that is not positive"):
+        lut.noise_tables(white, flicker, "nfet_01v8_lvt tt")
+
+
+def test_missing_or_garbled_noise_output_fails(tmp_path):
+    path = tmp_path / "noise.txt"
+    with pytest.raises(lut.TableError, match="no noise table"):
+        lut.read_noise(path, "nfet_01v8_lvt", 1, 3, 1)
+    prefix = "onoise.m.x0.msky130_fd_pr__nfet_01v8_lvt"
+    header = f"frequency frequency {prefix}.1overf {prefix}.id\n"
+    path.write_text(header + "1 1 2.0e-10 nine\n" * 3)
+    with pytest.raises(lut.TableError, match="could not convert"):
+        lut.read_noise(path, "nfet_01v8_lvt", 1, 3, 1)
+    path.write_text(header + "1 1 2.0e-10 1.0e-12\n" * 2)
+    with pytest.raises(lut.TableError, match="expected 3 points"):
+        lut.read_noise(path, "nfet_01v8_lvt", 1, 3, 1)
+    path.write_text(header.replace(".id", ".rd") + "1 1 2.0e-10 1.0e-15\n" * 3)
+    with pytest.raises(lut.TableError, match="no channel noise of x0"):
+        lut.read_noise(path, "nfet_01v8_lvt", 1, 3, 1)
+
+
+def test_noise_output_is_read(tmp_path):
+    path = tmp_path / "noise.txt"
+    prefix = "onoise.m.x0.msky130_fd_pr__nfet_01v8_lvt"
+    path.write_text(f"frequency frequency {prefix}.1overf {prefix}.id {prefix}.rd\n"
+                    "1 1 2.0e-10 1.0e-12 1.0e-14\n10 10 1.0e-10 1.0e-12 1.0e-14\n")
+    white, flicker = lut.read_noise(path, "nfet_01v8_lvt", 1, 1, 2)
+    assert white[0, :, 0] == pytest.approx([1.0001e-24, 1.0001e-24])
+    assert flicker[0, :, 0] == pytest.approx([4.0e-20, 1.0e-20])

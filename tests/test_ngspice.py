@@ -24,3 +24,16 @@ def test_printed_values_are_read():
 def test_missing_or_garbled_print_fails(output):
     with pytest.raises(ngspice.SimulationError):
         ngspice.printed(output, ["a0", "supply"])
+
+
+def test_a_printed_figure_named_errors_is_not_an_error(tmp_path):
+    deck = "* figure\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nlet errors = 0\nprint errors\n.endc\n.end\n"
+    assert "errors = 0" in ngspice.run(deck, tmp_path / "figure", "figure")
+
+
+@pytest.mark.parametrize("line", ["Error: measure  strobe  when(WHEN) : out of interval",
+                                  "doAnalyses: TRAN:  Timestep too small; time = 3e-07"])
+def test_error_lines_still_fail(tmp_path, line):
+    deck = f"* message\nv1 a 0 1\nr1 a 0 1k\n.control\nop\necho \"{line}\"\n.endc\n.end\n"
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.run(deck, tmp_path / "message", "message")

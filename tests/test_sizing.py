@@ -114,8 +114,8 @@ def test_sizes_at_the_limits_pass():
     sizing.check_sizes(sized_cells(pre_pair={"w": 0.84, "l": 0.35, "nf": 2}, az_switch={"w": 0.42, "l": 0.15, "nf": 1}))
 
 
-def loop_budgets(**gains):
-    return [{"corner": corner, "loop_gain": gain} for corner, gain in gains.items()]
+def loop_budgets(margin=50.0, **gains):
+    return [{"corner": corner, "loop_gain": gain, "phase_margin_deg": margin} for corner, gain in gains.items()]
 
 
 @pytest.mark.parametrize("budgets", [loop_budgets(tt=13.7, fast_hot=9.99), loop_budgets(fast_hot=9.99, tt=13.7)])
@@ -125,7 +125,58 @@ def test_loop_gain_just_under_the_minimum_is_refused(budgets):
 
 
 def test_loop_gain_at_the_minimum_passes():
-    sizing.check_budget(loop_budgets(tt=13.7, fast_hot=10.0), sizing.Targets())
+    sizing.check_budget(loop_budgets(tt=13.7, fast_hot=10.0, slow_cold=14.9), sizing.Targets())
+
+
+def test_phase_margin_just_under_the_minimum_at_slow_cold_is_refused():
+    with pytest.raises(sizing.SizingError, match="44.9 degrees at slow_cold"):
+        sizing.check_budget(loop_budgets(44.9, tt=13.7, slow_cold=14.9), sizing.Targets())
+    sizing.check_budget(loop_budgets(45.0, tt=13.7, slow_cold=14.9), sizing.Targets())
+
+
+def test_phase_margin_needs_slow_cold():
+    with pytest.raises(sizing.SizingError, match="no slow_cold"):
+        sizing.check_budget(loop_budgets(tt=13.7, fast_hot=10.5), sizing.Targets())
+
+
+def row_budgets(**changes):
+    base = {"offset_sigma_mv": 0.5, "noise_mv": 0.4, "decision_ns": 8.0, "current_ua": 15.0, "wake_ns": 250.0}
+    budgets = [{"corner": "tt", **base}, {"corner": "slow_cold", **base}]
+    for key, (corner, value) in changes.items():
+        next(entry for entry in budgets if entry["corner"] == corner)[key] = value
+    return budgets
+
+
+@pytest.mark.parametrize("key,row,limit", [("offset_sigma_mv", "offset_sigma", 1.0), ("noise_mv", "noise_rms", 0.6),
+                                           ("decision_ns", "decision_time", 10.0), ("current_ua", "current", 20.0),
+                                           ("wake_ns", "wake", 300.0)])
+def test_a_prediction_just_past_a_limit_is_named(key, row, limit):
+    assert sizing.predicted_misses(row_budgets(**{key: ("tt", limit)})) == []
+    misses = sizing.predicted_misses(row_budgets(**{key: ("tt", limit * 1.001)}))
+    assert len(misses) == 1 and misses[0].startswith(f"{row}: ") and "at tt" in misses[0]
+
+
+def test_the_worst_corner_is_named_in_either_order():
+    first = sizing.predicted_misses(row_budgets(decision_ns=("slow_cold", 12.0)))
+    budgets = row_budgets(decision_ns=("slow_cold", 12.0))[::-1]
+    assert first == sizing.predicted_misses(budgets) == ["decision_time: predicted 12 at slow_cold, limit 10"]
+
+
+def test_offset_sigma_is_judged_at_tt_only():
+    assert sizing.predicted_misses(row_budgets(offset_sigma_mv=("slow_cold", 1.5))) == []
+
+
+@pytest.mark.parametrize("text", ["", '[[spec]]\nname = "noise_rms"\nmin = 0\n'])
+def test_limits_without_a_maximum_fail(tmp_path, text):
+    limits = tmp_path / "limits.toml"
+    limits.write_text(text)
+    with pytest.raises(sizing.SizingError, match="no maximum"):
+        sizing.predicted_misses(row_budgets(), limits)
+
+
+def test_missing_limits_fail(tmp_path):
+    with pytest.raises(sizing.SizingError, match="missing"):
+        sizing.predicted_misses(row_budgets(), tmp_path / "absent.toml")
 
 
 def test_sizing_covers_the_crossings():

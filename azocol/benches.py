@@ -1,0 +1,49 @@
+"""The committed col_disc benches assembled for runs outside signoff, as signoff assembles them."""
+
+from pathlib import Path
+
+from azocol import kit
+
+BENCHES = kit.ROOT / "benches" / "col_disc"
+NETLIST = kit.ROOT / "build" / "netlist" / "col_disc.spice"
+SETUP = ".include setup.sp"
+
+
+class BenchError(Exception):
+    pass
+
+
+def deck(name: str, corner: kit.Corner, params: dict | None = None, seed: int | None = None,
+         netlist: Path = NETLIST) -> str:
+    """The bench with the corner's models, the schematic cells and the parameters last.
+
+    With a seed the process section's mismatch twin (tt_mm for tt) is loaded and ngspice draws the sample
+    from .option seed. It is not signoff's sample of the same number, so compare the two only as statistics.
+    """
+    path = BENCHES / f"{name}.sp"
+    for needed in (path, BENCHES / "setup.sp", Path(netlist)):
+        if not needed.is_file():
+            raise BenchError(f"missing: {needed}")
+    lines = path.read_text().splitlines()
+    ends = [number for number, line in enumerate(lines) if line.strip().lower() == ".end"]
+    if not ends:
+        raise BenchError(f"{path} has no .end line")
+    body = lines[1:ends[-1]]
+    if SETUP not in [line.strip() for line in body]:
+        raise BenchError(f"{path} has no line {SETUP!r}")
+    body = [f".include {BENCHES / 'setup.sp'}" if line.strip() == SETUP else line for line in body]
+
+    models = kit.model_lines(corner).splitlines()
+    if seed is not None:
+        section = f" {corner.process}"
+        libraries = [number for number, line in enumerate(models)
+                     if line.startswith(".lib ") and line.endswith(section)]
+        if len(libraries) != 1:
+            raise BenchError(f"no single .lib line for process {corner.process} in the model lines")
+        models[libraries[0]] += "_mm"
+        models.append(f".option seed={int(seed)}")
+
+    values = {"vdd": corner.vdd, **(params or {})}
+    return "\n".join([lines[0], *models, f".include {netlist}", *body, "",
+                      "* corner parameters last, because the last .param of a name wins",
+                      ".param " + " ".join(f"{key}={value:g}" for key, value in values.items()), ".end"]) + "\n"

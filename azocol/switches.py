@@ -1,0 +1,101 @@
+"""On-resistance of the discriminator's reference and reset switches over the levels they pass."""
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+from azocol import kit, lut, ngspice
+
+DEVICE = "nfet_01v8_lvt"
+LEVELS = np.round(np.arange(0.200, 0.4001, 0.025), 3)
+PROBE_V = 1e-3
+SWITCHES = ("ref_switch", "reset_switch")
+
+
+class SwitchError(Exception):
+    pass
+
+
+def fingers(switch: dict) -> tuple[int, float, float]:
+    count = switch.get("nf")
+    if not isinstance(count, int) or count < 1:
+        raise SwitchError(f"switch finger count {count!r} is not a whole number")
+    finger = round(switch["w"] / count, 4)
+    if finger <= 0 or switch["l"] <= 0:
+        raise SwitchError(f"switch size {switch} is not positive")
+    return count, finger, switch["l"]
+
+
+def deck(corner: kit.Corner, switch: dict) -> str:
+    count, finger, length = fingers(switch)
+    area, perimeter, squares = finger * 0.29, 2 * (finger + 0.29), 0.29 / finger
+    lines = [f"* switch on-resistance at {corner.name}", kit.model_lines(corner).rstrip("\n"),
+             f"vgate g 0 {corner.vdd:g}", "vlevel s 0 0.3", f"vprobe d s {PROBE_V:g}"]
+    for index in range(count):
+        lines.append(f"x{index} d g s 0 sky130_fd_pr__{DEVICE} w={finger:g} l={length:g} nf=1 ad={area:g} as={area:g} "
+                     f"pd={perimeter:g} ps={perimeter:g} nrd={squares:g} nrs={squares:g}")
+    lines += [".control", "set width=200",
+              f"dc vlevel {LEVELS[0]:g} {LEVELS[-1]:g} {LEVELS[1] - LEVELS[0]:g}",
+              "print i(vprobe)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def parse(output: str) -> np.ndarray:
+    """Probe currents at each level; a table of another length or a garbled row raises."""
+    rows, reading = [], False
+    for line in output.splitlines():
+        fields = line.split()
+        if fields[:3] == ["Index", "v-sweep", "i(vprobe)"]:
+            reading = True
+            continue
+        if not reading or not fields or set(line.strip()) == {"-"}:
+            continue
+        if not fields[0].isdigit():
+            if rows:
+                break
+            continue
+        try:
+            level, current = float(fields[1]), float(fields[2])
+        except (IndexError, ValueError) as error:
+            raise SwitchError(f"garbled row: {line.strip()!r}") from error
+        if int(fields[0]) != len(rows) or not math.isclose(level, LEVELS[len(rows)], abs_tol=1e-6):
+            raise SwitchError(f"row out of order: {line.strip()!r}")
+        rows.append(current)
+    if len(rows) != len(LEVELS):
+        raise SwitchError(f"expected {len(LEVELS)} levels, read {len(rows)}")
+    currents = np.abs(np.array(rows))
+    if not np.all(np.isfinite(currents)) or np.any(currents == 0):
+        raise SwitchError("a probe current is zero or not finite")
+    return currents
+
+
+def from_table(table: lut.Table, corner: kit.Corner, switch: dict) -> np.ndarray:
+    """On-resistance from the lookup table, gds at VDS = 0 with the source at the level."""
+    count, finger, length = fingers(switch)
+    return np.array([1.0 / (table.at(length, corner.vdd - level, 0.0, level, finger)["gds"][0] * finger * count)
+                     for level in LEVELS])
+
+
+def study(result: dict, folder: Path, corner_name: str = "slow_cold") -> list[dict]:
+    corner = kit.corner_by_name(corner_name)
+    table = lut.load(DEVICE, corner)
+    rows = []
+    for name in SWITCHES:
+        switch = result["cells"]["col_disc"][name]
+        output = ngspice.run(deck(corner, switch), Path(folder) / name, "switch")
+        simulated = PROBE_V / parse(output)
+        looked_up = from_table(table, corner, switch)
+        for level, ohms, table_ohms in zip(LEVELS, simulated, looked_up):
+            rows.append({"switch": name, "corner": corner.name, "level_v": float(level), "kohm": ohms / 1e3,
+                         "table_kohm": table_ohms / 1e3})
+    return rows
+
+
+def study_table(rows: list[dict]) -> str:
+    lines = ["| Switch | Corner | Level (V) | On-resistance (kOhm) | From the table (kOhm) |",
+             "| --- | --- | --- | --- | --- |"]
+    for row in rows:
+        lines.append(f"| {row['switch']} | {row['corner']} | {row['level_v']:.3f} | {row['kohm']:.2f} | "
+                     f"{row['table_kohm']:.2f} |")
+    return "\n".join(lines) + "\n"

@@ -1,0 +1,164 @@
+import pytest
+
+from azocol import benches, kit, ngspice, offset
+
+CASES = kit.ROOT / "tests" / "cases"
+
+
+def log(name: str) -> str:
+    return (CASES / name).read_text()
+
+
+# flip point from written logs
+
+@pytest.mark.parametrize("name, expected", [
+    ("offset_centre.txt", 0.6565),
+    ("offset_below.txt", -37.266),
+    ("offset_above.txt", 12.385),
+    ("offset_width_limit.txt", 0.65),
+])
+def test_flip_point(name, expected):
+    assert offset.read(log(name)) == pytest.approx(expected, abs=1e-9)
+
+
+@pytest.mark.parametrize("name", ["offset_centre.txt", "offset_below.txt", "offset_above.txt"])
+def test_printed_residual_matches(name):
+    text = log(name)
+    assert offset.read(text) == pytest.approx(ngspice.printed(text, ["residual_mv"])["residual_mv"], abs=1e-6)
+
+
+@pytest.mark.parametrize("name", ["offset_centre.txt", "offset_below.txt", "offset_above.txt"])
+def test_order_of_steps_does_not_matter(name):
+    found = offset.steps(log(name))
+    assert offset.flip_point(found) == offset.flip_point(list(reversed(found)))
+
+
+def test_greatest_miss_and_least_hit_in_both_orders():
+    misses = [(0.2, 0), (0.55, 0)]
+    hits = [(0.9, 1), (0.61, 1)]
+    for found in (misses + hits, list(reversed(misses)) + list(reversed(hits)), hits + misses):
+        assert offset.flip_point(found) == pytest.approx(0.58)
+
+
+# refused logs
+
+@pytest.mark.parametrize("name, message", [
+    ("offset_wide.txt", "wider than"),
+    ("offset_top.txt", "not bracketed"),
+    ("offset_bottom.txt", "not bracketed"),
+    ("offset_crossed.txt", "not monotonic"),
+    ("offset_garbled.txt", "garbled"),
+    ("offset_empty.txt", "no offset_step"),
+    ("offset_undecided.txt", "undecided"),
+])
+def test_bad_log_is_refused(name, message):
+    with pytest.raises(offset.OffsetError, match=message):
+        offset.read(log(name))
+
+
+@pytest.mark.parametrize("line", ["offset_step 0.5 2", "offset_step nan 1", "offset_step 0.5 1 extra", "offset_step x 0"])
+def test_garbled_step_is_refused(line):
+    with pytest.raises(offset.OffsetError):
+        offset.steps(f"offset_step -2 0\n{line}\n")
+
+
+def test_empty_text_is_refused():
+    with pytest.raises(offset.OffsetError):
+        offset.read("")
+
+
+def test_miss_and_hit_at_the_same_step_is_refused():
+    with pytest.raises(offset.OffsetError, match="not monotonic"):
+        offset.flip_point([(0.6, 0), (0.6, 1)])
+
+
+def test_step_at_the_window_end_is_refused():
+    with pytest.raises(offset.OffsetError, match="not bracketed"):
+        offset.flip_point([(99.95, 0), (100.0, 1)])
+
+
+# deck assembly
+
+def test_mismatch_deck_loads_the_mm_section():
+    corner = kit.corner_by_name("slow_cold")
+    text = benches.deck("offset", corner, {"vcol": 0.35}, seed=7)
+    assert any(line.startswith(".lib ") and line.endswith(" ss_mm") for line in text.splitlines())
+    assert ".option seed=7" in text
+    assert text.rstrip().endswith(".param vdd=1.14 vcol=0.35\n.end")
+
+
+def test_nominal_deck_has_no_seed():
+    text = benches.deck("offset", kit.corner_by_name("tt"), {"vcol": 0.5})
+    assert "_mm" not in text and "seed" not in text
+    assert text.count(".end\n") == 1
+
+
+def test_missing_netlist_is_refused(monkeypatch, tmp_path):
+    with pytest.raises(benches.BenchError, match="missing"):
+        benches.deck("offset", kit.corner_by_name("tt"), {"vcol": 0.5}, netlist=tmp_path / "col_disc.spice")
+
+
+# one run of the bench
+
+def test_bench_residual_equals_recomputation(tmp_path):
+    if not benches.NETLIST.is_file():
+        pytest.fail("build the netlist first (make netlist)")
+    residual = offset.run("tt", None, 0.5, tmp_path)
+    output = (tmp_path / "offset.out").read_text()
+    printed = ngspice.printed(output, ["residual_mv"])["residual_mv"]
+    assert printed == pytest.approx(offset.read(output), abs=1e-6)
+    assert residual == pytest.approx(printed, abs=1e-6)
+    assert [step for step, _ in offset.steps(output)][:2] == [-2.0, 2.0]
+
+
+# wake bench rule, on a stand-in whose decisions come from a table
+
+WAKE = kit.ROOT / "benches" / "col_disc" / "wake.sp"
+
+
+def wake_output(tmp_path, bad_row: int, bad_shift: float = 0.15, bad_polarity: int = 1) -> str:
+    body = WAKE.read_text().splitlines()[1:]
+    if ".include setup.sp" not in body:
+        pytest.fail(f"{WAKE} no longer includes setup.sp")
+    body.remove(".include setup.sp")
+    deck = [
+        "* wake rule on the stand-in",
+        ".param vdd=1.2 vcol=0.5 vref=0.3",
+        f".param bad_row={bad_row} bad_shift={bad_shift} bad_polarity={bad_polarity}",
+        "vdd vdd 0 {vdd}",
+        "xdut vdd 0 vin vref1 vref2 ibias rd calib latch pd out col_disc",
+        "rbias ibias 0 1meg",
+        "cout out 0 10f",
+        f".include {CASES / 'wake_standin.spice'}",
+        *body,
+    ]
+    return ngspice.run("\n".join(deck) + "\n", tmp_path, "wake")
+
+
+def case_times(output: str) -> list[float]:
+    return [float(line.split()[5]) for line in output.splitlines() if line.startswith("wake_case") and line.endswith(" ns")]
+
+
+def test_wake_all_right_takes_the_miss_rule(tmp_path):
+    output = wake_output(tmp_path, bad_row=-1)
+    # a first hit crosses 245 ns after the release, a first miss counts at its strobe plus 10 ns
+    assert case_times(output) == pytest.approx([245.0, 249.75, 245.0, 249.75], abs=0.01)
+    assert ngspice.printed(output, ["t_wake_ns"])["t_wake_ns"] == pytest.approx(249.75, abs=0.01)
+
+
+@pytest.mark.parametrize("bad_row, bad_shift, bad_polarity, expected", [
+    (1, 0.15, 1, 569.75),
+    (2, 0.15, -1, 729.75),
+    (0, -0.15, 1, 409.75),
+])
+def test_wake_reports_the_worst_case_wherever_it_is(tmp_path, bad_row, bad_shift, bad_polarity, expected):
+    output = wake_output(tmp_path, bad_row, bad_shift, bad_polarity)
+    assert max(case_times(output)) == pytest.approx(expected, abs=0.01)
+    assert ngspice.printed(output, ["t_wake_ns"])["t_wake_ns"] == pytest.approx(expected, abs=0.01)
+
+
+def test_wake_prints_nothing_when_the_last_row_is_wrong(tmp_path):
+    output = wake_output(tmp_path, bad_row=5, bad_shift=-0.15, bad_polarity=-1)
+    assert "never settles" in output
+    with pytest.raises(ngspice.SimulationError, match="t_wake_ns"):
+        ngspice.printed(output, ["t_wake_ns"])

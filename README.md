@@ -1,6 +1,6 @@
 # azocol
 
-azocol sizes analog blocks in the SKY130 low-threshold devices (`nfet_01v8_lvt`, and `pfet_01v8_lvt` at L of 0.35 um or more) for a 1.2 V supply. It builds its own gm/ID lookup tables in ngspice, sizes a block from them, writes the block through Hdl21 generators and draws it with Magic Tcl. The first block is `col_disc`, the column auto-zero discriminator of a monolithic pixel sensor. Its central cells (`col_disc_amp` with the bias mirror, preamplifier, static latch and auto-zero switches, and `col_disc_cin` with the stacked input capacitors) are drawn and pass DRC, LVS and extraction. The rest of the block, its benches and the hit-buffer bitcell are on the open list in `signoff/pending`.
+azocol sizes analog blocks in the SKY130 low-threshold devices (`nfet_01v8_lvt`, and `pfet_01v8_lvt` at L of 0.35 um or more) for a 1.2 V supply. It builds its own gm/ID lookup tables in ngspice, sizes a block from them, writes the block through Hdl21 generators and draws it with Magic Tcl. The first block is `col_disc`, the column auto-zero discriminator of a monolithic pixel sensor. The whole block is generated and meets every row of its specification on the schematic at the four locked corners with its five benches (`doc/col_disc.md`). Its central cells (`col_disc_amp` with the bias mirror, preamplifier, static latch and auto-zero switches, and `col_disc_cin` with the stacked input capacitors) are drawn and pass DRC, LVS and extraction. The layout of the rest of the block, its views and the hit-buffer bitcell are on the open list in `signoff/pending`.
 
 ## Setting up a fresh machine
 
@@ -33,15 +33,19 @@ The netlist path in use is **hdl21**, set in `azocol.toml`. The generators in `g
 | Command | Output |
 | --- | --- |
 | `azocol lut` | `build/lut/DEVICE_PROCESS_TEMP.npz` for each locked corner and crossing, and `build/lut/passives_CORNER.json` |
+| `azocol lut --mismatch` | `build/lut/mismatch.json`, the Pelgrom coefficient of each device from a fixed-seed Monte Carlo at tt |
 | `azocol size col_disc` | `build/sizing/col_disc.json`, `col_disc_sizes.tcl` for the layout and `col_disc_budget.md` |
-| `azocol netlist col_disc` | `build/netlist/col_disc_amp.spice` and `col_disc_cin.spice` |
+| `azocol netlist col_disc` | `build/netlist/CELL.spice` for `col_disc` and its cells `col_disc_amp`, `col_disc_cin`, `col_disc_ctl` and `col_disc_out` |
 | `make layout` | `build/gds/CELL.gds` and `build/lef/CELL.lef` from `layout/CELL.tcl` |
 | `azocol sim loop_gain` | T, unity-gain frequency and phase margin of the auto-zero loop at every corner and crossing, `--extracted` on the cells that signoff extracted |
 | `azocol sim lookup` | table lookups at random points against direct operating points (`--count`, `--seed`) |
+| `azocol sim ref_switch` | on-resistance of the vref and reset switches from 0.2 V to 0.4 V at slow_cold, simulated and from the tables |
+| `azocol sim noise` | the noise study: a noise-only transient and flip rates against the `.noise` figure (`--corner`) |
+| `azocol sim offset` | the offset bench outside signoff at vcol 0.35, 0.5 and 0.65 V (`--corner`, and `--sample` for a mismatch sample) |
 
 Run them as `.venv/bin/python -m azocol ...`. Table builds and simulations use one ngspice thread per run, each in its own folder, spread over `AZOCOL_JOBS` workers (all cores by default).
 
-The tables hold id, gm, gds, gmbs, vth, cgg, cgs, cgd and cdd per um of width, over finger width, L, VSB, VGS and VDS. The kit's models are binned in W and L. A pfet at L of 0.5 um carries about a quarter less current per um in a 4 um finger than in a 2 um finger at the same bias, so a lookup only serves the finger widths that the tables hold (0.5, 1, 2 and 4 um). In L the tables hold six columns in each model bin and interpolate within that bin only, so a lookup at any L in the range is within 2 percent of a direct simulation, except less than 2 nm above a bin edge, which is refused (`doc/col_disc.md`). Besides the four locked corners, the tables and the sizing cover three crossings that no locked corner holds (`kit.CROSSINGS`).
+The tables hold id, gm, gds, gmbs, vth, cgg, cgs, cgd and cdd per um of width, over finger width, L, VSB, VGS and VDS, and the thermal and flicker noise densities on a sub-grid of the same points. The kit's models are binned in W and L. A pfet at L of 0.5 um carries about a quarter less current per um in a 4 um finger than in a 2 um finger at the same bias, so a lookup only serves the finger widths that the tables hold (0.5, 1, 2 and 4 um). In L the tables hold six columns in each model bin and interpolate within that bin only, so a lookup at any L in the range is within 2 percent of a direct simulation, except less than 2 nm above a bin edge, which is refused (`doc/col_disc.md`). Besides the four locked corners, the tables and the sizing cover three crossings that no locked corner holds (`kit.CROSSINGS`).
 
 ## Layout
 
@@ -50,7 +54,7 @@ The tables hold id, gm, gds, gmbs, vth, cgg, cgs, cgd and cdd per um of width, o
 | `azocol/` | the Python package: tables, sizing, netlist step |
 | `generators/` | Hdl21 generators, run in `.venv-hdl21` |
 | `layout/` | Magic Tcl that draws each cell from the sizes |
-| `benches/col_disc/` | ngspice benches (none yet) |
+| `benches/col_disc/` | ngspice benches: offset, noise, decision, power and wake |
 | `signoff/` | `col_disc.toml`, the locked limits, `pending` |
 | `doc/` | `design_review.rst` and the design notes |
 | `tests/` | pytest, with `cases/`, `fixtures/` and `faults/` |

@@ -1,6 +1,47 @@
 # col_disc, the column auto-zero discriminator
 
-The discriminator compares the column line's signal level with its reset level and decides on the rising edge of `latch`. The offsets of the preamplifier and the latch are stored on the series input capacitors while the loop is closed during `rd`, following the static-latch discriminator of the MIMOSA thesis (section 5.2). The first release is built in stages. This note covers the central cells, which are sized, generated, drawn and clean in DRC, LVS and extraction. The output stage, the reference switches, the common-mode reset, power-down and the benches come next.
+The discriminator compares the column line's signal level with its reset level and decides on the rising edge of `latch`. The offsets of the preamplifier and the latch are stored on the series input capacitors while the loop is closed during `rd`, following the static-latch discriminator of the MIMOSA thesis (section 5.2). The whole circuit is generated and simulated on the schematic with its five benches. The central cells `col_disc_amp` and `col_disc_cin` are drawn and clean in DRC, LVS and extraction, while the phase logic, the output stage and the top cell are not drawn yet.
+
+## The block
+
+| Port | Direction | Description |
+| --- | --- | --- |
+| vdd, vss | supply | 1.2 V and ground |
+| vin | input | column line, on the bottom plate of `cin_p` |
+| vref1, vref2 | input | threshold references, 0.25 V to 0.35 V, threshold vref2 - vref1 |
+| ibias | input | 1 uA drawn out of the block by the chip's bias DAC |
+| rd, calib, latch | input | row phases |
+| pd | input | power-down |
+| out | output | decision, held from one strobe to the next, 0 while `pd` is high |
+
+A row lasts 160 ns. `rd` is high from 0 to 60 ns, `calib` from 65 to 155 ns and the strobe `latch` from 140 to 155 ns. `out` is 1 when the column line rose between `rd` and `calib` by more than vref2 - vref1.
+
+`col_disc` holds the central cells, the phase logic `col_disc_ctl`, the output stage `col_disc_out` and a few devices of its own:
+
+| Device | Size | Job |
+| --- | --- | --- |
+| `mr1`, `mr2` | 8 fingers of 2 um, L 0.15 um | vref1 (gate `s1`) and vref2 (gate `s2`) onto `vr`, the bottom plate of `cin_n`. 1.0 kOhm at 0.35 V and slow_cold |
+| `mc1`, `mc2` | 2 fingers of 2 um, L 0.15 um | common-mode reset of `tp` and `tn` to `vr` (gate `cmr`) |
+| `mbs` | 0.5 um by 0.5 um nfet | connects the `ibias` pin to the local bias node `vbp` while `pd` is low |
+| `mbu` | 0.5 um by 0.5 um pfet | pulls `vbp` to vdd while `pd` is high, which turns every tail off |
+
+### Phase logic
+
+`az` follows `rd` through two inverters. A chain of four inverters with 1.5 um devices delays `rd` by about 2 ns at fast_cold and 5 ns at slow_cold (`rdd`). The vref1 switch is driven by `rd` or `rdd`, so it opens after `az` and injects into the low-impedance reference (bottom-plate order). The vref2 switch is driven by `calib` and not `s1`, so the two references never meet. The reset pulse `cmr` is `rd` and not `rdd`, a pulse of the chain's delay at the start of `rd`. It puts both top plates on vref1, so every row starts from the same level whatever the previous row left behind (a 300 mV hit moves `tp` by about 0.27 V). The loop then settles the differential in a few ns and the common mode through the latch loads.
+
+While `pd` is high, `s1` and `cmr` are held on, so the top plates sit at vref1 and no node of the block floats. The gates next to the strobe path use pfets of 0.5 um, the rest 1 um, because a 0.35 um LVT pfet leaks about 0.26 uA per um at ff and 85 C.
+
+### Output stage
+
+When the strobe rises, both latch nodes first charge together from the track level until the cross pair conducts, then split. The winner only climbs to about the latch's common source, 0.55 V at ff, 85 C and 1.14 V and 0.9 V at slow_cold, while the loser falls to 0 V. The sense gates `g1 = nand(l1, lat)` and `g2 = nand(l2, lat)` therefore have strong nfets (4 um by 0.15 um) and weak pfets (0.5 um by 0.5 um). A hold latch of two NAND gates keeps the decision to the next strobe, and `out = nor(qb, pd)`. `pd` is the third input of the gate that drives `qb`, so the hold latch is cleared while powered down and `out` stays 0 after a release until the first decision.
+
+### Power-down and wake-up
+
+`ibias` reaches the local diode through `mbs`, and `mbu` pulls `vbp` to vdd while `pd` is high. The tails have no switch of their own, which keeps the headroom. At a release `ibias` pulls `vbp` down through the gate capacitance of the diode and the 26 tail units, which the budget puts at 45 ns at tt and 67 ns at slow_cold, inside the 100 ns before the first `rd`.
+
+### Conditions of use
+
+The column line must settle the charge that `cin_p` draws during `rd` within the phase. A probe of the schematic at slow_cold with the column driven through 20 kOhm and 2 pF gave offsets of -16 to -20 mV after a 300 mV hit, with and without the common-mode reset, against under 1 mV from an ideal source. The systematic offset also moves with the source impedance of the column line by up to about 1 mV per kOhm (design review D8).
 
 ## Central cells
 
@@ -19,11 +60,11 @@ The discriminator compares the column line's signal level with its reset level a
 
 The preamplifier is a pfet pair with its n-well tied to the common source `sp`, a pfet tail and xhigh_po loads to ground. The latch input pair has the same form with its well at `sl`. In track mode its loads go to ground through nfet switches held on by `latch_b`. When `latch` rises the loads open, the source switch `mxs` closes and the cross-coupled nfets `mx1` and `mx2` regenerate. Both stages invert from gate to drain, so the loop is closed with each top plate going to the opposite latch node. The resulting loop is negative feedback for the differential signal.
 
-The tails mirror the diode `mb` in unit fingers, 2 for the diode, 12 for the preamplifier tail and 6 for the latch tail. `ibias` is made by the chip's bias DAC across an xhigh_po resistor, so the I R drops of the loads stay the same at every corner.
+The tails mirror the diode `mb` in unit fingers, 2 for the diode, 16 for the preamplifier tail and 10 for the latch tail. `ibias` is made by the chip's bias DAC across an xhigh_po resistor, so the I R drops of the loads stay the same at every corner.
 
 ## Lookup tables
 
-`azocol lut` sweeps every device in ngspice at each process and temperature that a locked corner or a crossing needs, and stores id, gm, gds, gmbs, vth and the four capacitances per um of width. The axes are finger width, L, VSB, VGS and VDS.
+`azocol lut` sweeps every device in ngspice at each process and temperature that a locked corner or a crossing needs, and stores id, gm, gds, gmbs, vth and the four capacitances per um of width. The axes are finger width, L, VSB, VGS and VDS. It also stores the white drain noise current `sth` and the flicker noise current at 1 Hz `sfl`, both in A^2/Hz per um, with the flicker slope of each table (1.20 for the nfet and 0.88 for the pfet). `azocol lut --mismatch` fits the Pelgrom coefficient of each device (`build/lut/mismatch.json`).
 
 The kit's models are binned in W and in L, and the model parameters step at each bin edge. An operating point of a 2 um nfet in the ss models at 27 C, VGS of 0.5 V and VDS of 0.6 V gives 8.5 percent more current at L of 0.1815 um than at 0.181 um, and the same step at 0.25 um. ngspice also keeps a length up to about 1 nm above an edge in the shorter bin. The tables therefore hold six columns in each L bin, evenly spaced in 1/L because the short end of a bin bends most. The first column of each bin after the first lies 2 nm above its edge. A lookup is a not-a-knot cubic spline in 1/L over the columns of its own bin, and never crosses an edge. VSB, VDS and VGS are then taken by cubic splines as well, with id, gm, gds and gmbs on a log scale. VDS runs in 25 mV steps up to 0.175 V, where the triode knee bends gds, and in 50 mV steps above.
 
@@ -50,70 +91,143 @@ The largest id and gm errors sit between the first two drain steps. Issue 8 repo
 
 A table build takes about 45 s on eight cores and 1 min 36 s on two, for the five tables of each device (ten ngspice runs) and the passives, and the files take about 24 MB (nfet) and 19 MB (pfet) each.
 
+### Noise and mismatch
+
+A single `.noise` run gives the noise of every device in the deck at one bias, because ngspice reports each device's thermal and flicker parts separately when the drain currents are mirrored into one noiseless node. A run per bias point over the whole grid would add about 80 s per table, so the noise is tabulated on a sub-grid of the table's own points: every length and finger width, every other VGS, VDS of 0 and every other step from 0.2 V, and VSB of 0, 0.2 and 0.4 V. A lookup of `sth` or `sfl` between a VDS of 0 and 0.2 V is refused. `tests/test_lut.py` compares both densities at five points (pfet and nfet, saturation, a closed switch) with a `.noise` of the single device, within 2 percent. Over 600 random points outside the tests, the error was at most 1.5 percent for `sth` and 1.1 percent for `sfl` wherever the device carries more than 1 nA.
+
+The mismatch fit draws 400 instances of each device at six sizes from the kit's `tt_mm` section with fixed seeds, takes the spread of the threshold voltage and fits sigma = A_vt / sqrt(W L). We use the threshold rather than VGS at a fixed current, because the VGS of a pfet follows a threshold step by only 0.75 to 0.9, depending on size.
+
+| Device | A_vt fitted (mV um) | The kit's coefficient (mV um) | Farthest size from the fit |
+| --- | --- | --- | --- |
+| nfet_01v8_lvt | 5.51 | 5.46 | 0.5 by 0.15 um, 9.2 percent low |
+| pfet_01v8_lvt | 10.79 | 10.89 | 0.5 by 0.35 um, 7.5 percent low |
+
+`tests/test_mismatch.py` checks the fit against a Monte Carlo of 300 matched pairs at 4 um by 2 um within 20 percent. The nfet pairs come out at 0.999 of the fit. The pfet pairs come out at 0.871, which leaves that check only about 1.6 standard errors inside its bound, and which also means the budget overstates the offset of the pfet pairs by about 13 percent.
+
 ## Sizing
 
-`azocol size col_disc` picks gm/ID and L per device from the tables at tt, and prints the budget at every locked corner and at three crossings that no locked corner holds. The crossings are fast and hot at low supply (fast_hot, ff at 85 C and 1.14 V with low passives) and passives against transistors (slow_cold_low_rc and fast_cold_high_rc). The sizing stops with an error when the loop gain T falls under 10 at any of them.
+`azocol size col_disc` picks gm/ID and L per device from the tables at tt and prints the budget at every locked corner and at three crossings that no locked corner holds. The crossings are fast and hot at low supply (fast_hot, ff at 85 C and 1.14 V with low passives) and passives against transistors (slow_cold_low_rc and fast_cold_high_rc). The sizing stops with an error when the loop gain T falls under 10 anywhere, or when its estimate of the phase margin at slow_cold falls under 45 degrees. It names every row whose estimate misses the specification's limit.
 
 | Device | Size | Choice |
 | --- | --- | --- |
-| Preamplifier pair, each side | 8 fingers of 4 um, L 1.0 um | gm/ID 16 at tt, 3 uA |
-| Latch pair, each side | 3 fingers of 4 um, L 0.75 um | gm/ID 16 at tt, 1.5 uA |
-| Tails and diode | 1 um fingers, L 1.0 um | 12 (preamplifier), 6 (latch) and 2 (diode) fingers |
-| Loads | xhigh_po, 11.78 um and 23.52 um long | I R of 0.26 V in both stages |
+| Preamplifier pair, each side | 11 fingers of 4 um, L 1.0 um | gm/ID 16 at tt, 4 uA |
+| Latch pair, each side | 5 fingers of 4 um, L 0.75 um | gm/ID 16 at tt, 2.5 uA |
+| Tails and diode | 1 um fingers, L 1.0 um | 16 (preamplifier), 10 (latch) and 2 (diode) fingers |
+| Loads | xhigh_po, 8.84 um and 14.12 um long | I R of 0.26 V in both stages |
 | Auto-zero switches | 2 fingers of 2 um, L 0.15 um | 1.05 kOhm at slow_hot, the worst corner |
-| Cross-coupled pair | 2 um by 1 um | 2 um2 each |
+| Cross-coupled pair | 3 um by 0.6 um | 1.8 um2 each |
+| vref switches | 8 fingers of 2 um, L 0.15 um | 1.0 kOhm at 0.35 V and slow_cold |
+| Reset switches | 2 fingers of 2 um, L 0.15 um | 4 kOhm at 0.35 V and slow_cold |
+| Sense gates | nfets 4 um by 0.15 um, pfets 0.5 um by 0.5 um | threshold under the winner's top level at every corner |
+| Logic | nfets 0.15 um, pfets 0.5 um (strobe path) or 1 um | low leakage at ff and 85 C |
 
-Both pairs sit with VSD equal to VSG plus the difference of the two common modes, because the loop holds the preamplifier inputs at the latch's output level. At fast_hot the pfets need only about 0.27 V of VSG, so the pairs run close to the edge of saturation, and their output conductance sets T. The first sizing put the latch common mode 65 mV above the preamplifier output, with L of 0.5 um in both pairs, and T fell to 5.4 at fast_hot (9.4 at slow_hot). We now use the same I R in both stages and longer pairs. The preamplifier pair only loads the top plates, where the input capacitors already sit, so its length costs no phase margin. The latch pair loads the preamplifier output, the loop's second pole, so it is kept at 0.75 um. Six units in the preamplifier tail instead of five lower its load resistance and move that pole up.
+Both pairs sit with VSD equal to VSG plus the difference of the two common modes, because the loop holds the preamplifier inputs at the latch's output level. At fast_hot the pfets need only about 0.27 V of VSG, so the pairs run close to the edge of saturation, and their output conductance sets T. We use the same I R in both stages and long pairs for that reason (design review P2). The latch tail went from 3 to 5 pairs of units for the decision time (D2). Its pair then loads the preamplifier output, the loop's second pole, with twice the gate area, and the phase margin fell to 32 to 40 degrees. The preamplifier tail therefore went from 6 to 8 pairs of units, which lowers its load resistance and moves that pole back up.
 
-The budget below is what `azocol size col_disc` printed from the tables of this commit.
+### Budget
+
+The budget below is what `azocol size col_disc` printed from the tables of this commit. The rows after the input capacitor are hand estimates of the specification's rows, made in `azocol/rows.py`:
+
+- The phase margin comes from three poles: the latch node with `cin` behind the az switch, the preamplifier output with the latch pair's gate and Miller capacitance, and the az switch against `cin`.
+- The residual offset adds the stored stages divided by 1 + T, the cross-coupled pair divided by A0 A_latch and 5 percent of the az switches' channel charge on `cin`.
+- The noise adds the loop's input density over a noise bandwidth of pi/2 times its unity-gain frequency, kT/C of the vref1 switch, and the same density up to the strobe through the preamplifier's and the latch's output poles, all divided by the attenuation of `cin` against the preamplifier's input. Flicker noise is left out, since the two samples lie 80 ns apart.
+- The decision time adds the charge of both latch nodes from the track level to the cross pair's VGS, the regeneration from A0 A_latch times 2 mV, the winner's climb to the sense gate's threshold and four logic stages. The latch node's capacitance counts the drain junctions, which the tables do not hold.
+- The supply current adds the gate charge of every switch that toggles once per row.
+- The wake-up adds the discharge of the bias node through the gate capacitance of the diode and tails, and the first row's decision.
 
 | Quantity | tt | slow_hot | slow_cold | fast_cold | fast_hot | slow_cold_low_rc | fast_cold_high_rc |
 | --- | --- | --- | --- | --- | --- | --- | --- |
 | ibias (uA) | 1.00 | 0.87 | 0.87 | 1.18 | 1.18 | 1.18 | 0.87 |
-| Preamplifier tail (uA) | 5.96 | 5.17 | 4.56 | 6.96 | 7.47 | 6.11 | 5.19 |
-| Latch tail (uA) | 2.99 | 2.59 | 2.29 | 3.49 | 3.74 | 3.08 | 2.60 |
-| Supply current of these cells (uA) | 9.94 | 8.63 | 7.72 | 11.63 | 12.39 | 10.37 | 8.66 |
-| Preamplifier load (kOhm) | 86.7 | 99.7 | 99.7 | 73.7 | 73.7 | 73.7 | 99.7 |
-| Latch load (kOhm) | 173.3 | 199.2 | 199.2 | 147.3 | 147.3 | 147.3 | 199.2 |
+| Preamplifier tail (uA) | 7.95 | 6.89 | 6.08 | 9.29 | 9.96 | 8.16 | 6.92 |
+| Latch tail (uA) | 4.98 | 4.32 | 3.82 | 5.82 | 6.24 | 5.14 | 4.34 |
+| Supply current of these cells (uA) | 13.93 | 12.08 | 10.77 | 16.29 | 17.38 | 14.48 | 12.13 |
+| Preamplifier load (kOhm) | 65.0 | 74.7 | 74.7 | 55.2 | 55.2 | 55.2 | 74.7 |
+| Latch load (kOhm) | 103.9 | 119.5 | 119.5 | 88.3 | 88.3 | 88.3 | 119.5 |
 | Preamplifier output common mode (V) | 0.258 | 0.257 | 0.227 | 0.257 | 0.275 | 0.225 | 0.259 |
 | Latch common mode and input common mode (V) | 0.259 | 0.258 | 0.229 | 0.257 | 0.276 | 0.227 | 0.259 |
-| Preamplifier gm/ID (1/V) | 16.0 | 15.2 | 18.9 | 17.8 | 13.9 | 18.4 | 18.4 |
+| Preamplifier gm/ID (1/V) | 16.1 | 15.3 | 18.9 | 17.9 | 14.0 | 18.5 | 18.5 |
 | Latch gm/ID (1/V) | 15.8 | 15.0 | 18.5 | 17.5 | 13.8 | 18.0 | 18.1 |
-| A0 | 3.81 | 3.61 | 3.96 | 4.19 | 3.35 | 3.85 | 4.34 |
+| A0 | 3.82 | 3.62 | 3.97 | 4.20 | 3.36 | 3.86 | 4.35 |
 | A_latch | 3.61 | 3.43 | 3.75 | 3.95 | 3.13 | 3.66 | 4.07 |
-| Loop gain T | 13.7 | 12.4 | 14.9 | 16.5 | 10.5 | 14.1 | 17.7 |
-| Preamplifier VSG (V) | 0.446 | 0.418 | 0.647 | 0.499 | 0.272 | 0.663 | 0.483 |
-| Preamplifier tail headroom (V) | 0.495 | 0.464 | 0.264 | 0.504 | 0.592 | 0.250 | 0.518 |
-| Latch tail headroom (V) | 0.509 | 0.477 | 0.278 | 0.519 | 0.607 | 0.264 | 0.533 |
+| Loop gain T | 13.8 | 12.4 | 14.9 | 16.6 | 10.5 | 14.1 | 17.7 |
+| Preamplifier VSG (V) | 0.445 | 0.416 | 0.646 | 0.497 | 0.270 | 0.661 | 0.481 |
+| Preamplifier tail headroom (V) | 0.497 | 0.466 | 0.266 | 0.505 | 0.594 | 0.252 | 0.519 |
+| Latch tail headroom (V) | 0.509 | 0.477 | 0.277 | 0.519 | 0.607 | 0.263 | 0.533 |
 | ibias pin voltage (V) | 0.672 | 0.631 | 0.418 | 0.694 | 0.781 | 0.395 | 0.719 |
 | Auto-zero switch (kOhm) | 0.54 | 1.05 | 0.76 | 0.29 | 0.63 | 0.75 | 0.29 |
 | Input capacitor (fF) | 300 | 340 | 340 | 263 | 263 | 263 | 340 |
-
-Headroom is tightest at slow_cold_low_rc, where a low resistor corner raises `ibias` by 15 percent at the slow, cold devices. The tails copy about 11 percent less than the unit ratio at slow_cold, because they sit at a lower VSD than the diode, and the budget accounts for that. The new pairs make `col_disc_amp` 25.0 um by 66.0 um (58.8 um before).
+| Loop unity-gain frequency, estimate (MHz) | 55.3 | 40.5 | 48.9 | 82.0 | 58.3 | 74.3 | 55.2 |
+| Loop phase margin, estimate (degrees) | 54.1 | 58.0 | 57.2 | 48.4 | 54.7 | 53.4 | 51.8 |
+| Offset left by the auto-zero, sigma (mV) | 0.171 | 0.190 | 0.158 | 0.141 | 0.224 | 0.166 | 0.132 |
+| Offset of the cross-coupled pair, sigma (mV) | 0.421 | 0.467 | 0.390 | 0.350 | 0.552 | 0.411 | 0.328 |
+| Offset of az injection mismatch, sigma (mV) | 0.087 | 0.062 | 0.039 | 0.115 | 0.112 | 0.051 | 0.089 |
+| Residual offset, sigma (mV) | 0.463 | 0.508 | 0.422 | 0.394 | 0.606 | 0.446 | 0.364 |
+| Noise stored by the loop (mV rms) | 0.288 | 0.295 | 0.220 | 0.272 | 0.353 | 0.263 | 0.227 |
+| Noise of the vref1 switch (mV rms) | 0.162 | 0.162 | 0.125 | 0.156 | 0.205 | 0.153 | 0.127 |
+| Noise up to the strobe (mV rms) | 0.225 | 0.246 | 0.181 | 0.194 | 0.278 | 0.202 | 0.173 |
+| Input noise (mV rms) | 0.400 | 0.417 | 0.312 | 0.369 | 0.494 | 0.365 | 0.313 |
+| Latch node capacitance (fF) | 23.9 | 24.6 | 21.8 | 22.8 | 26.0 | 21.8 | 22.9 |
+| Decision time (ns) | 5.58 | 6.77 | 8.02 | 4.50 | 4.14 | 6.18 | 5.84 |
+| Switch gates charged each row (fF) | 48 | 47 | 48 | 49 | 48 | 48 | 49 |
+| Supply current with switching (uA) | 14.28 | 12.41 | 11.11 | 16.67 | 17.72 | 14.82 | 12.51 |
+| Bias node settling after pd (ns) | 44.3 | 48.4 | 66.6 | 41.5 | 27.5 | 53.7 | 50.5 |
+| Wake-up to the first decision (ns) | 246 | 247 | 248 | 244 | 244 | 246 | 246 |
+The estimates were compared with the simulations of this commit at one point each. The decision time at slow_cold is 8.0 ns against 8.1 ns from the decision bench, the noise 0.40 mV against 0.32 mV at tt, the residual offset 0.46 mV against 0.65 mV from 40 mismatch samples at tt, the supply current 14.3 uA against 15.7 uA at tt, and the phase margin 57 degrees against 51 degrees at slow_cold. Each estimate is within a factor of 1.5 of its simulation. The offset estimate is the weakest, because the cross-coupled pair meets a smaller gain than A0 A_latch while the latch nodes are still charging.
 
 ## Loop gain
 
-`azocol sim loop_gain` simulates the auto-zero loop on the generated netlists, `azocol sim loop_gain --extracted` on the cells that `signoff run` extracted. The deck holds the cell's own `az` low and closes the loop through copies of the auto-zero switches outside the cell, with Middlebrook's voltage and current injection between each copy and its top plate. The two runs are combined as T = (Tv Ti - 1)/(Tv + Ti + 2), and the phase margin is read where |T| falls through 1. The off-state capacitance of the cell's own switches stays on the nodes. On the earlier sizes at slow_cold, one more pair of switch copies lowered the unity-gain frequency by 1.5 percent and left T unchanged.
+`azocol sim loop_gain` simulates the auto-zero loop on the generated netlists, `azocol sim loop_gain --extracted` on the cells that `signoff run` extracted. The deck holds the cell's own `az` low and closes the loop through copies of the auto-zero switches outside the cell, with Middlebrook's voltage and current injection between each copy and its top plate. The two runs are combined as T = (Tv Ti - 1)/(Tv + Ti + 2), and the phase margin is read where |T| falls through 1. The off-state capacitance of the cell's own switches stays on the nodes, and the sense gates of the output stage, which load the latch nodes in the complete block, are not in the deck.
 
 These are the figures of both commands on the sizes of this commit.
 
 | Corner | T from the budget | T simulated | Unity-gain frequency (MHz) | Phase margin (degrees) | T extracted | Phase margin extracted (degrees) |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt | 13.73 | 13.79 | 29.5 | 59.7 | 13.79 | 59.7 |
-| slow_hot | 12.38 | 12.48 | 21.3 | 63.1 | 12.48 | 63.2 |
-| slow_cold | 14.86 | 14.94 | 26.2 | 63.1 | 14.94 | 62.3 |
-| fast_cold | 16.54 | 16.58 | 44.6 | 54.6 | 16.58 | 54.5 |
-| fast_hot | 10.48 | 10.53 | 30.6 | 61.2 | 10.54 | 61.9 |
-| slow_cold_low_rc | 14.10 | 14.21 | 38.9 | 59.7 | 14.21 | 59.5 |
-| fast_cold_high_rc | 17.66 | 17.68 | 30.7 | 58.0 | 17.69 | 57.2 |
+| tt | 13.78 | 13.84 | 39.0 | 47.3 | 13.84 | 47.6 |
+| slow_hot | 12.42 | 12.52 | 28.7 | 50.6 | 12.52 | 50.8 |
+| slow_cold | 14.89 | 14.97 | 35.4 | 51.1 | 14.97 | 50.5 |
+| fast_cold | 16.59 | 16.63 | 57.5 | 42.6 | 16.63 | 42.8 |
+| fast_hot | 10.52 | 10.57 | 40.5 | 48.6 | 10.57 | 49.5 |
+| slow_cold_low_rc | 14.14 | 14.26 | 51.1 | 47.8 | 14.26 | 47.8 |
+| fast_cold_high_rc | 17.70 | 17.72 | 40.5 | 45.8 | 17.72 | 45.3 |
 
-The loop gain stays at 10 or more at every corner and crossing, and the phase margin at 54 degrees or more, well above the 45 degrees that the compensation must keep at slow_cold. `tests/test_loop.py` repeats the simulation at slow_cold and fast_hot and checks T against the budget within 10 percent, T of at least 10 and a phase margin of at least 45 degrees. It also checks that the deck refuses a loop closed with the wrong polarity, whose phase is 180 degrees at low frequency although |T| is the same.
+The loop gain stays at 10 or more at every corner and crossing, and the phase margin at slow_cold, where the compensation is set, is 51 degrees. It is lowest at fast_cold (43 degrees), where the loop is fastest and settles within a few ns of each `rd` anyway. `tests/test_loop.py` repeats the simulation at slow_cold and fast_hot and checks T against the budget within 10 percent, T of at least 10 and a phase margin of at least 45 degrees. It also checks that the deck refuses a loop closed with the wrong polarity, whose phase is 180 degrees at low frequency although |T| is the same.
 
-On the sizes of commit b114c1a the same deck, then without its `.nodeset` line, gave T of 10.4 (tt), 9.4 (slow_hot), 11.9 (slow_cold), 12.2 (fast_cold) and 5.3 (fast_hot), with phase margins from 71 to 81 degrees.
+With the latch tail at 5 pairs of units and the preamplifier tail still at 6, the same deck gave phase margins of 43.1 (tt), 46.3 (slow_hot), 46.9 (slow_cold), 38.4 (fast_cold) and 43.9 degrees (fast_hot). With 6 latch pairs they fell to 32 to 40 degrees.
+
+## Benches
+
+Each bench is a plain ngspice deck in `benches/col_disc/` that includes `setup.sp`, where the supply, the block and the bias DAC are placed. The DAC is a voltage of 0.1473 V across a 20 um xhigh_po resistor, mirrored by an nfet leg into `ibias`, so it sinks 1 uA at tt and follows 1/R at the other corners. Every transient deck starts with `pd` high and releases it 100 ns before the first `rd`. Rows follow the timing of the block with 0.5 ns edges and `vref1` at 0.3 V.
+
+| Bench | Method | Figures |
+| --- | --- | --- |
+| offset | Each step is one transient of a wake-up and two rows with the same input step. The decision of the second row is the outcome. Steps of -2 and +2 mV narrow the window of plus and minus 100 mV, and bisection then runs until the window is at most 0.1 mV wide. A window that still touches plus or minus 100 mV, an outcome that is not monotonic or an undecided `out` prints no figure | `residual_mv` |
+| noise | `.noise` in the auto-zero configuration gives the error stored on the plates, and `.noise` in the compare configuration the noise at `l1 - l2`, both referred to the input and integrated from 1.1 MHz to 10 GHz (`doc/col_disc_noise.md`) | `vn_in_mv` |
+| decision | its own `.noise`, then a `trnoise` source on `vin` sized so that the noise at the decision equals `vn_in_mv`, and rows of +2 mV and -2 mV at a 5 mV threshold, a 300 mV hit and -2 mV at a 20 mV threshold | `errors`, `t_decide_ns` |
+| power | six rows of alternating decisions at plus and minus 10 mV after two warm-up rows, and the powered-down state before the release | `i_avg_ua`, `i_pd_ua` |
+| wake | 2 us with `pd` high, then six rows of alternating plus and minus 2 mV, with the idle column 0.15 V above and then 0.15 V below the first signal level and with either polarity first. A row that leaves `out` unchanged counts as decided 10 ns after its strobe | `t_wake_ns`, the worst of the four cases |
+
+`azocol/offset.py` recomputes the offset bench's figure from the steps that the deck echoes and refuses a log that is empty, garbled, unbracketed, not monotonic or wider than 0.1 mV. `azocol/noise.py` holds the same `trnoise` scaling as the decision bench. `tests/test_offset.py` and `tests/test_noise.py` run each deck once at tt and check that the deck and the Python rule agree.
+
+## Sign-off on the schematic
+
+`signoff run signoff/col_disc.toml` judges every row of the block on the schematic until the top cell is drawn (the items `ROW/schematic`). These are its figures on the schematic of this commit, at the four locked corners, with 40 mismatch samples at tt for `offset_sigma`.
+
+| Row | Limit | Worst | Where | tt | slow_hot | slow_cold | fast_cold |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+SIGNOFF_TABLE
+Every binding row is met on the schematic. The rows still stand in `signoff/pending`, because they must hold after extraction of the top cell, which is not drawn yet. The offset_sigma run took 40 samples of 8 transients each, about three quarters of the processor time of the whole run.
+
+The systematic offset moves with the source impedance of the column line (design review D8). A probe on an earlier netlist gave 0.66 mV at tt from the ideal source, 0.28 mV through 400 Ohm and 0.03 mV through 800 Ohm. The decision also remembers the previous one. After a -10 mV row the flip point was 0.03 mV at tt and -0.03 mV at fast_cold, after a +10 mV row 0.22 mV and 0.28 mV. With the latch node next to ground in the sense gates, the same probe gave +0.83 and -0.63 mV at tt, because the node between the two nfets kept the last decision and kicked the next one (`doc/col_disc_noise.md`).
+
+## Studies
+
+`azocol sim ref_switch` gives the on-resistance of the vref and reset switches at slow_cold over the levels they pass, simulated and from the tables. The vref switch is 1.0 kOhm at 0.35 V and 3.5 kOhm at 0.4 V, so references above 0.35 V would slow the bottom plate and raise the offset that a common-mode drift leaves (D1).
+
+REF_TABLE
+`azocol sim offset` runs the offset bench outside signoff at the corners given (`--corner`) and vcol of 0.35, 0.5 and 0.65 V, with a mismatch sample drawn by `--sample`. `azocol sim noise` runs the noise study (`doc/col_disc_noise.md`).
 
 ## How the predictions are checked
 
-`tests/test_sizing.py` simulates the generated netlist of `col_disc_amp` at slow_cold. With the loop closed, the operating point gives the common modes, both tail voltages and the supply current, which the test compares with the budget within 5 percent or 20 mV. With the loop open and 1 mV across the inputs, a DC run gives A0 and A_latch, compared within 10 percent together with their sign. `tests/test_lut.py` compares table lookups with direct operating points of single devices within 2 percent, and the xhigh_po and MIM values with a direct simulation within 1 percent.
+`tests/test_sizing.py` simulates the generated netlist of `col_disc_amp` at slow_cold. With the loop closed, the operating point gives the common modes, both tail voltages and the supply current, which the test compares with the budget within 5 percent or 20 mV. With the loop open and 1 mV across the inputs, a DC run gives A0 and A_latch, compared within 10 percent together with their sign. `tests/test_lut.py` compares table lookups with direct operating points of single devices within 2 percent, the noise densities with `.noise` of single devices within 2 percent, and the xhigh_po and MIM values with a direct simulation within 1 percent. `tests/test_switches.py` compares the vref switch's on-resistance with the table at 0.35 V within 10 percent. `tests/test_rows.py` checks the phase-margin estimate against hand results for one and two poles, and the junction capacitance against a hand sum.
 
 ## CI time
 
