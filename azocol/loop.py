@@ -109,28 +109,10 @@ def combine(tv, ti):
 
 def parse(output: str) -> tuple[np.ndarray, np.ndarray, np.ndarray]:
     """Frequency, Tv and Ti from the printed table; anything short of a clean table raises."""
-    lines = output.splitlines()
-    header = ["Index"] + COLUMNS
-    starts = [number for number, line in enumerate(lines) if line.split() == header]
-    if len(starts) != 1:
-        raise LoopError(f"expected one table header in the ngspice output, found {len(starts)}")
-
-    rows = []
-    for line in lines[starts[0] + 1:]:
-        fields = line.split()
-        if not fields or set(line.strip()) == {"-"}:
-            continue
-        if not fields[0].isdigit():
-            break
-        if len(fields) != len(header) or int(fields[0]) != len(rows):
-            raise LoopError(f"garbled table row: {line.strip()!r}")
-        try:
-            values = [float(field) for field in fields[1:]]
-        except ValueError as error:
-            raise LoopError(f"garbled table row: {line.strip()!r}") from error
-        if not all(math.isfinite(value) for value in values):
-            raise LoopError(f"value that is not finite in row: {line.strip()!r}")
-        rows.append(values)
+    try:
+        rows = ngspice.table(output, COLUMNS)
+    except ngspice.SimulationError as error:
+        raise LoopError(str(error)) from error
     if len(rows) != points():
         raise LoopError(f"expected {points()} frequencies, read {len(rows)}")
 

@@ -1,5 +1,6 @@
 """Batch ngspice runs, one thread each, in their own folders."""
 
+import math
 import os
 import re
 import subprocess
@@ -53,6 +54,32 @@ def printed(output: str, names) -> dict:
     if missing:
         raise SimulationError(f"ngspice printed no {sorted(missing)}")
     return values
+
+
+def table(output: str, columns: list[str]) -> list[list[float]]:
+    """Rows of a table that a print command wrote, without the index; anything short of a clean table raises."""
+    lines = output.splitlines()
+    header = ["Index", *columns]
+    starts = [number for number, line in enumerate(lines) if line.split() == header]
+    if len(starts) != 1:
+        raise SimulationError(f"expected one table of {' '.join(columns)} in the ngspice output, found {len(starts)}")
+    rows = []
+    for line in lines[starts[0] + 1:]:
+        fields = line.split()
+        if not fields or set(line.strip()) == {"-"}:
+            continue
+        if not fields[0].isdigit():
+            break
+        if len(fields) != len(header) or int(fields[0]) != len(rows):
+            raise SimulationError(f"garbled table row: {line.strip()!r}")
+        try:
+            values = [float(field) for field in fields[1:]]
+        except ValueError as error:
+            raise SimulationError(f"garbled table row: {line.strip()!r}") from error
+        if not all(math.isfinite(value) for value in values):
+            raise SimulationError(f"value that is not finite in row: {line.strip()!r}")
+        rows.append(values)
+    return rows
 
 
 def run_all(jobs: list, function) -> list:

@@ -77,26 +77,10 @@ class Parts:
 
 def read_table(output: str, name: str, length: int) -> list[float]:
     """Values of a vector that ngspice printed as a table; anything short of a clean table raises."""
-    lines = output.splitlines()
-    starts = [number for number, line in enumerate(lines) if line.split() == ["Index", name]]
-    if len(starts) != 1:
-        raise NoiseError(f"expected one table of {name} in the ngspice output, found {len(starts)}")
-    values = []
-    for line in lines[starts[0] + 1:]:
-        fields = line.split()
-        if not fields or set(line.strip()) == {"-"}:
-            continue
-        if not fields[0].isdigit():
-            break
-        if len(fields) != 2 or int(fields[0]) != len(values):
-            raise NoiseError(f"garbled row in the table of {name}: {line.strip()!r}")
-        try:
-            value = float(fields[1])
-        except ValueError as error:
-            raise NoiseError(f"garbled row in the table of {name}: {line.strip()!r}") from error
-        if not math.isfinite(value):
-            raise NoiseError(f"value that is not finite in the table of {name}: {line.strip()!r}")
-        values.append(value)
+    try:
+        values = [row[0] for row in ngspice.table(output, [name])]
+    except ngspice.SimulationError as error:
+        raise NoiseError(f"the table of {name}: {error}") from error
     if len(values) != length:
         raise NoiseError(f"expected {length} values of {name}, read {len(values)}")
     return values

@@ -45,6 +45,7 @@ class Targets:
     segment_max: float = 12.0
     loop_gain_min: float = 10.0
     phase_margin_min: float = 45.0
+    noise_target_mv: float = 0.4
     reference_level: float = 0.35
     ref_ohms: float = 1000.0
     reset_ohms: float = 4000.0
@@ -356,6 +357,14 @@ PREDICTED = {"offset_sigma": ("offset_sigma_mv", ["tt"]), "noise_rms": ("noise_m
              "decision_time": ("decision_ns", None), "current": ("current_ua", None), "wake": ("wake_ns", None)}
 
 
+def noise_against_target(budgets: list[dict], targets: Targets) -> tuple[str, float, bool]:
+    """Worst predicted input noise over the locked corners, and whether it lies over the design target."""
+    locked = {corner.name for corner in kit.load_corners()}
+    corner, value = worst({entry["corner"]: entry["noise_mv"] for entry in budgets if entry["corner"] in locked},
+                          lowest=False)
+    return corner, value, value > targets.noise_target_mv
+
+
 def predicted_misses(budgets: list[dict], limits: Path = kit.LIMITS) -> list[str]:
     """The rows whose predicted figure lies past the specification's maximum, worst corner each."""
     if not limits.is_file():
@@ -400,6 +409,7 @@ def run(targets: Targets | None = None, folder: Path = BUILD) -> dict:
         "worst": {"headroom": worst(headroom, lowest=True), "az_switch": worst(switch, lowest=False),
                   "loop_gain": loop_gain},
         "predicted_misses": predicted_misses(budgets),
+        "noise_target": noise_against_target(budgets, targets),
     }
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "col_disc.json").write_text(json.dumps(result, indent=1) + "\n")
@@ -416,6 +426,9 @@ def main(cell: str) -> int:
     print(f"crossings, which no locked corner holds: {', '.join(result['crossings'])}")
     for name, (corner, value) in result["worst"].items():
         print(f"worst {name}: {corner} ({value:.3f})")
+    corner, value, over = result["noise_target"]
+    print(f"input noise {'over' if over else 'within'} the {Targets().noise_target_mv:g} mV design target: "
+          f"worst {value:.3f} mV at {corner}")
     for miss in result["predicted_misses"]:
         print(f"predicted miss, {miss}")
     return 0

@@ -43,30 +43,18 @@ def deck(corner: kit.Corner, switch: dict) -> str:
 
 def parse(output: str) -> np.ndarray:
     """Probe currents at each level; a table of another length or a garbled row raises."""
-    rows, reading = [], False
-    for line in output.splitlines():
-        fields = line.split()
-        if fields[:3] == ["Index", "v-sweep", "i(vprobe)"]:
-            reading = True
-            continue
-        if not reading or not fields or set(line.strip()) == {"-"}:
-            continue
-        if not fields[0].isdigit():
-            if rows:
-                break
-            continue
-        try:
-            level, current = float(fields[1]), float(fields[2])
-        except (IndexError, ValueError) as error:
-            raise SwitchError(f"garbled row: {line.strip()!r}") from error
-        if int(fields[0]) != len(rows) or not math.isclose(level, LEVELS[len(rows)], abs_tol=1e-6):
-            raise SwitchError(f"row out of order: {line.strip()!r}")
-        rows.append(current)
+    try:
+        rows = ngspice.table(output, ["v-sweep", "i(vprobe)"])
+    except ngspice.SimulationError as error:
+        raise SwitchError(str(error)) from error
     if len(rows) != len(LEVELS):
         raise SwitchError(f"expected {len(LEVELS)} levels, read {len(rows)}")
-    currents = np.abs(np.array(rows))
-    if not np.all(np.isfinite(currents)) or np.any(currents == 0):
-        raise SwitchError("a probe current is zero or not finite")
+    for (level, _), expected in zip(rows, LEVELS):
+        if not math.isclose(level, expected, abs_tol=1e-6):
+            raise SwitchError(f"level {level:g} V where {expected:g} V was expected")
+    currents = np.abs(np.array([current for _, current in rows]))
+    if np.any(currents == 0):
+        raise SwitchError("a probe current is zero")
     return currents
 
 

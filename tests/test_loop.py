@@ -56,6 +56,11 @@ def test_loop_gain_matches_budget(tmp_path, sized, name):
     assert result.phase_margin_deg >= 45.0
 
 
+def test_phase_margin_estimate_matches_simulation_at_slow_cold(tmp_path, sized):
+    result = measured(tmp_path, sized, "slow_cold")
+    assert budget_for("slow_cold", sized)[1]["phase_margin_deg"] == pytest.approx(result.phase_margin_deg, abs=10.0)
+
+
 def test_swapped_loop_is_refused(tmp_path, sized):
     with pytest.raises(loop.LoopError, match="positive feedback"):
         measured(tmp_path, sized, "slow_cold", crossed=True)

@@ -1,3 +1,4 @@
+import json
 import math
 import re
 import tomllib
@@ -300,6 +301,18 @@ def test_decision_amplitude_follows_the_rule(decision_run):
     assert scaling.amplitude_mv == pytest.approx(
         noise.trnoise_amplitude(scaling.vn_in_mv, scaling.step_s, scaling.bandwidth_hz), rel=1e-6)
     assert "errors" in ngspice.printed(decision_run, ["errors"])
+
+
+def budget_at(name: str) -> dict:
+    result = json.loads((kit.ROOT / "build" / "sizing" / "col_disc.json").read_text())
+    return next(entry for entry in result["budget"] if entry["corner"] == name)
+
+
+def test_budget_estimates_match_the_decision_bench_at_tt(decision_run):
+    # the sizing's hand estimates, within a factor that a factor of 2 would break
+    assert budget_at("tt")["noise_mv"] == pytest.approx(noise.read_scaling(decision_run).vn_in_mv, rel=0.4)
+    decided = ngspice.printed(decision_run, ["t_decide_ns"])["t_decide_ns"]
+    assert budget_at("tt")["decision_ns"] == pytest.approx(decided, rel=0.3)
 
 
 def test_noise_bench_matches_the_decision_bench(decision_run, netlist, tmp_path):

@@ -184,3 +184,21 @@ def test_sizing_covers_the_crossings():
     names = [entry["corner"] for entry in result["budget"]]
     assert names == [corner.name for corner in kit.design_corners()]
     assert result["worst"]["loop_gain"][1] >= sizing.Targets().loop_gain_min
+
+
+def test_budget_table_without_a_figure_fails():
+    result = json.loads(SIZING.read_text())
+    entries = [dict(entry) for entry in result["budget"]]
+    del entries[1]["noise_mv"]
+    with pytest.raises(KeyError):
+        sizing.budget_table(entries)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_noise_just_over_the_design_target_is_named(order):
+    budgets = [{"corner": "tt", "noise_mv": 0.35}, {"corner": "slow_cold", "noise_mv": 0.4001},
+               {"corner": "fast_hot", "noise_mv": 0.9}][::order]
+    # fast_hot is a crossing and not a locked corner, so it does not count against the target
+    assert sizing.noise_against_target(budgets, sizing.Targets()) == ("slow_cold", 0.4001, True)
+    budgets = [{"corner": "tt", "noise_mv": 0.35}, {"corner": "slow_cold", "noise_mv": 0.4}][::order]
+    assert sizing.noise_against_target(budgets, sizing.Targets()) == ("slow_cold", 0.4, False)

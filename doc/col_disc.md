@@ -222,7 +222,15 @@ The systematic offset moves with the source impedance of the column line (design
 
 `azocol sim ref_switch` gives the on-resistance of the vref and reset switches at slow_cold over the levels they pass, simulated and from the tables. The vref switch is 1.0 kOhm at 0.35 V and 3.5 kOhm at 0.4 V, so references above 0.35 V would slow the bottom plate and raise the offset that a common-mode drift leaves (D1).
 
-REF_TABLE
+| Switch | 0.20 V | 0.25 V | 0.30 V | 0.35 V | 0.40 V |
+| --- | --- | --- | --- | --- | --- |
+| vref switch, simulated (kOhm) | 0.17 | 0.25 | 0.43 | 1.01 | 3.46 |
+| vref switch, from the table (kOhm) | 0.15 | 0.23 | 0.41 | 0.99 | 3.41 |
+| reset switch, simulated (kOhm) | 0.69 | 0.99 | 1.72 | 4.05 | 13.85 |
+| reset switch, from the table (kOhm) | 0.62 | 0.92 | 1.64 | 3.95 | 13.64 |
+
+The figures are from `azocol sim ref_switch` on the sizes of commit 508a230.
+
 `azocol sim offset` runs the offset bench outside signoff at the corners given (`--corner`) and vcol of 0.35, 0.5 and 0.65 V, with a mismatch sample drawn by `--sample`. `azocol sim noise` runs the noise study (`doc/col_disc_noise.md`).
 
 ## How the predictions are checked

@@ -45,7 +45,7 @@ The decision times change by a few tenths of a ns from run to run, because `trno
 
 ## Expected errors
 
-Without any memory in the circuit, 2 mV against vn_in is 6.2 sigma or more at every corner, about 1e-9 per decision. The circuit does remember its last decision, though (see the study below), and the bench's alternating rows always work against that. After a miss the flip point sits 0.6 mV to 0.9 mV above the threshold, and after a hit 0.3 mV to 0.8 mV below it. The +2 mV hit at fast_cold is then 3.6 sigma and the -2 mV misses 4.1 sigma. Summed over the three 2 mV rows, four `vcol` values and four corners, a full signoff run expects about 0.0014 errors. That is still far below one, but six orders of magnitude above the figure without memory. At the 0.6 mV limit and without memory, a single decision would fail with a probability of 4e-4.
+2 mV against vn_in is 6.2 sigma or more at every corner. The decision still remembers the previous one by about 0.2 mV (see the study below), and the bench's alternating rows work against that, which still leaves at least 6 sigma (under 1e-9 per decision) at tt, slow_cold and fast_cold. At the 0.6 mV limit and without memory, a single decision would fail with a probability of 4e-4.
 
 ## The noise study
 
@@ -55,21 +55,21 @@ Without any memory in the circuit, 2 mV against vn_in is 6.2 sigma or more at ev
 2. A bisection of the noiseless flip point after a clear miss (-10 mV) and after a clear hit (+10 mV).
 3. 100 test rows with the decision bench's `trnoise` source, each after a clear miss. Half sit at the flip point after a miss, so half of them should be hits. The other half sit one vn_in above it, where 84 percent should be hits. The spread of `l1 - l2` at the strobe, referred to the input, should equal vn_in.
 
-We ran `noise.study(("tt", "slow_cold"), rows=100, compare_ns=4000)` on the schematic netlist `build/netlist/col_disc.spice` of commit 59104768b9cc4cc84945f923895a03876db1ded0. It takes about 5 minutes with two corners in parallel.
+`azocol sim noise` ran `noise.study(("tt", "slow_cold"), rows=100, compare_ns=4000)` on the schematic netlist `build/netlist/col_disc.spice` of commit 508a230. It takes about 5 minutes with two corners in parallel.
 
 | Corner | vn_in (mV) | Compare phase, .noise (mV) | Compare phase, transient (mV) | Spread at the strobe (mV) | Flip after a miss (mV) | Flip after a hit (mV) | Hits at zero overdrive | Hits at vn_in |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 0.317 | 0.181 | 0.189 | 0.284 | +0.83 | -0.63 | 23 of 50 (25 expected) | 45 of 50 (42 expected) |
-| slow_cold | 0.233 | 0.140 | 0.145 | 0.187 | +0.69 | -0.28 | 24 of 50 (25 expected) | 43 of 50 (42 expected) |
+| tt | 0.317 | 0.182 | 0.170 | 0.320 | +0.05 | +0.24 | 26 of 50 (25 expected) | 40 of 50 (42 expected) |
+| slow_cold | 0.233 | 0.141 | 0.141 | 0.236 | +0.11 | +0.32 | 27 of 50 (25 expected) | 42 of 50 (42 expected) |
 
-The compare phase agrees within 5 percent at both corners. The flip rates agree with the prediction within their statistical spread (about 3.5 rows at zero overdrive and 2.6 rows at vn_in). The spread at the strobe came out 0.80 to 0.95 of vn_in over four runs of 100 rows, where one run is uncertain by about 7 percent. Since the compare phase alone matches, the shortfall lies in the sample taken when `az` opens, where the linear auto-zero analysis overestimates what the `trnoise` source leaves on the plates. A plausible reason is that the switch opens over a finite time, which the analysis does not see. If that also holds for the circuit's own noise, `vn_in_mv` is slightly pessimistic. Either way the bench applies 80 to 95 percent of the intended noise at the decision, which is far from the factor of 2 these checks are meant to catch.
+The compare phase agrees within 7 percent at both corners, and the spread at the strobe within 2 percent of vn_in. The flip rates agree with the prediction within their statistical spread (about 3.5 rows at zero overdrive and 2.6 rows at vn_in). On the netlist of commit 5910476, before the sense gates were changed, the spread at the strobe came out at 0.80 to 0.95 of vn_in over four runs of 100 rows, so the shortfall seen there came from the memory below rather than from the noise analysis.
 
 These checks test the transfer functions, the referral to the input and the `trnoise` scaling. They do not test the device noise densities themselves, because ngspice 45 has no transient noise of devices, only noise sources. The compare-phase check runs in `tests/test_noise.py` at tt (3 us, about 17 s) with a tolerance of 25 percent. The rows take about 4 minutes per corner, so they are in this report only.
 
 ### Memory of the last decision
 
-The flip points show that the decision depends on the previous one by ±0.3 mV to ±0.9 mV. Before the strobe `l1 - l2` is the same after a hit and after a miss (within 0.01 mV at the input). Within 1 ns of the strobe it has moved by about 7 mV at the latch nodes (0.75 mV at the input), towards the previous decision. The charge comes from the middle nodes `ng1_x` and `ng2_x` of the output stage's sense gates. The node on the side that lost the last decision stays at about 0.5 V, the other one at 0 V, and the strobe connects them to `g1` and `g2` next to the 4 um input devices whose gates are `l1` and `l2`. The offset bench is likely to see the same effect, because its result depends on the decision of the row before the one it bisects.
+The flip points show that the decision still depends on the previous one, by about 0.2 mV. On the netlist of commit 5910476 it was +0.83 mV after a miss and -0.63 mV after a hit at tt (+0.69 and -0.28 mV at slow_cold). Before the strobe `l1 - l2` was the same after a hit and after a miss, within 0.01 mV at the input. Within 1 ns of the strobe it moved by about 7 mV at the latch nodes, towards the previous decision. The charge came from the nodes between the two nfets of the sense gates, which then had the latch node next to ground. The node on the side that lost the last decision stayed at about 0.5 V, the other one at 0 V, and the strobe connected them to the gates' outputs next to the 4 um devices whose gates are `l1` and `l2`. The sense gates now have the strobe's nfet next to ground, so both middle nodes are pulled to 0 V during every strobe.
 
 ## Not done yet
 
-The benches and the study ran on the schematic only, without mismatch samples, at the four locked corners. The crossings and the extracted netlist are not covered. The study ran at tt and slow_cold, and `azocol sim noise` is not wired to it yet.
+The benches and the study ran on the schematic only, without mismatch samples. The study ran at tt and slow_cold. The crossings and the extracted netlist are not covered.
