@@ -1,7 +1,7 @@
 Design review of col_disc
 =========================
 
-The plan of the column discriminator was reviewed before design work began, and a second set of cases was added later. P1 and P2 came from probing the landed tool and sizing from outside its own tests (issue 8). D1 to D8 come from a review of the plan of the complete circuit (reference switches, common-mode reset, phase logic, output stage and power-down), run on a transistor-level model of the block with the reviewer's own sizes for the parts not yet sized, and from probes of the schematic that followed (issue 3). Each finding is kept here with its failing case, its fix and what covers it now. "Not built yet" means the part or bench that would show the case does not exist, and the matching row stays in ``signoff/pending``.
+The plan of the column discriminator was reviewed before design work began, and a second set of cases was added later. P1 and P2 came from probing the landed tool and sizing from outside its own tests (issue 8). D1 to D8 come from a review of the plan of the complete circuit (reference switches, common-mode reset, phase logic, output stage and power-down), worked through on a transistor-level model of the block with sizes of its own for the parts not yet sized, and from probes of the schematic that followed (issue 3). Each finding is kept here with its failing case, its fix and what covers it now. "Not built yet" means the part or bench that would show the case does not exist, and the matching row stays in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -41,7 +41,7 @@ The plan of the column discriminator was reviewed before design work began, and 
      - Resistor spread and the cold corner raised the common mode and cut the tail headroom to about 0.15 V and the phase margin below 45 degrees.
      - moderate
      - ``ibias`` scales as 1/R, the pair n-wells are tied to their sources, no tail switch, and the tables hold the xhigh_po and MIM values per corner.
-     - ``tests/test_sizing.py`` compares the predicted common modes and tail voltages at slow_cold with an operating point of the generated netlist. ``tests/test_lut.py`` checks the resistor and capacitor per corner against a direct simulation. ``azocol sim loop_gain`` gives T and the phase margin at every corner and crossing (at least 54 degrees, ``doc/col_disc.md``), and ``tests/test_loop.py`` checks at least 45 degrees at slow_cold and fast_hot.
+     - ``tests/test_sizing.py`` compares the predicted common modes and tail voltages at slow_cold with an operating point of the generated netlist. ``tests/test_lut.py`` checks the resistor and capacitor per corner against a direct simulation. ``azocol sim loop_gain`` gives T and the phase margin at every corner and crossing (51 degrees at slow_cold, at least 42.6 degrees at fast_cold, ``doc/col_disc.md``), and ``tests/test_loop.py`` checks at least 45 degrees at slow_cold and fast_hot. The sizing stops when its own estimate of the phase margin at slow_cold is under 45 degrees.
    * - R7
      - After a large hit the top plates' common mode settles only through R_latch times cin.
      - moderate
@@ -61,7 +61,7 @@ The plan of the column discriminator was reviewed before design work began, and 
      - CI time was not budgeted.
      - moderate
      - The first full run is timed on two cores.
-     - The CI time of ``.ci/run`` on two cores is recorded in ``doc/col_disc.md``. The offset rows on the schematic take about three quarters of the processor time of ``signoff run``. Their run on the extracted netlist and with the planted fault is not built yet.
+     - ``.ci/run`` took 36 min 32 s on two cores (``doc/col_disc.md``), of which the spec check on the schematic took 27 min 48 s, most of it the 40 offset samples. The run on the extracted netlist and with the planted fault is not built yet, and will not fit without a cheaper offset method.
    * - S1
      - The wake row can pass although the first auto-zero after power-down has not worked. At slow_cold the bias node takes about 55 ns, so the first ``rd`` hardly runs the loop, and matched devices hide a column with real offset.
      - serious
@@ -75,7 +75,7 @@ The plan of the column discriminator was reviewed before design work began, and 
    * - P2
      - The auto-zero loop gain fell from 10.4 at tt to 5.3 at ff, 85 C and low passives, a crossing that no locked corner holds. The latch common mode sat 65 mV above its input, so the latch pair's VSD was its VSG less 65 mV, about 0.13 V there.
      - moderate
-     - The same I R of 0.26 V in both stages, the preamplifier pair at L of 1 um, the latch pair at 0.75 um and one more unit in the preamplifier tail. The sizing prints three crossings next to the locked corners and stops when T is under 10 at any of them. T is now at least 10.5 everywhere, with at least 54 degrees of phase margin.
+     - The same I R of 0.26 V in both stages, the preamplifier pair at L of 1 um, the latch pair at 0.75 um and one more unit in the preamplifier tail. The sizing prints three crossings next to the locked corners and stops when T is under 10 at any of them. T is now at least 10.5 everywhere. With the larger latch tail of D2, the preamplifier tail went to 16 units to keep 51 degrees of phase margin at slow_cold.
      - ``tests/test_sizing.py`` refuses a T of 9.99 at fast_hot in either order of the corners, and ``tests/test_loop.py`` compares the budget's T with a double-injection loop-gain simulation at slow_cold and fast_hot within 10 percent.
    * - D1
      - The common-mode reset took the top plates to vref1, up to 0.12 V above the latch track level, so their common mode was still moving when ``az`` opened. The current that this drift draws through the vref1 switch (8 kOhm at 0.35 V and slow_cold in the review's model) left a step on ``vr`` that was stored as an offset of about -1.5 mV at slow_cold. With a column line driven through 20 kOhm and 2 pF the same mechanism gave +1.8 mV.
@@ -86,7 +86,7 @@ The plan of the column discriminator was reviewed before design work began, and 
      - The decision time at slow_cold had almost no margin with the review's output stage (9.8 ns), because both latch nodes must first charge from about 0.23 V to the cross pair's threshold.
      - serious
      - The latch tail has 10 units (5 uA at tt), the cross pair is 3 um by 0.6 um (1.8 um2), and the sense gates have 4 um nfets. The preamplifier tail went to 16 units to keep the phase margin (P2).
-     - ``decision_time`` on the schematic (``benches/col_disc/decision.sp``). A hand-deck run gave 8.3 ns at slow_cold, 6.9 ns at slow_hot, 5.2 ns at tt and 3.9 ns at fast_cold. The budget of ``azocol size col_disc`` predicts the same row within 10 percent.
+     - ``decision_time`` is met on the schematic (``benches/col_disc/decision.sp``): 8.11 ns at slow_cold, 6.99 ns at slow_hot, 5.57 ns at tt and 4.20 ns at fast_cold, the worst over vcol. The budget of ``azocol size col_disc`` predicts 8.0 ns at slow_cold, and ``tests/test_noise.py`` compares its figure at tt with the decision bench within 30 percent. The path to ``out`` is one gate longer for a hit than for a miss, which costs about 0.5 ns.
    * - D3
      - Both sense gates fire while the two latch nodes rise together at ff, 85 C and 1.14 V, where the winner only reaches about 0.55 V, so the hold latch sat with q and qb both high.
      - serious

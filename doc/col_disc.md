@@ -209,11 +209,18 @@ Each bench is a plain ngspice deck in `benches/col_disc/` that includes `setup.s
 
 ## Sign-off on the schematic
 
-`signoff run signoff/col_disc.toml` judges every row of the block on the schematic until the top cell is drawn (the items `ROW/schematic`). These are its figures on the schematic of this commit, at the four locked corners, with 40 mismatch samples at tt for `offset_sigma`.
+`signoff run signoff/col_disc.toml` judges every row of the block on the schematic until the top cell is drawn (the items `ROW/schematic`). These are its figures from the CI run of `.ci/run` on a clean clone of commit 508a230, at the four locked corners, with 40 mismatch samples at tt for `offset_sigma`. Where a row has several vcol values, the table gives the worst at each corner.
 
 | Row | Limit | Worst | Where | tt | slow_hot | slow_cold | fast_cold |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-SIGNOFF_TABLE
+| offset_sigma (mV) | at most 1.0 | 0.652 | tt, 40 samples | 0.652 | | | |
+| offset_nominal (mV) | -1.0 to 1.0 | 0.282 | slow_cold | 0.219 | 0.219 | 0.282 | 0.219 |
+| noise_rms (mV) | at most 0.6 | 0.322 | slow_hot | 0.317 | 0.322 | 0.233 | 0.305 |
+| decision_errors | 0 | 0 | every corner and vcol | 0 | 0 | 0 | 0 |
+| decision_time (ns) | at most 10 | 8.11 | slow_cold, vcol 0.65 V | 5.57 | 6.99 | 8.11 | 4.20 |
+| current (uA) | at most 20 | 18.2 | fast_cold | 15.7 | 13.6 | 11.7 | 18.2 |
+| wake (ns) | at most 300 | 249.75 | every corner | 249.75 | 249.75 | 249.75 | 249.75 |
+| pd_current (uA, stretch) | at most 0.1 | 0.0066 | slow_hot | 0.0023 | 0.0066 | 0.00005 | 0.0003 |
 Every binding row is met on the schematic. The rows still stand in `signoff/pending`, because they must hold after extraction of the top cell, which is not drawn yet. The offset_sigma run took 40 samples of 8 transients each, about three quarters of the processor time of the whole run.
 
 The systematic offset moves with the source impedance of the column line (design review D8). A probe on an earlier netlist gave 0.66 mV at tt from the ideal source, 0.28 mV through 400 Ohm and 0.03 mV through 800 Ohm. The decision also remembers the previous one. After a -10 mV row the flip point was 0.03 mV at tt and -0.03 mV at fast_cold, after a +10 mV row 0.22 mV and 0.28 mV. With the latch node next to ground in the sense gates, the same probe gave +0.83 and -0.63 mV at tt, because the node between the two nfets kept the last decision and kicked the next one (`doc/col_disc_noise.md`).
@@ -239,4 +246,4 @@ The figures are from `azocol sim ref_switch` on the sizes of commit 508a230.
 
 ## CI time
 
-`.ci/run` on a clean clone of commit 1f29dd8, limited to two cores with `taskset -c 0,1` and an empty HOME, took 4 min 47 s on 2026-12-21. Of that, pytest took 1 min 54 s (92 tests), the tables about 1 min 36 s (timed alone on the same two cores), and `signoff run` about 10 s. The benches and the 40-sample offset rows are not in it yet.
+`.ci/run` on a clean clone of commit 508a230, limited to two cores with `taskset -c 0,1` and an empty HOME, took 36 min 32 s on 2026-12-21 (67 min of processor time). pytest took 4 min 15 s (270 tests), and the spec check of `signoff run` 27 min 48 s, most of it in the 40 samples of `offset_sigma`, each of which runs about eight transients. The same `signoff run` took 3 min 44 s on eight cores with 22 min of processor time, so the two-core run spent about twice as much processor time per simulation. Issue 4 adds the extracted netlist and the planted fault to the spec check, so the offset method must become cheaper there to stay inside the 60 minutes (design review R10).
