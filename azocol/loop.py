@@ -29,14 +29,15 @@ def points() -> int:
     return round(math.log10(STOP_HZ / START_HZ) * PER_DECADE) + 1
 
 
-def switch_fingers(name: str, drain: str, source: str, switch: dict) -> list[str]:
+def switch_fingers(name: str, drain: str, source: str, switch: dict, gate: str = "vdd") -> list[str]:
+    """One nfet line per finger of a switch, bulk at ground."""
     count = int(switch["nf"])
     if count < 1 or count != switch["nf"]:
         raise LoopError(f"auto-zero switch finger count {switch['nf']} is not a whole number")
     finger, length = round(switch["w"] / count, 4), switch["l"]
     # Diffusion as the generator writes it for a one-finger device
     area, perimeter, squares = finger * 0.29, 2 * (finger + 0.29), 0.29 / finger
-    return [f"x{name}_{index} {drain} vdd {source} 0 {SWITCH} w={finger:g} l={length:g} nf=1 "
+    return [f"x{name}_{index} {drain} {gate} {source} 0 {SWITCH} w={finger:g} l={length:g} nf=1 "
             f"ad={area:g} as={area:g} pd={perimeter:g} ps={perimeter:g} nrd={squares:g} nrs={squares:g}"
             for index in range(count)]
 

@@ -22,10 +22,6 @@ JUNCTION = {"nfet": (1.21e-3, 3.23e-11, 1.80e-10), "pfet": (7.68e-4, 9.16e-11, 2
 DIFFUSION = 0.29
 
 
-class RowError(ValueError):
-    pass
-
-
 def finger_of(table: lut.Table, fet: dict) -> float:
     """The tabulated finger width nearest to the device's, for capacitances only.
 

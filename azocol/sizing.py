@@ -237,7 +237,7 @@ def budget(corner: kit.Corner, cells: dict, targets: Targets, tables: dict, pass
         i_pre = unit * amp["pre_tail"]["nf"] * copy["pre"]
         i_latch = unit * amp["latch_tail"]["nf"] * copy["latch"]
         pre_cm, latch_cm = i_pre / 2 * r_pre, i_latch / 2 * r_latch
-        pre_source, a0, gm_pre, vsg_pre, pre_out = pair_stage(table_p, amp["pre_pair"], i_pre / 2, r_pre, latch_cm)
+        pre_source, a0, gm_pre, vsg_pre, _ = pair_stage(table_p, amp["pre_pair"], i_pre / 2, r_pre, latch_cm)
         latch_source, a_latch, gm_latch, vsg_latch, latch_out = pair_stage(table_p, amp["latch_pair"], i_latch / 2,
                                                                            r_latch, pre_cm)
         for name, source in (("pre", pre_source), ("latch", latch_source)):

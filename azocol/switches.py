@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from azocol import kit, lut, ngspice
+from azocol import kit, loop, lut, ngspice
 
 DEVICE = "nfet_01v8_lvt"
 LEVELS = np.round(np.arange(0.200, 0.4001, 0.025), 3)
@@ -28,13 +28,10 @@ def fingers(switch: dict) -> tuple[int, float, float]:
 
 
 def deck(corner: kit.Corner, switch: dict) -> str:
-    count, finger, length = fingers(switch)
-    area, perimeter, squares = finger * 0.29, 2 * (finger + 0.29), 0.29 / finger
+    fingers(switch)
     lines = [f"* switch on-resistance at {corner.name}", kit.model_lines(corner).rstrip("\n"),
-             f"vgate g 0 {corner.vdd:g}", "vlevel s 0 0.3", f"vprobe d s {PROBE_V:g}"]
-    for index in range(count):
-        lines.append(f"x{index} d g s 0 sky130_fd_pr__{DEVICE} w={finger:g} l={length:g} nf=1 ad={area:g} as={area:g} "
-                     f"pd={perimeter:g} ps={perimeter:g} nrd={squares:g} nrs={squares:g}")
+             f"vgate g 0 {corner.vdd:g}", "vlevel s 0 0.3", f"vprobe d s {PROBE_V:g}",
+             *loop.switch_fingers("switch", "d", "s", switch, gate="g")]
     lines += [".control", "set width=200",
               f"dc vlevel {LEVELS[0]:g} {LEVELS[-1]:g} {LEVELS[1] - LEVELS[0]:g}",
               "print i(vprobe)", ".endc", ".end"]
