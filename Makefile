@@ -1,7 +1,8 @@
 PYTHON311 ?= $(shell command -v python3.11 || ls /root/.pyenv/versions/3.11*/bin/python3.11 2>/dev/null | head -n 1)
 PYTHON = .venv/bin/python
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-DRAWN = col_disc_amp col_disc_cin
+DRAWN = col_disc_amp col_disc_cin col_disc_ctl col_disc_out col_disc
+LAYOUT_TCL = layout/common.tcl layout/channels.tcl layout/floorplan.tcl
 TOOLS = ngspice magic netgen klayout signoff
 
 .PHONY: all tools venv lut size netlist layout signoff test clean
@@ -48,9 +49,16 @@ build/netlist/.done: build/sizing/col_disc.json .venv-hdl21/.done azocol.toml $(
 
 layout: $(DRAWN:%=build/gds/%.gds)
 
-build/gds/%.gds: layout/%.tcl layout/common.tcl build/sizing/col_disc_sizes.tcl
+build/gds/%.gds: layout/%.tcl $(LAYOUT_TCL) build/sizing/col_disc_sizes.tcl
 	mkdir -p build/gds build/lef build/mag
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl </dev/null
+
+# The cells take their lanes from the central cell, and one Magic run at a time
+# writes the kit cells they share
+build/gds/col_disc_cin.gds: build/gds/col_disc_amp.gds
+build/gds/col_disc_ctl.gds: build/gds/col_disc_cin.gds
+build/gds/col_disc_out.gds: build/gds/col_disc_ctl.gds
+build/gds/col_disc.gds: build/gds/col_disc_out.gds
 
 signoff: layout netlist
 	signoff run signoff/col_disc.toml

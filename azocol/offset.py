@@ -7,7 +7,7 @@ from azocol import benches, kit, ngspice
 
 WINDOW_MV = 100.0
 RESOLUTION_MV = 0.1
-# Rounding slack on the width, far below the 1 uV grid of the bisection
+# Rounding slack on the width, far below the 1 uV grid of the search steps
 SLACK_MV = 1e-9
 
 

@@ -11,6 +11,7 @@ ROW_RATE = 6.25e6
 RD_TO_STROBE = 240e-9
 WAKE_TO_RD = 100e-9
 ROW = 160e-9
+STROBE = 15e-9
 INJECTION_MISMATCH = 0.05
 OVERDRIVE = 2e-3
 LOGIC_STAGES = 4
@@ -130,7 +131,7 @@ def decision_time(cells: dict, entry: dict, corner: kit.Corner, table_n: lut.Tab
     """Strobe to out: both nodes charge from the track level until the cross pair conducts the tail current,
     then regenerate from the stored overdrive, then the output logic switches."""
     amp, ctl = cells["col_disc_amp"], cells["col_disc_ctl"]
-    side = entry["latch_tail_ua"] * 1e-6 / 2.0
+    side = (entry["latch_tail_ua"] + entry["latch_boost_ua"]) * 1e-6 / 2.0
     cross = amp["cross"]
     width = finger_of(table_n, cross)
     vgs = table_n.vgs_for_current(side / cross["w"], cross["l"], 0.5, 0.0, width)
@@ -144,13 +145,14 @@ def decision_time(cells: dict, entry: dict, corner: kit.Corner, table_n: lut.Tab
     trip = float(table_n.at(sense["l"], corner.vdd / 2.0, corner.vdd / 2.0, 0.0, finger_of(table_n, sense))["vth"][0])
     climb = node_cap * max(trip + SENSE_OVERDRIVE - vgs, 0.0) / side
 
-    # Each logic stage is a driver nfet discharging the next driver's gates and its own drain to half the
-    # supply, times three for the slow input ramps that the sense gate and the hold latch see
+    # Each logic stage charges the next driver's gates and its own drain to half the supply, times three
+    # for the slow input ramps that the sense gate and the hold latch see. The worse polarity of the
+    # decision rises through the pfets, which carry about a third of the nfet's current.
     driver_n, driver_p = ctl["driver_n"], ctl["driver_p"]
     load = (cap(table_n, driver_n, "cgg", corner.vdd, 0.0) + cap(table_p, driver_p, "cgg", corner.vdd, 0.0)
             + junction(driver_n, "nfet") + junction(driver_p, "pfet"))
-    drive = float(table_n.at(driver_n["l"], corner.vdd, corner.vdd / 2.0, 0.0, finger_of(table_n, driver_n))["id"][0])
-    stage = SLOPE_FACTOR * load * corner.vdd / 2.0 / (drive * driver_n["w"])
+    drive = float(table_p.at(driver_p["l"], corner.vdd, corner.vdd / 2.0, 0.0, finger_of(table_p, driver_p))["id"][0])
+    stage = SLOPE_FACTOR * load * corner.vdd / 2.0 / (drive * driver_p["w"])
     return {"latch_node_ff": node_cap * 1e15, "decision_charge_ns": (charge + climb) * 1e9,
             "decision_regenerate_ns": regenerate * 1e9,
             "decision_ns": (charge + regenerate + climb + LOGIC_STAGES * stage) * 1e9}
@@ -168,7 +170,7 @@ def wake(cells: dict, entry: dict, corner: kit.Corner, table_p: lut.Table, decis
     """Release of pd to the first decision: the bias node falls from vdd to the diode voltage, charged by
     ibias through the gate capacitance of the diode and every tail."""
     amp = cells["col_disc_amp"]
-    gates = [amp["bias"], amp["pre_tail"], amp["latch_tail"]]
+    gates = [amp["bias"], amp["pre_tail"], amp["latch_tail"], amp["latch_boost"]]
     swing = entry["diode_vsg_v"]
     # average of the gate capacitance between off and the operating point
     capacitance = sum(0.5 * (cap(table_p, fet, "cgg", 0.0, 0.5) + cap(table_p, fet, "cgg", swing, 0.5))

@@ -22,7 +22,9 @@ class Targets:
 
     ibias: float = 1.0e-6
     pre_ratio: int = 8
-    latch_ratio: int = 5
+    latch_ratio: int = 3
+    boost_ratio: int = 10
+    boost_switch_width: float = 4.0
     tail_length: float = 1.0
     tail_gm_id: float = 10.0
     tail_finger: float = 1.0
@@ -101,7 +103,7 @@ MINIMUM_LENGTH = {"nfet": 0.15, "pfet": 0.35}
 MINIMUM_FINGER = 0.42
 FET_KINDS = {
     "col_disc_amp": {"bias": "pfet", "pre_tail": "pfet", "pre_pair": "pfet", "latch_tail": "pfet",
-                     "latch_pair": "pfet", "load_switch": "nfet", "cross": "nfet", "cross_switch": "nfet",
+                     "latch_boost": "pfet", "boost_switch": "pfet", "latch_pair": "pfet", "load_switch": "nfet", "cross": "nfet", "cross_switch": "nfet",
                      "az_switch": "nfet"},
     "col_disc_ctl": {"logic_n": "nfet", "logic_p": "pfet", "delay_n": "nfet", "delay_p": "pfet",
                      "switch_n": "nfet", "switch_p": "pfet", "driver_n": "nfet", "driver_p": "pfet"},
@@ -138,6 +140,8 @@ def size(targets: Targets, tables: dict, passives: dict) -> dict:
     bias = Fet(2 * t.tail_finger, t.tail_length, 2)
     pre_tail = Fet(2 * t.pre_ratio * t.tail_finger, t.tail_length, 2 * t.pre_ratio)
     latch_tail = Fet(2 * t.latch_ratio * t.tail_finger, t.tail_length, 2 * t.latch_ratio)
+    latch_boost = Fet(2 * t.boost_ratio * t.tail_finger, t.tail_length, 2 * t.boost_ratio)
+    boost_switch = Fet(t.boost_switch_width, MINIMUM_LENGTH["pfet"], 1)
 
     # input pairs
     pre_pair = by_current(table_p, i_pre, t.pre_gm_id, t.pre_length, t.pre_finger, 0.5)
@@ -182,7 +186,8 @@ def size(targets: Targets, tables: dict, passives: dict) -> dict:
     return {
         "col_disc_amp": {
             "bias": bias.as_dict(), "pre_tail": pre_tail.as_dict(), "pre_pair": pre_pair.as_dict(),
-            "pre_load": loads["pre_load"], "latch_tail": latch_tail.as_dict(), "latch_pair": latch_pair.as_dict(),
+            "pre_load": loads["pre_load"], "latch_tail": latch_tail.as_dict(),
+            "latch_boost": latch_boost.as_dict(), "boost_switch": boost_switch.as_dict(), "latch_pair": latch_pair.as_dict(),
             "latch_load": loads["latch_load"], "load_switch": load_switch.as_dict(), "cross": cross.as_dict(),
             "cross_switch": cross_switch.as_dict(), "az_switch": az_switch.as_dict(),
         },
@@ -252,6 +257,7 @@ def budget(corner: kit.Corner, cells: dict, targets: Targets, tables: dict, pass
         "ibias_ua": ibias * 1e6,
         "pre_tail_ua": i_pre * 1e6,
         "latch_tail_ua": i_latch * 1e6,
+        "latch_boost_ua": unit * amp["latch_boost"]["nf"] * copy["latch"] * 1e6,
         "supply_ua": (ibias + i_pre + i_latch) * 1e6,
         "r_pre_kohm": r_pre / 1e3,
         "r_latch_kohm": r_latch / 1e3,
@@ -289,14 +295,16 @@ def budget(corner: kit.Corner, cells: dict, targets: Targets, tables: dict, pass
     entry.update(rows.offset_sigma(cells, entry, corner, table_n, cin, avt))
     entry.update(rows.decision_time(cells, entry, corner, table_n, table_p, node_cap))
     entry["switched_ff"] = rows.switched_cap(cells, corner, table_n) * 1e15
-    entry["current_ua"] = entry["supply_ua"] + entry["switched_ff"] * 1e-15 * corner.vdd * rows.ROW_RATE * 1e6
+    entry["current_ua"] = (entry["supply_ua"] + entry["switched_ff"] * 1e-15 * corner.vdd * rows.ROW_RATE * 1e6
+                           + entry["latch_boost_ua"] * rows.STROBE / rows.ROW)
     entry.update(rows.wake(cells, entry, corner, table_p, entry["decision_ns"]))
     return entry
 
 
 BUDGET_ROWS = [
     ("ibias_ua", "ibias (uA)", 2), ("pre_tail_ua", "Preamplifier tail (uA)", 2),
-    ("latch_tail_ua", "Latch tail (uA)", 2), ("supply_ua", "Supply current of these cells (uA)", 2),
+    ("latch_tail_ua", "Latch tail (uA)", 2), ("latch_boost_ua", "Latch tail added during the strobe (uA)", 2),
+    ("supply_ua", "Supply current of these cells (uA)", 2),
     ("r_pre_kohm", "Preamplifier load (kOhm)", 1), ("r_latch_kohm", "Latch load (kOhm)", 1),
     ("pre_out_cm_v", "Preamplifier output common mode (V)", 3), ("latch_cm_v", "Latch common mode and input common mode (V)", 3),
     ("pre_gm_id", "Preamplifier gm/ID (1/V)", 1), ("latch_gm_id", "Latch gm/ID (1/V)", 1),
@@ -329,11 +337,11 @@ def budget_table(budgets: list[dict]) -> str:
 
 def sizes_tcl(cells: dict) -> str:
     lines = ["# col_disc sizes in um, written by azocol size"]
-    for entries in cells.values():
+    for cell, entries in cells.items():
         for name, entry in entries.items():
             for key, value in entry.items():
                 if key != "kind":
-                    lines.append(f"set size({name}.{key}) {value}")
+                    lines.append(f"set size({cell}.{name}.{key}) {value}")
     return "\n".join(lines) + "\n"
 
 

@@ -1,7 +1,7 @@
 Design review of col_disc
 =========================
 
-The plan of the column discriminator was reviewed before design work began, and a second set of cases was added later. P1 and P2 came from probing the landed tool and sizing from outside its own tests (issue 8). D1 to D8 come from a review of the plan of the complete circuit (reference switches, common-mode reset, phase logic, output stage and power-down), worked through on a transistor-level model of the block with sizes of its own for the parts not yet sized, and from probes of the schematic that followed (issue 3). Each finding is kept here with its failing case, its fix and what covers it now. "Not built yet" means the part or bench that would show the case does not exist, and the matching row stays in ``signoff/pending``.
+The plan of the column discriminator was reviewed before design work began, and a second set of cases was added later. P1 and P2 came from probing the landed tool and sizing from outside its own tests (issue 8). D1 to D8 come from a review of the plan of the complete circuit (reference switches, common-mode reset, phase logic, output stage and power-down), worked through on a transistor-level model of the block with sizes of its own for the parts not yet sized, and from probes of the schematic that followed (issue 3). D9 to D12 come from the first sign-off runs on the extracted layout and from a review of the plan of the strobe boost, worked through on the extracted netlist (issue 4). Each finding is kept here with its failing case, its fix and what covers it now. "Not built yet" means the part or bench that would show the case does not exist, and the matching row stays in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -36,7 +36,7 @@ The plan of the column discriminator was reviewed before design work began, and 
      - A minimum cross-coupled pair has about 31 mV sigma and is never auto-zeroed, giving 1.1 to 2 mV at the input.
      - serious
      - Each cross-coupled device is larger. The sizing gives 2 um by 1 um (2 um2), and the term goes into the offset budget.
-     - The pair is now 3 um by 0.6 um (1.8 um2) for the decision time (D2). ``offset_sigma`` over 40 samples at tt is 0.65 mV on the schematic, where the budget estimates 0.46 mV with 0.42 mV from this pair. The 10 mV shift study is not built yet.
+     - The pair is now 3 um by 0.6 um (1.8 um2) for the decision time (D2). ``offset_sigma`` over 40 samples at tt is 0.78 mV on the extracted layout (0.65 mV on the schematic before D12), where the budget estimates 0.47 mV with 0.42 mV from this pair. The 10 mV shift study is not built yet.
    * - R6
      - Resistor spread and the cold corner raised the common mode and cut the tail headroom to about 0.15 V and the phase margin below 45 degrees.
      - moderate
@@ -51,7 +51,7 @@ The plan of the column discriminator was reviewed before design work began, and 
      - The planted fault could end as a void run, because the bisection window was too narrow and transient decks started from the active operating point.
      - moderate
      - The offset bench searches plus and minus 100 mV, and transient decks start with ``pd`` high.
-     - The offset bench searches plus and minus 100 mV (``benches/col_disc/offset.sp``), and every transient deck starts with ``pd`` high. With ``az`` tied low on copies of the cells, 10 samples gave a sigma of 3.45 mV, found inside the window. The planted fault waits for the layout of the top cell (issue 4).
+     - The offset bench searches plus and minus 100 mV (``benches/col_disc/offset.sp``), and every transient deck starts with ``pd`` high. The planted fault ``tests/faults/az_switch_open.patch`` ties ``az`` of the central cell to vss in the generator and in the layout, and the ``[[fault]]`` of ``signoff/col_disc.toml`` rebuilds the netlists and the layout and expects ``spec:offset_sigma`` to fail. In the sign-off run of the extracted layout on 2026-12-22 (eight cores) it was caught at 5.59 mV sigma over the 40 samples, every one of them found inside the window. ``tests/test_faults.py`` checks that the patch still applies without fuzz.
    * - R9
      - A failed Hdl21 install would switch the netlist path silently.
      - moderate
@@ -86,7 +86,7 @@ The plan of the column discriminator was reviewed before design work began, and 
      - The decision time at slow_cold had almost no margin with the review's output stage (9.8 ns), because both latch nodes must first charge from about 0.23 V to the cross pair's threshold.
      - serious
      - The latch tail has 10 units (5 uA at tt), the cross pair is 3 um by 0.6 um (1.8 um2), and the sense gates have 4 um nfets. The preamplifier tail went to 16 units to keep the phase margin (P2).
-     - ``decision_time`` is met on the schematic (``benches/col_disc/decision.sp``): 8.11 ns at slow_cold, 6.99 ns at slow_hot, 5.57 ns at tt and 4.20 ns at fast_cold, the worst over vcol. The budget of ``azocol size col_disc`` predicts 8.0 ns at slow_cold, and ``tests/test_noise.py`` compares its figure at tt with the decision bench within 30 percent. The path to ``out`` is one gate longer for a hit than for a miss, which costs about 0.5 ns.
+     - ``decision_time`` was met on the schematic (8.11 ns at slow_cold), but not after extraction (D9). With the strobe boost of D9 and D12 it is met on the extracted layout: 9.02 ns at slow_cold, 7.52 ns at slow_hot, 5.38 ns at tt and 4.03 ns at fast_cold, the worst over vcol. ``tests/test_noise.py`` compares the budget's figure at tt with the decision bench on the schematic within 30 percent (2.88 ns against 3.04 ns). The path to ``out`` is one gate longer for a hit than for a miss, which costs about 0.5 ns.
    * - D3
      - Both sense gates fire while the two latch nodes rise together at ff, 85 C and 1.14 V, where the winner only reaches about 0.55 V, so the hold latch sat with q and qb both high.
      - serious
@@ -117,3 +117,23 @@ The plan of the column discriminator was reviewed before design work began, and 
      - moderate
      - Not mended. The figure depends on the impedance of the column line, which the specification's ideal source does not model.
      - ``offset_nominal`` on the schematic. The dependence on the source impedance is from a probe, and is given in ``doc/col_disc.md``.
+   * - D9
+     - After extraction each latch node carries about 21 fF of wiring on top of about 22 fF of devices, so both nodes take twice as long to charge to the cross pair's threshold. The first sign-off run of the extracted layout gave 3 wrong decisions at slow_cold (the decision was read 15 ns after the strobe and came at 15.2 to 16.3 ns), and the review of D10 measured 10.9 to 14.5 ns at tt and 13.9 to 14.6 ns at slow_hot. The offset bench saw an undecided ``out`` at slow_hot, and the wake bench gave no figure there.
+     - serious
+     - Two changes. In ``col_disc_amp`` the cross pair now sits right under the latch pair and the loads at the bottom, which shortened the latch nodes' risers from 31 um to 16 um, and the output stage moved right under the central cell. The wiring on ``l1`` fell only from 30.7 fF to 22.9 fF, most of it inside the kit devices and next to the tracks of the latch pair. A strobe boost was then added (D10): extra tail units (``mtb``), always biased from ``vbp``, whose drains a pfet switch (``msb``, 4 um by 0.35 um) joins to ``sl`` while ``lat_b`` is low. Extra permanent tail units were tried first on the extracted netlist at slow_cold and vcol 0.5 V: 2 more units gave 13.4 to 13.8 ns and 4 more 10.5 to 12.2 ns, and smaller sense nfets (2 um) lost the output edge.
+     - ``decision_time`` and ``decision_errors`` on the extracted layout at the four corners (D2 gives the figures). ``tests/test_noise.py`` compares the budget's decision time, which now counts the boost and rises through the pfets of the logic, with the decision bench at tt.
+   * - D10
+     - Review of the strobe boost (16 extra units, a 2 um switch) on the extracted netlist of the first layout. The boost met 10 ns at every corner (8.53 to 8.65 ns at slow_cold) but raised the supply current at fast_cold from 20.86 uA to 21.69 uA. At ff and 85 C the off switch leaks 0.28 to 0.31 uA in track mode. At slow_cold the units work in the knee (0.13 V across them) and deliver 83 percent of their current. The switch closing kicks ``sl`` by 48 to 90 mV and ``vbp`` by 5 to 8 mV, which moved the offset by +0.2 to +0.4 mV, and ``vbp`` settles more slowly after a release (70 mV from its final value at the first ``rd`` at slow_cold instead of 15 mV).
+     - serious
+     - The current is mended in D12. The switch is 4 um wide to keep its drop small with 20 units. The offset shift is part of what the offset rows judge, and the wake row is met at 249.75 ns at every corner with the boost. The leak at ff and 85 C stays at that crossing (D12).
+     - ``current``, ``offset_sigma``, ``offset_nominal`` and ``wake`` on the extracted layout at the four corners. The crossing is covered only by one run outside CI (``signoff/pending``).
+   * - D11
+     - After extraction the residual offset without mismatch was -1.91 mV at tt (+0.22 mV on the schematic), because switched lines coupled unequally into the two halves of the signal path. The strobe line ran beside the ``tp`` riser and the latch node ``l1`` (``tp`` to ``lat`` 0.43 fF against 0.06 fF for ``tn``), ``lat_b`` and ``az`` ran on one side, and ``s1`` and ``s2`` ran beside the top plates' lines. On the extracted netlist, dropping every parasitic capacitor gave back +0.22 mV, dropping those on ``l1`` and ``l2`` gave -0.78 mV and those on ``tp`` and ``tn`` -1.03 mV.
+     - serious
+     - A floor plan symmetric about the signal path. ``cin_n`` is mirrored so that both top plates leave sideways and run down either side of it at plus and minus 7.7 um. The reset switches are mirrored in the first switch row, whose channel holds no switched net. The strobe runs on the centre line, ``az`` and ``lat_b`` at plus and minus 10 um, and ``s1`` and ``s2`` at plus and minus 10.7 um. The sense gates are mirrored about the centre line, and the channel router keeps each mirror pair of nets on one track. Of the nets that switch between ``az`` opening and the strobe, or at the strobe, none now differs by more than 0.07 fF between the halves (``lat`` on ``l1`` and ``l2``).
+     - ``offset_nominal`` on the extracted layout: -0.52 to +0.22 mV at the four corners and both ends of the input range. The coupling table that found the cause was a script run by hand on the extracted netlist, and no test repeats it.
+   * - D12
+     - After extraction the supply current at fast_cold was 20.86 uA (18.2 uA on the schematic) and 21.97 uA with the boost of D10. The logic nets carry about 440 fF of wiring, most of it on the metal4 lines from the phase logic to the switch rows (``cmr``, ``s1`` and ``s2`` about 36 to 40 fF each) and on the strobe lines.
+     - serious
+     - The latch tail was cut from 10 to 6 units, so its loads grew to 173 kOhm for the same I R, and the boost went to 20 units, so the strobe still has 26 units. The budget then keeps T (10.5 at fast_hot), and its phase-margin estimate rises from 57 to 75 degrees at slow_cold. The run on the extracted layout gave 19.90 uA at fast_cold, 0.1 uA under the limit.
+     - ``current`` on the extracted layout at the four corners (13.38 to 19.90 uA). At the ff, 85 C, 1.14 V crossing one run of the power bench outside CI gave 21.6 uA and 0.48 uA with ``pd`` high, which stays in ``signoff/pending``. A floor plan that puts the switch drivers next to the switch rows would shorten the longest logic lines. The budget's noise estimate at tt is now 41 percent over the bench (0.387 mV against 0.275 mV), a listed miss in ``tests/test_noise.py`` and ``signoff/pending``.

@@ -15,6 +15,8 @@ class AmpParams:
     pre_pair = h.Param(dtype=Fet, desc="preamplifier input device, each side")
     pre_load = h.Param(dtype=Res, desc="preamplifier load, each side")
     latch_tail = h.Param(dtype=Fet, desc="latch tail")
+    latch_boost = h.Param(dtype=Fet, desc="extra latch tail units, switched in during the strobe")
+    boost_switch = h.Param(dtype=Fet, desc="switch between the extra units and the latch's common source")
     latch_pair = h.Param(dtype=Fet, desc="latch input device, each side")
     latch_load = h.Param(dtype=Res, desc="latch track-mode load, each side")
     load_switch = h.Param(dtype=Fet, desc="switch in series with each latch load")
@@ -44,7 +46,7 @@ def col_disc_amp(params: AmpParams) -> h.Module:
         vdd, vss = h.Inouts(2)
         ibias, tp, tn, latch, latch_b, az = h.Inouts(6)
         l1, l2 = h.Inouts(2)
-        sp, o1, o2, sl, x1, x2, xs = h.Signals(7)
+        sp, o1, o2, sl, x1, x2, xs, sb = h.Signals(8)
 
     m = col_disc_amp
 
@@ -52,6 +54,11 @@ def col_disc_amp(params: AmpParams) -> h.Module:
     fingers(m, "mb", params.bias, PFET, d=m.ibias, g=m.ibias, s=m.vdd, b=m.vdd)
     fingers(m, "mtp", params.pre_tail, PFET, d=m.sp, g=m.ibias, s=m.vdd, b=m.vdd)
     fingers(m, "mtl", params.latch_tail, PFET, d=m.sl, g=m.ibias, s=m.vdd, b=m.vdd)
+
+    # The latch nodes charge to the cross pair's threshold on the tail current, so more of it flows
+    # while the strobe is high. The extra units stay biased and only their drains are switched.
+    fingers(m, "mtb", params.latch_boost, PFET, d=m.sb, g=m.ibias, s=m.vdd, b=m.vdd)
+    fingers(m, "msb", params.boost_switch, PFET, d=m.sl, g=m.latch_b, s=m.sb, b=m.vdd)
 
     # preamplifier, n-well at the common source
     fingers(m, "mp1", params.pre_pair, PFET, d=m.o1, g=m.tp, s=m.sp, b=m.sp)

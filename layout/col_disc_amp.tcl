@@ -2,58 +2,9 @@
 
 source layout/common.tcl
 
-set pmos sky130_fd_pr__pfet_01v8_lvt
-set nmos sky130_fd_pr__nfet_01v8_lvt
-
 # Widest row of guard rings. N-wells keep 0.7 um from the cell sides and p-taps 0.3 um.
 set pmos_budget 4648
 set nmos_budget 4880
-
-proc finger_width {key} {
-    return [grid10 [expr {[size_of $key.w] / double([size_of $key.nf])}]]
-}
-
-# Diffusion nets of a run of fingers, source first
-proc alternate {fingers source drain mirrored} {
-    set nets [list $source]
-    for {set index 1} {$index <= $fingers} {incr index} {
-        lappend nets [expr {$index % 2 ? $drain : $source}]
-    }
-    if {$mirrored} {
-        set nets [lreverse $nets]
-    }
-    return $nets
-}
-
-proc split_fingers {count parts} {
-    set found {}
-    for {set index 0} {$index < $parts} {incr index} {
-        lappend found [expr {$count / $parts + ($index < $count % $parts)}]
-    }
-    return $found
-}
-
-# Below 0.26 um the kit staggers the gate contacts of neighbouring fingers, and
-# the lower contacts would block the diffusion stripes. We draw such devices
-# one finger per cell.
-proc device_slots {device fingers} {
-    lassign $device model key source drain gate body mirrored
-    if {$fingers == 0} {
-        return {}
-    }
-    set length [size_of $key.l]
-    set width [finger_width $key]
-    if {$length < 0.26 && $fingers > 1} {
-        set info [mos_cell $model $width $length 1]
-        set slots {}
-        for {set index 0} {$index < $fingers} {incr index} {
-            lappend slots [slot_mos $info [alternate 1 $source $drain $mirrored] $gate $body]
-        }
-        return $slots
-    }
-    set info [mos_cell $model $width $length $fingers]
-    return [list [slot_mos $info [alternate $fingers $source $drain $mirrored] $gate $body]]
-}
 
 # Fold a row of devices into as few rows as fit the budget
 proc fit_rows {devices budget} {
@@ -88,7 +39,7 @@ proc fit_rows {devices budget} {
 
 proc mirror_rows {} {
     global pmos pmos_budget
-    set devices {{bias ibias} {pre_tail sp} {latch_tail sl}}
+    set devices {{bias ibias} {pre_tail sp} {latch_tail sl} {latch_boost sb}}
     set width [finger_width bias]
     set length [size_of bias.l]
 
@@ -179,9 +130,13 @@ run_cell {
     # Mirror under the vdd and ibias rails
     set rails {vdd ibias}
     foreach slots [mirror_rows] {
-        build_row $slots {{vdd} {ibias}} {{vdd} {ibias} {sp} {sl}} well vdd rails $rails
+        build_row $slots {{vdd} {ibias}} {{vdd} {ibias} {sp} {sl} {sb}} well vdd rails $rails
         set rails {}
     }
+
+    # Strobe switch of the extra latch tail units
+    build_row [device_slots [list $pmos boost_switch sb sl latch_b vdd 0] [size_of boost_switch.nf]] \
+        {{latch_b}} {{vdd} {sb} {sl}} well vdd
 
     # Preamp and latch pairs, tp and l1 side on the left
     set preamp [list [list $pmos pre_pair sp o1 tp sp 0] [list $pmos pre_pair sp o2 tn sp 1]]
@@ -193,7 +148,24 @@ run_cell {
         build_row $slots {{o1 o2}} {{sl} {l1 l2}} well sl
     }
 
-    # Loads, preamp pair outside
+    # Cross-coupled pair about its source switch, right under the latch pair
+    set cross [list \
+        [list $nmos cross xs l1 l2 vss 0] [list $nmos cross_switch vss xs latch vss 0] \
+        [list $nmos cross xs l2 l1 vss 1]]
+    foreach slots [fit_rows $cross $nmos_budget] {
+        build_row $slots {{l2} {latch} {l1}} {{l1 l2} {xs} {vss}} rails latch
+    }
+
+    # Auto-zero switches in the middle, load switches outside
+    set switches [list \
+        [list $nmos load_switch vss x1 latch_b vss 0] [list $nmos az_switch l2 tp az vss 0] \
+        [list $nmos az_switch l1 tn az vss 1] [list $nmos load_switch vss x2 latch_b vss 1]]
+    foreach slots [fit_rows $switches $nmos_budget] {
+        build_row $slots {{latch_b} {az}} {{vss} {x1 x2} {tp tn} {l1} {l2}} rails {latch_b az}
+    }
+
+    # Loads at the bottom over the vss rail, preamp pair outside. The latch loads
+    # keep the latch nodes short and the long resistors out of their way.
     set pre_segments [size_of pre_load.segments]
     set latch_segments [size_of latch_load.segments]
     set pre_res [res_cell [expr {[size_of pre_load.l] / $pre_segments}] $pre_segments]
@@ -201,36 +173,18 @@ run_cell {
     build_row [list \
         [slot_res $pre_res o1 vss 0] [slot_res $latch_res l1 x1 0] \
         [slot_res $latch_res l2 x2 1] [slot_res $pre_res o2 vss 1]] \
-        {{o1 o2} {l1 l2} {x1 x2}} {{vss} {x1 x2}}
-
-    # Auto-zero and load switches
-    set switches [list \
-        [list $nmos az_switch l2 tp az vss 0] [list $nmos load_switch vss x1 latch_b vss 0] \
-        [list $nmos load_switch vss x2 latch_b vss 1] [list $nmos az_switch l1 tn az vss 1]]
-    foreach slots [fit_rows $switches $nmos_budget] {
-        build_row $slots {{latch_b} {az}} {{vss} {x1 x2} {tp tn} {l1} {l2}} rails {latch_b az}
-    }
-
-    # Cross-coupled pair about its source switch, over the vss rail
-    set cross [list \
-        [list $nmos cross xs l1 l2 vss 0] [list $nmos cross_switch vss xs latch vss 0] \
-        [list $nmos cross xs l2 l1 vss 1]]
-    set rows [fit_rows $cross $nmos_budget]
-    set last [expr {[llength $rows] - 1}]
-    for {set index 0} {$index <= $last} {incr index} {
-        set base [expr {$index == $last ? "vss" : ""}]
-        build_row [lindex $rows $index] {{l2} {l1} {latch}} {{l1 l2} {xs} {vss}} rails latch base $base
-    }
+        {{o1 o2} {l1 l2} {x1 x2}} {{vss} {x1 x2}} base vss
 
     # Risers
-    route edge vdd vss
+    route power
     route centre sp
     route centre xs
-    route pair tp tn
     route pair l1 l2
     route pair o1 o2
+    route pair tp tn
     route pair x1 x2
     route pair sl sl
+    route pair sb sb
     route pair ibias ibias
     route pair latch_b latch_b
     route pair az az

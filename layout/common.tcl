@@ -4,6 +4,8 @@
 # in um hold microns.
 
 set ::magdir [file normalize build/mag]
+set ::pmos sky130_fd_pr__pfet_01v8_lvt
+set ::nmos sky130_fd_pr__nfet_01v8_lvt
 set ::pitch_half 2500
 set ::track_pitch 92
 set ::track_half 30
@@ -35,12 +37,14 @@ proc read_sizes {path} {
     source $path
 }
 
+# Sizes are kept per cell, so the cell being drawn reads its own
 proc size_of {key} {
     global size
-    if {![info exists size($key)]} {
-        error "size($key) is not in the sizes file"
+    set name $::top.$key
+    if {![info exists size($name)]} {
+        error "size($name) is not in the sizes file"
     }
-    return $size($key)
+    return $size($name)
 }
 
 # Cell setup and output
@@ -60,6 +64,8 @@ proc start_cell {name} {
     set ::probe_count 0
     set ::cursor 0
     set ::last_well {}
+    set ::shift {0 0}
+    set ::metal4 {}
 }
 
 # Magic exits with status 0 after a script error. We exit with 1 to stop make.
@@ -84,6 +90,31 @@ proc move_to_origin {} {
     move [expr {-$x1}] [expr {-$y1}]
     select clear
     box values 0 0 0 0
+    set ::shift [list [expr {-$x1}] [expr {-$y1}]]
+}
+
+# Metal3 risers and metal2 tracks of every net, for the level above
+proc write_taps {} {
+    lassign $::shift dx dy
+    set handle [open $::magdir/$::top.taps w]
+    load $::top
+    select top cell
+    puts $handle [list shift $dx $dy]
+    puts $handle [list bbox {*}[box values]]
+    select clear
+    foreach riser $::risers {
+        lassign $riser net x low high
+        puts $handle [list riser $net [expr {$x + $dx}] [expr {$low + $dy}] [expr {$high + $dy}]]
+    }
+    foreach segment $::segments {
+        lassign $segment net box
+        puts $handle [list track $net {*}[shift $box $dx $dy]]
+    }
+    foreach plate $::metal4 {
+        lassign $plate net box
+        puts $handle [list metal4 $net {*}[shift $box $dx $dy]]
+    }
+    close $handle
 }
 
 proc report_drc {} {
@@ -102,11 +133,12 @@ proc report_drc {} {
 
 # Kit cells were saved when they were generated
 proc write_cell {} {
+    write_taps
     load $::top
     cellname filepath $::top $::magdir
     writeall force $::top
     gds write build/gds/$::top.gds
-    lef write build/lef/$::top.lef
+    lef write build/lef/$::top.lef -hide
 }
 
 # Reading kit cells
@@ -233,6 +265,52 @@ proc mos_cell {model width length fingers} {
     }
     return [kit_cell $model w [grid10 $width] l [grid10 $length] nf $fingers \
         guard 1 topc 1 botc 0 viasrc 100 viadrn 100 viagate 100]
+}
+
+proc finger_width {key} {
+    return [grid10 [expr {[size_of $key.w] / double([size_of $key.nf])}]]
+}
+
+# Diffusion nets of a run of fingers, source first
+proc alternate {fingers source drain mirrored} {
+    set nets [list $source]
+    for {set index 1} {$index <= $fingers} {incr index} {
+        lappend nets [expr {$index % 2 ? $drain : $source}]
+    }
+    if {$mirrored} {
+        set nets [lreverse $nets]
+    }
+    return $nets
+}
+
+proc split_fingers {count parts} {
+    set found {}
+    for {set index 0} {$index < $parts} {incr index} {
+        lappend found [expr {$count / $parts + ($index < $count % $parts)}]
+    }
+    return $found
+}
+
+# Below 0.26 um the kit staggers the gate contacts of neighbouring fingers, and
+# the lower contacts would block the diffusion stripes. We draw such devices
+# one finger per cell.
+proc device_slots {device fingers} {
+    lassign $device model key source drain gate body mirrored
+    if {$fingers == 0} {
+        return {}
+    }
+    set length [size_of $key.l]
+    set width [finger_width $key]
+    if {$length < 0.26 && $fingers > 1} {
+        set info [mos_cell $model $width $length 1]
+        set slots {}
+        for {set index 0} {$index < $fingers} {incr index} {
+            lappend slots [slot_mos $info [alternate 1 $source $drain $mirrored] $gate $body]
+        }
+        return $slots
+    }
+    set info [mos_cell $model $width $length $fingers]
+    return [list [slot_mos $info [alternate $fingers $source $drain $mirrored] $gate $body]]
 }
 
 proc res_cell {length segments} {
@@ -449,10 +527,8 @@ proc build_row {slots above below args} {
     }
 }
 
-# Pad or stripe to its track
-proc drop {net box tracks {width 0}} {
-    set id [dict get $tracks $net]
-    set y [track_y $id]
+# Metal1 from a pad or stripe to a track at y, and the via
+proc drop_to {box y {width 0}} {
     lassign $box x1 y1 x2 y2
     set x [expr {($x1 + $x2) / 2}]
     if {$width} {
@@ -465,7 +541,13 @@ proc drop {net box tracks {width 0}} {
         rect metal1 $x1 [expr {$y2 - 12}] $x2 [expr {$y + 32}]
     }
     via1_at $x $y
-    track_add $id $net $x
+    return $x
+}
+
+# Pad or stripe to its track
+proc drop {net box tracks {width 0}} {
+    set id [dict get $tracks $net]
+    track_add $id $net [drop_to $box [track_y $id] $width]
 }
 
 proc wire_mos {slot upper lower} {
@@ -596,6 +678,8 @@ proc add_riser {net x} {
 }
 
 # Modes centre and edge take one net each, pair takes a left and a right net.
+# Mode power puts vdd in the edge lanes and vss one lane inside them, where the
+# supply straps of the level above run.
 # A centre net that needs risers on both halves is its own pair.
 proc route {mode args} {
     if {$mode ne "edge"} {
@@ -617,6 +701,13 @@ proc route {mode args} {
             foreach net $args {
                 add_riser $net -$::edge_lane
                 add_riser $net $::edge_lane
+            }
+        }
+        power {
+            set inner [expr {$::edge_lane - $::lane_pitch}]
+            foreach {net x} [list vdd $::edge_lane vss $inner] {
+                add_riser $net -$x
+                add_riser $net $x
             }
         }
         pair {

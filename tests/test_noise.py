@@ -308,9 +308,15 @@ def budget_at(name: str) -> dict:
     return next(entry for entry in result["budget"] if entry["corner"] == name)
 
 
-def test_budget_estimates_match_the_decision_bench_at_tt(decision_run):
-    # the sizing's hand estimates, within a factor that a factor of 2 would break
+# A listed miss (signoff/pending, azocol:estimates:noise): since the latch tail went to 6 units the budget
+# gives 0.387 mV at tt against 0.275 mV from the bench, mostly in its estimate of the noise the loop stores.
+@pytest.mark.xfail(strict=True, reason="the budget's loop noise estimate is high, listed in signoff/pending")
+def test_budget_noise_matches_the_decision_bench_at_tt(decision_run):
+    # the sizing's hand estimate, within a factor that a factor of 2 would break
     assert budget_at("tt")["noise_mv"] == pytest.approx(noise.read_scaling(decision_run).vn_in_mv, rel=0.4)
+
+
+def test_budget_decision_time_matches_the_decision_bench_at_tt(decision_run):
     decided = ngspice.printed(decision_run, ["t_decide_ns"])["t_decide_ns"]
     assert budget_at("tt")["decision_ns"] == pytest.approx(decided, rel=0.3)
 

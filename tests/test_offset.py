@@ -16,12 +16,13 @@ def log(name: str) -> str:
     ("offset_below.txt", -37.266),
     ("offset_above.txt", 12.385),
     ("offset_width_limit.txt", 0.65),
+    ("offset_closed_above.txt", -0.483),
 ])
 def test_flip_point(name, expected):
     assert offset.read(log(name)) == pytest.approx(expected, abs=1e-9)
 
 
-@pytest.mark.parametrize("name", ["offset_centre.txt", "offset_below.txt", "offset_above.txt"])
+@pytest.mark.parametrize("name", ["offset_centre.txt", "offset_below.txt", "offset_above.txt", "offset_closed_above.txt"])
 def test_printed_residual_matches(name):
     text = log(name)
     assert offset.read(text) == pytest.approx(ngspice.printed(text, ["residual_mv"])["residual_mv"], abs=1e-6)
@@ -108,7 +109,70 @@ def test_bench_residual_equals_recomputation(tmp_path):
     printed = ngspice.printed(output, ["residual_mv"])["residual_mv"]
     assert printed == pytest.approx(offset.read(output), abs=1e-6)
     assert residual == pytest.approx(printed, abs=1e-6)
-    assert [step for step, _ in offset.steps(output)][:2] == [-2.0, 2.0]
+    found = offset.steps(output)
+    assert [step for step, _ in found][:2] == [-2.0, 2.0]
+    # the secant closes the nominal bracket in 4 transients, where bisection took 8
+    assert len(found) <= 5
+
+
+# offset search on a stand-in with a chosen flip and a chosen zero of l1 - l2
+
+OFFSET = kit.ROOT / "benches" / "col_disc" / "offset.sp"
+
+
+def standin_output(tmp_path, flip_mv: float, zero_mv: float, gain: float = 10, polarity: int = 1,
+                   level: float = 1.0) -> str:
+    body = OFFSET.read_text().splitlines()[1:]
+    if ".include setup.sp" not in body:
+        pytest.fail(f"{OFFSET} no longer includes setup.sp")
+    body.remove(".include setup.sp")
+    deck = [
+        "* offset search on the stand-in",
+        ".param vdd=1.2 vcol=0.5 vref=0.3",
+        f".param flip={flip_mv / 1000:g} zero={zero_mv / 1000:g} gain={gain} polarity={polarity} level={level}",
+        "vdd vdd 0 {vdd}",
+        "xdut vdd 0 vin vref1 vref2 ibias rd calib latch pd out col_disc",
+        "rbias ibias 0 1meg",
+        "cout out 0 10f",
+        f".include {CASES / 'offset_standin.spice'}",
+        *body,
+    ]
+    return ngspice.run("\n".join(deck) + "\n", tmp_path, "offset")
+
+
+# the estimate lands, l1 - l2 crosses 0.3 mV and 1.3 mV away from the flip, the flip lies far out,
+# beyond where both probes saturate, at the window's end, and l1 - l2 falls with the input
+@pytest.mark.parametrize("flip_mv, zero_mv, gain, most", [
+    (0.2004, 0.2004, 10, 4),
+    (0.5004, 0.2004, 10, 7),
+    (12.3004, 11.0004, 10, 9),
+    (-37.3004, -37.3004, 10, 7),
+    (95.0004, 95.0004, 10, 8),
+    (-99.9704, -99.9704, 10, 13),
+    (-0.7004, 0.2004, -10, 9),
+])
+def test_search_brackets_the_flip(tmp_path, flip_mv, zero_mv, gain, most):
+    output = standin_output(tmp_path, flip_mv, zero_mv, gain)
+    found = offset.steps(output)
+    misses = [step for step, decision in found if decision == 0]
+    hits = [step for step, decision in found if decision == 1]
+    assert max(misses) < flip_mv < min(hits)
+    assert offset.read(output) == pytest.approx(ngspice.printed(output, ["residual_mv"])["residual_mv"], abs=1e-6)
+    assert len(found) <= most
+
+
+@pytest.mark.parametrize("flip_mv, polarity, level, line", [
+    (100.0004, 1, 1.0, "offset_search_failed 99.905 100"),
+    (0.2004, -1, 1.0, "offset_search_failed -100 -2"),
+    (0.2004, 1, 0.5, "offset_undecided 2 "),
+])
+def test_search_without_a_bracket_prints_no_figure(tmp_path, flip_mv, polarity, level, line):
+    output = standin_output(tmp_path, flip_mv, flip_mv, polarity=polarity, level=level)
+    assert line in output
+    with pytest.raises(ngspice.SimulationError, match="residual_mv"):
+        ngspice.printed(output, ["residual_mv"])
+    with pytest.raises(offset.OffsetError):
+        offset.read(output)
 
 
 # wake bench rule, on a stand-in whose decisions come from a table

@@ -37,7 +37,14 @@ def test_by_current_rounds_to_whole_fingers():
 
 def test_sizes_tcl_lists_every_size():
     text = sizing.sizes_tcl({"cell": {"pair": {"kind": "fet", "w": 8.0, "l": 0.5, "nf": 4}}})
-    assert "set size(pair.w) 8.0" in text and "set size(pair.nf) 4" in text and "kind" not in text
+    assert "set size(cell.pair.w) 8.0" in text and "set size(cell.pair.nf) 4" in text and "kind" not in text
+
+
+def test_sizes_tcl_keeps_cells_apart():
+    # Two cells with a device of the same name must not overwrite each other
+    text = sizing.sizes_tcl({"one": {"logic_n": {"kind": "fet", "w": 0.5, "l": 0.15, "nf": 1}},
+                             "two": {"logic_n": {"kind": "fet", "w": 1.0, "l": 0.15, "nf": 1}}})
+    assert "set size(one.logic_n.w) 0.5" in text and "set size(two.logic_n.w) 1.0" in text
 
 
 @pytest.fixture

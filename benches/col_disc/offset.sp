@@ -1,4 +1,4 @@
-* col_disc residual input offset by bisection over the input step
+* col_disc residual input offset by a secant search over the input step
 
 .include setup.sp
 .param vdiff=0
@@ -22,21 +22,96 @@ vvin vin 0 pwl(0 {vcol} 182.5n {vcol} 183n {vcol+vdiff} 277.5n {vcol+vdiff} 278n
 .control
 set noaskquit
 
-* search window in mV, lo a miss and hi a hit
+* search window in mV, lo a miss and hi a hit, each flagged once simulated
 let lo = -100
 let hi = 100
+let lo_run = 0
+let hi_run = 0
 let count = 0
 let valid = 1
 
-while (valid gt 0) and (hi - lo gt 0.1)
+* l1 - l2 in mV at these times, for the latest step and the one before it
+* The first read is 1 ns before latch rises. The others follow the regeneration to 438 ns,
+* because without the auto-zero the latch takes that long to split near the flip.
+compose reads values 419e-9 421e-9 422e-9 423e-9 424e-9 425e-9 426e-9 427e-9 428e-9 429e-9
++ 430e-9 431e-9 432e-9 433e-9 434e-9 435e-9 436e-9 437e-9 438e-9
+let before = reads * 0
+let latest = reads * 0
+let step_before = 0
+let step_latest = 0
+
+* distance of a step from a simulated end, the end it was taken from (1 lo, -1 hi), and how
+* many such steps in a row stayed on their own side
+let reach = 0.1
+let side = 0
+let stuck = 0
+
+* Steps are rounded to 1 uV, so echo's six digits carry them exactly into the step log, and
+* 0.1005 ends the search at a bracket of exactly 0.1 mV whatever the rounding of the subtraction.
+while (valid gt 0) and (hi - lo gt 0.1005)
+  let side = 0
   if count eq 0
     let mid = -2
   else
     if count eq 1
       let mid = 2
     else
-      * Midpoints are rounded to 1 uV, so echo's six digits carry them exactly into the step log
       let mid = floor(500 * (lo + hi) + 0.5) / 1000
+
+      * latest read at which both steps are still well inside the latch swing
+      let col = 0
+      let i = 1
+      while i lt length(reads)
+        if (abs(before[i]) lt 200) and (abs(latest[i]) lt 200)
+          let col = i
+        end
+        let i = i + 1
+      end
+
+      * Secant through the last two steps, held inside the bracket. Two steps less than 1 mV
+      * apart whose reads do not rise with the input leave the estimate at the latest step,
+      * so we step out from there rather than bisect the whole window.
+      let rise = latest[col] - before[col]
+      let span = step_latest - step_before
+      let guess = step_latest
+      if rise * span gt 0
+        let guess = step_latest - latest[col] * span / rise
+      end
+      if (rise * span gt 0) or (abs(span) lt 1)
+        if guess lt lo
+          let guess = lo
+        end
+        if guess gt hi
+          let guess = hi
+        end
+        let pick = floor(1000 * guess + 0.5) / 1000
+
+        * A step of one reach (0.1 mV at first) from a simulated end closes the bracket at once
+        * if the flip lies between them. We take it when the estimate lies 20 uV or more inside.
+        let up = 0
+        let down = 0
+        if lo_run gt 0
+          let up = lo + reach - guess
+        end
+        if hi_run gt 0
+          let down = guess - hi + reach
+        end
+        if (up gt 0.02) and (up ge down)
+          let pick = floor(1000 * (lo + reach) + 0.5) / 1000
+          let side = 1
+        end
+        if (down gt 0.02) and (down gt up)
+          let pick = floor(1000 * (hi - reach) + 0.5) / 1000
+          let side = -1
+        end
+
+        * bisection unless the step lands strictly inside
+        if (pick gt lo) and (pick lt hi)
+          let mid = pick
+        else
+          let side = 0
+        end
+      end
     end
   end
   let volts = mid / 1000
@@ -53,6 +128,41 @@ while (valid gt 0) and (hi - lo gt 0.1)
   let hit = level gt 0.5
   echo "offset_step $&mid $&hit"
 
+  * latch difference at each read, interpolated between time points
+  let before = latest
+  let step_before = step_latest
+  let step_latest = mid
+  let points = length(time)
+  let split = v(xdut.l1) - v(xdut.l2)
+  let i = 0
+  while i lt length(reads)
+    let k = floor(mean(time le reads[i]) * points + 0.5) - 1
+    let frac = (reads[i] - time[k]) / (time[k + 1] - time[k])
+    let latest[i] = 1000 * (split[k] + frac * (split[k + 1] - split[k]))
+    let i = i + 1
+  end
+
+  * When a step from an end lands on that end's side again, the estimate is off by more than
+  * the reach. From the second such step in a row we double the reach, and we halve it again
+  * once a step crosses, so an estimate that stays wrong costs about 2 log2 of its error in 0.1 mV.
+  if side eq 0
+    let stuck = 0
+    let reach = 0.1
+  else
+    if ((side gt 0) and (hit eq 0)) or ((side lt 0) and (hit gt 0))
+      let stuck = stuck + 1
+      if stuck gt 1
+        let reach = 2 * reach
+      end
+    else
+      let stuck = 0
+      let reach = reach / 2
+      if reach lt 0.1
+        let reach = 0.1
+      end
+    end
+  end
+
   * a hit at or below a miss means the outcome is not monotonic
   if hit gt 0
     if mid le lo
@@ -60,6 +170,7 @@ while (valid gt 0) and (hi - lo gt 0.1)
     else
       if mid lt hi
         let hi = mid
+        let hi_run = 1
       end
     end
   else
@@ -68,6 +179,7 @@ while (valid gt 0) and (hi - lo gt 0.1)
     else
       if mid gt lo
         let lo = mid
+        let lo_run = 1
       end
     end
   end

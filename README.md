@@ -1,6 +1,6 @@
 # azocol
 
-azocol sizes analog blocks in the SKY130 low-threshold devices (`nfet_01v8_lvt`, and `pfet_01v8_lvt` at L of 0.35 um or more) for a 1.2 V supply. It builds its own gm/ID lookup tables in ngspice, sizes a block from them, writes the block through Hdl21 generators and draws it with Magic Tcl. The first block is `col_disc`, the column auto-zero discriminator of a monolithic pixel sensor. The whole block is generated and meets every row of its specification on the schematic at the four locked corners with its five benches (`doc/col_disc.md`). Its central cells (`col_disc_amp` with the bias mirror, preamplifier, static latch and auto-zero switches, and `col_disc_cin` with the stacked input capacitors) are drawn and pass DRC, LVS and extraction. The layout of the rest of the block, its views and the hit-buffer bitcell are on the open list in `signoff/pending`.
+azocol sizes analog blocks in the SKY130 low-threshold devices (`nfet_01v8_lvt`, and `pfet_01v8_lvt` at L of 0.35 um or more) for a 1.2 V supply. It builds its own gm/ID lookup tables in ngspice, sizes a block from them, writes the block through Hdl21 generators and draws it with Magic Tcl. The first block is `col_disc`, the column auto-zero discriminator of a monolithic pixel sensor. It is drawn whole in Magic within the 25 um column pitch, passes DRC and LVS, and meets every binding row of its specification on the extracted netlist at the four locked corners with its five benches (`doc/col_disc.md`). Its LEF is committed in `views/` and its sizing in `design/`. The symbol, the behavioural Verilog, the datasheet and the hit-buffer bitcell are on the open list in `signoff/pending`.
 
 ## Setting up a fresh machine
 
@@ -36,7 +36,7 @@ The netlist path in use is **hdl21**, set in `azocol.toml`. The generators in `g
 | `azocol lut --mismatch` | `build/lut/mismatch.json`, the Pelgrom coefficient of each device from a fixed-seed Monte Carlo at tt |
 | `azocol size col_disc` | `build/sizing/col_disc.json`, `col_disc_sizes.tcl` for the layout and `col_disc_budget.md` |
 | `azocol netlist col_disc` | `build/netlist/CELL.spice` for `col_disc` and its cells `col_disc_amp`, `col_disc_cin`, `col_disc_ctl` and `col_disc_out` |
-| `make layout` | `build/gds/CELL.gds` and `build/lef/CELL.lef` from `layout/CELL.tcl` |
+| `make layout` | `build/gds/CELL.gds`, `build/lef/CELL.lef` and `build/mag/CELL.taps` (the risers and tracks that the cell above lands on) from `layout/CELL.tcl`, for the four cells and then `col_disc` |
 | `azocol sim loop_gain` | T, unity-gain frequency and phase margin of the auto-zero loop at every corner and crossing, `--extracted` on the cells that signoff extracted |
 | `azocol sim lookup` | table lookups at random points against direct operating points (`--count`, `--seed`) |
 | `azocol sim ref_switch` | on-resistance of the vref and reset switches from 0.2 V to 0.4 V at slow_cold, simulated and from the tables |
@@ -56,5 +56,7 @@ The tables hold id, gm, gds, gmbs, vth, cgg, cgs, cgd and cdd per um of width, o
 | `layout/` | Magic Tcl that draws each cell from the sizes |
 | `benches/col_disc/` | ngspice benches: offset, noise, decision, power and wake |
 | `signoff/` | `col_disc.toml`, the locked limits, `pending` |
+| `views/` | the committed LEF of `col_disc` |
+| `design/` | the committed sizing result |
 | `doc/` | `design_review.rst` and the design notes |
 | `tests/` | pytest, with `cases/`, `fixtures/` and `faults/` |

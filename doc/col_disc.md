@@ -37,7 +37,7 @@ When the strobe rises, both latch nodes first charge together from the track lev
 
 ### Power-down and wake-up
 
-`ibias` reaches the local diode through `mbs`, and `mbu` pulls `vbp` to vdd while `pd` is high. The tails have no switch of their own, which keeps the headroom. At a release `ibias` pulls `vbp` down through the gate capacitance of the diode and the 26 tail units, which the budget puts at 45 ns at tt and 67 ns at slow_cold, inside the 100 ns before the first `rd`.
+`ibias` reaches the local diode through `mbs`, and `mbu` pulls `vbp` to vdd while `pd` is high. The tails have no switch of their own, which keeps the headroom. At a release `ibias` pulls `vbp` down through the gate capacitance of the diode and the 42 tail units, which the budget puts at 70 ns at tt and 105 ns at slow_cold, so at slow_cold the first `rd` starts while `vbp` is still settling. The wake bench still decides right from the first row at every corner (249.75 ns).
 
 ### Conditions of use
 
@@ -60,7 +60,7 @@ The column line must settle the charge that `cin_p` draws during `rd` within the
 
 The preamplifier is a pfet pair with its n-well tied to the common source `sp`, a pfet tail and xhigh_po loads to ground. The latch input pair has the same form with its well at `sl`. In track mode its loads go to ground through nfet switches held on by `latch_b`. When `latch` rises the loads open, the source switch `mxs` closes and the cross-coupled nfets `mx1` and `mx2` regenerate. Both stages invert from gate to drain, so the loop is closed with each top plate going to the opposite latch node. The resulting loop is negative feedback for the differential signal.
 
-The tails mirror the diode `mb` in unit fingers, 2 for the diode, 16 for the preamplifier tail and 10 for the latch tail. `ibias` is made by the chip's bias DAC across an xhigh_po resistor, so the I R drops of the loads stay the same at every corner.
+The tails mirror the diode `mb` in unit fingers, 2 for the diode, 16 for the preamplifier tail and 6 for the latch tail. Twenty more units (`mtb`) feed a node `sb`, which the pfet `msb` joins to the latch's common source `sl` while `latch_b` is low. Their gates stay on `vbp`, so only their drains are switched. During the strobe the latch nodes charge to the cross pair's threshold on 26 units instead of 6, and the strobe costs the supply only a tenth of the extra current, since it lasts 15 ns of each 160 ns row (design review D9, D10 and D12). `ibias` is made by the chip's bias DAC across an xhigh_po resistor, so the I R drops of the loads stay the same at every corner.
 
 ## Lookup tables
 
@@ -111,9 +111,10 @@ The mismatch fit draws 400 instances of each device at six sizes from the kit's 
 | Device | Size | Choice |
 | --- | --- | --- |
 | Preamplifier pair, each side | 11 fingers of 4 um, L 1.0 um | gm/ID 16 at tt, 4 uA |
-| Latch pair, each side | 5 fingers of 4 um, L 0.75 um | gm/ID 16 at tt, 2.5 uA |
-| Tails and diode | 1 um fingers, L 1.0 um | 16 (preamplifier), 10 (latch) and 2 (diode) fingers |
-| Loads | xhigh_po, 8.84 um and 14.12 um long | I R of 0.26 V in both stages |
+| Latch pair, each side | 3 fingers of 4 um, L 0.75 um | gm/ID 16 at tt, 1.5 uA |
+| Tails and diode | 1 um fingers, L 1.0 um | 16 (preamplifier), 6 (latch), 20 (strobe) and 2 (diode) fingers |
+| Strobe switch | 4 um by 0.35 um | small drop with 20 units behind it |
+| Loads | xhigh_po, 8.84 um and 23.52 um long | I R of 0.26 V in both stages |
 | Auto-zero switches | 2 fingers of 2 um, L 0.15 um | 1.05 kOhm at slow_hot, the worst corner |
 | Cross-coupled pair | 3 um by 0.6 um | 1.8 um2 each |
 | vref switches | 8 fingers of 2 um, L 0.15 um | 1.0 kOhm at 0.35 V and slow_cold |
@@ -121,7 +122,7 @@ The mismatch fit draws 400 instances of each device at six sizes from the kit's 
 | Sense gates | nfets 4 um by 0.15 um, pfets 0.5 um by 0.5 um | threshold under the winner's top level at every corner |
 | Logic | nfets 0.15 um, pfets 0.5 um (strobe path) or 1 um | low leakage at ff and 85 C |
 
-Both pairs sit with VSD equal to VSG plus the difference of the two common modes, because the loop holds the preamplifier inputs at the latch's output level. At fast_hot the pfets need only about 0.27 V of VSG, so the pairs run close to the edge of saturation, and their output conductance sets T. We use the same I R in both stages and long pairs for that reason (design review P2). The latch tail went from 3 to 5 pairs of units for the decision time (D2). Its pair then loads the preamplifier output, the loop's second pole, with twice the gate area, and the phase margin fell to 32 to 40 degrees. The preamplifier tail therefore went from 6 to 8 pairs of units, which lowers its load resistance and moves that pole back up.
+Both pairs sit with VSD equal to VSG plus the difference of the two common modes, because the loop holds the preamplifier inputs at the latch's output level. At fast_hot the pfets need only about 0.27 V of VSG, so the pairs run close to the edge of saturation, and their output conductance sets T. We use the same I R in both stages and long pairs for that reason (design review P2). The latch tail went from 3 to 5 pairs of units for the decision time (D2). Its pair then loads the preamplifier output, the loop's second pole, with twice the gate area, and the phase margin fell to 32 to 40 degrees. The preamplifier tail therefore went from 6 to 8 pairs of units, which lowers its load resistance and moves that pole back up. After extraction the latch went back to 3 pairs of units with 10 pairs switched in during the strobe (D12), which keeps T, lowers the dominant pole and raises the phase margin to about 60 degrees.
 
 ### Budget
 
@@ -138,10 +139,11 @@ The budget below is what `azocol size col_disc` printed from the tables of this 
 | --- | --- | --- | --- | --- | --- | --- | --- |
 | ibias (uA) | 1.00 | 0.87 | 0.87 | 1.18 | 1.18 | 1.18 | 0.87 |
 | Preamplifier tail (uA) | 7.95 | 6.89 | 6.08 | 9.29 | 9.96 | 8.16 | 6.92 |
-| Latch tail (uA) | 4.98 | 4.32 | 3.82 | 5.82 | 6.24 | 5.14 | 4.34 |
-| Supply current of these cells (uA) | 13.93 | 12.08 | 10.77 | 16.29 | 17.38 | 14.48 | 12.13 |
+| Latch tail (uA) | 2.99 | 2.59 | 2.29 | 3.49 | 3.74 | 3.08 | 2.60 |
+| Latch tail added during the strobe (uA) | 9.96 | 8.64 | 7.65 | 11.65 | 12.48 | 10.29 | 8.68 |
+| Supply current of these cells (uA) | 11.93 | 10.35 | 9.24 | 13.96 | 14.88 | 12.42 | 10.39 |
 | Preamplifier load (kOhm) | 65.0 | 74.7 | 74.7 | 55.2 | 55.2 | 55.2 | 74.7 |
-| Latch load (kOhm) | 103.9 | 119.5 | 119.5 | 88.3 | 88.3 | 88.3 | 119.5 |
+| Latch load (kOhm) | 173.3 | 199.2 | 199.2 | 147.3 | 147.3 | 147.3 | 199.2 |
 | Preamplifier output common mode (V) | 0.258 | 0.257 | 0.227 | 0.257 | 0.275 | 0.225 | 0.259 |
 | Latch common mode and input common mode (V) | 0.259 | 0.258 | 0.229 | 0.257 | 0.276 | 0.227 | 0.259 |
 | Preamplifier gm/ID (1/V) | 16.1 | 15.3 | 18.9 | 17.9 | 14.0 | 18.5 | 18.5 |
@@ -150,48 +152,66 @@ The budget below is what `azocol size col_disc` printed from the tables of this 
 | A_latch | 3.61 | 3.43 | 3.75 | 3.95 | 3.13 | 3.66 | 4.07 |
 | Loop gain T | 13.8 | 12.4 | 14.9 | 16.6 | 10.5 | 14.1 | 17.7 |
 | Preamplifier VSG (V) | 0.445 | 0.416 | 0.646 | 0.497 | 0.270 | 0.661 | 0.481 |
-| Preamplifier tail headroom (V) | 0.497 | 0.466 | 0.266 | 0.505 | 0.594 | 0.252 | 0.519 |
+| Preamplifier tail headroom (V) | 0.497 | 0.466 | 0.265 | 0.505 | 0.594 | 0.252 | 0.519 |
 | Latch tail headroom (V) | 0.509 | 0.477 | 0.277 | 0.519 | 0.607 | 0.263 | 0.533 |
 | ibias pin voltage (V) | 0.672 | 0.631 | 0.418 | 0.694 | 0.781 | 0.395 | 0.719 |
 | Auto-zero switch (kOhm) | 0.54 | 1.05 | 0.76 | 0.29 | 0.63 | 0.75 | 0.29 |
 | Input capacitor (fF) | 300 | 340 | 340 | 263 | 263 | 263 | 340 |
-| Loop unity-gain frequency, estimate (MHz) | 55.3 | 40.5 | 48.9 | 82.0 | 58.3 | 74.3 | 55.2 |
-| Loop phase margin, estimate (degrees) | 54.1 | 58.0 | 57.2 | 48.4 | 54.7 | 53.4 | 51.8 |
-| Offset left by the auto-zero, sigma (mV) | 0.171 | 0.190 | 0.158 | 0.141 | 0.224 | 0.166 | 0.132 |
-| Offset of the cross-coupled pair, sigma (mV) | 0.421 | 0.467 | 0.390 | 0.350 | 0.552 | 0.411 | 0.328 |
-| Offset of az injection mismatch, sigma (mV) | 0.087 | 0.062 | 0.039 | 0.115 | 0.112 | 0.051 | 0.089 |
-| Residual offset, sigma (mV) | 0.463 | 0.508 | 0.422 | 0.394 | 0.606 | 0.446 | 0.364 |
-| Noise stored by the loop (mV rms) | 0.288 | 0.295 | 0.220 | 0.272 | 0.353 | 0.263 | 0.227 |
+| Loop unity-gain frequency, estimate (MHz) | 41.7 | 29.4 | 35.5 | 65.0 | 44.5 | 56.3 | 42.0 |
+| Loop phase margin, estimate (degrees) | 72.7 | 76.1 | 75.5 | 67.2 | 73.0 | 72.1 | 70.7 |
+| Offset left by the auto-zero, sigma (mV) | 0.180 | 0.201 | 0.166 | 0.148 | 0.239 | 0.175 | 0.138 |
+| Offset of the cross-coupled pair, sigma (mV) | 0.421 | 0.467 | 0.390 | 0.350 | 0.552 | 0.410 | 0.328 |
+| Offset of az injection mismatch, sigma (mV) | 0.087 | 0.062 | 0.039 | 0.115 | 0.112 | 0.051 | 0.088 |
+| Residual offset, sigma (mV) | 0.466 | 0.512 | 0.425 | 0.397 | 0.612 | 0.449 | 0.366 |
+| Noise stored by the loop (mV rms) | 0.258 | 0.260 | 0.193 | 0.249 | 0.321 | 0.236 | 0.204 |
 | Noise of the vref1 switch (mV rms) | 0.162 | 0.162 | 0.125 | 0.156 | 0.205 | 0.153 | 0.127 |
-| Noise up to the strobe (mV rms) | 0.225 | 0.246 | 0.181 | 0.194 | 0.278 | 0.202 | 0.173 |
-| Input noise (mV rms) | 0.400 | 0.417 | 0.312 | 0.369 | 0.494 | 0.365 | 0.313 |
-| Latch node capacitance (fF) | 23.9 | 24.6 | 21.8 | 22.8 | 26.0 | 21.8 | 22.9 |
-| Decision time (ns) | 5.58 | 6.77 | 8.02 | 4.50 | 4.14 | 6.18 | 5.84 |
-| Switch gates charged each row (fF) | 48 | 47 | 48 | 49 | 48 | 48 | 49 |
-| Supply current with switching (uA) | 14.28 | 12.41 | 11.11 | 16.67 | 17.72 | 14.82 | 12.51 |
-| Bias node settling after pd (ns) | 44.3 | 48.4 | 66.6 | 41.5 | 27.5 | 53.7 | 50.5 |
-| Wake-up to the first decision (ns) | 246 | 247 | 248 | 244 | 244 | 246 | 246 |
-The estimates were compared with the simulations of this commit at one point each. The decision time at slow_cold is 8.0 ns against 8.1 ns from the decision bench, the noise 0.40 mV against 0.32 mV at tt, the residual offset 0.46 mV against 0.65 mV from 40 mismatch samples at tt, the supply current 14.3 uA against 15.7 uA at tt, and the phase margin 57 degrees against 51 degrees at slow_cold. Each estimate is within a factor of 1.5 of its simulation. The offset estimate is the weakest, because the cross-coupled pair meets a smaller gain than A0 A_latch while the latch nodes are still charging.
+| Noise up to the strobe (mV rms) | 0.239 | 0.262 | 0.192 | 0.206 | 0.300 | 0.215 | 0.182 |
+| Input noise (mV rms) | 0.387 | 0.403 | 0.300 | 0.359 | 0.485 | 0.354 | 0.301 |
+| Latch node capacitance (fF) | 19.4 | 20.1 | 17.3 | 18.3 | 21.4 | 17.3 | 18.3 |
+| Decision time (ns) | 2.88 | 3.62 | 4.19 | 2.22 | 2.39 | 3.63 | 2.64 |
+| Switch gates charged each row (fF) | 47 | 46 | 47 | 48 | 47 | 47 | 48 |
+| Supply current with switching (uA) | 13.22 | 11.49 | 10.30 | 15.43 | 16.39 | 13.72 | 11.58 |
+| Bias node settling after pd (ns) | 69.6 | 76.0 | 104.6 | 65.2 | 43.2 | 84.4 | 79.4 |
+| Wake-up to the first decision (ns) | 243 | 244 | 244 | 242 | 242 | 244 | 243 |
+The estimates count the devices only, and the benches on the schematic agree with them at one point each. At tt the decision time is 2.88 ns against 3.04 ns from the decision bench and the noise 0.387 mV against 0.275 mV, and at slow_cold the phase margin is 75 degrees against 67 degrees from `azocol sim loop_gain`. The noise estimate is 41 percent over the bench, past the 40 percent that `tests/test_noise.py` allows, and is a listed miss. Its loop term alone (0.258 mV) is above the 0.205 mV that the bench stores in all. The residual offset was 0.46 mV against 0.65 mV from 40 samples on the schematic before D12. After extraction the latch nodes carry about 20 fF of wiring more than the estimate counts, and the decision time at slow_cold is 9.0 ns against the estimate's 4.2 ns. The supply current at tt is 17.4 uA against 13.2 uA, where the estimate leaves out about 440 fF of wiring on the logic nets.
 
 ## Loop gain
 
 `azocol sim loop_gain` simulates the auto-zero loop on the generated netlists, `azocol sim loop_gain --extracted` on the cells that `signoff run` extracted. The deck holds the cell's own `az` low and closes the loop through copies of the auto-zero switches outside the cell, with Middlebrook's voltage and current injection between each copy and its top plate. The two runs are combined as T = (Tv Ti - 1)/(Tv + Ti + 2), and the phase margin is read where |T| falls through 1. The off-state capacitance of the cell's own switches stays on the nodes, and the sense gates of the output stage, which load the latch nodes in the complete block, are not in the deck.
 
-These are the figures of both commands on the sizes of this commit.
+These are the figures of both commands on the sizes and the layout of this commit.
 
-| Corner | T from the budget | T simulated | Unity-gain frequency (MHz) | Phase margin (degrees) | T extracted | Phase margin extracted (degrees) |
-| --- | --- | --- | --- | --- | --- | --- |
-| tt | 13.78 | 13.84 | 39.0 | 47.3 | 13.84 | 47.6 |
-| slow_hot | 12.42 | 12.52 | 28.7 | 50.6 | 12.52 | 50.8 |
-| slow_cold | 14.89 | 14.97 | 35.4 | 51.1 | 14.97 | 50.5 |
-| fast_cold | 16.59 | 16.63 | 57.5 | 42.6 | 16.63 | 42.8 |
-| fast_hot | 10.52 | 10.57 | 40.5 | 48.6 | 10.57 | 49.5 |
-| slow_cold_low_rc | 14.14 | 14.26 | 51.1 | 47.8 | 14.26 | 47.8 |
-| fast_cold_high_rc | 17.70 | 17.72 | 40.5 | 45.8 | 17.72 | 45.3 |
+| Corner | T from the budget | T simulated | Unity-gain frequency (MHz) | Phase margin (degrees) | T extracted | Unity-gain frequency extracted (MHz) | Phase margin extracted (degrees) |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 13.78 | 13.85 | 28.6 | 64.0 | 13.85 | 24.2 | 62.3 |
+| slow_hot | 12.42 | 12.54 | 20.6 | 67.1 | 12.54 | 17.8 | 65.5 |
+| slow_cold | 14.89 | 14.97 | 25.5 | 66.9 | 14.97 | 21.7 | 64.3 |
+| fast_cold | 16.60 | 16.64 | 43.4 | 59.2 | 16.64 | 36.0 | 57.3 |
+| fast_hot | 10.52 | 11.01 | 31.4 | 63.3 | 11.02 | 26.7 | 62.2 |
+| slow_cold_low_rc | 14.14 | 14.26 | 37.7 | 63.9 | 14.25 | 31.4 | 61.9 |
+| fast_cold_high_rc | 17.71 | 17.73 | 30.1 | 62.2 | 17.73 | 25.4 | 59.6 |
 
-The loop gain stays at 10 or more at every corner and crossing, and the phase margin at slow_cold, where the compensation is set, is 51 degrees. It is lowest at fast_cold (43 degrees), where the loop is fastest and settles within a few ns of each `rd` anyway. `tests/test_loop.py` repeats the simulation at slow_cold and fast_hot and checks T against the budget within 10 percent, T of at least 10 and a phase margin of at least 45 degrees. It also checks that the deck refuses a loop closed with the wrong polarity, whose phase is 180 degrees at low frequency although |T| is the same.
+The loop gain stays at 10 or more at every corner and crossing, and the phase margin at slow_cold, where the compensation is set, is 67 degrees on the schematic and 64 degrees on the extracted cells. It is lowest at fast_cold (59 and 57 degrees), where the loop is fastest. `tests/test_loop.py` repeats the simulation at slow_cold and fast_hot and checks T against the budget within 10 percent, T of at least 10 and a phase margin of at least 45 degrees. It also checks that the deck refuses a loop closed with the wrong polarity, whose phase is 180 degrees at low frequency although |T| is the same.
 
-With the latch tail at 5 pairs of units and the preamplifier tail still at 6, the same deck gave phase margins of 43.1 (tt), 46.3 (slow_hot), 46.9 (slow_cold), 38.4 (fast_cold) and 43.9 degrees (fast_hot). With 6 latch pairs they fell to 32 to 40 degrees.
+With the latch tail at 5 pairs of units and the preamplifier tail still at 6, the same deck gave phase margins of 43.1 (tt), 46.3 (slow_hot), 46.9 (slow_cold), 38.4 (fast_cold) and 43.9 degrees (fast_hot). With 6 latch pairs they fell to 32 to 40 degrees. With 5 latch pairs and the preamplifier at 8, the extracted cells of the first layout gave 41.8 degrees at fast_cold and 49.3 degrees at slow_cold.
+
+## Layout
+
+Each cell is drawn by a Magic Tcl script in `layout/` from the sizes, with the kit's device generators, one guard ring per device. The cells are stacked in the 25 um column pitch, symmetric about the centre line of the signal path:
+
+| From the top | Cell | Height (um) |
+| --- | --- | --- |
+| input capacitors, `cin_p` over `cin_n` | `col_disc_cin` | 26.2 |
+| switch rows: reset switches, bias power-down, vref1 and vref2 switches | drawn in `col_disc` | 22.4 |
+| bias mirror, preamplifier, latch pair, cross-coupled pair, switches, loads | `col_disc_amp` | 80.9 |
+| sense gates, hold latch, output gate | `col_disc_out` | 26.2 |
+| phase logic | `col_disc_ctl` | 37.5 |
+
+`col_disc` is 25 um by 197.2 um. In every cell, devices sit in rows, gate nets leave a row upwards and diffusion nets downwards into a channel of metal2 tracks, and a net in more than one channel gets a metal3 riser (`layout/channels.tcl` for the logic and the switch rows, `layout/common.tcl` for the central cell). The cells are joined on vertical metal4 lines, each in a lane of its own, which land by via3 on a riser of the net in each cell (`layout/floorplan.tcl`). Supply straps run on metal4 over the whole height at both sides, vdd in the outer lane and vss one lane inside it.
+
+The floor plan keeps the two halves of the signal path alike, because a switched line that couples more into one half than into the other becomes offset (design review D11). `cin_n` is mirrored, so the top plates leave their capacitors sideways and run down either side of `cin_n`, and the reset switches are mirrored in the first switch row, whose channel holds no switched net. The strobe `lat` runs on the centre line, `az` and `lat_b` far out on either side, and `s1` and `s2` in the outermost lanes. The output stage sits right under the central cell, so the latch nodes stay short, with its sense gates mirrored about the centre line. `vin` leaves by the top edge towards the pixel matrix and `out` by the bottom edge, both on metal4. The shared lines (`vref1`, `vref2`, `ibias`, `rd`, `calib`, `latch`, `pd`) are metal2 rails across the whole width, so columns placed side by side join them by abutment.
+
+The extracted latch nodes carry about 20 fF of wiring each, as much as their devices. Most of it lies inside the kit devices and beside the tracks of the latch pair. The height misses the 120 um stretch row, because every device has its own guard ring and every row its channel.
 
 ## Benches
 
@@ -199,7 +219,7 @@ Each bench is a plain ngspice deck in `benches/col_disc/` that includes `setup.s
 
 | Bench | Method | Figures |
 | --- | --- | --- |
-| offset | Each step is one transient of a wake-up and two rows with the same input step. The decision of the second row is the outcome. Steps of -2 and +2 mV narrow the window of plus and minus 100 mV, and bisection then runs until the window is at most 0.1 mV wide. A window that still touches plus or minus 100 mV, an outcome that is not monotonic or an undecided `out` prints no figure | `residual_mv` |
+| offset | Each step is one transient of a wake-up and two rows with the same input step, and the decision of the second row is the outcome. After steps of -2 and +2 mV, the next step goes where a secant through the last two steps crosses zero in `l1 - l2`, read at 419 ns and every ns from 421 ns to 438 ns. The latest read at which both steps stay within 200 mV is used, because `l1 - l2` follows the final decision more closely as the latch regenerates, while steps far from the flip saturate early. Once the estimate lies 20 uV or more inside a step of 0.1 mV from a simulated miss or hit, that step is taken, and it usually closes the bracket. Steps from an end that keep landing on the end's own side double their distance from the second one on, and where the secant gives no usable step the deck bisects. The search ends at a simulated miss and hit at most 0.1 mV apart. A bracket that still touches plus or minus 100 mV, an outcome that is not monotonic or an undecided `out` prints no figure. In `signoff sim signoff/col_disc.toml offset --corner tt --schematic --samples 8` the search took 4.5 transients per sample where the bisection had taken 8, and the residuals stayed within 0.06 mV of the bisection's. The same command on a copy of the netlist with `az` of the central cell tied to vss took 5.4 transients per sample against 10 | `residual_mv` |
 | noise | `.noise` in the auto-zero configuration gives the error stored on the plates, and `.noise` in the compare configuration the noise at `l1 - l2`, both referred to the input and integrated from 1.1 MHz to 10 GHz (`doc/col_disc_noise.md`) | `vn_in_mv` |
 | decision | its own `.noise`, then a `trnoise` source on `vin` sized so that the noise at the decision equals `vn_in_mv`, and rows of +2 mV and -2 mV at a 5 mV threshold, a 300 mV hit and -2 mV at a 20 mV threshold | `errors`, `t_decide_ns` |
 | power | six rows of alternating decisions at plus and minus 10 mV after two warm-up rows, and the powered-down state before the release | `i_avg_ua`, `i_pd_ua` |
@@ -207,23 +227,28 @@ Each bench is a plain ngspice deck in `benches/col_disc/` that includes `setup.s
 
 `azocol/offset.py` recomputes the offset bench's figure from the steps that the deck echoes and refuses a log that is empty, garbled, unbracketed, not monotonic or wider than 0.1 mV. `azocol/noise.py` holds the same `trnoise` scaling as the decision bench. `tests/test_offset.py` and `tests/test_noise.py` run each deck once at tt and check that the deck and the Python rule agree.
 
-## Sign-off on the schematic
+## Sign-off after extraction
 
-`signoff run signoff/col_disc.toml` judges every row of the block on the schematic until the top cell is drawn (the items `ROW/schematic`). These are its figures from the CI run of `.ci/run` on a clean clone of commit 508a230, at the four locked corners, with 40 mismatch samples at tt for `offset_sigma`. Where a row has several vcol values, the table gives the worst at each corner.
+`signoff run signoff/col_disc.toml` judges every row on the netlist that Magic extracts from the layout of `col_disc`. These are its figures from a run on eight cores on 2026-12-22, on the sizes and layout of this commit, at the four locked corners, with 40 mismatch samples at tt for `offset_sigma`. Where a row has several vcol values, the table gives the worst at each corner.
 
 | Row | Limit | Worst | Where | tt | slow_hot | slow_cold | fast_cold |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| offset_sigma (mV) | at most 1.0 | 0.652 | tt, 40 samples | 0.652 | | | |
-| offset_nominal (mV) | -1.0 to 1.0 | 0.282 | slow_cold | 0.219 | 0.219 | 0.282 | 0.219 |
-| noise_rms (mV) | at most 0.6 | 0.322 | slow_hot | 0.317 | 0.322 | 0.233 | 0.305 |
+| offset_sigma (mV) | at most 1.0 | 0.781 | tt, 40 samples | 0.781 | | | |
+| offset_nominal (mV) | -1.0 to 1.0 | -0.515 | fast_cold | -0.414 | 0.220 | -0.203 | -0.515 |
+| noise_rms (mV) | at most 0.6 | 0.273 | slow_hot | 0.269 | 0.273 | 0.198 | 0.260 |
 | decision_errors | 0 | 0 | every corner and vcol | 0 | 0 | 0 | 0 |
-| decision_time (ns) | at most 10 | 8.11 | slow_cold, vcol 0.65 V | 5.57 | 6.99 | 8.11 | 4.20 |
-| current (uA) | at most 20 | 18.2 | fast_cold | 15.7 | 13.6 | 11.7 | 18.2 |
+| decision_time (ns) | at most 10 | 9.02 | slow_cold, vcol 0.5 V | 5.38 | 7.52 | 9.02 | 4.03 |
+| current (uA) | at most 20 | 19.90 | fast_cold | 17.43 | 15.41 | 13.38 | 19.90 |
 | wake (ns) | at most 300 | 249.75 | every corner | 249.75 | 249.75 | 249.75 | 249.75 |
-| pd_current (uA, stretch) | at most 0.1 | 0.0066 | slow_hot | 0.0023 | 0.0066 | 0.00005 | 0.0003 |
-Every binding row is met on the schematic. The rows still stand in `signoff/pending`, because they must hold after extraction of the top cell, which is not drawn yet. The offset_sigma run took 40 samples of 8 transients each, about three quarters of the processor time of the whole run.
+| pd_current (uA, stretch) | at most 0.1 | 0.0074 | slow_hot | 0.0025 | 0.0074 | 0.00005 | 0.0003 |
+| width (um) | at most 25 | 25 | | | | | |
+| height (um, stretch) | at most 120 | 197.2 | missed | | | | |
 
-The systematic offset moves with the source impedance of the column line (design review D8). A probe on an earlier netlist gave 0.66 mV at tt from the ideal source, 0.28 mV through 400 Ohm and 0.03 mV through 800 Ohm. The decision also remembers the previous one. After a -10 mV row the flip point was 0.03 mV at tt and -0.03 mV at fast_cold, after a +10 mV row 0.22 mV and 0.28 mV. With the latch node next to ground in the sense gates, the same probe gave +0.83 and -0.63 mV at tt, because the node between the two nfets kept the last decision and kicked the next one (`doc/col_disc_noise.md`).
+Every binding row is met. The supply current at fast_cold has 0.1 uA of margin, and the decision time at slow_cold 1 ns. The planted fault `az_switch_open` was caught by `offset_sigma` at 5.59 mV. On the schematic the same rows are met with more margin, because the estimates and the benches there carry no wiring: 3.04 ns of decision time at tt, for example, against 5.38 ns after extraction.
+
+The crossings are not in the sign-off. Once on the extracted netlist, outside CI, the noise bench gave 0.345 mV at fast_hot (ff, 85 C, 1.14 V), 0.238 mV at slow_cold_low_rc and 0.215 mV at fast_cold_high_rc, and the power bench 21.6 uA at fast_hot (0.48 uA with `pd` high), 16.6 uA and 16.1 uA. The fast_hot supply current misses the 20 uA limit and stays in `signoff/pending`.
+
+The systematic offset moves with the source impedance of the column line (design review D8). A probe on an earlier netlist gave 0.66 mV at tt from the ideal source, 0.28 mV through 400 Ohm and 0.03 mV through 800 Ohm. The decision also remembers the previous one. After a -10 mV row the flip point was 0.03 mV at tt and -0.03 mV at fast_cold, after a +10 mV row 0.22 mV and 0.28 mV, on the schematic of issue 3 (`doc/col_disc_noise.md`).
 
 ## Studies
 

@@ -4,5 +4,8 @@ Inputs written for the tests.
 | --- | --- | --- |
 | `lut_points.toml` | `tests/test_lut.py` | off-grid lengths and biases at which table lookups are compared with direct operating points |
 | `offset_*.txt` | `tests/test_offset.py` | step logs of the offset bench's search: bracketed, narrowed both ways, just past the 0.1 mV width, touching the window, not monotonic, undecided, garbled and empty |
+| `offset_closed_above.txt` | `tests/test_offset.py` | a real step log of the secant search, whose last step closes the 0.1 mV bracket from a hit |
+| `offset_standin.spice` | `tests/test_offset.py` | a stand-in for `col_disc` whose flip point and `l1 - l2` are set by parameters, to drive the offset deck's search far out, at the window's end, with `l1 - l2` off the flip and with it falling |
+| `lef_*.lef` | `tests/test_views.py` | LEF views of a column block: a good one, one 5 nm too wide, one with `vin` and `out` on the wrong edges, one garbled and one with no SIZE |
 | `wake_standin.spice` | `tests/test_offset.py` | a stand-in for `col_disc` that decides as driven except in one chosen row, for the wake bench's rule |
 | `decision_measure.toml` | `tests/test_noise.py` | synthetic `out` levels and delays for the decision bench's measurement part |
