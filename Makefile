@@ -63,8 +63,15 @@ build/gds/col_disc.gds: build/gds/col_disc_out.gds
 signoff: layout netlist
 	signoff run signoff/col_disc.toml
 
+# Two pytest runs side by side, since most tests wait on one ngspice run at a time
+TESTS_BENCHES = tests/test_noise.py tests/test_offset.py
+TESTS_REST = $(filter-out $(TESTS_BENCHES),$(wildcard tests/test_*.py))
+
 test: netlist
-	$(PYTHON) -m pytest -q tests
+	@$(PYTHON) -m pytest -q -p no:cacheprovider $(TESTS_BENCHES) > build/pytest_benches.log 2>&1 & benches=$$!; \
+	$(PYTHON) -m pytest -q -p no:cacheprovider $(TESTS_REST); rest=$$?; \
+	wait $$benches; status=$$?; cat build/pytest_benches.log; \
+	test $$rest -eq 0 && test $$status -eq 0
 
 clean:
 	rm -rf build

@@ -16,22 +16,22 @@ The plan of the column discriminator was reviewed before design work began, and 
      - Transmission gates on the column line hardly conduct near 0.6 V at slow_cold, so a 12 mV hit reaches the capacitor as under 2 mV.
      - serious
      - No switch on the column line side. The column line is wired to the bottom plate of ``cin_p`` (port ``vin`` of ``col_disc_cin``), and the references reach ``cin_n`` through nfet switches at 0.25 to 0.35 V.
-     - The wiring is in ``generators/col_disc_cin.py`` and the reference switches in ``generators/col_disc.py``. ``decision_errors`` and ``decision_time`` at vcol 0.35, 0.5, 0.6 and 0.65 V are met on the schematic at the four corners (``benches/col_disc/decision.sp``). ``azocol sim ref_switch`` gives 1.0 kOhm at 0.35 V and slow_cold (``doc/col_disc.md``).
+     - The wiring is in ``generators/col_disc_cin.py`` and the reference switches in ``generators/col_disc.py``. ``decision_errors`` and ``decision_time`` at vcol 0.35, 0.5, 0.6 and 0.65 V are met on the extracted layout at the four corners (``benches/col_disc/decision.sp``). ``azocol sim ref_switch`` gives 1.0 kOhm at 0.35 V and slow_cold (``doc/col_disc.md``).
    * - R2
      - The input switches opened at the strobe onto floating bottom plates, injecting 1.3 to 2 mV.
      - serious
      - No column line switch, and ``calib`` holds the vref2 switch closed through the decision.
-     - ``offset_nominal`` at vcol 0.35 and 0.65 V is met on the schematic (0.22 to 0.28 mV). The strobe-timing study is not built yet.
+     - ``offset_nominal`` at vcol 0.35 and 0.65 V is met on the extracted layout (-0.52 to +0.22 mV). The strobe-timing study is not built yet.
    * - R3
      - A bias line shared by 1000 columns recovers in 1.3 to 4 us after power-down, against 300 ns.
      - serious
      - Each column has its own ``ibias`` into a local diode (``mb`` in ``col_disc_amp``), and the tails have no series switch.
-     - The local diode and mirrors are in ``col_disc_amp``, and power-down (``mbs``, ``mbu``) in ``col_disc``. ``wake`` is met on the schematic at 249.75 ns with the bench's DAC as a real mirror leg. A single-column bench cannot show the shared-line case, which this fix removes.
+     - The local diode and mirrors are in ``col_disc_amp``, and power-down (``mbs``, ``mbu``) in ``col_disc``. ``wake`` is met on the extracted layout at 249.75 ns with the bench's DAC as a real mirror leg. A single-column bench cannot show the shared-line case, which this fix removes.
    * - R4
      - The noise budget was low, and errors at 2 mV overdrive could land at random.
      - serious
      - A 0.4 mV design target, ``trnoise`` scaled for the two sampling instants, few decision rows and ``.noise`` at the active operating point.
-     - ``noise_rms`` (0.23 to 0.32 mV) and ``decision_errors`` (0) are met on the schematic. ``azocol sim noise`` compares a noise-only transient and the flip rates with the ``.noise`` figure (``doc/col_disc_noise.md``).
+     - ``noise_rms`` (0.20 to 0.27 mV) and ``decision_errors`` (0) are met on the extracted layout. ``azocol sim noise`` compares a noise-only transient and the flip rates with the ``.noise`` figure (``doc/col_disc_noise.md``).
    * - R5
      - A minimum cross-coupled pair has about 31 mV sigma and is never auto-zeroed, giving 1.1 to 2 mV at the input.
      - serious
@@ -41,12 +41,12 @@ The plan of the column discriminator was reviewed before design work began, and 
      - Resistor spread and the cold corner raised the common mode and cut the tail headroom to about 0.15 V and the phase margin below 45 degrees.
      - moderate
      - ``ibias`` scales as 1/R, the pair n-wells are tied to their sources, no tail switch, and the tables hold the xhigh_po and MIM values per corner.
-     - ``tests/test_sizing.py`` compares the predicted common modes and tail voltages at slow_cold with an operating point of the generated netlist. ``tests/test_lut.py`` checks the resistor and capacitor per corner against a direct simulation. ``azocol sim loop_gain`` gives T and the phase margin at every corner and crossing (51 degrees at slow_cold, at least 42.6 degrees at fast_cold, ``doc/col_disc.md``), and ``tests/test_loop.py`` checks at least 45 degrees at slow_cold and fast_hot. The sizing stops when its own estimate of the phase margin at slow_cold is under 45 degrees.
+     - ``tests/test_sizing.py`` compares the predicted common modes and tail voltages at slow_cold with an operating point of the generated netlist. ``tests/test_lut.py`` checks the resistor and capacitor per corner against a direct simulation. ``azocol sim loop_gain`` gives T and the phase margin at every corner and crossing (67 degrees at slow_cold and at least 59 degrees elsewhere on the schematic, 64 and 57 degrees on the extracted cells, ``doc/col_disc.md``), and ``tests/test_loop.py`` checks at least 45 degrees at slow_cold and fast_hot. The sizing stops when its own estimate of the phase margin at slow_cold is under 45 degrees.
    * - R7
      - After a large hit the top plates' common mode settles only through R_latch times cin.
      - moderate
      - A common-mode reset of the top plates at the start of ``rd``.
-     - The reset pulse ``cmr`` in ``generators/col_disc_ctl.py``. The decision bench's 300 mV hit followed by -2 mV at a 20 mV threshold decides right at every corner and vcol on the schematic. D1 shows what the reset level costs.
+     - The reset pulse ``cmr`` in ``generators/col_disc_ctl.py``. The decision bench's 300 mV hit followed by -2 mV at a 20 mV threshold decides right at every corner and vcol on the extracted layout. D1 shows what the reset level costs.
    * - R8
      - The planted fault could end as a void run, because the bisection window was too narrow and transient decks started from the active operating point.
      - moderate
@@ -61,7 +61,7 @@ The plan of the column discriminator was reviewed before design work began, and 
      - CI time was not budgeted.
      - moderate
      - The first full run is timed on two cores.
-     - ``.ci/run`` took 36 min 32 s on two cores (``doc/col_disc.md``), of which the spec check on the schematic took 27 min 48 s, most of it the 40 offset samples. The run on the extracted netlist and with the planted fault is not built yet, and will not fit without a cheaper offset method.
+     - ``.ci/run`` on a clean clone of ac9b535 took 57 min 20 s on two cores with the extracted netlist and the planted fault (``doc/col_disc.md``): the spec check 31 min 12 s and the fault 13 min 26 s. The offset bench now searches by secant on ``l1 - l2`` read around the strobe, with the same window, transient, tolerances and a simulated 0.1 mV bracket, and takes 4.9 to 5.5 transients per run where the bisection took 8 to 12. ``tests/test_offset.py`` drives the search on a stand-in circuit far out, at the window's end, with ``l1 - l2`` off the flip and falling, and checks the no-figure cases. pytest runs as two processes side by side (5 min 21 s to 2 min 50 s).
    * - S1
      - The wake row can pass although the first auto-zero after power-down has not worked. At slow_cold the bias node takes about 55 ns, so the first ``rd`` hardly runs the loop, and matched devices hide a column with real offset.
      - serious
@@ -81,7 +81,7 @@ The plan of the column discriminator was reviewed before design work began, and 
      - The common-mode reset took the top plates to vref1, up to 0.12 V above the latch track level, so their common mode was still moving when ``az`` opened. The current that this drift draws through the vref1 switch (8 kOhm at 0.35 V and slow_cold in the review's model) left a step on ``vr`` that was stored as an offset of about -1.5 mV at slow_cold. With a column line driven through 20 kOhm and 2 pF the same mechanism gave +1.8 mV.
      - serious
      - The vref1 and vref2 switches are sized for 1 kOhm at 0.35 V and slow_cold (8 fingers of 2 um), and ``vref2`` is switched only after ``vref1`` opens (D7). The reset to ``vr`` stays, because it makes every row start from the same top-plate level whatever the previous row did (R7). A probe of the schematic with a 300 mV hit in the row before gave -0.66 to +0.04 mV at the four corners with vref1 of 0.25 and 0.35 V, and the reset changed the result by under 0.1 mV at slow_cold.
-     - ``offset_nominal`` on the schematic (``benches/col_disc/offset.sp``). A column line with its own source impedance is not in any bench, since the specification drives ``vin`` from an ideal source. The probe with 20 kOhm and 2 pF gave -16 to -20 mV with and without the reset, so the block needs a column line that settles its own kickback within ``rd``. This is written in ``doc/col_disc.md`` as a condition of use.
+     - ``offset_nominal`` on the extracted layout (``benches/col_disc/offset.sp``). A column line with its own source impedance is not in any bench, since the specification drives ``vin`` from an ideal source. The probe with 20 kOhm and 2 pF gave -16 to -20 mV with and without the reset, so the block needs a column line that settles its own kickback within ``rd``. This is written in ``doc/col_disc.md`` as a condition of use.
    * - D2
      - The decision time at slow_cold had almost no margin with the review's output stage (9.8 ns), because both latch nodes must first charge from about 0.23 V to the cross pair's threshold.
      - serious
@@ -96,7 +96,7 @@ The plan of the column discriminator was reviewed before design work began, and 
      - The hold latch powered up metastable, with q and qb at about 0.65 V and 7.5 uA of supply current at the powered-down operating point.
      - serious
      - ``pd`` clears the hold latch (``pdb`` is the third input of the gate that drives ``qb``), so ``out`` is 0 after a release until the first decision.
-     - ``pd_current`` on the schematic (``benches/col_disc/power.sp``).
+     - ``pd_current`` on the extracted layout (``benches/col_disc/power.sp``), at most 0.0074 uA at the locked corners.
    * - D5
      - LVT pfets of 0.35 um leak about 0.26 uA per um at ff and 85 C, so the logic drew over 1 uA with ``pd`` high at that crossing.
      - moderate
@@ -116,7 +116,7 @@ The plan of the column discriminator was reviewed before design work began, and 
      - The residual offset on the schematic is +0.53 to +0.84 mV at the four corners with no mismatch, close to the 1 mV limit of ``offset_nominal``. It comes from the latch's common-mode kick at the strobe, which reaches the top plates through the pairs' gate-drain capacitance and is absorbed unequally by the ideal column source and by ``vr`` behind its switch. A 400 Ohm source resistance on ``vin`` took it to 0.16 to 0.41 mV and 800 Ohm to -0.22 to +0.22 mV.
      - moderate
      - Not mended. The figure depends on the impedance of the column line, which the specification's ideal source does not model.
-     - ``offset_nominal`` on the schematic. The dependence on the source impedance is from a probe, and is given in ``doc/col_disc.md``.
+     - ``offset_nominal``, now on the extracted layout (D11). The dependence on the source impedance is from a probe of the schematic, and is given in ``doc/col_disc.md``.
    * - D9
      - After extraction each latch node carries about 21 fF of wiring on top of about 22 fF of devices, so both nodes take twice as long to charge to the cross pair's threshold. The first sign-off run of the extracted layout gave 3 wrong decisions at slow_cold (the decision was read 15 ns after the strobe and came at 15.2 to 16.3 ns), and the review of D10 measured 10.9 to 14.5 ns at tt and 13.9 to 14.6 ns at slow_hot. The offset bench saw an undecided ``out`` at slow_hot, and the wake bench gave no figure there.
      - serious

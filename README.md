@@ -22,11 +22,11 @@ make test
 
 ## Sign-off
 
-`signoff` is a tool this project needs and does not contain. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed with its reason in `signoff/pending`. The corners and limits are the locked copies `signoff/col_disc.limits.toml` and `signoff/hitbuf.limits.toml`, and `signoff run` compares them with the locked originals itself.
+`signoff` is a tool this project needs and does not contain. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed with its reason in `signoff/pending`. Under the locked list signoff takes only rows that name a failing item of its checks, so open items that no check can fail (a missed stretch row, the crossings, a view not yet written) stand there as rows whose reason starts with 'tool:' and says why. The corners and limits are the locked copies `signoff/col_disc.limits.toml` and `signoff/hitbuf.limits.toml`, and `signoff run` compares them with the locked originals itself.
 
 ## Netlist path
 
-The netlist path in use is **hdl21**, set in `azocol.toml`. The generators in `generators/` run in their own environment `.venv-hdl21` (hdl21 and sky130-hdl21 7.0.0). If that environment is missing or cannot import its packages, `azocol netlist` stops with an error and never falls back to another path by itself. The plain ngspice deck path is not written yet. It has no row in `signoff/pending`, because signoff refuses a row under which none of its checks fails, and it is part of issue 9.
+The netlist path in use is **hdl21**, set in `azocol.toml`. The generators in `generators/` run in their own environment `.venv-hdl21` (hdl21 and sky130-hdl21 7.0.0). If that environment is missing or cannot import its packages, `azocol netlist` stops with an error and never falls back to another path by itself. The plain ngspice deck path is not written yet. It stands in `signoff/pending` as a row whose reason starts with 'tool:', because signoff takes under the locked list only rows that name a failing item of its checks, and it is part of issue 9.
 
 ## Commands
 

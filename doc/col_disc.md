@@ -271,4 +271,6 @@ The figures are from `azocol sim ref_switch` on the sizes of commit 508a230.
 
 ## CI time
 
-`.ci/run` on a clean clone of commit 508a230, limited to two cores with `taskset -c 0,1` and an empty HOME, took 36 min 32 s on 2026-12-21 (67 min of processor time). pytest took 4 min 15 s (270 tests), and the spec check of `signoff run` 27 min 48 s, most of it in the 40 samples of `offset_sigma`, each of which runs about eight transients. The same `signoff run` took 3 min 44 s on eight cores with 22 min of processor time, so the two-core run spent about twice as much processor time per simulation. Issue 4 adds the extracted netlist and the planted fault to the spec check, so the offset method must become cheaper there to stay inside the 60 minutes (design review R10).
+`.ci/run` on a clean clone of commit ac9b535, limited to two cores with `taskset -c 0,1` and an empty HOME, took 57 min 20 s on 2026-12-22 (104 min of processor time). The virtual environments and the tables took 6 min, pytest 6 min 18 s (302 tests, one listed miss), the spec check of `signoff run` on the extracted netlist 31 min 12 s and the planted fault 13 min 26 s. The run ended with the lock check failing on pending rows that the locked list does not hold, which the next commit puts as 'tool:' rows.
+
+The offset rows are the heaviest part, 48 runs in the spec check and 40 more under the planted fault. The secant search of the offset bench takes 5.5 transients per run on the extracted netlist and 4.9 under the fault, where the bisection took 8 to 12. The bisection had made the first sign-off run of the extracted layout spend 113 run-minutes on offset and 93 on the fault, against 35 and 31 with the secant search, on eight shared cores (design review R10). pytest now runs as two processes side by side, the bench tests in one, which took it from 5 min 21 s to 2 min 50 s on two free cores.
