@@ -244,7 +244,7 @@ Each bench is a plain ngspice deck in `benches/col_disc/` that includes `setup.s
 | width (um) | at most 25 | 25 | | | | | |
 | height (um, stretch) | at most 120 | 197.2 | missed | | | | |
 
-Every binding row is met. The supply current at fast_cold has 0.1 uA of margin, and the decision time at slow_cold 1 ns. The planted fault `az_switch_open` was caught by `offset_sigma` at 5.59 mV. On the schematic the same rows are met with more margin, because the estimates and the benches there carry no wiring: 3.04 ns of decision time at tt, for example, against 5.38 ns after extraction.
+Every binding row is met. The supply current at fast_cold has 0.1 uA of margin, and the decision time at slow_cold 1 ns. The planted fault `az_switch_open` was caught by `offset_sigma` at 5.59 mV. The schematic carries none of the wiring. There the decision bench gave 3.04 ns at tt and 4.56 ns at slow_cold, against 5.38 ns and 9.02 ns after extraction. The other rows were not run on the schematic with these sizes.
 
 The crossings are not in the sign-off. Once on the extracted netlist, outside CI, the noise bench gave 0.345 mV at fast_hot (ff, 85 C, 1.14 V), 0.238 mV at slow_cold_low_rc and 0.215 mV at fast_cold_high_rc, and the power bench 21.6 uA at fast_hot (0.48 uA with `pd` high), 16.6 uA and 16.1 uA. The fast_hot supply current misses the 20 uA limit and stays in `signoff/pending`.
 
