@@ -9,7 +9,7 @@ set ::pin_clearance 100
 
 proc region_begin {args} {
     set ::region [dict merge [list left -$::pitch_half right $::pitch_half] $args \
-        {rows {} lanes {} rails {} exits {} pairs {}}]
+        {rows {} lanes {} rails {} pairs {}}]
 }
 
 # Two nets that mirror each other about the centre line keep to one track
@@ -29,12 +29,6 @@ proc region_lane {net x} {
 # A net on a track of its own across the whole region
 proc region_rail {net} {
     dict lappend ::region rails $net
-}
-
-# A riser that runs on to the top or bottom edge of the region
-proc region_exit {net x side} {
-    region_lane $net $x
-    dict set ::region exits [list $net $x] $side
 }
 
 # Placement across
@@ -97,9 +91,19 @@ proc net_channels {pins net} {
     return [lsort -integer -unique $found]
 }
 
+# Whether a riser in lane x over channels first to last meets one already chosen
+proc lane_taken {risers x first last} {
+    foreach other $risers {
+        lassign $other name lane low high
+        if {abs($lane - $x) < $::lane_pitch && $first <= $high && $low <= $last} {
+            return $name
+        }
+    }
+    return ""
+}
+
 # Risers as {net x first last}, over channels first to last
 proc choose_risers {pins} {
-    set rows [llength [dict get $::region rows]]
     set nets [lsort -unique [lmap pin $pins {lindex $pin 0}]]
     set risers {}
 
@@ -109,21 +113,12 @@ proc choose_risers {pins} {
         if {![llength $channels]} {
             error "net $net has a lane but no pin in the region"
         }
+        set first [lindex $channels 0]
+        set last [lindex $channels end]
         foreach x $lanes {
-            set first [lindex $channels 0]
-            set last [lindex $channels end]
-            if {[dict exists $::region exits [list $net $x]]} {
-                if {[dict get $::region exits [list $net $x]] eq "up"} {
-                    set first 0
-                } else {
-                    set last $rows
-                }
-            }
-            foreach other $risers {
-                lassign $other name lane low high
-                if {abs($lane - $x) < $::lane_pitch && $first <= $high && $low <= $last} {
-                    error "lanes at [to_um $x] and [to_um $lane] um are asked for by $net and $name"
-                }
+            set other [lane_taken $risers $x $first $last]
+            if {$other ne ""} {
+                error "the lane at [to_um $x] um is asked for by $net and $other"
             }
             lappend risers [list $net $x $first $last]
         }
@@ -151,15 +146,7 @@ proc choose_risers {pins} {
         set centre [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2}]
         set best {}
         foreach x [lsort -command [list by_distance $centre] $lanes] {
-            set free 1
-            foreach other $risers {
-                lassign $other name lane low high
-                if {abs($lane - $x) < $::lane_pitch && $first <= $high && $low <= $last} {
-                    set free 0
-                    break
-                }
-            }
-            if {$free} {
+            if {[lane_taken $risers $x $first $last] eq ""} {
                 set best $x
                 break
             }
@@ -445,13 +432,6 @@ proc region_draw {top} {
         if {$high - $low < 160} {
             set low [expr {[lindex $ys 0] - 80}]
             set high [expr {[lindex $ys 0] + 80}]
-        }
-        if {[dict exists $::region exits [list $net $x]]} {
-            if {[dict get $::region exits [list $net $x]] eq "up"} {
-                set high $top
-            } else {
-                set low $bottom
-            }
         }
         rect metal3 [expr {$x - $::riser_half}] $low [expr {$x + $::riser_half}] $high
         foreach y $ys {

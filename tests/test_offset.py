@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import pytest
 
 from azocol import benches, kit, ngspice, offset
@@ -120,24 +122,30 @@ def test_bench_residual_equals_recomputation(tmp_path):
 OFFSET = kit.ROOT / "benches" / "col_disc" / "offset.sp"
 
 
-def standin_output(tmp_path, flip_mv: float, zero_mv: float, gain: float = 10, polarity: int = 1,
-                   level: float = 1.0) -> str:
-    body = OFFSET.read_text().splitlines()[1:]
+def standin_run(tmp_path, bench: Path, title: str, params: str, standin: str, name: str) -> str:
+    """A bench deck run on a stand-in for col_disc, with its own parameters."""
+    body = bench.read_text().splitlines()[1:]
     if ".include setup.sp" not in body:
-        pytest.fail(f"{OFFSET} no longer includes setup.sp")
+        pytest.fail(f"{bench} no longer includes setup.sp")
     body.remove(".include setup.sp")
     deck = [
-        "* offset search on the stand-in",
+        f"* {title}",
         ".param vdd=1.2 vcol=0.5 vref=0.3",
-        f".param flip={flip_mv / 1000:g} zero={zero_mv / 1000:g} gain={gain} polarity={polarity} level={level}",
+        params,
         "vdd vdd 0 {vdd}",
         "xdut vdd 0 vin vref1 vref2 ibias rd calib latch pd out col_disc",
         "rbias ibias 0 1meg",
         "cout out 0 10f",
-        f".include {CASES / 'offset_standin.spice'}",
+        f".include {CASES / standin}",
         *body,
     ]
-    return ngspice.run("\n".join(deck) + "\n", tmp_path, "offset")
+    return ngspice.run("\n".join(deck) + "\n", tmp_path, name)
+
+
+def standin_output(tmp_path, flip_mv: float, zero_mv: float, gain: float = 10, polarity: int = 1,
+                   level: float = 1.0) -> str:
+    params = f".param flip={flip_mv / 1000:g} zero={zero_mv / 1000:g} gain={gain} polarity={polarity} level={level}"
+    return standin_run(tmp_path, OFFSET, "offset search on the stand-in", params, "offset_standin.spice", "offset")
 
 
 # the estimate lands, l1 - l2 crosses 0.3 mV and 1.3 mV away from the flip, the flip lies far out,
@@ -181,22 +189,8 @@ WAKE = kit.ROOT / "benches" / "col_disc" / "wake.sp"
 
 
 def wake_output(tmp_path, bad_row: int, bad_shift: float = 0.15, bad_polarity: int = 1) -> str:
-    body = WAKE.read_text().splitlines()[1:]
-    if ".include setup.sp" not in body:
-        pytest.fail(f"{WAKE} no longer includes setup.sp")
-    body.remove(".include setup.sp")
-    deck = [
-        "* wake rule on the stand-in",
-        ".param vdd=1.2 vcol=0.5 vref=0.3",
-        f".param bad_row={bad_row} bad_shift={bad_shift} bad_polarity={bad_polarity}",
-        "vdd vdd 0 {vdd}",
-        "xdut vdd 0 vin vref1 vref2 ibias rd calib latch pd out col_disc",
-        "rbias ibias 0 1meg",
-        "cout out 0 10f",
-        f".include {CASES / 'wake_standin.spice'}",
-        *body,
-    ]
-    return ngspice.run("\n".join(deck) + "\n", tmp_path, "wake")
+    params = f".param bad_row={bad_row} bad_shift={bad_shift} bad_polarity={bad_polarity}"
+    return standin_run(tmp_path, WAKE, "wake rule on the stand-in", params, "wake_standin.spice", "wake")
 
 
 def case_times(output: str) -> list[float]:
