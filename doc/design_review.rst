@@ -131,7 +131,7 @@ The plan of the column discriminator was reviewed before design work began, and 
      - After extraction the residual offset without mismatch was -1.91 mV at tt (+0.22 mV on the schematic), because switched lines coupled unequally into the two halves of the signal path. The strobe line ran beside the ``tp`` riser and the latch node ``l1`` (``tp`` to ``lat`` 0.43 fF against 0.06 fF for ``tn``), ``lat_b`` and ``az`` ran on one side, and ``s1`` and ``s2`` ran beside the top plates' lines. On the extracted netlist, dropping every parasitic capacitor gave back +0.22 mV, dropping those on ``l1`` and ``l2`` gave -0.78 mV and those on ``tp`` and ``tn`` -1.03 mV.
      - serious
      - A floor plan symmetric about the signal path. ``cin_n`` is mirrored so that both top plates leave sideways and run down either side of it at plus and minus 7.7 um. The reset switches are mirrored in the first switch row, whose channel holds no switched net. The strobe runs on the centre line, ``az`` and ``lat_b`` at plus and minus 10 um, and ``s1`` and ``s2`` at plus and minus 10.7 um. The sense gates are mirrored about the centre line, and the channel router keeps each mirror pair of nets on one track. Of the nets that switch between ``az`` opening and the strobe, or at the strobe, none now differs by more than 0.07 fF between the halves (``lat`` on ``l1`` and ``l2``).
-     - ``offset_nominal`` on the extracted layout: -0.52 to +0.22 mV at the four corners and both ends of the input range. The coupling table that found the cause was a script run by hand on the extracted netlist, and no test repeats it.
+     - ``offset_nominal`` on the extracted layout: -0.52 to +0.22 mV at the four corners and both ends of the input range. The coupling table that found the cause came from a one-off script on the extracted netlist, which is not in the repository, and no test repeats it.
    * - D12
      - After extraction the supply current at fast_cold was 20.86 uA (18.2 uA on the schematic) and 21.97 uA with the boost of D10. The logic nets carry about 440 fF of wiring, most of it on the metal4 lines from the phase logic to the switch rows (``cmr``, ``s1`` and ``s2`` about 36 to 40 fF each) and on the strobe lines.
      - serious
