@@ -1,25 +1,38 @@
 """The committed col_disc benches assembled for runs outside signoff, as signoff assembles them."""
 
+import re
 from pathlib import Path
 
 from azocol import kit
 
 BENCHES = kit.ROOT / "benches" / "col_disc"
 NETLIST = kit.ROOT / "build" / "netlist" / "col_disc.spice"
+# the flat netlist that signoff's pex step extracts from the layout
+EXTRACTED = kit.ROOT / "build" / "signoff" / "col_disc" / "netlists" / "col_disc.spice"
 SETUP = ".include setup.sp"
+# In the extracted netlist a net n of the block's cell x1 is named x1_n
+INNER_PROBE = re.compile(r"\bxdut\.(\w+(?:\.\w+)+)")
 
 
 class BenchError(Exception):
     pass
 
 
+def flat_probes(text: str) -> str:
+    return INNER_PROBE.sub(lambda match: "xdut." + match.group(1).replace(".", "_"), text)
+
+
 def deck(name: str, corner: kit.Corner, params: dict | None = None, seed: int | None = None,
-         netlist: Path = NETLIST) -> str:
+         netlist: Path = NETLIST, extracted: bool = False) -> str:
     """The bench with the corner's models, the schematic cells and the parameters last.
 
     With a seed the process section's mismatch twin (tt_mm for tt) is loaded and ngspice draws the sample
     from .option seed. It is not signoff's sample of the same number, so compare the two only as statistics.
+    With extracted, the deck runs on signoff's extracted netlist with setup.sp written in, and probes of
+    inner nets take that netlist's names, as signoff writes them.
     """
+    if extracted:
+        netlist = EXTRACTED
     path = BENCHES / f"{name}.sp"
     for needed in (path, BENCHES / "setup.sp", Path(netlist)):
         if not needed.is_file():
@@ -31,7 +44,11 @@ def deck(name: str, corner: kit.Corner, params: dict | None = None, seed: int | 
     body = lines[1:ends[-1]]
     if SETUP not in [line.strip() for line in body]:
         raise BenchError(f"{path} has no line {SETUP!r}")
-    body = [f".include {BENCHES / 'setup.sp'}" if line.strip() == SETUP else line for line in body]
+    if extracted:
+        setup = (BENCHES / "setup.sp").read_text().splitlines()[1:]
+        body = [flat_probes(text) for line in body for text in (setup if line.strip() == SETUP else [line])]
+    else:
+        body = [f".include {BENCHES / 'setup.sp'}" if line.strip() == SETUP else line for line in body]
 
     models = kit.model_lines(corner).splitlines()
     if seed is not None:

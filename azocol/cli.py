@@ -1,10 +1,11 @@
-"""Command line: azocol lut | size CELL | netlist CELL | sim STUDY."""
+"""Command line: azocol lut | size CELL | netlist CELL | sim STUDY | times [FOLDER]."""
 
 import argparse
 import json
 import sys
+from pathlib import Path
 
-from azocol import benches, kit, loop, lut, mismatch, noise, ngspice, offset, sizing, switches
+from azocol import benches, cost, kit, loop, lut, mismatch, noise, ngspice, offset, runtime, settings, sizing, switches
 
 SIM = kit.ROOT / "build" / "sim"
 
@@ -48,14 +49,25 @@ def command_sim(args) -> int:
     elif args.study == "noise":
         table = noise.study_table(noise.study(args.corner or ["tt", "slow_cold"], folder))
     elif args.study == "offset":
-        table = offset.study_table(offset.study(args.corner or ["tt"], args.sample, folder))
+        histories = [value / 1e3 for value in args.history] if args.history else [None]
+        table = offset.study_table(offset.study(args.corner or ["tt"], args.sample, folder, histories=histories,
+                                                extracted=args.extracted))
+    elif args.study == "settings":
+        table = settings.study_table(settings.study(folder))
+    elif args.study == "cost":
+        table = cost.study_table(cost.study(folder))
     else:
         # The extracted cells are the ones that signoff's pex step leaves behind
-        source = kit.ROOT / "build" / ("signoff/col_disc/netlists" if args.extracted else "netlist")
+        source = benches.EXTRACTED.parent if args.extracted else kit.ROOT / "build" / "netlist"
         rows = loop.study(sizing_result(), folder, source / "col_disc_amp.spice", source / "col_disc_cin.spice")
         table = loop.study_table(rows)
     (folder / "report.md").write_text(table)
     print(table, end="")
+    return 0
+
+
+def command_times(args) -> int:
+    print(runtime.report(args.folder), end="")
     return 0
 
 
@@ -74,18 +86,25 @@ def main(argv=None) -> int:
     netlist.add_argument("cell")
     netlist.set_defaults(function=command_netlist)
     sim = commands.add_parser("sim", help="run a design study outside signoff")
-    sim.add_argument("study", choices=["loop_gain", "lookup", "ref_switch", "noise", "offset"])
+    sim.add_argument("study", choices=["loop_gain", "lookup", "ref_switch", "noise", "offset", "settings", "cost"])
     sim.add_argument("--corner", action="append", help="noise and offset: this corner (repeatable)")
     sim.add_argument("--sample", type=int, help="offset: a mismatch sample drawn with this seed")
-    sim.add_argument("--extracted", action="store_true", help="loop_gain on the cells that signoff extracted")
+    sim.add_argument("--extracted", action="store_true",
+                     help="loop_gain and offset on the netlists that signoff extracted")
+    sim.add_argument("--history", action="append", type=float,
+                     help="offset: the first row's step in mV, in place of the deck's clear miss (repeatable)")
     sim.add_argument("--count", type=int, default=120, help="lookup points per device and table")
     sim.add_argument("--seed", type=int, default=1)
     sim.set_defaults(function=command_sim)
+    times = commands.add_parser("times", help="runs, transients and run time per bench of a signoff run")
+    times.add_argument("folder", nargs="?", type=Path, default=runtime.RUN_FOLDER)
+    times.set_defaults(function=command_times)
     args = parser.parse_args(argv)
     try:
         return args.function(args)
     except (kit.KitError, lut.TableError, ngspice.SimulationError, sizing.SizingError, loop.LoopError,
             switches.SwitchError, noise.NoiseError, offset.OffsetError, benches.BenchError,
-            mismatch.MismatchError) as error:
+            mismatch.MismatchError, settings.SettingsError, runtime.TimeTableError,
+            cost.CostError) as error:
         print(f"azocol: {error}", file=sys.stderr)
         return 1

@@ -66,10 +66,16 @@ def read(output: str) -> float:
     return flip_point(steps(output))
 
 
-def run(corner_name: str, seed: int | None, vcol: float, folder: Path) -> float:
-    """Residual offset in mV from one run of the offset bench, recomputed from its step log."""
+def run(corner_name: str, seed: int | None, vcol: float, folder: Path, history: float | None = None,
+        extracted: bool = False) -> float:
+    """Residual offset in mV from one run of the offset bench, recomputed from its step log.
+
+    history is the step of the first row in V, in place of the deck's own clear miss.
+    """
     corner = kit.corner_by_name(corner_name)
-    output = ngspice.run(benches.deck("offset", corner, {"vcol": vcol}, seed), Path(folder), "offset")
+    params = {"vcol": vcol, **({"history": history} if history is not None else {})}
+    text = benches.deck("offset", corner, params, seed, extracted=extracted)
+    output = ngspice.run(text, Path(folder), "offset")
     residual = read(output)
     printed = ngspice.printed(output, ["residual_mv"])["residual_mv"]
     if abs(printed - residual) > 1e-6:
@@ -77,20 +83,23 @@ def run(corner_name: str, seed: int | None, vcol: float, folder: Path) -> float:
     return residual
 
 
-def study(corner_names: list[str], seed: int | None, folder: Path, levels=(0.35, 0.5, 0.65)) -> list[dict]:
-    jobs = [(name, level) for name in corner_names for level in levels]
+def study(corner_names: list[str], seed: int | None, folder: Path, levels=(0.35, 0.5, 0.65),
+          histories=(None,), extracted: bool = False) -> list[dict]:
+    jobs = [(name, level, history) for name in corner_names for level in levels for history in histories]
 
     def one(job):
-        name, level = job
-        return {"corner": name, "vcol": level, "seed": seed,
-                "residual_mv": run(name, seed, level, Path(folder) / f"{name}_{level:g}")}
+        name, level, history = job
+        tag = f"{name}_{level:g}" + ("" if history is None else f"_after_{1e3 * history:g}mV")
+        return {"corner": name, "vcol": level, "seed": seed, "history": history,
+                "residual_mv": run(name, seed, level, Path(folder) / tag, history, extracted)}
 
     return ngspice.run_all(jobs, one)
 
 
 def study_table(rows: list[dict]) -> str:
-    lines = ["| Corner | vcol (V) | Sample | Residual offset (mV) |", "| --- | --- | --- | --- |"]
+    lines = ["| Corner | vcol (V) | Sample | First row (mV) | Residual offset (mV) |", "| --- | --- | --- | --- | --- |"]
     for row in rows:
         sample = "nominal" if row["seed"] is None else f"seed {row['seed']}"
-        lines.append(f"| {row['corner']} | {row['vcol']:g} | {sample} | {row['residual_mv']:.3f} |")
+        first = "the deck's" if row["history"] is None else f"{1e3 * row['history']:+g}"
+        lines.append(f"| {row['corner']} | {row['vcol']:g} | {sample} | {first} | {row['residual_mv']:.3f} |")
     return "\n".join(lines) + "\n"

@@ -1,7 +1,7 @@
 Design review of col_disc
 =========================
 
-The plan of the column discriminator was reviewed before design work began, and a second set of cases was added later. P1 and P2 came from probing the landed tool and sizing from outside its own tests (issue 8). D1 to D8 come from a review of the plan of the complete circuit (reference switches, common-mode reset, phase logic, output stage and power-down), worked through on a transistor-level model of the block with sizes of its own for the parts not yet sized, and from probes of the schematic that followed (issue 3). D9 to D12 come from the first sign-off runs on the extracted layout and from a review of the plan of the strobe boost, worked through on the extracted netlist (issue 4). Each finding is kept here with its failing case, its fix and what covers it now. "Not built yet" means the part or bench that would show the case does not exist, and the matching row stays in ``signoff/pending``.
+The plan of the column discriminator was reviewed before design work began, and a second set of cases was added later. P1 and P2 came from probing the landed tool and sizing from outside its own tests (issue 8). D1 to D8 come from a review of the plan of the complete circuit (reference switches, common-mode reset, phase logic, output stage and power-down), worked through on a transistor-level model of the block with sizes of its own for the parts not yet sized, and from probes of the schematic that followed (issue 3). D9 to D12 come from the first sign-off runs on the extracted layout and from a review of the plan of the strobe boost, worked through on the extracted netlist (issue 4). D13 came from comparing bench settings on the extracted netlist while the sign-off was made cheaper (issue 16). Each finding is kept here with its failing case, its fix and what covers it now. "Not built yet" means the part or bench that would show the case does not exist, and the matching row stays in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -137,3 +137,8 @@ The plan of the column discriminator was reviewed before design work began, and 
      - serious
      - The latch tail was cut from 10 to 6 units, so its loads grew to 173 kOhm for the same I R, and the boost went to 20 units, so the strobe still has 26 units. The budget then keeps T (10.5 at fast_hot), and its phase-margin estimate rises from 57 to 75 degrees at slow_cold. The run on the extracted layout gave 19.90 uA at fast_cold, 0.1 uA under the limit.
      - ``current`` on the extracted layout at the four corners (13.38 to 19.90 uA). At the ff, 85 C, 1.14 V crossing one run of the power bench outside CI gave 21.6 uA and 0.48 uA with ``pd`` high, which stays in ``signoff/pending``. A floor plan that puts the switch drivers next to the switch rows would shorten the longest logic lines. The budget's noise estimate at tt is now 41 percent over the bench (0.387 mV against 0.275 mV), a listed miss in ``tests/test_noise.py`` and ``signoff/pending``.
+   * - D13
+     - The offset bench gave both rows of a step the same input step. The last decision moves the next flip point by about 0.6 mV after extraction, so between the flip point after a miss and the one after a hit the second row's outcome was not monotonic in the step. In a probe of the deck of 5938e28 at tt and vcol 0.35 V, a step of -0.112 mV gave a miss in the first row and a hit in the second, and +0.1 mV a hit and then a miss. The search reported whichever flip point its steps happened to bracket: -0.414 mV at the old settings and +0.156 mV at reltol 1e-4 and 0.5 ns steps, and the same two values turned up at fast_cold. Two settings of the bench could therefore not be compared, and ``offset_sigma`` mixed the two flip points over its samples.
+     - moderate
+     - The first row is a clear miss (-10 mV), so the second row's outcome rises with the step and the figure is the flip point after a miss. At the four locked corners that is the larger of the two in magnitude (``doc/col_disc.md``). With a monotonic outcome the search also closes in about 4 transients instead of 5 or 6.
+     - ``offset_nominal`` and ``offset_sigma`` on the extracted layout, and ``azocol sim settings``, which compares the bench's settings on it. ``azocol sim offset --extracted --history -2 --history 2`` gives the flip point after a 2 mV miss and after a 2 mV hit. The memory itself is not mended, and the offset after a hit or after a large swing is not judged in CI (``azocol:col_disc:memory`` in ``signoff/pending``).

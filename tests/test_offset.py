@@ -96,6 +96,27 @@ def test_nominal_deck_has_no_seed():
     assert text.count(".end\n") == 1
 
 
+@pytest.mark.parametrize("probe, flat", [
+    ("v(xdut.xxamp.sp)=0.2", "v(xdut.xxamp_sp)=0.2"),
+    ("v(xdut.l1) - v(xdut.l2)", "v(xdut.l1) - v(xdut.l2)"),
+    ("rhold_p xdut.tp hold_p 1g", "rhold_p xdut.tp hold_p 1g"),
+    ("v(xdut.xa.xb.n)", "v(xdut.xa_xb_n)"),
+])
+def test_inner_probes_take_the_extracted_names(probe, flat):
+    assert benches.flat_probes(probe) == flat
+
+
+def test_extracted_deck_writes_setup_in(monkeypatch, tmp_path):
+    netlist = tmp_path / "col_disc.spice"
+    netlist.write_text("* extracted\n")
+    monkeypatch.setattr(benches, "EXTRACTED", netlist)
+    text = benches.deck("offset", kit.corner_by_name("tt"), {"vcol": 0.5}, extracted=True)
+    assert "setup.sp" not in text
+    assert f".include {netlist}" in text
+    assert ".nodeset v(xdut.xxamp_sp)=0.2 v(xdut.xxamp_o1)=0 v(xdut.xxamp_o2)=0" in text
+    assert "xdut vdd 0 vin vref1 vref2 ibias rd calib latch pd out col_disc" in text
+
+
 def test_missing_netlist_is_refused(monkeypatch, tmp_path):
     with pytest.raises(benches.BenchError, match="missing"):
         benches.deck("offset", kit.corner_by_name("tt"), {"vcol": 0.5}, netlist=tmp_path / "col_disc.spice")

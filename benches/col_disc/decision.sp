@@ -126,7 +126,7 @@ set amplitude = "$&level"
 alter enoise gain = $amplitude
 alter rhold_p resistance = 1e18
 alter rhold_n resistance = 1e18
-tran 0.1n 916n
+tran 0.1n 916n 0 0.5n
 
 * decisions of rows 1 to 4, read 15 ns after the strobe
 let half = v(vdd)[0] / 2

@@ -1,11 +1,13 @@
 * col_disc residual input offset by a secant search over the input step
 
 .include setup.sp
-.param vdiff=0
+.param vdiff=0 history=-10m
 
 * The floating top plates are solved only to about reltol times their 0.27 V, and at the default
 * reltol of 1e-3 that has moved the flip point by 0.07 mV between time steps of 0.1 ns and 0.05 ns.
-.options reltol=1e-5
+* At 1e-4 and steps of up to 0.5 ns the flip points stay within 0.03 mV of those at 1e-5 and 0.1 ns
+* (azocol sim settings).
+.options reltol=1e-4
 
 * phases, pd released at 20 ns, rows at 120 ns and 280 ns
 vpd pd 0 pwl(0 {vdd} 20n {vdd} 20.5n 0)
@@ -15,14 +17,17 @@ vlatch latch 0 pulse(0 {vdd} 260n 0.5n 0.5n 14.5n 160n)
 vref1 vref1 0 {vref}
 vref2 vref2 0 {vref}
 
-* column line, the same step vdiff in both rows
-vvin vin 0 pwl(0 {vcol} 182.5n {vcol} 183n {vcol+vdiff} 277.5n {vcol+vdiff} 278n {vcol}
+* Column line: the first row is a clear miss and the second carries the step vdiff. The last
+* decision moves the next flip point by 0.4 to 0.6 mV, so a first row that carried vdiff as well
+* would leave the second row's outcome not monotonic in vdiff between the two flip points.
+vvin vin 0 pwl(0 {vcol} 182.5n {vcol} 183n {vcol+history} 277.5n {vcol+history} 278n {vcol}
 + 342.5n {vcol} 343n {vcol+vdiff})
 
 .control
 set noaskquit
 
-* search window in mV, lo a miss and hi a hit, each flagged once simulated
+* search window and bracket in mV, lo a miss and hi a hit, each flagged once simulated
+let resolution = 0.1
 let lo = -100
 let hi = 100
 let lo_run = 0
@@ -42,13 +47,13 @@ let step_latest = 0
 
 * distance of a step from a simulated end, the end it was taken from (1 lo, -1 hi), and how
 * many such steps in a row stayed on their own side
-let reach = 0.1
+let reach = resolution
 let side = 0
 let stuck = 0
 
 * Steps are rounded to 1 uV, so echo's six digits carry them exactly into the step log, and
-* 0.1005 ends the search at a bracket of exactly 0.1 mV whatever the rounding of the subtraction.
-while (valid gt 0) and (hi - lo gt 0.1005)
+* the extra 0.5 uV ends the search at a bracket of exactly the resolution whatever the rounding.
+while (valid gt 0) and (hi - lo gt resolution + 0.0005)
   let side = 0
   if count eq 0
     let mid = -2
@@ -86,8 +91,9 @@ while (valid gt 0) and (hi - lo gt 0.1005)
         end
         let pick = floor(1000 * guess + 0.5) / 1000
 
-        * A step of one reach (0.1 mV at first) from a simulated end closes the bracket at once
-        * if the flip lies between them. We take it when the estimate lies 20 uV or more inside.
+        * A step of one reach (the resolution at first) from a simulated end closes the bracket at once
+        * if the flip lies between them. We take it when the estimate lies a fifth of the resolution
+        * or more inside.
         let up = 0
         let down = 0
         if lo_run gt 0
@@ -96,11 +102,11 @@ while (valid gt 0) and (hi - lo gt 0.1005)
         if hi_run gt 0
           let down = guess - hi + reach
         end
-        if (up gt 0.02) and (up ge down)
+        if (up gt resolution / 5) and (up ge down)
           let pick = floor(1000 * (lo + reach) + 0.5) / 1000
           let side = 1
         end
-        if (down gt 0.02) and (down gt up)
+        if (down gt resolution / 5) and (down gt up)
           let pick = floor(1000 * (hi - reach) + 0.5) / 1000
           let side = -1
         end
@@ -117,7 +123,7 @@ while (valid gt 0) and (hi - lo gt 0.1005)
   let volts = mid / 1000
   alterparam vdiff = $&volts
   reset
-  tran 0.1n 440n 0 0.1n
+  tran 0.1n 440n 0 0.5n
 
   * decision of the second row, read 20 ns after its strobe
   let level = v(out)[length(v(out)) - 1] / v(vdd)[0]
@@ -144,10 +150,10 @@ while (valid gt 0) and (hi - lo gt 0.1005)
 
   * When a step from an end lands on that end's side again, the estimate is off by more than
   * the reach. From the second such step in a row we double the reach, and we halve it again
-  * once a step crosses, so an estimate that stays wrong costs about 2 log2 of its error in 0.1 mV.
+  * once a step crosses, so an estimate that stays wrong costs about 2 log2 of its error in reaches.
   if side eq 0
     let stuck = 0
-    let reach = 0.1
+    let reach = resolution
   else
     if ((side gt 0) and (hit eq 0)) or ((side lt 0) and (hit gt 0))
       let stuck = stuck + 1
@@ -157,8 +163,8 @@ while (valid gt 0) and (hi - lo gt 0.1005)
     else
       let stuck = 0
       let reach = reach / 2
-      if reach lt 0.1
-        let reach = 0.1
+      if reach lt resolution
+        let reach = resolution
       end
     end
   end

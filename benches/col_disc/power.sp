@@ -24,7 +24,7 @@ vvin vin 0 pwl(0 {vcol}
 
 .control
 set noaskquit
-tran 0.1n 1400n 0 0.1n
+tran 0.1n 1400n 0 0.5n
 
 * Measures go to /dev/null, so that only the two figures are printed as name = value
 * powered down before the release

@@ -1,37 +1,51 @@
-* col_disc wake-up from a 2 us power-down
+* col_disc wake-up from power-down
 
 .include setup.sp
 .param shift=0.15 polarity=1 delta=2m
 
-* phases, pd released at 2000 ns, rows every 160 ns from 2100 ns
-vpd pd 0 pwl(0 {vdd} 2000n {vdd} 2000.5n 0)
-vrd rd 0 pulse(0 {vdd} 2100n 0.5n 0.5n 59.5n 160n)
-vcalib calib 0 pulse(0 {vdd} 2165n 0.5n 0.5n 89.5n 160n)
-vlatch latch 0 pulse(0 {vdd} 2240n 0.5n 0.5n 14.5n 160n)
+* The powered-down state is the deck's operating point and holds no floating node, so a longer
+* power-down ends in the same state. pd is released at 100 ns, and rows follow every 160 ns.
+.param release=100n
+
+* phases
+vpd pd 0 pwl(0 {vdd} {release} {vdd} {release+0.5n} 0)
+vrd rd 0 pulse(0 {vdd} {release+100n} 0.5n 0.5n 59.5n 160n)
+vcalib calib 0 pulse(0 {vdd} {release+165n} 0.5n 0.5n 89.5n 160n)
+vlatch latch 0 pulse(0 {vdd} {release+240n} 0.5n 0.5n 14.5n 160n)
 vref1 vref1 0 {vref}
 vref2 vref2 0 {vref}
 
 * Column line idle at vcol + shift until just before the first rd. Six rows at plus and minus delta
 * follow, alternating, and the first is a hit for polarity 1 and a miss for polarity -1.
-vvin vin 0 pwl(0 {vcol+shift} 2097.5n {vcol+shift} 2098n {vcol}
-+ 2162.5n {vcol} 2163n {vcol+polarity*delta} 2257.5n {vcol+polarity*delta} 2258n {vcol}
-+ 2322.5n {vcol} 2323n {vcol-polarity*delta} 2417.5n {vcol-polarity*delta} 2418n {vcol}
-+ 2482.5n {vcol} 2483n {vcol+polarity*delta} 2577.5n {vcol+polarity*delta} 2578n {vcol}
-+ 2642.5n {vcol} 2643n {vcol-polarity*delta} 2737.5n {vcol-polarity*delta} 2738n {vcol}
-+ 2802.5n {vcol} 2803n {vcol+polarity*delta} 2897.5n {vcol+polarity*delta} 2898n {vcol}
-+ 2962.5n {vcol} 2963n {vcol-polarity*delta})
+vvin vin 0 pwl(0 {vcol+shift} {release+97.5n} {vcol+shift} {release+98n} {vcol}
++ {release+162.5n} {vcol} {release+163n} {vcol+polarity*delta}
++ {release+257.5n} {vcol+polarity*delta} {release+258n} {vcol}
++ {release+322.5n} {vcol} {release+323n} {vcol-polarity*delta}
++ {release+417.5n} {vcol-polarity*delta} {release+418n} {vcol}
++ {release+482.5n} {vcol} {release+483n} {vcol+polarity*delta}
++ {release+577.5n} {vcol+polarity*delta} {release+578n} {vcol}
++ {release+642.5n} {vcol} {release+643n} {vcol-polarity*delta}
++ {release+737.5n} {vcol-polarity*delta} {release+738n} {vcol}
++ {release+802.5n} {vcol} {release+803n} {vcol+polarity*delta}
++ {release+897.5n} {vcol+polarity*delta} {release+898n} {vcol}
++ {release+962.5n} {vcol} {release+963n} {vcol-polarity*delta})
 
 .control
 set noaskquit
 let worst = 0
 let complete = 1
 
+* first strobe from the latch source, and the end 20 ns after the sixth
+let phases = @vlatch[pulse]
+let first = phases[2]
+let stop = first + 820e-9
+
 foreach shift 0.15 -0.15
   foreach polarity 1 -1
     alterparam shift = $shift
     alterparam polarity = $polarity
     reset
-    tran 0.1n 3060n 0 0.1n
+    tran 0.1n $&stop 0 0.5n
 
     * Measures go to /dev/null, so that only the figure is printed as name = value
     let half = v(vdd)[0] / 2
@@ -42,7 +56,7 @@ foreach shift 0.15 -0.15
     let settled = -1
     let k = 0
     while k lt 6
-      let strobe = 2240e-9 + 160e-9 * k
+      let strobe = first + 160e-9 * k
       let tread = strobe + 18e-9
       meas tran before find v(out) at=$&strobe > /dev/null
       meas tran after find v(out) at=$&tread > /dev/null
@@ -51,6 +65,7 @@ foreach shift 0.15 -0.15
       if $polarity lt 0
         let expected = 1 - expected
       end
+      echo "wake_row shift $shift polarity $polarity row $&k out $&hit"
       if hit eq (before gt half)
         let decided = strobe + 10e-9
       else

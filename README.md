@@ -18,15 +18,15 @@ Pass the tests (the same build up to the netlists, then pytest):
 make test
 ```
 
-`.ci/run` runs `make test`, then `make signoff`, and prints `signoff/pending`.
+`.ci/run` builds the environments, the tables, the sizing and netlists, runs `make test`, builds the layouts and runs `make signoff`. It prints the time of each stage, the bench time table of the sign-off run (`azocol times`) and `signoff/pending`.
 
 ## Sign-off
 
-`signoff` is a tool this project needs and does not contain. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed with its reason in `signoff/pending`. Under the locked list signoff takes only rows that name a failing item of its checks, so open items that no check can fail (a missed stretch row, the crossings, a view not yet written) stand there as rows whose reason starts with 'tool:' and says why. The corners and limits are the locked copies `signoff/col_disc.limits.toml` and `signoff/hitbuf.limits.toml`, and `signoff run` compares them with the locked originals itself.
+`signoff` is a tool this project needs and does not contain. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed with its reason in `signoff/pending`. Open items that no check of signoff judges (a missed stretch row, the crossings, a view not yet written) stand in the same list under the project's own key `azocol:BLOCK:ITEM`, with the figure and the reason. A row whose reason starts with 'tool:' is kept for a fault of signoff itself, and there is none at present. The corners and limits are the locked copies `signoff/col_disc.limits.toml` and `signoff/hitbuf.limits.toml`, and `signoff run` compares them with the locked originals itself.
 
 ## Netlist path
 
-The netlist path in use is **hdl21**, set in `azocol.toml`. The generators in `generators/` run in their own environment `.venv-hdl21` (hdl21 and sky130-hdl21 7.0.0). If that environment is missing or cannot import its packages, `azocol netlist` stops with an error and never falls back to another path by itself. The plain ngspice deck path is not written yet. It stands in `signoff/pending` as a row whose reason starts with 'tool:', because signoff takes under the locked list only rows that name a failing item of its checks, and it is part of issue 9.
+The netlist path in use is **hdl21**, set in `azocol.toml`. The generators in `generators/` run in their own environment `.venv-hdl21` (hdl21 and sky130-hdl21 7.0.0). If that environment is missing or cannot import its packages, `azocol netlist` stops with an error and never falls back to another path by itself. The second path, **plain**, which writes the same cells as plain ngspice subcircuits from the sizing result, is not written yet and stands in `signoff/pending` as `azocol:col_disc:plain_netlist`.
 
 ## Commands
 
@@ -42,6 +42,9 @@ The netlist path in use is **hdl21**, set in `azocol.toml`. The generators in `g
 | `azocol sim ref_switch` | on-resistance of the vref and reset switches from 0.2 V to 0.4 V at slow_cold, simulated and from the tables |
 | `azocol sim noise` | the noise study: a noise-only transient and flip rates against the `.noise` figure (`--corner`) |
 | `azocol sim offset` | the offset bench outside signoff at vcol 0.35, 0.5 and 0.65 V (`--corner`, and `--sample` for a mismatch sample) |
+| `azocol sim settings` | the benches at their committed settings against the settings they replaced, on the extracted netlist, with the difference of every figure against its bound |
+| `azocol sim cost` | processor time per simulated ns of the extracted `col_disc_ctl`, `col_disc_out` and `col_disc` at three settings, with their devices and parasitic capacitors |
+| `azocol times [FOLDER]` | runs, transient analyses and run time per bench of a `signoff run` (default `build/signoff/col_disc`), and the seconds of each check |
 
 Run them as `.venv/bin/python -m azocol ...`. Table builds and simulations use one ngspice thread per run, each in its own folder, spread over `AZOCOL_JOBS` workers (all cores by default).
 

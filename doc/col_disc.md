@@ -1,6 +1,6 @@
 # col_disc, the column auto-zero discriminator
 
-The discriminator compares the column line's signal level with its reset level and decides on the rising edge of `latch`. The offsets of the preamplifier and the latch are stored on the series input capacitors while the loop is closed during `rd`, following the static-latch discriminator of the MIMOSA thesis (section 5.2). The whole circuit is generated and simulated on the schematic with its five benches. The central cells `col_disc_amp` and `col_disc_cin` are drawn and clean in DRC, LVS and extraction, while the phase logic, the output stage and the top cell are not drawn yet.
+The discriminator compares the column line's signal level with its reset level and decides on the rising edge of `latch`. The offsets of the preamplifier and the latch are stored on the series input capacitors while the loop is closed during `rd`, following the static-latch discriminator of the MIMOSA thesis (section 5.2). The whole block is drawn in Magic within the 25 um column pitch, is clean in DRC and LVS, and meets every binding row of its specification on the extracted netlist at the four locked corners with its five benches.
 
 ## The block
 
@@ -219,11 +219,11 @@ Each bench is a plain ngspice deck in `benches/col_disc/` that includes `setup.s
 
 | Bench | Method | Figures |
 | --- | --- | --- |
-| offset | Each step is one transient of a wake-up and two rows with the same input step, and the decision of the second row is the outcome. After steps of -2 and +2 mV, the next step goes where a secant through the last two steps crosses zero in `l1 - l2`, read at 419 ns and every ns from 421 ns to 438 ns. The latest read at which both steps stay within 200 mV is used, because `l1 - l2` follows the final decision more closely as the latch regenerates, while steps far from the flip saturate early. Once the estimate lies 20 uV or more inside a step of 0.1 mV from a simulated miss or hit, that step is taken, and it usually closes the bracket. Steps from an end that keep landing on the end's own side double their distance from the second one on, and where the secant gives no usable step the deck bisects. The search ends at a simulated miss and hit at most 0.1 mV apart. A bracket that still touches plus or minus 100 mV, an outcome that is not monotonic or an undecided `out` prints no figure. In `signoff sim signoff/col_disc.toml offset --corner tt --schematic --samples 8` the search took 4.5 transients per sample where the bisection had taken 8, and the residuals stayed within 0.06 mV of the bisection's. The same command on a copy of the netlist with `az` of the central cell tied to vss took 5.4 transients per sample against 10 | `residual_mv` |
+| offset | Each step is one transient of a wake-up and two rows. The first row is a clear miss (-10 mV), and the decision of the second, which carries the step, is the outcome. After steps of -2 and +2 mV, the next step goes where a secant through the last two steps crosses zero in `l1 - l2`, read at 419 ns and every ns from 421 ns to 438 ns. The latest read at which both steps stay within 200 mV is used, because `l1 - l2` follows the final decision more closely as the latch regenerates, while steps far from the flip saturate early. Once the estimate lies a fifth of the 0.1 mV resolution or more inside a step of 0.1 mV from a simulated miss or hit, that step is taken, and it usually closes the bracket. Steps from an end that keep landing on the end's own side double their distance from the second one on, and where the secant gives no usable step the deck bisects. The search ends at a simulated miss and hit at most 0.1 mV apart. A bracket that still touches plus or minus 100 mV, an outcome that is not monotonic or an undecided `out` prints no figure. The transients run at reltol 1e-4 with steps of at most 0.5 ns. | `residual_mv` |
 | noise | `.noise` in the auto-zero configuration gives the error stored on the plates, and `.noise` in the compare configuration the noise at `l1 - l2`, both referred to the input and integrated from 1.1 MHz to 10 GHz (`doc/col_disc_noise.md`) | `vn_in_mv` |
 | decision | its own `.noise`, then a `trnoise` source on `vin` sized so that the noise at the decision equals `vn_in_mv`, and rows of +2 mV and -2 mV at a 5 mV threshold, a 300 mV hit and -2 mV at a 20 mV threshold | `errors`, `t_decide_ns` |
 | power | six rows of alternating decisions at plus and minus 10 mV after two warm-up rows, and the powered-down state before the release | `i_avg_ua`, `i_pd_ua` |
-| wake | 2 us with `pd` high, then six rows of alternating plus and minus 2 mV, with the idle column 0.15 V above and then 0.15 V below the first signal level and with either polarity first. A row that leaves `out` unchanged counts as decided 10 ns after its strobe | `t_wake_ns`, the worst of the four cases |
+| wake | 100 ns with `pd` high, then six rows of alternating plus and minus 2 mV, with the idle column 0.15 V above and then 0.15 V below the first signal level and with either polarity first. A row that leaves `out` unchanged counts as decided 10 ns after its strobe | `t_wake_ns`, the worst of the four cases |
 
 `azocol/offset.py` recomputes the offset bench's figure from the steps that the deck echoes and refuses a log that is empty, garbled, unbracketed, not monotonic or wider than 0.1 mV. `azocol/noise.py` holds the same `trnoise` scaling as the decision bench. `tests/test_offset.py` and `tests/test_noise.py` run each deck once at tt and check that the deck and the Python rule agree.
 
