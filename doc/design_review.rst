@@ -60,8 +60,8 @@ The plan of the column discriminator was reviewed before design work began, and 
    * - R10
      - CI time was not budgeted.
      - moderate
-     - The first full run is timed on two cores.
-     - ``.ci/run`` on a clean clone of ac9b535 took 57 min 20 s on two cores with the extracted netlist and the planted fault (``doc/col_disc.md``): the spec check 31 min 12 s and the fault 13 min 26 s. The offset bench now searches by secant on ``l1 - l2`` read around the strobe, with the same window, transient, tolerances and a simulated 0.1 mV bracket, and takes 4.9 to 5.5 transients per run where the bisection took 8 to 12. ``tests/test_offset.py`` drives the search on a stand-in circuit far out, at the window's end, with ``l1 - l2`` off the flip and falling, and checks the no-figure cases. pytest runs as two processes side by side (5 min 21 s to 2 min 50 s).
+     - The first full run is timed on two cores, ``.ci/run`` prints the time of each stage and ``azocol times`` the runs, transients and run time of each bench.
+     - ``.ci/run`` on a clean clone of 8789c87 took 18 min 19 s on two cores, with the sign-off in 10 min 47 s: the spec check 6 min 38 s and the planted fault 4 min 9 s (``doc/col_disc.md``). On 5938e28 it had taken 45 min 39 s, with the spec check at 24 min 51 s and the fault at 12 min 29 s. The offset bench searches by secant on ``l1 - l2`` read around the strobe and closes a 0.1 mV bracket in 4.5 transients per run, and the benches run at the loosest settings that ``azocol sim settings`` shows to leave their figures within 0.05 mV, 0.1 ns and 1 percent of the settings before (D13). ``tests/test_offset.py`` drives the search on a stand-in circuit far out, at the window's end, with ``l1 - l2`` off the flip and falling, and checks the no-figure cases.
    * - S1
      - The wake row can pass although the first auto-zero after power-down has not worked. At slow_cold the bias node takes about 55 ns, so the first ``rd`` hardly runs the loop, and matched devices hide a column with real offset.
      - serious

@@ -227,24 +227,67 @@ Each bench is a plain ngspice deck in `benches/col_disc/` that includes `setup.s
 
 `azocol/offset.py` recomputes the offset bench's figure from the steps that the deck echoes and refuses a log that is empty, garbled, unbracketed, not monotonic or wider than 0.1 mV. `azocol/noise.py` holds the same `trnoise` scaling as the decision bench. `tests/test_offset.py` and `tests/test_noise.py` run each deck once at tt and check that the deck and the Python rule agree.
 
+### Bench settings
+
+The sign-off had taken 37 minutes on two cores, most of it in transients with steps of at most 0.1 ns, those of the offset bench at reltol 1e-5. The benches now take the loosest settings that leave their figures unchanged within the bounds below, and the offset bench's first row is a clear miss (design review D13).
+
+| Bench | Settings before | Settings now |
+| --- | --- | --- |
+| offset | reltol 1e-5, steps of at most 0.1 ns, the step in both rows | reltol 1e-4, steps of at most 0.5 ns, a first row of -10 mV |
+| decision | reltol 1e-3, steps of at most 0.1 ns | reltol 1e-3, steps of at most 0.5 ns, the `trnoise` step |
+| power | reltol 1e-3, steps of at most 0.1 ns | reltol 1e-3, steps of at most 0.5 ns |
+| wake | 2 us with `pd` high, steps of at most 0.1 ns | 100 ns with `pd` high, steps of at most 0.5 ns |
+| noise | `.noise` only | unchanged |
+
+The power-down of the wake bench could be cut because the deck starts from the powered-down operating point, in which no node of the block floats (`s1` and `cmr` hold the top plates on `vref1`). Every node is then at its final powered-down level from the start, and a longer power-down changes nothing.
+
+`azocol sim settings` runs every changed bench twice on the extracted netlist, once as committed and once with the settings it replaced, and compares each figure against a bound: 0.05 mV for the residual offset, 0.1 ns for the decision time, 1 percent for both currents, and no change in the errors, the wake figure or any single decision. Both offset runs search down to a bracket of 0.02 mV, because the bench's 0.1 mV would let two equal flip points differ by up to 0.1 mV. Both decision runs leave out `trnoise`, which never repeats, so the two decision times differ only by the settings. The cases are the 8 nominal offset points of the specification, 8 mismatch samples at tt and vcol 0.5 V (seeds 1 to 8 of the study's own draw), the 16 decision points, and the power and wake benches at the four corners.
+
+On the extracted netlist of commit 8789c87 every one of the 84 comparisons was within its bound:
+
+| Bench | Figure | Largest difference | Where | Bound |
+| --- | --- | --- | --- | --- |
+| offset | `residual_mv`, 8 nominal points | -0.025 mV | fast_cold, vcol 0.35 V | 0.05 mV |
+| offset | `residual_mv`, 8 samples | -0.021 mV | sample 8 | 0.05 mV |
+| decision | `t_decide_ns` | -0.010 ns | slow_hot | 0.1 ns |
+| decision | `errors` and the decision of every row | none | | none |
+| power | `i_avg_ua` | +0.075 percent | fast_cold | 1 percent |
+| power | `i_pd_ua` and the decision of every row | none | | none |
+| wake | `t_wake_ns` (249.75 ns) and all 24 decisions of each corner | none | | none |
+
+An offset transient now costs 2.3 s of one core against 7.5 s before, and the search closes in 4.5 transients on average against 5.5 (tables under CI time).
+
+### Decision memory
+
+The last decision moves the flip point of the next row. `azocol sim offset --extracted --history -2 --history 2` runs the offset bench with a first row of -2 mV and of +2 mV in place of its clear miss. These are its figures on the extracted netlist of commit 8789c87, without mismatch, at vcol 0.5 V (vcol 0.35 V and 0.65 V lie within 0.025 mV of them).
+
+| Corner | After a 2 mV miss (mV) | After a 2 mV hit (mV) | Shift (mV) |
+| --- | --- | --- | --- |
+| tt | -0.372 | +0.203 | 0.575 |
+| slow_hot | -0.324 | +0.205 | 0.529 |
+| slow_cold | -0.261 | +0.145 | 0.406 |
+| fast_cold | -0.456 | +0.131 | 0.587 |
+
+After a miss the flip point is the larger in magnitude at every corner, so the offset bench's first row is a miss. When both rows carried the step, the outcome of the second row was not monotonic between the two flip points, and the search reported whichever one its steps bracketed (D13). Between the sign-off runs of 5938e28 and of 8789c87, the residual of 21 of the 40 samples of `offset_sigma` moved by 0.49 to 0.67 mV, because the old search had found their flip point after a hit, and the other 19 moved by at most 0.13 mV. That mixture of two flip points had raised the sigma from 0.724 mV to 0.781 mV. The memory itself is not mended, and the offset after a hit or after a large swing of the column line is not judged in CI (`azocol:col_disc:memory` in `signoff/pending`).
+
 ## Sign-off after extraction
 
-`signoff run signoff/col_disc.toml` judges every row on the netlist that Magic extracts from the layout of `col_disc`. These are its figures from a run on eight cores on 2026-12-22, on the sizes and layout of this commit, at the four locked corners, with 40 mismatch samples at tt for `offset_sigma`. Where a row has several vcol values, the table gives the worst at each corner.
+`signoff run signoff/col_disc.toml` judges every row on the netlist that Magic extracts from the layout of `col_disc`. These are its figures from the CI run of commit 8789c87 on two cores on 2026-12-22, at the four locked corners, with 40 mismatch samples at tt for `offset_sigma`. Where a row has several vcol values, the table gives the worst at each corner.
 
 | Row | Limit | Worst | Where | tt | slow_hot | slow_cold | fast_cold |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| offset_sigma (mV) | at most 1.0 | 0.781 | tt, 40 samples | 0.781 | | | |
-| offset_nominal (mV) | -1.0 to 1.0 | -0.515 | fast_cold | -0.414 | 0.220 | -0.203 | -0.515 |
+| offset_sigma (mV) | at most 1.0 | 0.724 | tt, 40 samples | 0.724 | | | |
+| offset_nominal (mV) | -1.0 to 1.0 | -0.473 | fast_cold, vcol 0.35 V | -0.386 | -0.333 | -0.290 | -0.473 |
 | noise_rms (mV) | at most 0.6 | 0.273 | slow_hot | 0.269 | 0.273 | 0.198 | 0.260 |
 | decision_errors | 0 | 0 | every corner and vcol | 0 | 0 | 0 | 0 |
-| decision_time (ns) | at most 10 | 9.02 | slow_cold, vcol 0.5 V | 5.38 | 7.52 | 9.02 | 4.03 |
-| current (uA) | at most 20 | 19.90 | fast_cold | 17.43 | 15.41 | 13.38 | 19.90 |
+| decision_time (ns) | at most 10 | 9.01 | slow_cold, vcol 0.6 V | 5.45 | 7.51 | 9.01 | 4.02 |
+| current (uA) | at most 20 | 19.91 | fast_cold | 17.44 | 15.42 | 13.38 | 19.91 |
 | wake (ns) | at most 300 | 249.75 | every corner | 249.75 | 249.75 | 249.75 | 249.75 |
 | pd_current (uA, stretch) | at most 0.1 | 0.0074 | slow_hot | 0.0025 | 0.0074 | 0.00005 | 0.0003 |
 | width (um) | at most 25 | 25 | | | | | |
 | height (um, stretch) | at most 120 | 197.2 | missed | | | | |
 
-Every binding row is met. The supply current at fast_cold has 0.1 uA of margin, and the decision time at slow_cold 1 ns. The planted fault `az_switch_open` was caught by `offset_sigma` at 5.59 mV. The schematic carries none of the wiring. There the decision bench gave 3.04 ns at tt and 4.56 ns at slow_cold, against 5.38 ns and 9.02 ns after extraction. The other rows were not run on the schematic with these sizes.
+Every binding row is met. The supply current at fast_cold has 0.09 uA of margin, and the decision time at slow_cold 1 ns. The planted fault `az_switch_open` was caught by `offset_sigma` at 5.63 mV. The offset rows give the flip point after a miss since D13. In the run of 5938e28, before that change, `offset_sigma` was 0.781 mV and `offset_nominal` lay between -0.515 mV and +0.220 mV (Decision memory). The schematic carries none of the wiring. There the decision bench gave 3.04 ns at tt and 4.56 ns at slow_cold with the sizes of this commit and the bench settings before 8789c87. The other rows were not run on the schematic with these sizes.
 
 The crossings are not in the sign-off. Once on the extracted netlist, outside CI, the noise bench gave 0.345 mV at fast_hot (ff, 85 C, 1.14 V), 0.238 mV at slow_cold_low_rc and 0.215 mV at fast_cold_high_rc, and the power bench 21.6 uA at fast_hot (0.48 uA with `pd` high), 16.6 uA and 16.1 uA. The fast_hot supply current misses the 20 uA limit and stays in `signoff/pending`.
 
@@ -271,6 +314,38 @@ The figures are from `azocol sim ref_switch` on the sizes of commit 508a230.
 
 ## CI time
 
-`.ci/run` on a clean clone of commit ac9b535, limited to two cores with `taskset -c 0,1` and an empty HOME, took 57 min 20 s on 2026-12-22 (104 min of processor time). The virtual environments and the tables took 6 min, pytest 6 min 18 s (302 tests, one listed miss), the spec check of `signoff run` on the extracted netlist 31 min 12 s and the planted fault 13 min 26 s. The run ended with the lock check failing on pending rows that the locked list does not hold, which the next commit puts as 'tool:' rows.
+`.ci/run` prints the time of each stage, and after the sign-off the table of `azocol times`, which reads the run folders of `signoff run`: the runs of each bench, the transient analyses in their logs, and the run time from each run's command line to the end of its log. Both runs below used a clean clone limited to two cores with `taskset -c 0,1`, an empty HOME and a read-only copy of shared beside it, on 2026-12-22, with other work on the remaining cores of the machine.
 
-The offset rows are the heaviest part, 48 runs in the spec check and 40 more under the planted fault. The secant search of the offset bench takes 5.5 transients per run on the extracted netlist and 4.9 under the fault, where the bisection took 8 to 12. The bisection had made the first sign-off run of the extracted layout spend 113 run-minutes on offset and 93 on the fault, against 35 and 31 with the secant search, on eight shared cores (design review R10). pytest now runs as two processes side by side, the bench tests in one, which took it from 5 min 21 s to 2 min 50 s on two free cores.
+| Stage | 5938e28 (s) | 8789c87 (s) |
+| --- | --- | --- |
+| environments, tables, sizing, netlists and layout | 318 | 304 |
+| tests | 166 | 147 |
+| `signoff run` | 2255 | 647 |
+| of which the spec check | 1491 | 398 |
+| of which the planted fault | 749 | 249 |
+| whole `.ci/run` | 2739 | 1099 |
+
+The CI script of 5938e28 printed no stage times. Its test time is pytest's own, its sign-off time the sum of the checks' seconds in `report.json`, and the first row the rest of the whole run.
+
+| Bench | Runs | Transients before | Run time before (s) | Per transient before (s) | Transients now | Run time now (s) | Per transient now (s) |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| offset | 48 | 264 | 1976 | 7.5 | 215 | 494 | 2.3 |
+| wake | 4 | 16 | 564 | 35.2 | 16 | 64 | 4.0 |
+| decision | 16 | 16 | 348 | 21.7 | 16 | 203 | 12.7 |
+| power | 4 | 4 | 79 | 19.6 | 4 | 22 | 5.6 |
+| noise | 4 | 0 | 3 | | 0 | 3 | |
+| planted fault, offset | 40 | 197 | 1434 | 7.3 | 199 | 442 | 2.2 |
+
+The offset rows are still the largest part, 48 runs in the spec check and 40 more under the planted fault, at 4.5 transients per run. pytest runs as two processes side by side, the bench tests in one.
+
+### Cost per simulated nanosecond
+
+`azocol sim cost` runs each extracted cell alone for 1400 ns at tt and reads the processor time of the transient from ngspice. The phase logic gets the row phases, the output stage latch nodes that split one way in one row and the other way in the next, and the whole block runs the power bench's rows. These are its figures on commit 8789c87, with three runs side by side on six cores. A second run on the same cells gave figures up to 25 percent higher for the cheapest settings and within 10 percent for the others.
+
+| Cell | Devices | Parasitic capacitors | reltol 1e-5, steps of 0.1 ns (ms/ns) | reltol 1e-4, steps of 0.5 ns (ms/ns) | reltol 1e-3, steps of 1 ns (ms/ns) |
+| --- | --- | --- | --- | --- | --- |
+| col_disc_ctl | 46 | 217 | 3.09 | 0.84 | 0.38 |
+| col_disc_out | 29 | 107 | 1.40 | 0.34 | 0.17 |
+| col_disc | 189 | 609 | 16.74 | 5.44 | 2.53 |
+
+At the logic settings the cost is 6 to 13 us per device and simulated ns, highest for the whole block with its analog nodes. The hit buffer's 8x8 pattern bench holds 64 cells of 8 devices and a periphery of about 100 devices, so about 600 devices. At 13 us per device that is about 8 ms per simulated ns. Four patterns of eight written and eight read rows and the read-disturb pattern take about 6.4 us at one write and one read per 160 ns row, so about 50 s of one core per corner and 200 s for the four corners, and as much again for its planted fault. With the hold, read and write benches of the single cell, which are DC sweeps, the hit buffer should need well under half of its 12 minutes on two cores. The figure is an estimate from the discriminator's cells and is to be measured again on one extracted transient of the array before its benches are written.
