@@ -19,7 +19,6 @@ class TimeTableError(Exception):
 @dataclass
 class Run:
     bench: str
-    name: str
     transients: int
     seconds: float
 
@@ -37,7 +36,7 @@ def read_run(folder: Path, bench: str) -> Run:
     seconds = log.stat().st_mtime - command.stat().st_mtime
     if seconds < 0:
         raise TimeTableError(f"{log} is older than its command line")
-    return Run(bench, folder.name, text.count(TRANSIENT), seconds)
+    return Run(bench, text.count(TRANSIENT), seconds)
 
 
 def read_group(folder: Path) -> list[Run]:
