@@ -54,11 +54,16 @@ def count(netlist: str, cell: str) -> dict:
     raise CostError(f".subckt {cell} has no .ends")
 
 
-def deck(cell: str, reltol: float, step_ns: float) -> str:
-    corner = kit.corner_by_name(CORNER)
+def extracted(cell: str) -> Path:
     netlist = benches.EXTRACTED.parent / f"{cell}.spice"
     if not netlist.is_file():
         raise CostError(f"missing: {netlist}")
+    return netlist
+
+
+def deck(cell: str, reltol: float, step_ns: float) -> str:
+    corner = kit.corner_by_name(CORNER)
+    netlist = extracted(cell)
     if cell == "col_disc":
         # the whole block runs the power bench's rows
         text = benches.deck("power", corner, extracted=True)
@@ -89,9 +94,8 @@ def study(folder: Path) -> list[dict]:
 
     def one(job):
         cell, reltol, step = job
-        netlist = (benches.EXTRACTED.parent / f"{cell}.spice").read_text()
         output = ngspice.run(deck(cell, reltol, step), Path(folder) / f"{cell}_{reltol:g}_{step:g}", cell)
-        return {"cell": cell, "reltol": reltol, "step_ns": step, **count(netlist, cell),
+        return {"cell": cell, "reltol": reltol, "step_ns": step, **count(extracted(cell).read_text(), cell),
                 "ms_per_ns": 1e3 * seconds(output) / STOP_NS}
 
     return ngspice.run_all(jobs, one)
