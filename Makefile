@@ -1,11 +1,11 @@
 PYTHON311 ?= $(shell command -v python3.11 || ls /root/.pyenv/versions/3.11*/bin/python3.11 2>/dev/null | head -n 1)
 PYTHON = .venv/bin/python
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-DRAWN = col_disc_amp col_disc_cin col_disc_ctl col_disc_out col_disc
-LAYOUT_TCL = layout/common.tcl layout/channels.tcl layout/floorplan.tcl
+DRAWN = col_disc_amp col_disc_cin col_disc_ctl col_disc_out col_disc col_disc_x3 col_disc_x3m
+LAYOUT_TCL = layout/common.tcl layout/channels.tcl layout/floorplan.tcl layout/columns.tcl
 TOOLS = ngspice magic netgen klayout signoff
 
-.PHONY: all tools venv lut size netlist layout signoff test clean
+.PHONY: all tools venv lut size netlist layout extract signoff test clean
 
 all: signoff
 
@@ -59,15 +59,21 @@ build/gds/col_disc_cin.gds: build/gds/col_disc_amp.gds
 build/gds/col_disc_ctl.gds: build/gds/col_disc_cin.gds
 build/gds/col_disc_out.gds: build/gds/col_disc_ctl.gds
 build/gds/col_disc.gds: build/gds/col_disc_out.gds
+build/gds/col_disc_x3.gds: build/gds/col_disc.gds
+build/gds/col_disc_x3m.gds: build/gds/col_disc_x3.gds
 
 signoff: layout netlist
 	signoff run signoff/col_disc.toml
+
+# The flat netlist of the block as signoff extracts it, for the supply current split in the tests
+extract: layout netlist
+	signoff extract signoff/col_disc.toml col_disc
 
 # Two pytest runs side by side, since most tests wait on one ngspice run at a time
 TESTS_BENCHES = tests/test_noise.py tests/test_offset.py
 TESTS_REST = $(filter-out $(TESTS_BENCHES),$(wildcard tests/test_*.py))
 
-test: netlist
+test: netlist extract
 	@$(PYTHON) -m pytest -q -p no:cacheprovider $(TESTS_BENCHES) > build/pytest_benches.log 2>&1 & benches=$$!; \
 	$(PYTHON) -m pytest -q -p no:cacheprovider $(TESTS_REST); rest=$$?; \
 	wait $$benches; status=$$?; cat build/pytest_benches.log; \

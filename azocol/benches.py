@@ -23,16 +23,16 @@ def flat_probes(text: str) -> str:
 
 
 def deck(name: str, corner: kit.Corner, params: dict | None = None, seed: int | None = None,
-         netlist: Path = NETLIST, extracted: bool = False) -> str:
+         netlist: Path | None = None, extracted: bool = False) -> str:
     """The bench with the corner's models, the schematic cells and the parameters last.
 
     With a seed the process section's mismatch twin (tt_mm for tt) is loaded and ngspice draws the sample
     from .option seed. It is not signoff's sample of the same number, so compare the two only as statistics.
-    With extracted, the deck runs on signoff's extracted netlist with setup.sp written in, and probes of
-    inner nets take that netlist's names, as signoff writes them.
+    With extracted, the deck runs on a flat extracted netlist (signoff's, unless another is given) with
+    setup.sp written in, and probes of inner nets take that netlist's names, as signoff writes them.
     """
-    if extracted:
-        netlist = EXTRACTED
+    if netlist is None:
+        netlist = EXTRACTED if extracted else NETLIST
     path = BENCHES / f"{name}.sp"
     for needed in (path, BENCHES / "setup.sp", Path(netlist)):
         if not needed.is_file():

@@ -5,7 +5,8 @@ import json
 import sys
 from pathlib import Path
 
-from azocol import benches, cost, kit, loop, lut, mismatch, noise, ngspice, offset, runtime, settings, sizing, switches
+from azocol import (benches, cost, current, kit, loop, lut, mismatch, noise, ngspice, offset, runtime, settings,
+                    sizing, switches)
 
 SIM = kit.ROOT / "build" / "sim"
 
@@ -56,6 +57,10 @@ def command_sim(args) -> int:
         table = settings.study_table(settings.study(folder))
     elif args.study == "cost":
         table = cost.study_table(cost.study(folder))
+    elif args.study == "current":
+        # The split needs a flat netlist, so it always runs on the extracted one
+        corners = current.grid() if args.grid else [current.point(name) for name in args.corner or ["tt"]]
+        table = current.study_table(current.study(corners, folder), current.TARGET)
     else:
         # The extracted cells are the ones that signoff's pex step leaves behind
         source = benches.EXTRACTED.parent if args.extracted else kit.ROOT / "build" / "netlist"
@@ -86,8 +91,12 @@ def main(argv=None) -> int:
     netlist.add_argument("cell")
     netlist.set_defaults(function=command_netlist)
     sim = commands.add_parser("sim", help="run a design study outside signoff")
-    sim.add_argument("study", choices=["loop_gain", "lookup", "ref_switch", "noise", "offset", "settings", "cost"])
-    sim.add_argument("--corner", action="append", help="noise and offset: this corner (repeatable)")
+    sim.add_argument("study", choices=["loop_gain", "lookup", "ref_switch", "noise", "offset", "settings", "cost",
+                                       "current"])
+    sim.add_argument("--corner", action="append",
+                     help="noise, offset and current: this corner (repeatable); current also takes grid points")
+    sim.add_argument("--grid", action="store_true",
+                     help="current: tt and every extreme of devices, supply, temperature and passives")
     sim.add_argument("--sample", type=int, help="offset: a mismatch sample drawn with this seed")
     sim.add_argument("--extracted", action="store_true",
                      help="loop_gain and offset on the netlists that signoff extracted")
@@ -105,6 +114,6 @@ def main(argv=None) -> int:
     except (kit.KitError, lut.TableError, ngspice.SimulationError, sizing.SizingError, loop.LoopError,
             switches.SwitchError, noise.NoiseError, offset.OffsetError, benches.BenchError,
             mismatch.MismatchError, settings.SettingsError, runtime.TimeTableError,
-            cost.CostError) as error:
+            cost.CostError, current.CurrentError) as error:
         print(f"azocol: {error}", file=sys.stderr)
         return 1

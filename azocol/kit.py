@@ -8,6 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 KIT = "sky130"
 LIMITS = ROOT / "signoff" / "col_disc.limits.toml"
+CONFIG = ROOT / "signoff" / "col_disc.toml"
 
 # Length bin edges of the kit's models over the range we tabulate, in um
 DEVICES = {
@@ -51,19 +52,34 @@ def model_library(kit: str = KIT) -> Path:
     return library
 
 
+def corners_of(entries: list) -> list[Corner]:
+    return [Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]),
+                   entry.get("res", "nom"), entry.get("cap", "nom")) for entry in entries]
+
+
 def load_corners(limits: Path = LIMITS) -> list[Corner]:
     if not limits.is_file():
         raise KitError(f"limits file missing: {limits}")
     with open(limits, "rb") as handle:
         spec = tomllib.load(handle)
     model_library(spec.get("kit", ""))
-    corners = []
-    for entry in spec.get("corner", []):
-        corners.append(Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]),
-                              entry.get("res", "nom"), entry.get("cap", "nom")))
+    corners = corners_of(spec.get("corner", []))
     if not corners:
         raise KitError(f"no corner in {limits}")
     return corners
+
+
+def own_corners(config: Path = CONFIG) -> list[Corner]:
+    """Corners that the sign-off configuration adds to the locked ones."""
+    if not config.is_file():
+        raise KitError(f"sign-off configuration missing: {config}")
+    with open(config, "rb") as handle:
+        return corners_of(tomllib.load(handle).get("corner", []))
+
+
+def signoff_corners(limits: Path = LIMITS, config: Path = CONFIG) -> list[Corner]:
+    """Every corner that signoff runs: the locked ones, then the configuration's own."""
+    return load_corners(limits) + own_corners(config)
 
 
 # Crossings of the specification's ranges that no locked corner holds, checked by the sizing as well
@@ -75,8 +91,8 @@ CROSSINGS = [
 
 
 def design_corners(limits: Path = LIMITS) -> list[Corner]:
-    """The locked corners followed by the crossings."""
-    return load_corners(limits) + CROSSINGS
+    """The corners that signoff runs followed by the crossings."""
+    return signoff_corners(limits) + CROSSINGS
 
 
 def corner_by_name(name: str, limits: Path = LIMITS) -> Corner:

@@ -7,7 +7,8 @@ from pathlib import Path
 from azocol import kit
 
 SETTINGS = kit.ROOT / "azocol.toml"
-BLOCKS = {"col_disc": ["col_disc_amp", "col_disc_cin", "col_disc_ctl", "col_disc_out", "col_disc"]}
+BLOCKS = {"col_disc": ["col_disc_amp", "col_disc_cin", "col_disc_ctl", "col_disc_out", "col_disc", "col_disc_x3",
+                        "col_disc_x3m"]}
 SIZING = kit.ROOT / "build" / "sizing" / "col_disc.json"
 OUT = kit.ROOT / "build" / "netlist"
 HDL21_PYTHON = kit.ROOT / ".venv-hdl21" / "bin" / "python"

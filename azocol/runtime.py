@@ -87,13 +87,19 @@ def build_seconds(fault: Path) -> float:
 
 
 def report(folder: Path = RUN_FOLDER) -> str:
-    """The spec step's table, each planted fault's rebuild and runs, and the checks' seconds."""
+    """The spec step's table, each planted fault's rebuild and runs or check, and the checks' seconds."""
     parts = [table(read_group(folder / "spec"), "Bench")]
     faults = folder / "faults"
     if faults.is_dir():
         for fault in sorted(path for path in faults.iterdir() if path.is_dir()):
-            parts.append(f"Fault {fault.name}: rebuild {build_seconds(fault):.0f} s\n\n"
-                         + table(read_group(fault / "run" / "spec"), f"Fault {fault.name}"))
+            heading = f"Fault {fault.name}: rebuild {build_seconds(fault):.0f} s"
+            if (fault / "run" / "spec").is_dir():
+                parts.append(heading + "\n\n" + table(read_group(fault / "run" / "spec"), f"Fault {fault.name}"))
+            else:
+                # A layout fault runs one check on the drawn cells and no bench
+                seconds = check_seconds(fault / "run" / "report.json")
+                parts.append(heading + ", " + ", ".join(f"{name} {value:.0f} s" for name, value in seconds.items())
+                             + "\n")
     seconds = check_seconds(folder / "report.json")
     parts.append("| Check | Time (s) |\n| --- | --- |\n"
                  + "".join(f"| {name} | {value:.0f} |\n" for name, value in seconds.items()))

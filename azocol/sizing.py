@@ -21,7 +21,7 @@ class Targets:
     """Design choices of the first pass; currents at tt, where ibias is 1 uA. Finger widths are table widths."""
 
     ibias: float = 1.0e-6
-    pre_ratio: int = 8
+    pre_ratio: int = 4
     latch_ratio: int = 3
     boost_ratio: int = 10
     boost_switch_width: float = 4.0
@@ -366,8 +366,8 @@ PREDICTED = {"offset_sigma": ("offset_sigma_mv", ["tt"]), "noise_rms": ("noise_m
 
 
 def noise_against_target(budgets: list[dict], targets: Targets) -> tuple[str, float, bool]:
-    """Worst predicted input noise over the locked corners, and whether it lies over the design target."""
-    locked = {corner.name for corner in kit.load_corners()}
+    """Worst predicted input noise over the corners that signoff runs, and whether it lies over the design target."""
+    locked = {corner.name for corner in kit.signoff_corners()}
     corner, value = worst({entry["corner"]: entry["noise_mv"] for entry in budgets if entry["corner"] in locked},
                           lowest=False)
     return corner, value, value > targets.noise_target_mv

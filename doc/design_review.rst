@@ -1,7 +1,7 @@
 Design review of col_disc
 =========================
 
-The plan of the column discriminator was reviewed before design work began, and a second set of cases was added later. P1 and P2 came from probing the landed tool and sizing from outside its own tests (issue 8). D1 to D8 come from a review of the plan of the complete circuit (reference switches, common-mode reset, phase logic, output stage and power-down), worked through on a transistor-level model of the block with sizes of its own for the parts not yet sized, and from probes of the schematic that followed (issue 3). D9 to D12 come from the first sign-off runs on the extracted layout and from a review of the plan of the strobe boost, worked through on the extracted netlist (issue 4). D13 came from comparing bench settings on the extracted netlist while the sign-off was made cheaper (issue 16). Each finding is kept here with its failing case, its fix and what covers it now. "Not built yet" means the part or bench that would show the case does not exist, and the matching row stays in ``signoff/pending``.
+The plan of the column discriminator was reviewed before design work began, and a second set of cases was added later. P1 and P2 came from probing the landed tool and sizing from outside its own tests (issue 8). D1 to D8 come from a review of the plan of the complete circuit (reference switches, common-mode reset, phase logic, output stage and power-down), worked through on a transistor-level model of the block with sizes of its own for the parts not yet sized, and from probes of the schematic that followed (issue 3). D9 to D12 come from the first sign-off runs on the extracted layout and from a review of the plan of the strobe boost, worked through on the extracted netlist (issue 4). D13 came from comparing bench settings on the extracted netlist while the sign-off was made cheaper (issue 16). D14 and D15 came from the three-column cells and from the power bench over every extreme of the specification's ranges (issue 17). Each finding is kept here with its failing case, its fix and what covers it now. "Not built yet" means the part or bench that would show the case does not exist, and the matching row stays in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -21,22 +21,22 @@ The plan of the column discriminator was reviewed before design work began, and 
      - The input switches opened at the strobe onto floating bottom plates, injecting 1.3 to 2 mV.
      - serious
      - No column line switch, and ``calib`` holds the vref2 switch closed through the decision.
-     - ``offset_nominal`` at vcol 0.35 and 0.65 V is met on the extracted layout (-0.52 to +0.22 mV). The strobe-timing study is not built yet.
+     - ``offset_nominal`` at vcol 0.35 and 0.65 V is met on the extracted layout (-0.452 to -0.181 mV at the five sign-off corners). The strobe-timing study is not built yet.
    * - R3
      - A bias line shared by 1000 columns recovers in 1.3 to 4 us after power-down, against 300 ns.
      - serious
      - Each column has its own ``ibias`` into a local diode (``mb`` in ``col_disc_amp``), and the tails have no series switch.
-     - The local diode and mirrors are in ``col_disc_amp``, and power-down (``mbs``, ``mbu``) in ``col_disc``. ``wake`` is met on the extracted layout at 249.75 ns with the bench's DAC as a real mirror leg. A single-column bench cannot show the shared-line case, which this fix removes.
+     - The local diode and mirrors are in ``col_disc_amp``, and power-down (``mbs``, ``mbu``) in ``col_disc``. ``wake`` is met on the extracted layout at 249.75 ns with the bench's DAC as a real mirror leg. A single-column bench cannot show the shared-line case, which this fix removes. Columns placed side by side joined their ``ibias`` pins and local bias nodes by abutment until D14.
    * - R4
      - The noise budget was low, and errors at 2 mV overdrive could land at random.
      - serious
      - A 0.4 mV design target, ``trnoise`` scaled for the two sampling instants, few decision rows and ``.noise`` at the active operating point.
-     - ``noise_rms`` (0.20 to 0.27 mV) and ``decision_errors`` (0) are met on the extracted layout. ``azocol sim noise`` compares a noise-only transient and the flip rates with the ``.noise`` figure (``doc/col_disc_noise.md``).
+     - ``noise_rms`` (0.23 to 0.39 mV) and ``decision_errors`` (0) are met on the extracted layout. ``azocol sim noise`` compares a noise-only transient and the flip rates with the ``.noise`` figure (``doc/col_disc_noise.md``).
    * - R5
      - A minimum cross-coupled pair has about 31 mV sigma and is never auto-zeroed, giving 1.1 to 2 mV at the input.
      - serious
      - Each cross-coupled device is larger. The sizing gives 2 um by 1 um (2 um2), and the term goes into the offset budget.
-     - The pair is now 3 um by 0.6 um (1.8 um2) for the decision time (D2). ``offset_sigma`` over 40 samples at tt is 0.78 mV on the extracted layout (0.65 mV on the schematic before D12), where the budget estimates 0.47 mV with 0.42 mV from this pair. The 10 mV shift study is not built yet.
+     - The pair is now 3 um by 0.6 um (1.8 um2) for the decision time (D2). ``offset_sigma`` over 40 samples at tt is 0.67 mV on the extracted layout (0.65 mV on the schematic before D12), where the budget estimates 0.50 mV with 0.42 mV from this pair. The 10 mV shift study is not built yet.
    * - R6
      - Resistor spread and the cold corner raised the common mode and cut the tail headroom to about 0.15 V and the phase margin below 45 degrees.
      - moderate
@@ -86,7 +86,7 @@ The plan of the column discriminator was reviewed before design work began, and 
      - The decision time at slow_cold had almost no margin with the review's output stage (9.8 ns), because both latch nodes must first charge from about 0.23 V to the cross pair's threshold.
      - serious
      - The latch tail has 10 units (5 uA at tt), the cross pair is 3 um by 0.6 um (1.8 um2), and the sense gates have 4 um nfets. The preamplifier tail went to 16 units to keep the phase margin (P2).
-     - ``decision_time`` was met on the schematic (8.11 ns at slow_cold), but not after extraction (D9). With the strobe boost of D9 and D12 it is met on the extracted layout: 9.02 ns at slow_cold, 7.52 ns at slow_hot, 5.38 ns at tt and 4.03 ns at fast_cold, the worst over vcol. ``tests/test_noise.py`` compares the budget's figure at tt with the decision bench on the schematic within 30 percent (2.88 ns against 3.04 ns). The path to ``out`` is one gate longer for a hit than for a miss, which costs about 0.5 ns.
+     - ``decision_time`` was met on the schematic (8.11 ns at slow_cold), but not after extraction (D9). With the strobe boost of D9 and D12 it is met on the extracted layout: 9.25 ns at slow_cold, 7.40 ns at slow_hot, 5.48 ns at tt, 4.05 ns at fast_cold and 4.46 ns at fast_hot_high_supply, the worst over vcol. ``tests/test_noise.py`` compares the budget's figure at tt with the decision bench on the schematic within 30 percent (2.89 ns against 3.13 ns). The path to ``out`` is one gate longer for a hit than for a miss, which costs about 0.5 ns.
    * - D3
      - Both sense gates fire while the two latch nodes rise together at ff, 85 C and 1.14 V, where the winner only reaches about 0.55 V, so the hold latch sat with q and qb both high.
      - serious
@@ -96,7 +96,7 @@ The plan of the column discriminator was reviewed before design work began, and 
      - The hold latch powered up metastable, with q and qb at about 0.65 V and 7.5 uA of supply current at the powered-down operating point.
      - serious
      - ``pd`` clears the hold latch (``pdb`` is the third input of the gate that drives ``qb``), so ``out`` is 0 after a release until the first decision.
-     - ``pd_current`` on the extracted layout (``benches/col_disc/power.sp``), at most 0.0074 uA at the locked corners.
+     - ``pd_current`` on the extracted layout (``benches/col_disc/power.sp``), at most 0.0068 uA at the locked corners.
    * - D5
      - LVT pfets of 0.35 um leak about 0.26 uA per um at ff and 85 C, so the logic drew over 1 uA with ``pd`` high at that crossing.
      - moderate
@@ -126,19 +126,29 @@ The plan of the column discriminator was reviewed before design work began, and 
      - Review of the strobe boost (16 extra units, a 2 um switch) on the extracted netlist of the first layout. The boost met 10 ns at every corner (8.53 to 8.65 ns at slow_cold) but raised the supply current at fast_cold from 20.86 uA to 21.69 uA. At ff and 85 C the off switch leaks 0.28 to 0.31 uA in track mode. At slow_cold the units work in the knee (0.13 V across them) and deliver 83 percent of their current. The switch closing kicks ``sl`` by 48 to 90 mV and ``vbp`` by 5 to 8 mV, which moved the offset by +0.2 to +0.4 mV, and ``vbp`` settles more slowly after a release (70 mV from its final value at the first ``rd`` at slow_cold instead of 15 mV).
      - serious
      - The current is mended in D12. The switch is 4 um wide to keep its drop small with 20 units. The offset shift is part of what the offset rows judge, and the wake row is met at 249.75 ns at every corner with the boost. The leak at ff and 85 C stays at that crossing (D12).
-     - ``current``, ``offset_sigma``, ``offset_nominal`` and ``wake`` on the extracted layout at the four corners. The crossing is covered only by one run outside CI (``signoff/pending``).
+     - ``current``, ``offset_sigma``, ``offset_nominal`` and ``wake`` on the extracted layout at the sign-off corners, which hold the hottest and fastest point since D15.
    * - D11
      - After extraction the residual offset without mismatch was -1.91 mV at tt (+0.22 mV on the schematic), because switched lines coupled unequally into the two halves of the signal path. The strobe line ran beside the ``tp`` riser and the latch node ``l1`` (``tp`` to ``lat`` 0.43 fF against 0.06 fF for ``tn``), ``lat_b`` and ``az`` ran on one side, and ``s1`` and ``s2`` ran beside the top plates' lines. On the extracted netlist, dropping every parasitic capacitor gave back +0.22 mV, dropping those on ``l1`` and ``l2`` gave -0.78 mV and those on ``tp`` and ``tn`` -1.03 mV.
      - serious
      - A floor plan symmetric about the signal path. ``cin_n`` is mirrored so that both top plates leave sideways and run down either side of it at plus and minus 7.7 um. The reset switches are mirrored in the first switch row, whose channel holds no switched net. The strobe runs on the centre line, ``az`` and ``lat_b`` at plus and minus 10 um, and ``s1`` and ``s2`` at plus and minus 10.7 um. The sense gates are mirrored about the centre line, and the channel router keeps each mirror pair of nets on one track. Of the nets that switch between ``az`` opening and the strobe, or at the strobe, none now differs by more than 0.07 fF between the halves (``lat`` on ``l1`` and ``l2``).
-     - ``offset_nominal`` on the extracted layout: -0.52 to +0.22 mV at the four corners and both ends of the input range. The coupling table that found the cause came from a one-off script on the extracted netlist, which is not in the repository, and no test repeats it.
+     - ``offset_nominal`` on the extracted layout: -0.452 to -0.181 mV at the five sign-off corners and both ends of the input range. The coupling table that found the cause came from a one-off script on the extracted netlist, which is not in the repository, and no test repeats it.
    * - D12
      - After extraction the supply current at fast_cold was 20.86 uA (18.2 uA on the schematic) and 21.97 uA with the boost of D10. The logic nets carry about 440 fF of wiring, most of it on the metal4 lines from the phase logic to the switch rows (``cmr``, ``s1`` and ``s2`` about 36 to 40 fF each) and on the strobe lines.
      - serious
      - The latch tail was cut from 10 to 6 units, so its loads grew to 173 kOhm for the same I R, and the boost went to 20 units, so the strobe still has 26 units. The budget then keeps T (10.5 at fast_hot), and its phase-margin estimate rises from 57 to 75 degrees at slow_cold. The run on the extracted layout gave 19.90 uA at fast_cold, 0.1 uA under the limit.
-     - ``current`` on the extracted layout at the four corners (13.38 to 19.90 uA). At the ff, 85 C, 1.14 V crossing one run of the power bench outside CI gave 21.6 uA and 0.48 uA with ``pd`` high, which stays in ``signoff/pending``. A floor plan that puts the switch drivers next to the switch rows would shorten the longest logic lines. The budget's noise estimate at tt is now 41 percent over the bench (0.387 mV against 0.275 mV), a listed miss in ``tests/test_noise.py`` and ``signoff/pending``.
+     - ``current`` on the extracted layout at the four locked corners gave 13.38 to 19.90 uA, and the power bench over the whole range gave up to 22.94 uA, which D15 mends. A floor plan that puts the switch drivers next to the switch rows would shorten the longest logic lines. The budget's noise estimate at tt was 41 percent over the bench with these sizes (0.387 mV against 0.275 mV) and is 25 percent over since D15, within the 40 percent of ``tests/test_noise.py``.
    * - D13
      - The offset bench gave both rows of a step the same input step. The last decision moves the next flip point by about 0.6 mV after extraction, so between the flip point after a miss and the one after a hit the second row's outcome was not monotonic in the step. In a probe of the deck of 5938e28 at tt and vcol 0.35 V, a step of -0.112 mV gave a miss in the first row and a hit in the second, and +0.1 mV a hit and then a miss. The search reported whichever flip point its steps happened to bracket: -0.414 mV at the old settings and +0.156 mV at reltol 1e-4 and 0.5 ns steps, and the same two values turned up at fast_cold. Two settings of the bench could therefore not be compared, and ``offset_sigma`` mixed the two flip points over its samples.
      - moderate
-     - The first row is a clear miss (-10 mV), so the second row's outcome rises with the step and the figure is the flip point after a miss. At the four locked corners that is the larger of the two in magnitude (``doc/col_disc.md``). With a monotonic outcome the search also closes in about 4 transients instead of 5 or 6.
+     - The first row is a clear miss (-10 mV), so the second row's outcome rises with the step and the figure is the flip point after a miss. At the five sign-off corners that is the larger of the two in magnitude (``doc/col_disc.md``). With a monotonic outcome the search also closes in about 4 transients instead of 5 or 6.
      - ``offset_nominal`` and ``offset_sigma`` on the extracted layout, and ``azocol sim settings``, which compares the bench's settings on it. ``azocol sim offset --extracted --history -2 --history 2`` gives the flip point after a 2 mV miss and after a 2 mV hit. The memory itself is not mended, and the offset after a hit or after a large swing is not judged in CI (``azocol:col_disc:memory`` in ``signoff/pending``).
+   * - D14
+     - Issue 17 reported nwell.2a errors at every junction of three copies of the built ``col_disc.gds`` of 5938e28 placed side by side at the 25 um pitch, plain and mirrored, although each single column was clean. The vdd well of one row of the phase logic ended 0.52 um inside both side edges, 1.04 um from the neighbour's against 1.27 um. DRC of ``col_disc_x3`` finds the same error at both junctions (x of 25 and 50 um, y of 24.07 um) when the well is left as drawn. The metal2 rails of ``ibias``, of the local bias node and of the strobes and ``az`` of the central cell also ran from edge to edge, so abutted columns would have joined their ``ibias`` pins, which the chip feeds from a mirror leg each, and their bias nodes (R3).
+     - serious
+     - Rails of the nets that every column shares (the supplies, ``vref1``, ``vref2``, ``rd``, ``calib``, ``latch`` and ``pd``) run to the side edges, and every other rail stops 0.2 um short of them (``rail_span`` in ``layout/common.tcl``). A vdd well that comes within 0.635 um of a side edge is drawn out to the edge, where it joins the neighbour's, and a well of any other net that comes that close stops the layout script.
+     - ``col_disc_x3`` and ``col_disc_x3m`` (three columns, plain and with the middle one mirrored) pass signoff's DRC and LVS in every run. The planted faults ``rails_to_edges.patch`` (LVS of ``col_disc_x3`` finds the ``ibias`` pins shorted) and ``well_short_of_edge.patch`` (DRC finds nwell.2a at both junctions) show that the cells see the edges.
+   * - D15
+     - The power bench on the extracted netlist of bfe1c76, run outside CI at tt and at every combination of ss and ff devices, 1.14 and 1.26 V, -40 and 85 C and low and high passives, gave more than 18 uA at 8 of the 17 points and more than the 20 uA limit at three, up to 22.94 uA at ff, 85 C, 1.26 V with low passives. The locked corners hold none of those three points. ``azocol sim current`` put 10.2 uA of that point in the preamplifier tail.
+     - serious
+     - The preamplifier tail went from 8 to 4 pairs of units, with loads of twice the resistance (17.66 um) for the same I R and a pair of 5 fingers for the same gm/ID, which keeps A0 and T. The worst point is now 17.74 uA, and ``signoff/col_disc.toml`` adds it as the corner fast_hot_high_supply. The phase margin of the loop fell to 46 to 55 degrees after extraction (48.6 to 57.7 degrees on the schematic), lowest at fast_cold.
+     - ``current`` and every other row at fast_hot_high_supply in every sign-off run. ``azocol sim current --grid`` gives all 17 points (``doc/col_disc.md``), and ``tests/test_current.py`` checks the split and the phase logic's C V f at tt. ``tests/test_loop.py`` checks the phase margin at slow_cold and fast_hot against 45 degrees on the schematic.

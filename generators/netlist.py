@@ -11,6 +11,7 @@ from col_disc_amp import AmpParams, col_disc_amp
 from col_disc_cin import CinParams, col_disc_cin
 from col_disc_ctl import CtlParams, col_disc_ctl
 from col_disc_out import OutParams, col_disc_out
+from col_disc_x3 import col_disc_x3
 from device import Cap, Fet, Res
 
 GENERATORS = {
@@ -20,8 +21,10 @@ GENERATORS = {
     "col_disc_out": (col_disc_out, OutParams),
 }
 # The top cell's parameters hold those of its cells
-TOP = {"col_disc": (col_disc, DiscParams, SwitchParams,
-                    {"amp": "col_disc_amp", "cin": "col_disc_cin", "ctl": "col_disc_ctl", "out": "col_disc_out"})}
+PARTS = {"amp": "col_disc_amp", "cin": "col_disc_cin", "ctl": "col_disc_ctl", "out": "col_disc_out"}
+TOP = {"col_disc": (col_disc, DiscParams, SwitchParams, PARTS)}
+# Arrays of the top cell, sized as the top cell
+ARRAYS = {"col_disc_x3": (col_disc_x3, "col_disc"), "col_disc_x3m": (col_disc_x3, "col_disc")}
 KINDS = {"fet": Fet, "res": Res, "cap": Cap}
 
 
@@ -37,6 +40,9 @@ def fields_of(entries: dict) -> dict:
 
 
 def params_for(cell: str, sizing: dict):
+    if cell in ARRAYS:
+        generator, top = ARRAYS[cell]
+        return generator, params_for(top, sizing)[1]
     if cell in TOP:
         generator, paramtype, own, parts = TOP[cell]
         fields = {field: params_for(part, sizing)[1] for field, part in parts.items()}
@@ -47,7 +53,7 @@ def params_for(cell: str, sizing: dict):
 
 
 def main(cell: str, sizing_path: str, out_path: str) -> None:
-    if cell not in GENERATORS and cell not in TOP:
+    if cell not in GENERATORS and cell not in TOP and cell not in ARRAYS:
         sys.exit(f"netlist: no generator for cell {cell}")
     sizing = json.loads(Path(sizing_path).read_text())
     generator, params = params_for(cell, sizing)

@@ -188,7 +188,7 @@ proc pack_channel {channel pins risers} {
     set intervals [dict create]
     dict for {net xs} $spans {
         if {$net in [dict get $::region rails] && [lindex [net_channels $pins $net] 0] == $channel} {
-            dict set intervals $net [list [dict get $::region left] [dict get $::region right]]
+            dict set intervals $net [rail_span $net]
         } else {
             dict set intervals $net [list [expr {[tcl::mathfunc::min {*}$xs] - 40}] [expr {[tcl::mathfunc::max {*}$xs] + 40}]]
         }
@@ -386,7 +386,7 @@ proc region_draw {top} {
         # Wells of one net in rows next to each other are joined
         set well [dict get $row well]
         if {$well ne ""} {
-            set box [bbox_of $boxes]
+            set box [well_at_edges $well [bbox_of $boxes]]
             rect nwell {*}$box
             if {[llength $last_well] && [lindex $last_well 0] eq $well} {
                 lassign $box x1 y1 x2 y2

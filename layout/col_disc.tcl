@@ -35,14 +35,14 @@ proc riser_of {cell net x} {
     error "$cell has no riser of $net at [to_um $x] um"
 }
 
-# The full-width track of net in a placed cell, as its centre y
+# The rail of net in a placed cell, as its centre y
 proc rail_of {cell net} {
     set taps $::cells($cell)
     lassign [dict get $taps offset] dx dy
     lassign [dict get $taps bbox] x1 y1 x2 y2
     foreach track [dict get $taps tracks] {
         lassign $track name a b c d
-        if {$name eq $net && $a <= $x1 && $c >= $x2} {
+        if {$name eq $net && $a <= $x1 + $::rail_inset && $c >= $x2 - $::rail_inset} {
             return [expr {($b + $d) / 2 + $dy}]
         }
     }
@@ -120,6 +120,7 @@ proc line_box {net} {
 run_cell {
     read_sizes build/sizing/col_disc_sizes.tcl
     start_cell col_disc
+    set ::joined {vdd vss vref1 vref2}
     addpath $::magdir
     set ::lanes [floorplan_lanes]
     set ::lines {}

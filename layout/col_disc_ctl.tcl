@@ -7,6 +7,7 @@ source layout/floorplan.tcl
 run_cell {
     read_sizes build/sizing/col_disc_sizes.tcl
     start_cell col_disc_ctl
+    set ::joined {vdd vss rd calib latch pd}
     set ::lanes [floorplan_lanes]
 
     # Gates in signal order, as in the schematic

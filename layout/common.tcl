@@ -12,6 +12,11 @@ set ::track_half 30
 set ::lane_pitch 140
 set ::riser_half 34
 set ::edge_lane 2420
+# Rails of nets that the columns do not share stop this far short of the side
+# edges, so that they never touch the neighbour's
+set ::rail_inset 40
+# Half the n-well spacing (nwell.2a), which a well keeps from a side edge
+set ::well_margin 127
 
 proc um {value} {
     return [expr {int(round($value / 0.005))}]
@@ -66,6 +71,7 @@ proc start_cell {name} {
     set ::last_well {}
     set ::shift {0 0}
     set ::metal4 {}
+    set ::joined {vdd vss}
 }
 
 # Magic exits with status 0 after a script error. We exit with 1 to stop make.
@@ -513,7 +519,7 @@ proc build_row {slots above below args} {
                 lappend boxes [shift $one [dict get $slot origin_x] [dict get $slot origin_y]]
             }
         }
-        set box [bbox_of $boxes]
+        set box [well_at_edges $well [bbox_of $boxes]]
         rect nwell {*}$box
         if {$bridge} {
             lassign $box x1 y1 x2 y2
@@ -725,6 +731,31 @@ proc route {mode args} {
     }
 }
 
+# A rail runs from edge to edge only if the neighbouring column shares its net
+proc rail_span {net} {
+    if {$net in $::joined} {
+        return [list -$::pitch_half $::pitch_half]
+    }
+    set end [expr {$::pitch_half - $::rail_inset}]
+    return [list -$end $end]
+}
+
+# A vdd well that comes within half the well spacing of a side edge is drawn out
+# to the edge, where it joins the neighbour's. Any other well must keep clear.
+proc well_at_edges {net box} {
+    lassign $box x1 y1 x2 y2
+    set near [expr {$::pitch_half - $::well_margin}]
+    if {$x1 >= -$near && $x2 <= $near} {
+        return $box
+    }
+    if {$net ne "vdd"} {
+        error "the $net well comes within [to_um $::well_margin] um of a side edge"
+    }
+    if {$x1 < -$near} {set x1 -$::pitch_half}
+    if {$x2 > $near} {set x2 $::pitch_half}
+    return [list $x1 $y1 $x2 $y2]
+}
+
 proc draw_wires {} {
     foreach track $::tracks {
         set spec [dict get $track spec]
@@ -737,7 +768,7 @@ proc draw_wires {} {
                 if {$name eq $net} {lappend xs $x}
             }
             if {[dict get $track rail]} {
-                lappend segments [list $net -$::pitch_half $::pitch_half]
+                lappend segments [list $net {*}[rail_span $net]]
             } elseif {[llength $xs]} {
                 set xs [lsort -integer $xs]
                 lappend segments [list $net [expr {[lindex $xs 0] - 40}] [expr {[lindex $xs end] + 40}]]

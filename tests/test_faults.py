@@ -1,5 +1,6 @@
 import shutil
 import subprocess
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -12,8 +13,12 @@ def touched(patch: Path) -> list[str]:
     return [line.split()[1][2:] for line in patch.read_text().splitlines() if line.startswith("+++ ")]
 
 
-def test_there_is_a_planted_fault():
-    assert [patch.name for patch in PATCHES] == ["az_switch_open.patch"]
+def test_every_planted_fault_is_in_the_signoff_configuration():
+    with open(ROOT / "signoff" / "col_disc.toml", "rb") as handle:
+        named = sorted(entry["patch"] for entry in tomllib.load(handle)["fault"])
+    assert named == [str(patch.relative_to(ROOT)) for patch in PATCHES]
+    assert [patch.name for patch in PATCHES] == ["az_switch_open.patch", "rails_to_edges.patch",
+                                                 "well_short_of_edge.patch"]
 
 
 @pytest.mark.parametrize("patch", PATCHES, ids=lambda patch: patch.name)

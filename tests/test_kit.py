@@ -31,3 +31,16 @@ def test_locked_corners_are_read():
     assert (cold.process, cold.vdd, cold.temp, cold.res, cold.cap) == ("ss", 1.14, -40.0, "high", "high")
     assert "parameters_res_high" in kit.model_lines(cold)
     assert "parameters_res" not in kit.model_lines(corners["tt"])
+
+
+def test_signoff_corners_add_the_configuration_own():
+    names = [corner.name for corner in kit.signoff_corners()]
+    assert names == ["tt", "slow_hot", "slow_cold", "fast_cold", "fast_hot_high_supply"]
+    hot = kit.own_corners()[0]
+    assert (hot.process, hot.vdd, hot.temp, hot.res, hot.cap) == ("ff", 1.26, 85.0, "low", "low")
+    assert [corner.name for corner in kit.design_corners()][5:] == [corner.name for corner in kit.CROSSINGS]
+
+
+def test_missing_configuration_fails(tmp_path):
+    with pytest.raises(kit.KitError, match="configuration missing"):
+        kit.own_corners(tmp_path / "absent.toml")

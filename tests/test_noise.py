@@ -308,9 +308,6 @@ def budget_at(name: str) -> dict:
     return next(entry for entry in result["budget"] if entry["corner"] == name)
 
 
-# A listed miss (signoff/pending, azocol:col_disc:noise_estimate): since the latch tail went to 6 units the budget
-# gives 0.387 mV at tt against 0.275 mV from the bench, mostly in its estimate of the noise the loop stores.
-@pytest.mark.xfail(strict=True, reason="the budget's loop noise estimate is high, listed in signoff/pending")
 def test_budget_noise_matches_the_decision_bench_at_tt(decision_run):
     # the sizing's hand estimate, within a factor that a factor of 2 would break
     assert budget_at("tt")["noise_mv"] == pytest.approx(noise.read_scaling(decision_run).vn_in_mv, rel=0.4)

@@ -76,6 +76,13 @@ def test_report_needs_the_seconds_of_each_check(tmp_path):
     assert "| spec | 610 |" in text and "| faults | 300 |" in text
 
 
+def rebuilt(fault, seconds):
+    (fault / "build.log.cmd").write_text("make layout\n")
+    (fault / "build.log").write_text("done\n")
+    os.utime(fault / "build.log.cmd", (1000.0, 1000.0))
+    os.utime(fault / "build.log", (1000.0 + seconds, 1000.0 + seconds))
+
+
 def test_fault_needs_its_rebuild_log_and_runs(tmp_path):
     make_run(tmp_path / "spec" / "noise" / "tt", seconds=1.0)
     (tmp_path / "report.json").write_text(json.dumps({"checks": {"spec": {"seconds": 61.0}}}))
@@ -84,12 +91,27 @@ def test_fault_needs_its_rebuild_log_and_runs(tmp_path):
     (fault / "build.log.cmd").write_text("make netlist layout\n")
     with pytest.raises(runtime.TimeTableError, match="missing"):
         runtime.report(tmp_path)
-    (fault / "build.log").write_text("done\n")
-    os.utime(fault / "build.log.cmd", (1000.0, 1000.0))
-    os.utime(fault / "build.log", (1090.0, 1090.0))
+    rebuilt(fault, 90.0)
     with pytest.raises(runtime.TimeTableError, match="missing"):
         runtime.report(tmp_path)
     make_run(fault / "run" / "spec" / "offset" / "tt_sample_1", seconds=20.0)
     text = runtime.report(tmp_path)
     assert "Fault az_switch_open: rebuild 90 s" in text
     assert "| offset | 1 | 2 | 20 | 20.0 | 10.0 |" in text
+
+
+def test_layout_fault_gives_its_check_seconds(tmp_path):
+    make_run(tmp_path / "spec" / "noise" / "tt", seconds=1.0)
+    (tmp_path / "report.json").write_text(json.dumps({"checks": {"spec": {"seconds": 61.0}}}))
+    fault = tmp_path / "faults" / "rails_to_edges"
+    fault.mkdir(parents=True)
+    rebuilt(fault, 12.0)
+    # neither bench runs nor a report of its check
+    with pytest.raises(runtime.TimeTableError, match="missing"):
+        runtime.report(tmp_path)
+    (fault / "run").mkdir()
+    (fault / "run" / "report.json").write_text("{}")
+    with pytest.raises(runtime.TimeTableError, match="not a signoff report"):
+        runtime.report(tmp_path)
+    (fault / "run" / "report.json").write_text(json.dumps({"checks": {"lvs": {"seconds": 4.7}}}))
+    assert "Fault rails_to_edges: rebuild 12 s, lvs 5 s" in runtime.report(tmp_path)

@@ -3,7 +3,7 @@ import math
 
 import pytest
 
-from azocol import kit, ngspice, sizing
+from azocol import benches, kit, ngspice, sizing
 
 SIZING = kit.ROOT / "build" / "sizing" / "col_disc.json"
 NETLIST = kit.ROOT / "build" / "netlist" / "col_disc_amp.spice"
@@ -95,6 +95,17 @@ def test_gains_at_slow_cold_match_an_operating_point(tmp_path, slow_cold):
     # Each stage inverts from gate to its own drain
     assert simulated["a0"] == pytest.approx(-predicted["a0"], rel=0.1)
     assert simulated["a_latch"] == pytest.approx(-predicted["a_latch"], rel=0.1)
+
+
+def test_budget_current_at_tt_matches_the_power_bench(tmp_path):
+    # The budget charges the switch gates but no other gate and no wiring, so it reads about an eighth
+    # low on the schematic; the bound still catches a tail copied twice or a swapped share
+    if not SIZING.is_file():
+        pytest.fail("build the sizing first (make size)")
+    predicted = next(entry for entry in json.loads(SIZING.read_text())["budget"] if entry["corner"] == "tt")
+    output = ngspice.run(benches.deck("power", kit.corner_by_name("tt")), tmp_path / "power", "power")
+    simulated = ngspice.printed(output, ["i_avg_ua"])["i_avg_ua"]
+    assert predicted["current_ua"] == pytest.approx(simulated, rel=0.2)
 
 
 def sized_cells(cell="col_disc_amp", **changes):

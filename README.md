@@ -1,6 +1,6 @@
 # azocol
 
-azocol sizes analog blocks in the SKY130 low-threshold devices (`nfet_01v8_lvt`, and `pfet_01v8_lvt` at L of 0.35 um or more) for a 1.2 V supply. It builds its own gm/ID lookup tables in ngspice, sizes a block from them, writes the block through Hdl21 generators and draws it with Magic Tcl. The first block is `col_disc`, the column auto-zero discriminator of a monolithic pixel sensor. It is drawn whole in Magic within the 25 um column pitch, passes DRC and LVS, and meets every binding row of its specification on the extracted netlist at the four locked corners with its five benches (`doc/col_disc.md`). Its LEF is committed in `views/` and its sizing in `design/`. The symbol, the behavioural Verilog, the datasheet and the hit-buffer bitcell are on the open list in `signoff/pending`.
+azocol sizes analog blocks in the SKY130 low-threshold devices (`nfet_01v8_lvt`, and `pfet_01v8_lvt` at L of 0.35 um or more) for a 1.2 V supply. It builds its own gm/ID lookup tables in ngspice, sizes a block from them, writes the block through Hdl21 generators and draws it with Magic Tcl. The first block is `col_disc`, the column auto-zero discriminator of a monolithic pixel sensor. It is drawn whole in Magic within the 25 um column pitch, passes DRC and LVS alone and as three abutted columns, and meets every binding row of its specification on the extracted netlist with its five benches, at the four locked corners and at the corner of the most supply current (`doc/col_disc.md`). Its LEF is committed in `views/` and its sizing in `design/`. The symbol, the behavioural Verilog, the datasheet and the hit-buffer bitcell are on the open list in `signoff/pending`.
 
 ## Setting up a fresh machine
 
@@ -12,13 +12,13 @@ Run the main job (tables, sizing, netlists, layouts and `signoff run signoff/col
 make signoff
 ```
 
-Pass the tests (the same build up to the netlists, then pytest):
+Pass the tests (the same build up to the layouts, the flat netlist that `signoff extract` writes, then pytest):
 
 ```
 make test
 ```
 
-`.ci/run` builds the environments, the tables, the sizing and netlists, runs `make test`, builds the layouts and runs `make signoff`. It prints the time of each stage, the bench time table of the sign-off run (`azocol times`) and `signoff/pending`.
+`.ci/run` builds the environments, the tables, the sizing and netlists and the layouts, runs `make test` and then `make signoff`. It prints the time of each stage, the bench time table of the sign-off run (`azocol times`) and `signoff/pending`.
 
 ## Sign-off
 
@@ -35,20 +35,22 @@ The netlist path in use is **hdl21**, set in `azocol.toml`. The generators in `g
 | `azocol lut` | `build/lut/DEVICE_PROCESS_TEMP.npz` for each locked corner and crossing, and `build/lut/passives_CORNER.json` |
 | `azocol lut --mismatch` | `build/lut/mismatch.json`, the Pelgrom coefficient of each device from a fixed-seed Monte Carlo at tt |
 | `azocol size col_disc` | `build/sizing/col_disc.json`, `col_disc_sizes.tcl` for the layout and `col_disc_budget.md` |
-| `azocol netlist col_disc` | `build/netlist/CELL.spice` for `col_disc` and its cells `col_disc_amp`, `col_disc_cin`, `col_disc_ctl` and `col_disc_out` |
-| `make layout` | `build/gds/CELL.gds`, `build/lef/CELL.lef` and `build/mag/CELL.taps` (the risers and tracks that the cell above lands on) from `layout/CELL.tcl`, for the four cells and then `col_disc` |
+| `azocol netlist col_disc` | `build/netlist/CELL.spice` for `col_disc`, its cells `col_disc_amp`, `col_disc_cin`, `col_disc_ctl` and `col_disc_out`, and the three-column cells `col_disc_x3` and `col_disc_x3m` |
+| `make layout` | `build/gds/CELL.gds`, `build/lef/CELL.lef` and `build/mag/CELL.taps` (the risers and tracks that the cell above lands on) from `layout/CELL.tcl`, for the four cells, then `col_disc`, then three columns abutted plain (`col_disc_x3`) and with the middle one mirrored (`col_disc_x3m`) |
+| `make extract` | `build/extracted/col_disc.spice`, the flat netlist of the layout from `signoff extract` |
 | `azocol sim loop_gain` | T, unity-gain frequency and phase margin of the auto-zero loop at every corner and crossing, `--extracted` on the cells that signoff extracted |
 | `azocol sim lookup` | table lookups at random points against direct operating points (`--count`, `--seed`) |
 | `azocol sim ref_switch` | on-resistance of the vref and reset switches from 0.2 V to 0.4 V at slow_cold, simulated and from the tables |
 | `azocol sim noise` | the noise study: a noise-only transient and flip rates against the `.noise` figure (`--corner`) |
 | `azocol sim offset` | the offset bench outside signoff at vcol 0.35, 0.5 and 0.65 V (`--corner`, and `--sample` for a mismatch sample) |
 | `azocol sim settings` | the benches at their committed settings against the settings they replaced, on the extracted netlist, with the difference of every figure against its bound |
+| `azocol sim current` | the supply current split into its parts on the extracted netlist, at `--corner` (tt by default) or at tt and every extreme of devices, supply, temperature and passives (`--grid`) |
 | `azocol sim cost` | processor time per simulated ns of the extracted `col_disc_ctl`, `col_disc_out` and `col_disc` at three settings, with their devices and parasitic capacitors |
 | `azocol times [FOLDER]` | runs, transient analyses and run time per bench of a `signoff run` (default `build/signoff/col_disc`), and the seconds of each check |
 
 Run them as `.venv/bin/python -m azocol ...`. Table builds and simulations use one ngspice thread per run, each in its own folder, spread over `AZOCOL_JOBS` workers (all cores by default).
 
-The tables hold id, gm, gds, gmbs, vth, cgg, cgs, cgd and cdd per um of width, over finger width, L, VSB, VGS and VDS, and the thermal and flicker noise densities on a sub-grid of the same points. The kit's models are binned in W and L. A pfet at L of 0.5 um carries about a quarter less current per um in a 4 um finger than in a 2 um finger at the same bias, so a lookup only serves the finger widths that the tables hold (0.5, 1, 2 and 4 um). In L the tables hold six columns in each model bin and interpolate within that bin only, so a lookup at any L in the range is within 2 percent of a direct simulation, except less than 2 nm above a bin edge, which is refused (`doc/col_disc.md`). Besides the four locked corners, the tables and the sizing cover three crossings that no locked corner holds (`kit.CROSSINGS`).
+The tables hold id, gm, gds, gmbs, vth, cgg, cgs, cgd and cdd per um of width, over finger width, L, VSB, VGS and VDS, and the thermal and flicker noise densities on a sub-grid of the same points. The kit's models are binned in W and L. A pfet at L of 0.5 um carries about a quarter less current per um in a 4 um finger than in a 2 um finger at the same bias, so a lookup only serves the finger widths that the tables hold (0.5, 1, 2 and 4 um). In L the tables hold six columns in each model bin and interpolate within that bin only, so a lookup at any L in the range is within 2 percent of a direct simulation, except less than 2 nm above a bin edge, which is refused (`doc/col_disc.md`). Besides the corners that signoff runs, the four locked ones and fast_hot_high_supply from `signoff/col_disc.toml`, the tables and the sizing cover three crossings that no corner of the sign-off holds (`kit.CROSSINGS`).
 
 ## Layout
 
@@ -56,7 +58,7 @@ The tables hold id, gm, gds, gmbs, vth, cgg, cgs, cgd and cdd per um of width, o
 | --- | --- |
 | `azocol/` | the Python package: tables, sizing, netlist step |
 | `generators/` | Hdl21 generators, run in `.venv-hdl21` |
-| `layout/` | Magic Tcl that draws each cell from the sizes |
+| `layout/` | Magic Tcl that draws each cell from the sizes, and the three-column cells |
 | `benches/col_disc/` | ngspice benches: offset, noise, decision, power and wake |
 | `signoff/` | `col_disc.toml`, the locked limits, `pending` |
 | `views/` | the committed LEF of `col_disc` |

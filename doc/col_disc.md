@@ -1,6 +1,6 @@
 # col_disc, the column auto-zero discriminator
 
-The discriminator compares the column line's signal level with its reset level and decides on the rising edge of `latch`. The offsets of the preamplifier and the latch are stored on the series input capacitors while the loop is closed during `rd`, following the static-latch discriminator of the MIMOSA thesis (section 5.2). The whole block is drawn in Magic within the 25 um column pitch, is clean in DRC and LVS, and meets every binding row of its specification on the extracted netlist at the four locked corners with its five benches.
+The discriminator compares the column line's signal level with its reset level and decides on the rising edge of `latch`. The offsets of the preamplifier and the latch are stored on the series input capacitors while the loop is closed during `rd`, following the static-latch discriminator of the MIMOSA thesis (section 5.2). The whole block is drawn in Magic within the 25 um column pitch, is clean in DRC and LVS, and meets every binding row of its specification on the extracted netlist with its five benches. The sign-off runs at the four locked corners and at fast_hot_high_supply, the point of the specification's ranges where the block draws the most supply current. Three columns abutted at the pitch, plain and with the middle one mirrored, are clean in DRC and LVS too.
 
 ## The block
 
@@ -9,7 +9,7 @@ The discriminator compares the column line's signal level with its reset level a
 | vdd, vss | supply | 1.2 V and ground |
 | vin | input | column line, on the bottom plate of `cin_p` |
 | vref1, vref2 | input | threshold references, 0.25 V to 0.35 V, threshold vref2 - vref1 |
-| ibias | input | 1 uA drawn out of the block by the chip's bias DAC |
+| ibias | input | 1 uA drawn out of the block by the chip's bias DAC, a mirror leg of its own for each column |
 | rd, calib, latch | input | row phases |
 | pd | input | power-down |
 | out | output | decision, held from one strobe to the next, 0 while `pd` is high |
@@ -37,7 +37,7 @@ When the strobe rises, both latch nodes first charge together from the track lev
 
 ### Power-down and wake-up
 
-`ibias` reaches the local diode through `mbs`, and `mbu` pulls `vbp` to vdd while `pd` is high. The tails have no switch of their own, which keeps the headroom. At a release `ibias` pulls `vbp` down through the gate capacitance of the diode and the 42 tail units, which the budget puts at 70 ns at tt and 105 ns at slow_cold, so at slow_cold the first `rd` starts while `vbp` is still settling. The wake bench still decides right from the first row at every corner (249.75 ns).
+`ibias` reaches the local diode through `mbs`, and `mbu` pulls `vbp` to vdd while `pd` is high. The tails have no switch of their own, which keeps the headroom. At a release `ibias` pulls `vbp` down through the gate capacitance of the diode and the 34 tail units, which the budget puts at 57 ns at tt and 86 ns at slow_cold, so at slow_cold the first `rd` starts while `vbp` is still settling. The wake bench still decides right from the first row at every corner (249.75 ns).
 
 ### Conditions of use
 
@@ -60,7 +60,7 @@ The column line must settle the charge that `cin_p` draws during `rd` within the
 
 The preamplifier is a pfet pair with its n-well tied to the common source `sp`, a pfet tail and xhigh_po loads to ground. The latch input pair has the same form with its well at `sl`. In track mode its loads go to ground through nfet switches held on by `latch_b`. When `latch` rises the loads open, the source switch `mxs` closes and the cross-coupled nfets `mx1` and `mx2` regenerate. Both stages invert from gate to drain, so the loop is closed with each top plate going to the opposite latch node. The resulting loop is negative feedback for the differential signal.
 
-The tails mirror the diode `mb` in unit fingers, 2 for the diode, 16 for the preamplifier tail and 6 for the latch tail. Twenty more units (`mtb`) feed a node `sb`, which the pfet `msb` joins to the latch's common source `sl` while `latch_b` is low. Their gates stay on `vbp`, so only their drains are switched. During the strobe the latch nodes charge to the cross pair's threshold on 26 units instead of 6, and the strobe costs the supply only a tenth of the extra current, since it lasts 15 ns of each 160 ns row (design review D9, D10 and D12). `ibias` is made by the chip's bias DAC across an xhigh_po resistor, so the I R drops of the loads stay the same at every corner.
+The tails mirror the diode `mb` in unit fingers, 2 for the diode, 8 for the preamplifier tail and 6 for the latch tail. Twenty more units (`mtb`) feed a node `sb`, which the pfet `msb` joins to the latch's common source `sl` while `latch_b` is low. Their gates stay on `vbp`, so only their drains are switched. During the strobe the latch nodes charge to the cross pair's threshold on 26 units instead of 6, and the strobe costs the supply only a tenth of the extra current, since it lasts 15 ns of each 160 ns row (design review D9, D10 and D12). `ibias` is made by the chip's bias DAC across an xhigh_po resistor, so the I R drops of the loads stay the same at every corner.
 
 ## Lookup tables
 
@@ -110,11 +110,11 @@ The mismatch fit draws 400 instances of each device at six sizes from the kit's 
 
 | Device | Size | Choice |
 | --- | --- | --- |
-| Preamplifier pair, each side | 11 fingers of 4 um, L 1.0 um | gm/ID 16 at tt, 4 uA |
+| Preamplifier pair, each side | 5 fingers of 4 um, L 1.0 um | gm/ID 16 at tt, 2 uA |
 | Latch pair, each side | 3 fingers of 4 um, L 0.75 um | gm/ID 16 at tt, 1.5 uA |
-| Tails and diode | 1 um fingers, L 1.0 um | 16 (preamplifier), 6 (latch), 20 (strobe) and 2 (diode) fingers |
+| Tails and diode | 1 um fingers, L 1.0 um | 8 (preamplifier), 6 (latch), 20 (strobe) and 2 (diode) fingers |
 | Strobe switch | 4 um by 0.35 um | small drop with 20 units behind it |
-| Loads | xhigh_po, 8.84 um and 23.52 um long | I R of 0.26 V in both stages |
+| Loads | xhigh_po, 17.66 um and 23.52 um long, each in two straight pieces | I R of 0.26 V in both stages |
 | Auto-zero switches | 2 fingers of 2 um, L 0.15 um | 1.05 kOhm at slow_hot, the worst corner |
 | Cross-coupled pair | 3 um by 0.6 um | 1.8 um2 each |
 | vref switches | 8 fingers of 2 um, L 0.15 um | 1.0 kOhm at 0.35 V and slow_cold |
@@ -122,11 +122,11 @@ The mismatch fit draws 400 instances of each device at six sizes from the kit's 
 | Sense gates | nfets 4 um by 0.15 um, pfets 0.5 um by 0.5 um | threshold under the winner's top level at every corner |
 | Logic | nfets 0.15 um, pfets 0.5 um (strobe path) or 1 um | low leakage at ff and 85 C |
 
-Both pairs sit with VSD equal to VSG plus the difference of the two common modes, because the loop holds the preamplifier inputs at the latch's output level. At fast_hot the pfets need only about 0.27 V of VSG, so the pairs run close to the edge of saturation, and their output conductance sets T. We use the same I R in both stages and long pairs for that reason (design review P2). The latch tail went from 3 to 5 pairs of units for the decision time (D2). Its pair then loads the preamplifier output, the loop's second pole, with twice the gate area, and the phase margin fell to 32 to 40 degrees. The preamplifier tail therefore went from 6 to 8 pairs of units, which lowers its load resistance and moves that pole back up. After extraction the latch went back to 3 pairs of units with 10 pairs switched in during the strobe (D12), which keeps T, lowers the dominant pole and raises the phase margin to about 60 degrees.
+Both pairs sit with VSD equal to VSG plus the difference of the two common modes, because the loop holds the preamplifier inputs at the latch's output level. At fast_hot the pfets need only about 0.27 V of VSG, so the pairs run close to the edge of saturation, and their output conductance sets T. We use the same I R in both stages and long pairs for that reason (design review P2). The latch tail went from 3 to 5 pairs of units for the decision time (D2). Its pair then loads the preamplifier output, the loop's second pole, with twice the gate area, and the phase margin fell to 32 to 40 degrees. The preamplifier tail therefore went from 6 to 8 pairs of units, which lowers its load resistance and moves that pole back up. After extraction the latch went back to 3 pairs of units with 10 pairs switched in during the strobe (D12), which keeps T, lowers the dominant pole and raises the phase margin to about 60 degrees. For the supply current over the whole range the preamplifier tail then went back to 4 pairs of units (D15). Its loads doubled to 130 kOhm for the same I R, so A0 and T stay, and its pair shrank to 5 fingers for the same gm/ID. The preamplifier output, the loop's second pole, moved down with the larger load, and the phase margin fell to 46 to 55 degrees after extraction (Loop gain).
 
 ### Budget
 
-The budget below is what `azocol size col_disc` printed from the tables of this commit. The rows after the input capacitor are hand estimates of the specification's rows, made in `azocol/rows.py`:
+The budget below is what `azocol size col_disc` printed from the tables and sizes of this commit, at the corners that signoff runs and the three crossings. The rows after the input capacitor are hand estimates of the specification's rows, made in `azocol/rows.py`:
 
 - The phase margin comes from three poles: the latch node with `cin` behind the az switch, the preamplifier output with the latch pair's gate and Miller capacitance, and the az switch against `cin`.
 - The residual offset adds the stored stages divided by 1 + T, the cross-coupled pair divided by A0 A_latch and 5 percent of the az switches' channel charge on `cin`.
@@ -135,45 +135,46 @@ The budget below is what `azocol size col_disc` printed from the tables of this 
 - The supply current adds the gate charge of every switch that toggles once per row.
 - The wake-up adds the discharge of the bias node through the gate capacitance of the diode and tails, and the first row's decision.
 
-| Quantity | tt | slow_hot | slow_cold | fast_cold | fast_hot | slow_cold_low_rc | fast_cold_high_rc |
-| --- | --- | --- | --- | --- | --- | --- | --- |
-| ibias (uA) | 1.00 | 0.87 | 0.87 | 1.18 | 1.18 | 1.18 | 0.87 |
-| Preamplifier tail (uA) | 7.95 | 6.89 | 6.08 | 9.29 | 9.96 | 8.16 | 6.92 |
-| Latch tail (uA) | 2.99 | 2.59 | 2.29 | 3.49 | 3.74 | 3.08 | 2.60 |
-| Latch tail added during the strobe (uA) | 9.96 | 8.64 | 7.65 | 11.65 | 12.48 | 10.29 | 8.68 |
-| Supply current of these cells (uA) | 11.93 | 10.35 | 9.24 | 13.96 | 14.88 | 12.42 | 10.39 |
-| Preamplifier load (kOhm) | 65.0 | 74.7 | 74.7 | 55.2 | 55.2 | 55.2 | 74.7 |
-| Latch load (kOhm) | 173.3 | 199.2 | 199.2 | 147.3 | 147.3 | 147.3 | 199.2 |
-| Preamplifier output common mode (V) | 0.258 | 0.257 | 0.227 | 0.257 | 0.275 | 0.225 | 0.259 |
-| Latch common mode and input common mode (V) | 0.259 | 0.258 | 0.229 | 0.257 | 0.276 | 0.227 | 0.259 |
-| Preamplifier gm/ID (1/V) | 16.1 | 15.3 | 18.9 | 17.9 | 14.0 | 18.5 | 18.5 |
-| Latch gm/ID (1/V) | 15.8 | 15.0 | 18.5 | 17.5 | 13.8 | 18.0 | 18.1 |
-| A0 | 3.82 | 3.62 | 3.97 | 4.20 | 3.36 | 3.86 | 4.35 |
-| A_latch | 3.61 | 3.43 | 3.75 | 3.95 | 3.13 | 3.66 | 4.07 |
-| Loop gain T | 13.8 | 12.4 | 14.9 | 16.6 | 10.5 | 14.1 | 17.7 |
-| Preamplifier VSG (V) | 0.445 | 0.416 | 0.646 | 0.497 | 0.270 | 0.661 | 0.481 |
-| Preamplifier tail headroom (V) | 0.497 | 0.466 | 0.265 | 0.505 | 0.594 | 0.252 | 0.519 |
-| Latch tail headroom (V) | 0.509 | 0.477 | 0.277 | 0.519 | 0.607 | 0.263 | 0.533 |
-| ibias pin voltage (V) | 0.672 | 0.631 | 0.418 | 0.694 | 0.781 | 0.395 | 0.719 |
-| Auto-zero switch (kOhm) | 0.54 | 1.05 | 0.76 | 0.29 | 0.63 | 0.75 | 0.29 |
-| Input capacitor (fF) | 300 | 340 | 340 | 263 | 263 | 263 | 340 |
-| Loop unity-gain frequency, estimate (MHz) | 41.7 | 29.4 | 35.5 | 65.0 | 44.5 | 56.3 | 42.0 |
-| Loop phase margin, estimate (degrees) | 72.7 | 76.1 | 75.5 | 67.2 | 73.0 | 72.1 | 70.7 |
-| Offset left by the auto-zero, sigma (mV) | 0.180 | 0.201 | 0.166 | 0.148 | 0.239 | 0.175 | 0.138 |
-| Offset of the cross-coupled pair, sigma (mV) | 0.421 | 0.467 | 0.390 | 0.350 | 0.552 | 0.410 | 0.328 |
-| Offset of az injection mismatch, sigma (mV) | 0.087 | 0.062 | 0.039 | 0.115 | 0.112 | 0.051 | 0.088 |
-| Residual offset, sigma (mV) | 0.466 | 0.512 | 0.425 | 0.397 | 0.612 | 0.449 | 0.366 |
-| Noise stored by the loop (mV rms) | 0.258 | 0.260 | 0.193 | 0.249 | 0.321 | 0.236 | 0.204 |
-| Noise of the vref1 switch (mV rms) | 0.162 | 0.162 | 0.125 | 0.156 | 0.205 | 0.153 | 0.127 |
-| Noise up to the strobe (mV rms) | 0.239 | 0.262 | 0.192 | 0.206 | 0.300 | 0.215 | 0.182 |
-| Input noise (mV rms) | 0.387 | 0.403 | 0.300 | 0.359 | 0.485 | 0.354 | 0.301 |
-| Latch node capacitance (fF) | 19.4 | 20.1 | 17.3 | 18.3 | 21.4 | 17.3 | 18.3 |
-| Decision time (ns) | 2.88 | 3.62 | 4.19 | 2.22 | 2.39 | 3.63 | 2.64 |
-| Switch gates charged each row (fF) | 47 | 46 | 47 | 48 | 47 | 47 | 48 |
-| Supply current with switching (uA) | 13.22 | 11.49 | 10.30 | 15.43 | 16.39 | 13.72 | 11.58 |
-| Bias node settling after pd (ns) | 69.6 | 76.0 | 104.6 | 65.2 | 43.2 | 84.4 | 79.4 |
-| Wake-up to the first decision (ns) | 243 | 244 | 244 | 242 | 242 | 244 | 243 |
-The estimates count the devices only, and the benches on the schematic agree with them at one point each. At tt the decision time is 2.88 ns against 3.04 ns from the decision bench and the noise 0.387 mV against 0.275 mV, and at slow_cold the phase margin is 75 degrees against 67 degrees from `azocol sim loop_gain`. The noise estimate is 41 percent over the bench, past the 40 percent that `tests/test_noise.py` allows, and is a listed miss. Its loop term alone (0.258 mV) is above the 0.205 mV that the bench stores in all. The residual offset was 0.46 mV against 0.65 mV from 40 samples on the schematic before D12. After extraction the latch nodes carry about 20 fF of wiring more than the estimate counts, and the decision time at slow_cold is 9.0 ns against the estimate's 4.2 ns. The supply current at tt is 17.4 uA against 13.2 uA, where the estimate leaves out about 440 fF of wiring on the logic nets.
+| Quantity | tt | slow_hot | slow_cold | fast_cold | fast_hot_high_supply | fast_hot | slow_cold_low_rc | fast_cold_high_rc |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| ibias (uA) | 1.00 | 0.87 | 0.87 | 1.18 | 1.18 | 1.18 | 1.18 | 0.87 |
+| Preamplifier tail (uA) | 3.97 | 3.44 | 3.03 | 4.64 | 5.07 | 4.98 | 4.07 | 3.46 |
+| Latch tail (uA) | 2.99 | 2.59 | 2.30 | 3.49 | 3.81 | 3.74 | 3.08 | 2.60 |
+| Latch tail added during the strobe (uA) | 9.96 | 8.64 | 7.66 | 11.65 | 12.71 | 12.48 | 10.29 | 8.68 |
+| Supply current of these cells (uA) | 7.96 | 6.90 | 6.20 | 9.31 | 10.06 | 9.90 | 8.33 | 6.93 |
+| Preamplifier load (kOhm) | 130.0 | 149.5 | 149.5 | 110.5 | 110.5 | 110.5 | 110.5 | 149.5 |
+| Latch load (kOhm) | 173.3 | 199.2 | 199.2 | 147.3 | 147.3 | 147.3 | 147.3 | 199.2 |
+| Preamplifier output common mode (V) | 0.258 | 0.257 | 0.227 | 0.256 | 0.280 | 0.275 | 0.225 | 0.258 |
+| Latch common mode and input common mode (V) | 0.259 | 0.258 | 0.229 | 0.257 | 0.281 | 0.276 | 0.227 | 0.259 |
+| Preamplifier gm/ID (1/V) | 15.9 | 15.1 | 18.8 | 17.6 | 13.7 | 13.8 | 18.3 | 18.3 |
+| Latch gm/ID (1/V) | 15.8 | 15.0 | 18.5 | 17.5 | 13.7 | 13.8 | 18.0 | 18.1 |
+| A0 | 3.78 | 3.59 | 3.94 | 4.16 | 3.37 | 3.32 | 3.83 | 4.31 |
+| A_latch | 3.61 | 3.43 | 3.75 | 3.95 | 3.17 | 3.13 | 3.66 | 4.07 |
+| Loop gain T | 13.6 | 12.3 | 14.8 | 16.4 | 10.7 | 10.4 | 14.0 | 17.6 |
+| Preamplifier VSG (V) | 0.450 | 0.422 | 0.651 | 0.502 | 0.278 | 0.277 | 0.666 | 0.486 |
+| Preamplifier tail headroom (V) | 0.491 | 0.460 | 0.261 | 0.500 | 0.701 | 0.588 | 0.247 | 0.514 |
+| Latch tail headroom (V) | 0.509 | 0.477 | 0.278 | 0.519 | 0.721 | 0.607 | 0.264 | 0.533 |
+| ibias pin voltage (V) | 0.672 | 0.631 | 0.418 | 0.694 | 0.901 | 0.781 | 0.395 | 0.719 |
+| Auto-zero switch (kOhm) | 0.54 | 1.05 | 0.76 | 0.29 | 0.44 | 0.63 | 0.75 | 0.29 |
+| Input capacitor (fF) | 300 | 340 | 340 | 263 | 263 | 263 | 263 | 340 |
+| Loop unity-gain frequency, estimate (MHz) | 36.4 | 26.3 | 31.9 | 54.9 | 39.4 | 38.6 | 49.1 | 36.5 |
+| Loop phase margin, estimate (degrees) | 60.3 | 64.3 | 63.5 | 54.3 | 60.0 | 60.7 | 59.6 | 58.0 |
+| Offset left by the auto-zero, sigma (mV) | 0.251 | 0.278 | 0.231 | 0.208 | 0.319 | 0.328 | 0.244 | 0.195 |
+| Offset of the cross-coupled pair, sigma (mV) | 0.426 | 0.472 | 0.393 | 0.354 | 0.543 | 0.558 | 0.415 | 0.330 |
+| Offset of az injection mismatch, sigma (mV) | 0.087 | 0.062 | 0.039 | 0.115 | 0.155 | 0.112 | 0.051 | 0.088 |
+| Residual offset, sigma (mV) | 0.502 | 0.551 | 0.457 | 0.426 | 0.649 | 0.657 | 0.484 | 0.394 |
+| Noise stored by the loop (mV rms) | 0.283 | 0.291 | 0.222 | 0.267 | 0.336 | 0.336 | 0.259 | 0.230 |
+| Noise of the vref1 switch (mV rms) | 0.138 | 0.140 | 0.110 | 0.132 | 0.168 | 0.168 | 0.130 | 0.111 |
+| Noise up to the strobe (mV rms) | 0.242 | 0.267 | 0.202 | 0.208 | 0.285 | 0.288 | 0.218 | 0.191 |
+| Input noise (mV rms) | 0.397 | 0.419 | 0.320 | 0.363 | 0.472 | 0.473 | 0.362 | 0.319 |
+| Latch node capacitance (fF) | 19.4 | 20.1 | 17.3 | 18.3 | 21.5 | 21.4 | 17.3 | 18.3 |
+| Decision time (ns) | 2.89 | 3.62 | 4.19 | 2.22 | 2.20 | 2.39 | 3.63 | 2.64 |
+| Switch gates charged each row (fF) | 47 | 46 | 47 | 48 | 47 | 47 | 47 | 48 |
+| Supply current with switching (uA) | 9.24 | 8.04 | 7.25 | 10.78 | 11.62 | 11.40 | 9.63 | 8.12 |
+| Bias node settling after pd (ns) | 56.9 | 62.2 | 85.6 | 53.3 | 35.4 | 35.4 | 69.1 | 64.9 |
+| Wake-up to the first decision (ns) | 243 | 244 | 244 | 242 | 242 | 242 | 244 | 243 |
+
+The estimates count the devices only, and the benches on the schematic agree with them at one point each. At tt the decision time is 2.89 ns against 3.13 ns from the decision bench and the noise 0.397 mV against 0.318 mV, and at slow_cold the phase margin is 63.5 degrees against 57.7 degrees from `azocol sim loop_gain`. The noise estimate is 25 percent over the bench, within the 40 percent that `tests/test_noise.py` allows. With the preamplifier tail at 8 pairs of units it had been 41 percent over (0.387 mV against 0.275 mV), mostly in the loop's term. The residual offset was 0.46 mV against 0.65 mV from 40 samples on the schematic before D12. After extraction the latch nodes carry about 20 fF of wiring more than the estimate counts, and the decision time at slow_cold is 9.25 ns against the estimate's 4.19 ns. The supply current at tt is 9.24 uA in the estimate, 10.64 uA from the power bench on the schematic and 13.41 uA on the extracted netlist. The estimate charges the switch gates once per row but no other gate and no wiring, and the logic nets alone carry 186 fF of wiring (Supply current).
 
 ## Loop gain
 
@@ -183,15 +184,16 @@ These are the figures of both commands on the sizes and the layout of this commi
 
 | Corner | T from the budget | T simulated | Unity-gain frequency (MHz) | Phase margin (degrees) | T extracted | Unity-gain frequency extracted (MHz) | Phase margin extracted (degrees) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 13.78 | 13.85 | 28.6 | 64.0 | 13.85 | 24.2 | 62.3 |
-| slow_hot | 12.42 | 12.54 | 20.6 | 67.1 | 12.54 | 17.8 | 65.5 |
-| slow_cold | 14.89 | 14.97 | 25.5 | 66.9 | 14.97 | 21.7 | 64.3 |
-| fast_cold | 16.60 | 16.64 | 43.4 | 59.2 | 16.64 | 36.0 | 57.3 |
-| fast_hot | 10.52 | 11.01 | 31.4 | 63.3 | 11.02 | 26.7 | 62.2 |
-| slow_cold_low_rc | 14.14 | 14.26 | 37.7 | 63.9 | 14.25 | 31.4 | 61.9 |
-| fast_cold_high_rc | 17.71 | 17.73 | 30.1 | 62.2 | 17.73 | 25.4 | 59.6 |
+| tt | 13.62 | 13.67 | 29.3 | 53.9 | 13.67 | 24.6 | 51.0 |
+| slow_hot | 12.29 | 12.39 | 21.3 | 57.5 | 12.39 | 18.3 | 54.6 |
+| slow_cold | 14.78 | 14.84 | 26.0 | 57.7 | 14.84 | 21.8 | 53.6 |
+| fast_cold | 16.42 | 16.43 | 43.8 | 48.6 | 16.43 | 36.0 | 45.7 |
+| fast_hot_high_supply | 10.68 | 11.16 | 33.6 | 51.2 | 11.17 | 28.3 | 49.4 |
+| fast_hot | 10.40 | 10.85 | 32.8 | 52.2 | 10.86 | 27.6 | 50.3 |
+| slow_cold_low_rc | 14.00 | 14.09 | 38.7 | 54.0 | 14.09 | 31.9 | 50.7 |
+| fast_cold_high_rc | 17.56 | 17.55 | 30.1 | 52.3 | 17.56 | 25.1 | 48.5 |
 
-The loop gain stays at 10 or more at every corner and crossing, and the phase margin at slow_cold, where the compensation is set, is 67 degrees on the schematic and 64 degrees on the extracted cells. It is lowest at fast_cold (59 and 57 degrees), where the loop is fastest. `tests/test_loop.py` repeats the simulation at slow_cold and fast_hot and checks T against the budget within 10 percent, T of at least 10 and a phase margin of at least 45 degrees. It also checks that the deck refuses a loop closed with the wrong polarity, whose phase is 180 degrees at low frequency although |T| is the same.
+The loop gain stays at 10 or more at every corner and crossing, and the phase margin at slow_cold, where the compensation is set, is 58 degrees on the schematic and 54 degrees on the extracted cells. It is lowest at fast_cold (49 and 46 degrees), where the loop is fastest. With the preamplifier tail at 8 pairs of units the margins had been 59 to 67 degrees on the schematic and 57 to 65 degrees extracted. The offset rows at fast_cold, which need the loop settled when `az` opens, are met there with 0.7 mV of margin. `tests/test_loop.py` repeats the simulation at slow_cold and fast_hot and checks T against the budget within 10 percent, T of at least 10 and a phase margin of at least 45 degrees. It also checks that the deck refuses a loop closed with the wrong polarity, whose phase is 180 degrees at low frequency although |T| is the same.
 
 With the latch tail at 5 pairs of units and the preamplifier tail still at 6, the same deck gave phase margins of 43.1 (tt), 46.3 (slow_hot), 46.9 (slow_cold), 38.4 (fast_cold) and 43.9 degrees (fast_hot). With 6 latch pairs they fell to 32 to 40 degrees. With 5 latch pairs and the preamplifier at 8, the extracted cells of the first layout gave 41.8 degrees at fast_cold and 49.3 degrees at slow_cold.
 
@@ -203,13 +205,19 @@ Each cell is drawn by a Magic Tcl script in `layout/` from the sizes, with the k
 | --- | --- | --- |
 | input capacitors, `cin_p` over `cin_n` | `col_disc_cin` | 26.2 |
 | switch rows: reset switches, bias power-down, vref1 and vref2 switches | drawn in `col_disc` | 22.4 |
-| bias mirror, preamplifier, latch pair, cross-coupled pair, switches, loads | `col_disc_amp` | 80.9 |
+| bias mirror, preamplifier, latch pair, cross-coupled pair, switches, loads | `col_disc_amp` | 73.6 |
 | sense gates, hold latch, output gate | `col_disc_out` | 26.2 |
 | phase logic | `col_disc_ctl` | 37.5 |
 
-`col_disc` is 25 um by 197.2 um. In every cell, devices sit in rows, gate nets leave a row upwards and diffusion nets downwards into a channel of metal2 tracks, and a net in more than one channel gets a metal3 riser (`layout/channels.tcl` for the logic and the switch rows, `layout/common.tcl` for the central cell). The cells are joined on vertical metal4 lines, each in a lane of its own, which land by via3 on a riser of the net in each cell (`layout/floorplan.tcl`). Supply straps run on metal4 over the whole height at both sides, vdd in the outer lane and vss one lane inside it.
+`col_disc` is 25 um by 189.9 um. In every cell, devices sit in rows, gate nets leave a row upwards and diffusion nets downwards into a channel of metal2 tracks, and a net in more than one channel gets a metal3 riser (`layout/channels.tcl` for the logic and the switch rows, `layout/common.tcl` for the central cell). The cells are joined on vertical metal4 lines, each in a lane of its own, which land by via3 on a riser of the net in each cell (`layout/floorplan.tcl`). Supply straps run on metal4 over the whole height at both sides, vdd in the outer lane and vss one lane inside it.
 
-The floor plan keeps the two halves of the signal path alike, because a switched line that couples more into one half than into the other becomes offset (design review D11). `cin_n` is mirrored, so the top plates leave their capacitors sideways and run down either side of `cin_n`, and the reset switches are mirrored in the first switch row, whose channel holds no switched net. The strobe `lat` runs on the centre line, `az` and `lat_b` far out on either side, and `s1` and `s2` in the outermost lanes. The output stage sits right under the central cell, so the latch nodes stay short, with its sense gates mirrored about the centre line. `vin` leaves by the top edge towards the pixel matrix and `out` by the bottom edge, both on metal4. The shared lines (`vref1`, `vref2`, `ibias`, `rd`, `calib`, `latch`, `pd`) are metal2 rails across the whole width, so columns placed side by side join them by abutment.
+The floor plan keeps the two halves of the signal path alike, because a switched line that couples more into one half than into the other becomes offset (design review D11). `cin_n` is mirrored, so the top plates leave their capacitors sideways and run down either side of `cin_n`, and the reset switches are mirrored in the first switch row, whose channel holds no switched net. The strobe `lat` runs on the centre line, `az` and `lat_b` far out on either side, and `s1` and `s2` in the outermost lanes. The output stage sits right under the central cell, so the latch nodes stay short, with its sense gates mirrored about the centre line. `vin` leaves by the top edge towards the pixel matrix and `out` by the bottom edge, both on metal4.
+
+### Columns side by side
+
+The chip places the columns side by side at the pitch, and every column shares the supplies, the references and the row phases. Their metal2 rails (`vdd`, `vss`, `vref1`, `vref2`, `rd`, `calib`, `latch`, `pd`) run from edge to edge, so neighbours join them by abutment. Every other rail stops 0.2 um short of each side edge (`rail_span` in `layout/common.tcl`). That keeps each column's own `ibias` pin, which the bias DAC feeds from a leg of its own, and the column's local bias node, strobes and auto-zero line apart from the neighbour's. One row of the phase logic is nearly as wide as the pitch, and its vdd well came to 0.52 um from the side edges, so the wells of two columns lay 1.04 um apart against the 1.27 um of nwell.2a. The next nearest wells, in the phase logic and the output stage, keep 0.94 um and more. A vdd well that comes within 0.635 um of a side edge is now drawn out to the edge, where it merges with the neighbour's. A well of any other net stops the layout script with an error.
+
+`col_disc_x3` places three copies at the pitch and `col_disc_x3m` the same with the middle one mirrored about its vertical centre line, so both kinds of junction appear, a right edge against a left edge and each edge against its own mirror image. Both are built from the generator (`generators/col_disc_x3.py`) and the layout (`layout/columns.tcl`), and `signoff/col_disc.toml` lists them, so signoff's DRC and LVS run on them in every run. Their ports are the shared ones once and `vin`, `ibias` and `out` of each column (`vin_0` to `out_2`). Two planted faults guard the edges. `rails_to_edges.patch` draws every rail to the edges, and LVS of `col_disc_x3` finds `ibias_0`, `ibias_1` and `ibias_2` shorted. `well_short_of_edge.patch` leaves every well as its devices draw it, and DRC finds nwell.2a at both junctions of `col_disc_x3`.
 
 The extracted latch nodes carry about 20 fF of wiring each, as much as their devices. Most of it lies inside the kit devices and beside the tracks of the latch pair. The height misses the 120 um stretch row, because every device has its own guard ring and every row its channel.
 
@@ -259,39 +267,84 @@ An offset transient now costs 2.3 s of one core against 7.5 s before, and the se
 
 ### Decision memory
 
-The last decision moves the flip point of the next row. `azocol sim offset --extracted --history -2 --history 2` runs the offset bench with a first row of -2 mV and of +2 mV in place of its clear miss. These are its figures on the extracted netlist of commit 8789c87, without mismatch, at vcol 0.5 V (vcol 0.35 V and 0.65 V lie within 0.025 mV of them).
+The last decision moves the flip point of the next row. `azocol sim offset --extracted --history -2 --history 2` runs the offset bench with a first row of -2 mV and of +2 mV in place of its clear miss. These are its figures on the extracted netlist of the sizes and layout of issue 17, without mismatch, at vcol 0.5 V (vcol 0.35 V and 0.65 V lie within 0.025 mV of them).
 
 | Corner | After a 2 mV miss (mV) | After a 2 mV hit (mV) | Shift (mV) |
 | --- | --- | --- | --- |
-| tt | -0.372 | +0.203 | 0.575 |
-| slow_hot | -0.324 | +0.205 | 0.529 |
-| slow_cold | -0.261 | +0.145 | 0.406 |
-| fast_cold | -0.456 | +0.131 | 0.587 |
+| tt | -0.171 | +0.074 | 0.245 |
+| slow_hot | -0.403 | +0.296 | 0.699 |
+| slow_cold | -0.301 | +0.096 | 0.397 |
+| fast_cold | -0.266 | +0.173 | 0.439 |
+| fast_hot_high_supply | -0.270 | +0.036 | 0.306 |
 
-After a miss the flip point is the larger in magnitude at every corner, so the offset bench's first row is a miss. When both rows carried the step, the outcome of the second row was not monotonic between the two flip points, and the search reported whichever one its steps bracketed (D13). Between the sign-off runs of 5938e28 and of 8789c87, the residual of 21 of the 40 samples of `offset_sigma` moved by 0.49 to 0.67 mV, because the old search had found their flip point after a hit, and the other 19 moved by at most 0.13 mV. That mixture of two flip points had raised the sigma from 0.724 mV to 0.781 mV. The memory itself is not mended, and the offset after a hit or after a large swing of the column line is not judged in CI (`azocol:col_disc:memory` in `signoff/pending`).
+With the preamplifier tail at 8 pairs of units (commit 8789c87) the shift was 0.575 mV at tt, 0.529 mV at slow_hot, 0.406 mV at slow_cold and 0.587 mV at fast_cold. After a miss the flip point is the larger in magnitude at every corner, so the offset bench's first row is a miss. When both rows carried the step, the outcome of the second row was not monotonic between the two flip points, and the search reported whichever one its steps bracketed (D13). Between the sign-off runs of 5938e28 and of 8789c87, the residual of 21 of the 40 samples of `offset_sigma` moved by 0.49 to 0.67 mV, because the old search had found their flip point after a hit, and the other 19 moved by at most 0.13 mV. That mixture of two flip points had raised the sigma from 0.724 mV to 0.781 mV. The memory itself is not mended, and the offset after a hit or after a large swing of the column line is not judged in CI (`azocol:col_disc:memory` in `signoff/pending`).
 
 ## Sign-off after extraction
 
-`signoff run signoff/col_disc.toml` judges every row on the netlist that Magic extracts from the layout of `col_disc`. These are its figures from the CI run of commit 8789c87 on two cores on 2026-12-22, at the four locked corners, with 40 mismatch samples at tt for `offset_sigma`. Where a row has several vcol values, the table gives the worst at each corner.
+`signoff run signoff/col_disc.toml` judges every row on the netlist that Magic extracts from the layout of `col_disc`, at the four locked corners and at fast_hot_high_supply (ff, 85 C, 1.26 V, low passives), which `signoff/col_disc.toml` adds because the supply current peaks there (Supply current). These are its figures from a run on eight cores on 2026-12-22 of the sizes and layout of this commit, with 40 mismatch samples at tt for `offset_sigma`. Where a row has several vcol values, the table gives the worst at each corner.
 
-| Row | Limit | Worst | Where | tt | slow_hot | slow_cold | fast_cold |
-| --- | --- | --- | --- | --- | --- | --- | --- |
-| offset_sigma (mV) | at most 1.0 | 0.724 | tt, 40 samples | 0.724 | | | |
-| offset_nominal (mV) | -1.0 to 1.0 | -0.473 | fast_cold, vcol 0.35 V | -0.386 | -0.333 | -0.290 | -0.473 |
-| noise_rms (mV) | at most 0.6 | 0.273 | slow_hot | 0.269 | 0.273 | 0.198 | 0.260 |
-| decision_errors | 0 | 0 | every corner and vcol | 0 | 0 | 0 | 0 |
-| decision_time (ns) | at most 10 | 9.01 | slow_cold, vcol 0.6 V | 5.45 | 7.51 | 9.01 | 4.02 |
-| current (uA) | at most 20 | 19.91 | fast_cold | 17.44 | 15.42 | 13.38 | 19.91 |
-| wake (ns) | at most 300 | 249.75 | every corner | 249.75 | 249.75 | 249.75 | 249.75 |
-| pd_current (uA, stretch) | at most 0.1 | 0.0074 | slow_hot | 0.0025 | 0.0074 | 0.00005 | 0.0003 |
-| width (um) | at most 25 | 25 | | | | | |
-| height (um, stretch) | at most 120 | 197.2 | missed | | | | |
+| Row | Limit | Worst | Where | tt | slow_hot | slow_cold | fast_cold | fast_hot_high_supply |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| offset_sigma (mV) | at most 1.0 | 0.666 | tt, 40 samples | 0.666 | | | | |
+| offset_nominal (mV) | -1.0 to 1.0 | -0.452 | slow_hot, vcol 0.35 V | -0.191 | -0.452 | -0.321 | -0.291 | -0.295 |
+| noise_rms (mV) | at most 0.6 | 0.393 | fast_hot_high_supply | 0.313 | 0.317 | 0.234 | 0.306 | 0.393 |
+| decision_errors | 0 | 0 | every corner and vcol | 0 | 0 | 0 | 0 | 0 |
+| decision_time (ns) | at most 10 | 9.25 | slow_cold, vcol 0.5 V | 5.48 | 7.40 | 9.25 | 4.05 | 4.46 |
+| current (uA) | at most 20 | 17.71 | fast_hot_high_supply | 13.41 | 11.93 | 10.45 | 15.20 | 17.71 |
+| wake (ns) | at most 300 | 249.75 | every corner | 249.75 | 249.75 | 249.75 | 249.75 | 249.75 |
+| pd_current (uA, stretch) | at most 0.1 | 0.452 | fast_hot_high_supply, missed | 0.0023 | 0.0068 | 0.00005 | 0.0003 | 0.452 |
+| width (um) | at most 25 | 25 | | | | | | |
+| height (um, stretch) | at most 120 | 189.9 | missed | | | | | |
 
-Every binding row is met. The supply current at fast_cold has 0.09 uA of margin, and the decision time at slow_cold 1 ns. The planted fault `az_switch_open` was caught by `offset_sigma` at 5.63 mV. The offset rows give the flip point after a miss since D13. In the run of 5938e28, before that change, `offset_sigma` was 0.781 mV and `offset_nominal` lay between -0.515 mV and +0.220 mV (Decision memory). The schematic carries none of the wiring. There the decision bench gave 3.04 ns at tt and 4.56 ns at slow_cold with the sizes of this commit and the bench settings before 8789c87. The other rows were not run on the schematic with these sizes.
+Every binding row is met. The decision time at slow_cold keeps 0.75 ns of margin and the supply current 2.3 uA. The three planted faults were caught: `az_switch_open` by `offset_sigma` at 4.56 mV, `rails_to_edges` by LVS of `col_disc_x3` and `well_short_of_edge` by its DRC. Before the mend of D15, the CI run of commit 8789c87 on two cores gave 0.724 mV for `offset_sigma`, -0.473 mV for `offset_nominal` at fast_cold, 0.198 to 0.273 mV of noise, 9.01 ns of decision time at slow_cold and 13.38 to 19.91 uA of supply current at the four locked corners. The noise rose by about a sixth with half the preamplifier current. The offset without mismatch fell at tt (from -0.386 mV to -0.191 mV) and at fast_cold (from -0.473 mV to -0.291 mV), and rose at slow_hot (from -0.333 mV to -0.452 mV). The pd_current stretch row is missed at fast_hot_high_supply, where the LVT devices leak, and stays in `signoff/pending`.
 
-The crossings are not in the sign-off. Once on the extracted netlist, outside CI, the noise bench gave 0.345 mV at fast_hot (ff, 85 C, 1.14 V), 0.238 mV at slow_cold_low_rc and 0.215 mV at fast_cold_high_rc, and the power bench 21.6 uA at fast_hot (0.48 uA with `pd` high), 16.6 uA and 16.1 uA. The fast_hot supply current misses the 20 uA limit and stays in `signoff/pending`.
+The other crossings are not in the sign-off. The power bench runs at all of them in `azocol sim current --grid` (Supply current). Once on the extracted netlist of the earlier sizes, outside CI, the noise bench gave 0.345 mV at fast_hot (ff, 85 C, 1.14 V), 0.238 mV at slow_cold_low_rc and 0.215 mV at fast_cold_high_rc. The study of every figure at the crossings is not built yet (`azocol:col_disc:crossings`).
 
 The systematic offset moves with the source impedance of the column line (design review D8). A probe on an earlier netlist gave 0.66 mV at tt from the ideal source, 0.28 mV through 400 Ohm and 0.03 mV through 800 Ohm. The decision also remembers the previous one. After a -10 mV row the flip point was 0.03 mV at tt and -0.03 mV at fast_cold, after a +10 mV row 0.22 mV and 0.28 mV, on the schematic of issue 3 (`doc/col_disc_noise.md`).
+
+## Supply current
+
+The supply current is the average current of `vdd` over six whole rows of the power bench, and it includes the 1 uA that the bias DAC draws out of `ibias`. `azocol sim current` splits it into its parts on the extracted netlist. Each transistor with a terminal on `vdd` is put on a supply net of its own part, which a 0 V source joins to `vdd`, and the part is the one that owns the net on the transistor's other side: the local bias node, the common source of the preamplifier, of the latch or of the strobe units, the gates of the switches, the nets of the phase logic or those of the output stage. The extracted netlist names every net, so every branch can be told apart there, and no part needs the schematic. What stays on `vdd` is the current of the wiring capacitance between `vdd` and other nets, which averages out over whole rows. The same run also gives each part with `pd` high, in the bench's window before the release. `azocol sim current --grid` runs tt and every combination of ss and ff devices, 1.14 V and 1.26 V, -40 C and 85 C, and low and high passives, 17 points in all, with the power bench as signoff runs it and the split beside it.
+
+These are the figures of `azocol sim current --grid` on 2026-12-22, before the mend on the extracted netlist of commit bfe1c76, and after it on the netlist that `signoff extract` writes from the layout of this commit (`make extract`), which `azocol sim current` reads.
+
+| Devices | Temperature (C) | Supply (V) | Passives | Before (uA) | After (uA) | After, pd high (uA) |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt | 27 | 1.2 | nom | 17.44 | 13.41 | 0.002 |
+| ss | -40 | 1.14 | low | 16.56 | 12.62 | 0.000 |
+| ss | -40 | 1.14 | high | 13.40 | 10.45 | 0.000 |
+| ss | 85 | 1.14 | low | 19.09 | 14.44 | 0.007 |
+| ss | 85 | 1.14 | high | 15.41 | 11.92 | 0.007 |
+| ss | -40 | 1.26 | low | 18.14 | 13.89 | 0.000 |
+| ss | -40 | 1.26 | high | 14.67 | 11.50 | 0.000 |
+| ss | 85 | 1.26 | low | 20.24 | 15.43 | 0.007 |
+| ss | 85 | 1.26 | high | 16.42 | 12.80 | 0.007 |
+| ff | -40 | 1.14 | low | 18.63 | 14.12 | 0.000 |
+| ff | -40 | 1.14 | high | 15.01 | 11.64 | 0.000 |
+| ff | 85 | 1.14 | low | 21.64 | 16.59 | 0.445 |
+| ff | 85 | 1.14 | high | 17.71 | 13.88 | 0.445 |
+| ff | -40 | 1.26 | low | 19.91 | 15.20 | 0.000 |
+| ff | -40 | 1.26 | high | 16.13 | 12.60 | 0.000 |
+| ff | 85 | 1.26 | low | 22.94 | 17.74 | 0.468 |
+| ff | 85 | 1.26 | high | 18.90 | 14.95 | 0.468 |
+
+Before the mend, 8 of the 17 points were above the 18 uA that we aim for, a tenth under the specification's 20 uA, and three above 20 uA. The current rises with 1/R of the xhigh_po resistors, because the bias DAC makes `ibias` across one, with the supply and with the leakage at ff and 85 C, so it peaks where all of them meet. No locked corner holds that point, so `signoff/col_disc.toml` adds it as the corner fast_hot_high_supply, where every row must hold in every sign-off run.
+
+| Part | tt before (uA) | tt after (uA) | ff, 85 C, 1.26 V, low before (uA) | ff, 85 C, 1.26 V, low after (uA) | ff, 85 C, 1.26 V, low after, pd high (uA) |
+| --- | --- | --- | --- | --- | --- |
+| bias diode and its power-down pull-up | 1.001 | 1.001 | 1.199 | 1.199 | 0.0000 |
+| preamplifier tail | 7.928 | 3.960 | 10.206 | 5.099 | 0.0365 |
+| latch tail | 2.974 | 2.973 | 3.823 | 3.822 | 0.0297 |
+| latch tail units of the strobe | 1.030 | 1.020 | 1.764 | 1.763 | 0.0552 |
+| drivers of the reference, reset and auto-zero switches | 1.557 | 1.531 | 1.773 | 1.746 | 0.0072 |
+| phase logic | 2.357 | 2.335 | 2.789 | 2.767 | 0.1155 |
+| output stage | 0.594 | 0.589 | 1.383 | 1.336 | 0.2242 |
+| wiring on vdd and the rest | 0.002 | 0.002 | 0.003 | 0.003 | 0.0000 |
+| total, power bench | 17.443 | 13.409 | 22.939 | 17.735 | 0.4682 |
+
+The parts add up to the power bench's total within 0.02 percent at every point. The preamplifier tail was the largest part, 8 uA at tt. Its gain A0 depends on its gm/ID and its I R, not on its current, so with 4 pairs of units instead of 8 and loads of twice the resistance A0 and T stay the same (D15), and the tail carries 3.96 uA at tt and 5.10 uA at the worst point. The latch tail and the strobe units set the decision time at slow_cold, which keeps 0.75 ns of margin, so they stay. The phase logic and the switch drivers draw 3.9 uA at tt, and two thirds of the logic's charge goes into wiring (below). The output stage draws 0.6 uA at tt and 1.34 uA at the worst point, 0.22 uA of which flows with `pd` high as well. We take most of the rest to be the weak pfets of the sense gates conducting against their nfets while the winning latch node sits near the latch's common source through the strobe, which has not been measured apart. Sense pfets of 1 um length would halve that, but with them the row of the output stage is 24.76 um wide and does not fit the pitch. A shorter floor plan would shorten the logic lines.
+
+The phase logic's part at tt is compared with a hand calculation, C V f with each net charged once per row. `logic_estimate` in `azocol/current.py` takes the nets that the logic's pfets charge from `vdd`, adds the extracted wiring on them (186 fF), the gate capacitance of every transistor they drive from the tables (76 fF) and the drain junctions (14 fF), and gives 2.06 uA against 2.34 uA from the split, 12 percent low. C V f leaves out the short-circuit current of every edge. `tests/test_current.py` repeats both comparisons at tt on every run, the sum of the parts against the power bench within 2 percent and the hand calculation within 25 percent, and `tests/test_sizing.py` compares the budget's current (9.24 uA) with the power bench on the schematic (10.64 uA) within 20 percent.
 
 ## Studies
 
@@ -306,11 +359,13 @@ The systematic offset moves with the source impedance of the column line (design
 
 The figures are from `azocol sim ref_switch` on the sizes of commit 508a230.
 
+`azocol sim current` splits the supply current into its parts at the corners given (`--corner`, tt by default) or at all 17 points of the ranges (`--grid`), on the extracted netlist (Supply current).
+
 `azocol sim offset` runs the offset bench outside signoff at the corners given (`--corner`) and vcol of 0.35, 0.5 and 0.65 V, with a mismatch sample drawn by `--sample`. `azocol sim noise` runs the noise study (`doc/col_disc_noise.md`).
 
 ## How the predictions are checked
 
-`tests/test_sizing.py` simulates the generated netlist of `col_disc_amp` at slow_cold. With the loop closed, the operating point gives the common modes, both tail voltages and the supply current, which the test compares with the budget within 5 percent or 20 mV. With the loop open and 1 mV across the inputs, a DC run gives A0 and A_latch, compared within 10 percent together with their sign. `tests/test_lut.py` compares table lookups with direct operating points of single devices within 2 percent, the noise densities with `.noise` of single devices within 2 percent, and the xhigh_po and MIM values with a direct simulation within 1 percent. `tests/test_switches.py` compares the vref switch's on-resistance with the table at 0.35 V within 10 percent. `tests/test_rows.py` checks the phase-margin estimate against hand results for one and two poles, and the junction capacitance against a hand sum.
+`tests/test_sizing.py` simulates the generated netlist of `col_disc_amp` at slow_cold. With the loop closed, the operating point gives the common modes, both tail voltages and the supply current, which the test compares with the budget within 5 percent or 20 mV. With the loop open and 1 mV across the inputs, a DC run gives A0 and A_latch, compared within 10 percent together with their sign. `tests/test_lut.py` compares table lookups with direct operating points of single devices within 2 percent, the noise densities with `.noise` of single devices within 2 percent, and the xhigh_po and MIM values with a direct simulation within 1 percent. `tests/test_switches.py` compares the vref switch's on-resistance with the table at 0.35 V within 10 percent. `tests/test_rows.py` checks the phase-margin estimate against hand results for one and two poles, and the junction capacitance against a hand sum. `tests/test_sizing.py` also compares the budget's supply current at tt with the power bench on the schematic within 20 percent, and `tests/test_current.py` checks the split of the supply current and the phase logic's C V f at tt (Supply current).
 
 ## CI time
 

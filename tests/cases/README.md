@@ -9,3 +9,5 @@ Inputs written for the tests.
 | `lef_*.lef` | `tests/test_views.py` | LEF views of a column block: a good one, one 5 nm too wide, one with `vin` and `out` on the wrong edges, one garbled and one with no SIZE |
 | `wake_standin.spice` | `tests/test_offset.py` | a stand-in for `col_disc` that decides as driven except in one chosen row, for the wake bench's rule |
 | `decision_measure.toml` | `tests/test_noise.py` | synthetic `out` levels and delays for the decision bench's measurement part |
+| `cost_cell.spice` | `tests/test_cost.py` | a two-device cell as Magic extracts one, with its parasitic capacitors |
+| `split_cell.spice` | `tests/test_current.py` | a flat `col_disc` with one transistor of each part on vdd, an nfet, a resistor and wiring capacitors, for the split of the supply current |
