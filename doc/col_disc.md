@@ -296,7 +296,7 @@ With the preamplifier tail at 8 pairs of units (commit 8789c87) the shift was 0.
 | width (um) | at most 25 | 25 | | | | | | |
 | height (um, stretch) | at most 120 | 189.9 | missed | | | | | |
 
-Every binding row is met. The decision time at slow_cold keeps 0.75 ns of margin and the supply current 2.3 uA. The three planted faults were caught: `az_switch_open` by `offset_sigma` at 4.56 mV, `rails_to_edges` by LVS of `col_disc_x3` and `well_short_of_edge` by its DRC. Before the mend of D15, the CI run of commit 8789c87 on two cores gave 0.724 mV for `offset_sigma`, -0.473 mV for `offset_nominal` at fast_cold, 0.198 to 0.273 mV of noise, 9.01 ns of decision time at slow_cold and 13.38 to 19.91 uA of supply current at the four locked corners. The noise rose by about a sixth with half the preamplifier current. The offset without mismatch fell at tt (from -0.386 mV to -0.191 mV) and at fast_cold (from -0.473 mV to -0.291 mV), and rose at slow_hot (from -0.333 mV to -0.452 mV). The pd_current stretch row is missed at fast_hot_high_supply, where the LVT devices leak, and stays in `signoff/pending`.
+Every binding row is met. The decision time at slow_cold keeps 0.75 ns of margin and the supply current 2.3 uA. The CI run of commit 04d05f1 on two cores gave every figure of the table again, except the decision times, which differ by up to 0.6 ns from run to run because `trnoise` never repeats (worst 9.23 ns at slow_cold, vcol 0.35 V). The three planted faults were caught: `az_switch_open` by `offset_sigma` at 4.56 mV, `rails_to_edges` by LVS of `col_disc_x3` and `well_short_of_edge` by its DRC. Before the mend of D15, the CI run of commit 8789c87 on two cores gave 0.724 mV for `offset_sigma`, -0.473 mV for `offset_nominal` at fast_cold, 0.198 to 0.273 mV of noise, 9.01 ns of decision time at slow_cold and 13.38 to 19.91 uA of supply current at the four locked corners. The noise rose by about a sixth with half the preamplifier current. The offset without mismatch fell at tt (from -0.386 mV to -0.191 mV) and at fast_cold (from -0.473 mV to -0.291 mV), and rose at slow_hot (from -0.333 mV to -0.452 mV). The pd_current stretch row is missed at fast_hot_high_supply, where the LVT devices leak, and stays in `signoff/pending`.
 
 The other crossings are not in the sign-off. The power bench runs at all of them in `azocol sim current --grid` (Supply current). Once on the extracted netlist of the earlier sizes, outside CI, the noise bench gave 0.345 mV at fast_hot (ff, 85 C, 1.14 V), 0.238 mV at slow_cold_low_rc and 0.215 mV at fast_cold_high_rc. The study of every figure at the crossings is not built yet (`azocol:col_disc:crossings`).
 
@@ -342,7 +342,7 @@ Before the mend, 8 of the 17 points were above the 18 uA that we aim for, a tent
 | wiring on vdd and the rest | 0.002 | 0.002 | 0.003 | 0.003 | 0.0000 |
 | total, power bench | 17.443 | 13.409 | 22.939 | 17.735 | 0.4682 |
 
-The parts add up to the power bench's total within 0.02 percent at every point. The preamplifier tail was the largest part, 8 uA at tt. Its gain A0 depends on its gm/ID and its I R, not on its current, so with 4 pairs of units instead of 8 and loads of twice the resistance A0 and T stay the same (D15), and the tail carries 3.96 uA at tt and 5.10 uA at the worst point. The latch tail and the strobe units set the decision time at slow_cold, which keeps 0.75 ns of margin, so they stay. The phase logic and the switch drivers draw 3.9 uA at tt, and two thirds of the logic's charge goes into wiring (below). The output stage draws 0.6 uA at tt and 1.34 uA at the worst point, 0.22 uA of which flows with `pd` high as well. We take most of the rest to be the weak pfets of the sense gates conducting against their nfets while the winning latch node sits near the latch's common source through the strobe, which has not been measured apart. Sense pfets of 1 um length would halve that, but with them the row of the output stage is 24.76 um wide and does not fit the pitch. A shorter floor plan would shorten the logic lines.
+The parts add up to the power bench's total within 0.03 percent at every point. The preamplifier tail was the largest part, 8 uA at tt. Its gain A0 depends on its gm/ID and its I R, not on its current, so with 4 pairs of units instead of 8 and loads of twice the resistance A0 and T stay the same (D15), and the tail carries 3.96 uA at tt and 5.10 uA at the worst point. The latch tail and the strobe units set the decision time at slow_cold, which keeps 0.75 ns of margin, so they stay. The phase logic and the switch drivers draw 3.9 uA at tt, and two thirds of the logic's charge goes into wiring (below). The output stage draws 0.6 uA at tt and 1.34 uA at the worst point, 0.22 uA of which flows with `pd` high as well. We take most of the rest to be the weak pfets of the sense gates conducting against their nfets while the winning latch node sits near the latch's common source through the strobe, which has not been measured apart. Sense pfets of 1 um length would halve that, but with them the row of the output stage is 24.76 um wide and does not fit the pitch. A shorter floor plan would shorten the logic lines.
 
 The phase logic's part at tt is compared with a hand calculation, C V f with each net charged once per row. `logic_estimate` in `azocol/current.py` takes the nets that the logic's pfets charge from `vdd`, adds the extracted wiring on them (186 fF), the gate capacitance of every transistor they drive from the tables (76 fF) and the drain junctions (14 fF), and gives 2.06 uA against 2.34 uA from the split, 12 percent low. C V f leaves out the short-circuit current of every edge. `tests/test_current.py` repeats both comparisons at tt on every run, the sum of the parts against the power bench within 2 percent and the hand calculation within 25 percent, and `tests/test_sizing.py` compares the budget's current (9.24 uA) with the power bench on the schematic (10.64 uA) within 20 percent.
 
@@ -369,16 +369,18 @@ The figures are from `azocol sim ref_switch` on the sizes of commit 508a230.
 
 ## CI time
 
-`.ci/run` prints the time of each stage, and after the sign-off the table of `azocol times`, which reads the run folders of `signoff run`: the runs of each bench, the transient analyses in their logs, and the run time from each run's command line to the end of its log. Both runs below used a clean clone limited to two cores with `taskset -c 0,1`, an empty HOME and a read-only copy of shared beside it, on 2026-12-22, with other work on the remaining cores of the machine.
+`.ci/run` prints the time of each stage, and after the sign-off the table of `azocol times`, which reads the run folders of `signoff run`: the runs of each bench, the transient analyses in their logs, and the run time from each run's command line to the end of its log. All runs below used a clean clone limited to two cores with `taskset -c 0,1`, an empty HOME and a read-only copy of shared beside it, on 2026-12-22, with other work on the remaining cores of the machine.
 
-| Stage | 5938e28 (s) | 8789c87 (s) |
-| --- | --- | --- |
-| environments, tables, sizing, netlists and layout | 318 | 304 |
-| tests | 166 | 147 |
-| `signoff run` | 2255 | 647 |
-| of which the spec check | 1491 | 398 |
-| of which the planted fault | 749 | 249 |
-| whole `.ci/run` | 2739 | 1099 |
+| Stage | 5938e28 (s) | 8789c87 (s) | 04d05f1 (s) |
+| --- | --- | --- | --- |
+| environments, tables, sizing, netlists and layout | 318 | 304 | 300 |
+| tests | 166 | 147 | 169 |
+| `signoff run` | 2255 | 647 | 953 |
+| of which the spec check | 1491 | 398 | 455 |
+| of which the planted faults | 749 | 249 | 497 |
+| whole `.ci/run` | 2739 | 1099 | 1422 |
+
+Commit 04d05f1 added the corner fast_hot_high_supply, the three-column cells and two layout faults. The spec check ran 85 bench runs instead of 76. The faults check spent most of its time in the 40 offset runs of `az_switch_open`, whose transients took 4.3 s each against 2.2 s in the run of 8789c87, and the cause of that has not been looked into.
 
 The CI script of 5938e28 printed no stage times. Its test time is pytest's own, its sign-off time the sum of the checks' seconds in `report.json`, and the first row the rest of the whole run.
 
