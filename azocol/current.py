@@ -84,13 +84,20 @@ def devices(text: str) -> list[Device]:
     return found
 
 
-def part_of(net: str) -> str:
+def owner(net: str) -> str | None:
     if net in NETS:
         return NETS[net]
     for prefix, part in PREFIXES.items():
         if net.startswith(prefix):
             return part
-    raise CurrentError(f"no part owns net {net!r}")
+    return None
+
+
+def part_of(net: str) -> str:
+    part = owner(net)
+    if part is None:
+        raise CurrentError(f"no part owns net {net!r}")
+    return part
 
 
 def supplied(device: Device) -> str | None:
@@ -294,20 +301,17 @@ def logic_estimate(netlist: str, corner: kit.Corner, table_n: lut.Table, table_p
     them. Every one but the static ones rises once per row.
     """
     found = devices(netlist)
-    owned = {device.terminals[0] if device.terminals[2] == SUPPLY else device.terminals[2]
-             for device in found if supplied(device) == "logic"}
-    charged, grown = set(owned), True
+    charged = {device.terminals[0] if device.terminals[2] == SUPPLY else device.terminals[2]
+               for device in found if supplied(device) == "logic"}
+    pfets = [device.terminals for device in found if device.fet and device.polarity == "pfet"]
+    grown = True
     while grown:
         grown = False
-        for device in found:
-            if device.fet and device.polarity == "pfet":
-                drain, _, source, _ = device.terminals
-                for near, far in ((source, drain), (drain, source)):
-                    if near in charged and far not in charged and far != SUPPLY:
-                        if far in NETS or any(far.startswith(prefix) for prefix in PREFIXES):
-                            if part_of(far) == "logic":
-                                charged.add(far)
-                                grown = True
+        for drain, _, source, _ in pfets:
+            for near, far in ((source, drain), (drain, source)):
+                if near in charged and far not in charged and owner(far) == "logic":
+                    charged.add(far)
+                    grown = True
     switching = charged - STATIC
     wiring = {net: 0.0 for net in switching}
     for line in netlist.splitlines():
@@ -332,7 +336,8 @@ def logic_estimate(netlist: str, corner: kit.Corner, table_n: lut.Table, table_p
         table = table_p if device.polarity == "pfet" else table_n
         if gate in gates:
             # the gate's charge over a whole swing, off at full VDS and on at none
-            gates[gate] += 0.5 * (rows.cap(table, fet, "cgg", 0.0, corner.vdd) + rows.cap(table, fet, "cgg", corner.vdd, 0.0))
+            gates[gate] += 0.5 * (rows.cap(table, fet, "cgg", 0.0, corner.vdd)
+                                  + rows.cap(table, fet, "cgg", corner.vdd, 0.0))
         for net in {drain, source}:
             if net in junctions:
                 junctions[net] += rows.junction(fet, device.polarity)
