@@ -100,8 +100,8 @@ def part_of(net: str) -> str:
     return part
 
 
-def supplied(device: Device) -> str | None:
-    """The part of a device that draws from vdd, or None for one that does not."""
+def far_side(device: Device) -> str | None:
+    """The net on the other side of a transistor whose drain or source is vdd, or None for one off vdd."""
     if SUPPLY not in device.terminals:
         return None
     if not device.fet:
@@ -111,7 +111,13 @@ def supplied(device: Device) -> str | None:
         raise CurrentError(f"{device.name} has vdd on both sides")
     if SUPPLY not in (drain, source):
         return None
-    return part_of(source if drain == SUPPLY else drain)
+    return source if drain == SUPPLY else drain
+
+
+def supplied(device: Device) -> str | None:
+    """The part of a device that draws from vdd, or None for one that does not."""
+    net = far_side(device)
+    return None if net is None else part_of(net)
 
 
 def split_netlist(text: str, cell: str = "col_disc") -> str:
@@ -171,10 +177,10 @@ def split_deck(corner: kit.Corner, netlist: Path) -> str:
             name = f"{window}_{part}"
             lines += [f"meas tran {name} avg i(v.xdut.{AMMETER}{part}) from={start} to={stop} > /dev/null",
                       f"let {name}_ua = {name} * 1e6", f'echo "{name}_ua = $&{name}_ua"']
-    closing = [number for number, line in enumerate(text.splitlines()) if line.strip().lower() == ".endc"]
+    body = text.splitlines()
+    closing = [number for number, line in enumerate(body) if line.strip().lower() == ".endc"]
     if len(closing) != 1:
         raise CurrentError(f"the power bench holds {len(closing)} .endc lines, not one")
-    body = text.splitlines()
     return "\n".join(body[:closing[0]] + lines + body[closing[0]:]) + "\n"
 
 
@@ -301,8 +307,7 @@ def logic_estimate(netlist: str, corner: kit.Corner, table_n: lut.Table, table_p
     them. Every one but the static ones rises once per row.
     """
     found = devices(netlist)
-    charged = {device.terminals[0] if device.terminals[2] == SUPPLY else device.terminals[2]
-               for device in found if supplied(device) == "logic"}
+    charged = {far_side(device) for device in found if supplied(device) == "logic"}
     pfets = [device.terminals for device in found if device.fet and device.polarity == "pfet"]
     grown = True
     while grown:
@@ -342,5 +347,6 @@ def logic_estimate(netlist: str, corner: kit.Corner, table_n: lut.Table, table_p
             if net in junctions:
                 junctions[net] += rows.junction(fet, device.polarity)
     capacitance = sum(wiring.values()) + sum(gates.values()) + sum(junctions.values())
-    return {"nets": sorted(switching), "wiring_ff": sum(wiring.values()) * 1e15, "gate_ff": sum(gates.values()) * 1e15,
-            "junction_ff": sum(junctions.values()) * 1e15, "current_ua": capacitance * corner.vdd * rows.ROW_RATE * 1e6}
+    return {"nets": sorted(switching), "wiring_ff": sum(wiring.values()) * 1e15,
+            "gate_ff": sum(gates.values()) * 1e15, "junction_ff": sum(junctions.values()) * 1e15,
+            "current_ua": capacitance * corner.vdd * rows.ROW_RATE * 1e6}
