@@ -5,8 +5,8 @@ import json
 import sys
 from pathlib import Path
 
-from azocol import (benches, cost, current, kit, loop, lut, mismatch, noise, ngspice, offset, runtime, settings,
-                    sizing, switches)
+from azocol import (benches, column, cost, current, history, kit, loop, lut, mismatch, noise, ngspice, offset,
+                    runtime, settings, sizing, switches)
 
 SIM = kit.ROOT / "build" / "sim"
 
@@ -49,14 +49,22 @@ def command_sim(args) -> int:
         table = switches.study_table(switches.study(sizing_result(), folder))
     elif args.study == "noise":
         table = noise.study_table(noise.study(args.corner or ["tt", "slow_cold"], folder))
+    elif args.study == "offset" and args.history:
+        # the history study and the net ranking run on the flat netlist of make extract
+        table = history.study_table(history.study(args.corner or list(history.CORNERS), folder / "history"))
+    elif args.study == "offset" and args.nodes:
+        table = "".join(f"{name}, vcol {vcol:g} V, after a {args.nodes[0]} and after a {args.nodes[1]}\n\n"
+                        + history.nodes_table(history.nodes(name, vcol, folder / "nodes", tuple(args.nodes)))
+                        + "\n" for name in args.corner or ["tt"] for vcol in history.LEVELS)
     elif args.study == "offset":
-        histories = [value / 1e3 for value in args.history] if args.history else [None]
-        table = offset.study_table(offset.study(args.corner or ["tt"], args.sample, folder, histories=histories,
+        table = offset.study_table(offset.study(args.corner or ["tt"], args.sample, folder,
                                                 extracted=args.extracted))
     elif args.study == "settings":
         table = settings.study_table(settings.study(folder))
     elif args.study == "cost":
         table = cost.study_table(cost.study(folder))
+    elif args.study == "column":
+        table = column.study_table(column.study(folder, args.corner or list(column.CORNERS)))
     elif args.study == "current":
         # The split needs a flat netlist, so it always runs on the extracted one
         corners = current.grid() if args.grid else [current.point(name) for name in args.corner or ["tt"]]
@@ -92,16 +100,19 @@ def main(argv=None) -> int:
     netlist.set_defaults(function=command_netlist)
     sim = commands.add_parser("sim", help="run a design study outside signoff")
     sim.add_argument("study", choices=["loop_gain", "lookup", "ref_switch", "noise", "offset", "settings", "cost",
-                                       "current"])
+                                       "current", "column"])
     sim.add_argument("--corner", action="append",
-                     help="noise, offset and current: this corner (repeatable); current also takes grid points")
+                     help="noise, offset, column and current: this corner (repeatable); current also takes grid points")
     sim.add_argument("--grid", action="store_true",
                      help="current: tt and every extreme of devices, supply, temperature and passives")
     sim.add_argument("--sample", type=int, help="offset: a mismatch sample drawn with this seed")
     sim.add_argument("--extracted", action="store_true",
                      help="loop_gain and offset on the netlists that signoff extracted")
-    sim.add_argument("--history", action="append", type=float,
-                     help="offset: the first row's step in mV, in place of the deck's clear miss (repeatable)")
+    sim.add_argument("--history", action="store_true",
+                     help="offset: the nominal offset after each kind of previous row, at both ends of the input "
+                          "range, on the flat netlist of make extract")
+    sim.add_argument("--nodes", nargs=2, choices=history.HISTORIES, metavar="HISTORY",
+                     help="offset: every net's difference between two histories at rd and at the strobe")
     sim.add_argument("--count", type=int, default=120, help="lookup points per device and table")
     sim.add_argument("--seed", type=int, default=1)
     sim.set_defaults(function=command_sim)
@@ -114,6 +125,6 @@ def main(argv=None) -> int:
     except (kit.KitError, lut.TableError, ngspice.SimulationError, sizing.SizingError, loop.LoopError,
             switches.SwitchError, noise.NoiseError, offset.OffsetError, benches.BenchError,
             mismatch.MismatchError, settings.SettingsError, runtime.TimeTableError,
-            cost.CostError, current.CurrentError) as error:
+            cost.CostError, current.CurrentError, history.HistoryError, column.ColumnError) as error:
         print(f"azocol: {error}", file=sys.stderr)
         return 1

@@ -40,7 +40,7 @@ def steps(output: str) -> list[tuple[float, int]]:
     return found
 
 
-def flip_point(found: list[tuple[float, int]]) -> float:
+def flip_point(found: list[tuple[float, int]], resolution: float = RESOLUTION_MV) -> float:
     """Middle of the window between the greatest miss and the least hit, in mV.
 
     The search window ends at plus and minus WINDOW_MV, which count as a miss and a hit that were
@@ -57,26 +57,34 @@ def flip_point(found: list[tuple[float, int]]) -> float:
     if low <= -WINDOW_MV or high >= WINDOW_MV:
         raise OffsetError(f"the flip is not bracketed inside plus and minus {WINDOW_MV:g} mV "
                           f"(window {low:g} to {high:g} mV)")
-    if high - low > RESOLUTION_MV + SLACK_MV:
-        raise OffsetError(f"the window {low:g} to {high:g} mV is wider than {RESOLUTION_MV:g} mV")
+    if high - low > resolution + SLACK_MV:
+        raise OffsetError(f"the window {low:g} to {high:g} mV is wider than {resolution:g} mV")
     return (low + high) / 2
 
 
-def read(output: str) -> float:
-    return flip_point(steps(output))
+def read(output: str, resolution: float = RESOLUTION_MV) -> float:
+    return flip_point(steps(output), resolution)
 
 
-def run(corner_name: str, seed: int | None, vcol: float, folder: Path, history: float | None = None,
-        extracted: bool = False) -> float:
+def run(corner_name: str, seed: int | None, vcol: float, folder: Path, first: tuple[float, float] | None = None,
+        extracted: bool = False, netlist: Path | None = None, resolution: float = RESOLUTION_MV) -> float:
     """Residual offset in mV from one run of the offset bench, recomputed from its step log.
 
-    history is the step of the first row in V, in place of the deck's own clear miss.
+    first is the column line's level during the first row's rd and during its calib in V, in place of
+    the deck's own first row. A resolution other than the deck's narrows or widens its final bracket.
     """
     corner = kit.corner_by_name(corner_name)
-    params = {"vcol": vcol, **({"history": history} if history is not None else {})}
-    text = benches.deck("offset", corner, params, seed, extracted=extracted)
+    params = {"vcol": vcol}
+    if first is not None:
+        params.update(first_rd=first[0], first_calib=first[1])
+    text = benches.deck("offset", corner, params, seed, netlist=netlist, extracted=extracted)
+    if resolution != RESOLUTION_MV:
+        line = f"let resolution = {RESOLUTION_MV:g}"
+        if text.count(line) != 1:
+            raise OffsetError(f"the offset bench holds {text.count(line)} lines {line!r}, not one")
+        text = text.replace(line, f"let resolution = {resolution:g}")
     output = ngspice.run(text, Path(folder), "offset")
-    residual = read(output)
+    residual = read(output, resolution)
     printed = ngspice.printed(output, ["residual_mv"])["residual_mv"]
     if abs(printed - residual) > 1e-6:
         raise OffsetError(f"the bench printed {printed:g} mV, its step log gives {residual:g} mV")
@@ -84,22 +92,20 @@ def run(corner_name: str, seed: int | None, vcol: float, folder: Path, history: 
 
 
 def study(corner_names: list[str], seed: int | None, folder: Path, levels=(0.35, 0.5, 0.65),
-          histories=(None,), extracted: bool = False) -> list[dict]:
-    jobs = [(name, level, history) for name in corner_names for level in levels for history in histories]
+          extracted: bool = False) -> list[dict]:
+    jobs = [(name, level) for name in corner_names for level in levels]
 
     def one(job):
-        name, level, history = job
-        tag = f"{name}_{level:g}" + ("" if history is None else f"_after_{1e3 * history:g}mV")
-        return {"corner": name, "vcol": level, "seed": seed, "history": history,
-                "residual_mv": run(name, seed, level, Path(folder) / tag, history, extracted)}
+        name, level = job
+        return {"corner": name, "vcol": level, "seed": seed,
+                "residual_mv": run(name, seed, level, Path(folder) / f"{name}_{level:g}", extracted=extracted)}
 
     return ngspice.run_all(jobs, one)
 
 
 def study_table(rows: list[dict]) -> str:
-    lines = ["| Corner | vcol (V) | Sample | First row (mV) | Residual offset (mV) |", "| --- | --- | --- | --- | --- |"]
+    lines = ["| Corner | vcol (V) | Sample | Residual offset (mV) |", "| --- | --- | --- | --- |"]
     for row in rows:
         sample = "nominal" if row["seed"] is None else f"seed {row['seed']}"
-        first = "the deck's" if row["history"] is None else f"{1e3 * row['history']:+g}"
-        lines.append(f"| {row['corner']} | {row['vcol']:g} | {sample} | {first} | {row['residual_mv']:.3f} |")
+        lines.append(f"| {row['corner']} | {row['vcol']:g} | {sample} | {row['residual_mv']:.3f} |")
     return "\n".join(lines) + "\n"

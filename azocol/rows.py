@@ -159,10 +159,10 @@ def decision_time(cells: dict, entry: dict, corner: kit.Corner, table_n: lut.Tab
 
 
 def switched_cap(cells: dict, corner: kit.Corner, table_n: lut.Table) -> float:
-    """Gate capacitance that the phases charge once per row: az, reference, reset, load and cross switches."""
+    """Gate capacitance that the phases charge once per row: az, reference, reset, load, cross and preamplifier reset switches."""
     amp, top = cells["col_disc_amp"], cells["col_disc"]
     gates = [(amp["az_switch"], 2), (top["ref_switch"], 2), (top["reset_switch"], 2), (amp["load_switch"], 2),
-             (amp["cross_switch"], 1)]
+             (amp["cross_switch"], 1), (amp["pre_reset"], 1)]
     return sum(count * cap(table_n, fet, "cgg", corner.vdd, 0.0) for fet, count in gates)
 
 

@@ -23,7 +23,7 @@ class Targets:
     ibias: float = 1.0e-6
     pre_ratio: int = 4
     latch_ratio: int = 3
-    boost_ratio: int = 10
+    boost_ratio: int = 12
     boost_switch_width: float = 4.0
     tail_length: float = 1.0
     tail_gm_id: float = 10.0
@@ -104,7 +104,7 @@ MINIMUM_FINGER = 0.42
 FET_KINDS = {
     "col_disc_amp": {"bias": "pfet", "pre_tail": "pfet", "pre_pair": "pfet", "latch_tail": "pfet",
                      "latch_boost": "pfet", "boost_switch": "pfet", "latch_pair": "pfet", "load_switch": "nfet", "cross": "nfet", "cross_switch": "nfet",
-                     "az_switch": "nfet"},
+                     "az_switch": "nfet", "pre_reset": "nfet"},
     "col_disc_ctl": {"logic_n": "nfet", "logic_p": "pfet", "delay_n": "nfet", "delay_p": "pfet",
                      "switch_n": "nfet", "switch_p": "pfet", "driver_n": "nfet", "driver_p": "pfet"},
     "col_disc_out": {"sense_n": "nfet", "sense_p": "pfet", "logic_n": "nfet", "logic_p": "pfet",
@@ -167,6 +167,7 @@ def size(targets: Targets, tables: dict, passives: dict) -> dict:
                                  t.load_switch_finger)
     cross = Fet(t.cross_finger, t.cross_length, 1)
     cross_switch = Fet(1.0, t.switch_length, 1)
+    pre_reset = Fet(1.0, t.switch_length, 1)
 
     # reference and reset switches pass the reference level, at most 0.35 V
     level = t.reference_level
@@ -189,7 +190,7 @@ def size(targets: Targets, tables: dict, passives: dict) -> dict:
             "pre_load": loads["pre_load"], "latch_tail": latch_tail.as_dict(),
             "latch_boost": latch_boost.as_dict(), "boost_switch": boost_switch.as_dict(), "latch_pair": latch_pair.as_dict(),
             "latch_load": loads["latch_load"], "load_switch": load_switch.as_dict(), "cross": cross.as_dict(),
-            "cross_switch": cross_switch.as_dict(), "az_switch": az_switch.as_dict(),
+            "cross_switch": cross_switch.as_dict(), "az_switch": az_switch.as_dict(), "pre_reset": pre_reset.as_dict(),
         },
         "col_disc_cin": {"cin": {"kind": "cap", "w": side, "l": side}},
         "col_disc_ctl": {

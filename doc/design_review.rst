@@ -1,7 +1,7 @@
 Design review of col_disc
 =========================
 
-The plan of the column discriminator was reviewed before design work began, and a second set of cases was added later. P1 and P2 came from probing the landed tool and sizing from outside its own tests (issue 8). D1 to D8 come from a review of the plan of the complete circuit (reference switches, common-mode reset, phase logic, output stage and power-down), worked through on a transistor-level model of the block with sizes of its own for the parts not yet sized, and from probes of the schematic that followed (issue 3). D9 to D12 come from the first sign-off runs on the extracted layout and from a review of the plan of the strobe boost, worked through on the extracted netlist (issue 4). D13 came from comparing bench settings on the extracted netlist while the sign-off was made cheaper (issue 16). D14 and D15 came from the three-column cells and from the power bench over every extreme of the specification's ranges (issue 17). Each finding is kept here with its failing case, its fix and what covers it now. "Not built yet" means the part or bench that would show the case does not exist, and the matching row stays in ``signoff/pending``.
+The plan of the column discriminator was reviewed before design work began, and a second set of cases was added later. P1 and P2 came from probing the landed tool and sizing from outside its own tests (issue 8). D1 to D8 come from a review of the plan of the complete circuit (reference switches, common-mode reset, phase logic, output stage and power-down), worked through on a transistor-level model of the block with sizes of its own for the parts not yet sized, and from probes of the schematic that followed (issue 3). D9 to D12 come from the first sign-off runs on the extracted layout and from a review of the plan of the strobe boost, worked through on the extracted netlist (issue 4). D13 came from comparing bench settings on the extracted netlist while the sign-off was made cheaper (issue 16). D14 and D15 came from the three-column cells and from the power bench over every extreme of the specification's ranges (issue 17). D16 to D19 came from the study of the offset after each kind of previous row, from a review of the plan of its mend worked through on the schematic, and from the column driver model (issue 18). Each finding is kept here with its failing case, its fix and what covers it now. "Not built yet" means the part or bench that would show the case does not exist, and the matching row stays in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -141,7 +141,7 @@ The plan of the column discriminator was reviewed before design work began, and 
      - The offset bench gave both rows of a step the same input step. The last decision moves the next flip point by about 0.6 mV after extraction, so between the flip point after a miss and the one after a hit the second row's outcome was not monotonic in the step. In a probe of the deck of 5938e28 at tt and vcol 0.35 V, a step of -0.112 mV gave a miss in the first row and a hit in the second, and +0.1 mV a hit and then a miss. The search reported whichever flip point its steps happened to bracket: -0.414 mV at the old settings and +0.156 mV at reltol 1e-4 and 0.5 ns steps, and the same two values turned up at fast_cold. Two settings of the bench could therefore not be compared, and ``offset_sigma`` mixed the two flip points over its samples.
      - moderate
      - The first row is a clear miss (-10 mV), so the second row's outcome rises with the step and the figure is the flip point after a miss. At the five sign-off corners that is the larger of the two in magnitude (``doc/col_disc.md``). With a monotonic outcome the search also closes in about 4 transients instead of 5 or 6.
-     - ``offset_nominal`` and ``offset_sigma`` on the extracted layout, and ``azocol sim settings``, which compares the bench's settings on it. ``azocol sim offset --extracted --history -2 --history 2`` gives the flip point after a 2 mV miss and after a 2 mV hit. The memory itself is not mended, and the offset after a hit or after a large swing is not judged in CI (``azocol:col_disc:memory`` in ``signoff/pending``).
+     - ``offset_nominal`` and ``offset_sigma`` on the extracted layout, and ``azocol sim settings``, which compares the bench's settings on it. The memory itself is mended in D16, and the bench's first row has been a full-range fall since then, which is just as clear a decision.
    * - D14
      - Issue 17 reported nwell.2a errors at every junction of three copies of the built ``col_disc.gds`` of 5938e28 placed side by side at the 25 um pitch, plain and mirrored, although each single column was clean. The vdd well of one row of the phase logic ended 0.52 um inside both side edges, 1.04 um from the neighbour's against 1.27 um. DRC of ``col_disc_x3`` finds the same error at both junctions (x of 25 and 50 um, y of 24.07 um) when the well is left as drawn. The metal2 rails of ``ibias``, of the local bias node and of the strobes and ``az`` of the central cell also ran from edge to edge, so abutted columns would have joined their ``ibias`` pins, which the chip feeds from a mirror leg each, and their bias nodes (R3).
      - serious
@@ -152,3 +152,23 @@ The plan of the column discriminator was reviewed before design work began, and 
      - serious
      - The preamplifier tail went from 8 to 4 pairs of units, with loads of twice the resistance (17.66 um) for the same I R and a pair of 5 fingers for the same gm/ID, which keeps A0 and T. The worst point is now 17.74 uA, and ``signoff/col_disc.toml`` adds it as the corner fast_hot_high_supply. The phase margin of the loop fell to 46 to 55 degrees after extraction (48.6 to 57.7 degrees on the schematic), lowest at fast_cold.
      - ``current`` and every other row at fast_hot_high_supply in every sign-off run. ``azocol sim current --grid`` gives all 17 points (``doc/col_disc.md``), and ``tests/test_current.py`` checks the split and the phase logic's C V f at tt. ``tests/test_loop.py`` checks the phase margin at slow_cold and fast_hot against 45 degrees on the schematic.
+   * - D16
+     - The offset without mismatch depended on the previous row. On the extracted netlist of 3128bb5 (``azocol sim offset --history``, bracket of 0.02 mV) it moved by 0.46 to 1.43 mV between a 10 mV miss, a 10 mV hit, a full-range rise and a full-range fall of the previous row, against the 0.2 mV we hold it to, at every sign-off corner and crossing (at tt and vcol 0.35 V: -0.161, +0.069, +0.303 and -0.730 mV). After a fall it reached -0.976 mV at slow_hot. The bench measured only after a 10 mV miss, so CI saw none of it. ``azocol sim offset --nodes`` found two nodes that kept the memory: the node between the nfets of each sense gate, which floated while the strobe was low and differed by 0.14 V between a miss and a hit at the strobe, and the preamplifier outputs, which the last decision drives apart when ``az`` closes and whose slow pole the loop had not forgotten when ``az`` opened.
+     - serious
+     - A weak pfet on the strobe holds each sense node at vdd while the strobe is low (``mc1``, ``mc2`` in ``col_disc_out``), and ``meq`` (1 um by 0.15 um, gate ``cmr``) shorts ``o1`` and ``o2`` during the reset pulse. In probes each alone left up to 0.85 and 1.02 mV. Together they give at most 0.173 mV (fast_hot_high_supply), and the offset after any history lies within -0.331 to -0.074 mV. The offset bench's first row is now the full-range fall, the history after which the offset is largest at most points.
+     - ``offset_nominal`` and ``offset_sigma`` after the fall in every sign-off run. ``azocol sim offset --history`` outside CI at the five sign-off corners and three crossings (``doc/col_disc.md``, History of the previous row). ``tests/test_history.py`` checks the study's picks and the node ranking.
+   * - D17
+     - Review of the mend on the schematic. The bench's 0.1 mV bracket leaves a shift between two histories 0.1 mV uncertain, half its bound (a case at slow_cold gave 0.173 mV at 0.1 mV and 0.093 mV at 0.02 mV). ``meq`` costs 0.3 to 0.5 degrees of phase margin, and about 0.5 degrees for each fF of wiring on each preamplifier output. The precharge makes every strobe discharge the sense node from vdd, which added 0.25 to 0.29 ns to the decision at slow_cold on the schematic, and 0.37 ns on the extracted netlist without noise (9.12 to 9.49 ns, 9.53 to 9.68 ns with ``trnoise``), against 10 ns. The reset completes within the shortest ``cmr`` pulse (3.2 ns at fast_cold, 4 kOhm at slow_cold against 150 kOhm of load), its charge injection is corrected before ``az`` opens, the wake-up stays at 249.75 ns and the supply current rises by about 0.1 uA on the schematic.
+     - serious
+     - The history study searches down to 0.02 mV. The strobe boost went from 20 to 24 units, which gives 8.97 ns without noise at slow_cold and 9.09 ns in the sign-off run, and costs about 0.2 uA at fast_hot_high_supply (18.30 uA against 20). After extraction ``meq`` and the tracks of ``o1`` and ``o2`` in its row added about 1.7 fF to each output, and the extracted phase margin at fast_cold fell from 45.7 to 44.8 degrees, under the 45 degrees we keep. A smaller ``meq`` (0.42 um) gave 44.9 degrees, so the margin was not bought back.
+     - ``decision_time`` and ``current`` in every sign-off run. ``azocol sim loop_gain --extracted`` outside CI, and ``tests/test_loop.py`` at slow_cold and fast_hot on the schematic. The phase margin at fast_cold stays in ``signoff/pending`` (``azocol:col_disc:phase_margin``).
+   * - D18
+     - The issue that asked for the history study had found +0.64 mV after a flat row at ss, -40 C, 1.14 V and low passives, on the netlist of 5938e28 with a 5 mV threshold. The same scan on that netlist gave +0.54 mV at 5 mV and -0.22 mV at 0 mV, so the threshold moved it and the history did not. On this commit's netlist a 20 mV threshold flips 3.36 mV high at slow_cold_low_rc, 1.80 mV at slow_cold and 0.60 mV at tt. The benches move the column line 2.5 ns after ``rd`` falls, and ``az`` opens 2.2 to 5.0 ns after it, so the closed loop takes in part of the step. With the step 7.5 ns after ``rd`` falls the same scan gave -0.50, -0.85 and -0.00 mV.
+     - moderate
+     - Not mended. The offset rows judge a threshold of 0 mV, where the step at the flip point is near zero, and the decision bench's rows at 5 and 20 mV keep their 2 mV overdrive the right way round. A faster ``az`` path (the inverter before it has a 1 um pfet) or a column line that moves only once ``az`` has opened would remove it.
+     - ``azocol:col_disc:threshold_gain`` in ``signoff/pending``. No bench or row judges a threshold other than 0 mV.
+   * - D19
+     - The benches drive ``vin`` from an ideal source. Through 20 kOhm and 2 pF the offset reaches -64 to +62 mV after a full-range row at tt and slow_cold, with a wrong decision at vcol 0.65 V, and through 5 kOhm up to -2.5 mV.
+     - serious
+     - A condition of use: ``azocol sim column`` finds the largest source resistance with 2 pF at which the offset stays within 1 mV after a full-range rise or fall at tt and slow_cold, 3.0 kOhm (2.0 kOhm before D16). A pixel source follower sized to settle the column within 15 ns (100 uA of column current, row select at 1.8 V) keeps it within -0.39 mV with no decision error.
+     - The design note's conditions of use and Column driver section. ``tests/test_column.py`` checks the deck rewrite, the follower's level against the tables, its settling and the bisection. The datasheet that should carry the condition is not written yet (``azocol:col_disc:views``).

@@ -47,7 +47,8 @@ def col_disc(params: DiscParams) -> h.Module:
     sw = params.switches
 
     m.xamp = named(col_disc_amp(params.amp), "col_disc_amp")(
-        vdd=m.vdd, vss=m.vss, ibias=m.vbp, tp=m.tp, tn=m.tn, latch=m.lat, latch_b=m.lat_b, az=m.az, l1=m.l1, l2=m.l2)
+        vdd=m.vdd, vss=m.vss, ibias=m.vbp, tp=m.tp, tn=m.tn, latch=m.lat, latch_b=m.lat_b, az=m.az, cmr=m.cmr,
+        l1=m.l1, l2=m.l2)
     m.xcin = named(col_disc_cin(params.cin), "col_disc_cin")(vin=m.vin, vr=m.vr, tp=m.tp, tn=m.tn)
     m.xctl = named(col_disc_ctl(params.ctl), "col_disc_ctl")(
         vdd=m.vdd, vss=m.vss, rd=m.rd, calib=m.calib, latch=m.latch, pd=m.pd, az=m.az, s1=m.s1, s2=m.s2,

@@ -23,6 +23,7 @@ class AmpParams:
     cross = h.Param(dtype=Fet, desc="cross-coupled device, each side")
     cross_switch = h.Param(dtype=Fet, desc="source switch of the cross-coupled pair")
     az_switch = h.Param(dtype=Fet, desc="auto-zero switch, each side")
+    pre_reset = h.Param(dtype=Fet, desc="switch between the preamplifier outputs, closed during the reset pulse")
 
 
 XHIGH = ress["PM_PREC_0p35"]
@@ -44,7 +45,7 @@ def col_disc_amp(params: AmpParams) -> h.Module:
     @h.module
     class col_disc_amp:
         vdd, vss = h.Inouts(2)
-        ibias, tp, tn, latch, latch_b, az = h.Inouts(6)
+        ibias, tp, tn, latch, latch_b, az, cmr = h.Inouts(7)
         l1, l2 = h.Inouts(2)
         sp, o1, o2, sl, x1, x2, xs, sb = h.Signals(8)
 
@@ -80,4 +81,9 @@ def col_disc_amp(params: AmpParams) -> h.Module:
     # auto-zero, each top plate to the opposite latch node
     fingers(m, "ma1", params.az_switch, NFET, d=m.tp, g=m.az, s=m.l2, b=m.vss)
     fingers(m, "ma2", params.az_switch, NFET, d=m.tn, g=m.az, s=m.l1, b=m.vss)
+
+    # The last decision drives the preamplifier outputs apart when az closes, and their pole is too slow
+    # for the loop to forget it by the end of rd. The reset pulse shorts them, so every auto-zero starts
+    # from the same state.
+    fingers(m, "meq", params.pre_reset, NFET, d=m.o1, g=m.cmr, s=m.o2, b=m.vss)
     return m

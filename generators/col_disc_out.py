@@ -3,7 +3,7 @@
 import hdl21 as h
 
 from device import Fet
-from gates import nand, nand3, nor, signal
+from gates import PFET, fingers, nand, nand3, nor, signal
 
 
 @h.paramclass
@@ -33,6 +33,12 @@ def col_disc_out(params: OutParams) -> h.Module:
     g1, g2 = signal(m, "g1"), signal(m, "g2")
     nand(m, "ng1", m.lat, m.l1, g1, params.sense_n, params.sense_p)
     nand(m, "ng2", m.lat, m.l2, g2, params.sense_n, params.sense_p)
+
+    # The node between the nfets is held at vdd while the strobe is low. Left floating, the winner's
+    # side charged while its latch node was still high after the strobe and the loser's did not, and
+    # the next strobe's discharge kicked the latch nodes apart by the last decision.
+    fingers(m, "mc1", params.sense_p, PFET, d=m.ng1_x, g=m.lat, s=m.vdd, b=m.vdd)
+    fingers(m, "mc2", params.sense_p, PFET, d=m.ng2_x, g=m.lat, s=m.vdd, b=m.vdd)
 
     # hold latch, q high for a hit, cleared while powered down
     q, qb = signal(m, "q"), signal(m, "qb")

@@ -195,6 +195,7 @@ run_cell {
         set x [lane_of $net]
         line $net $x [riser_tap switches $net $x bottom] [riser_tap col_disc_ctl $net $x top]
     }
+    rail_tap col_disc_amp cmr [lane_of cmr]
     set x [lane_of pdb]
     riser_tap col_disc_out pdb $x top
     line pdb $x [riser_tap switches pdb $x bottom] [riser_tap col_disc_ctl pdb $x top]

@@ -156,12 +156,14 @@ run_cell {
         build_row $slots {{l2} {latch} {l1}} {{l1 l2} {xs} {vss}} rails latch
     }
 
-    # Auto-zero switches in the middle, load switches outside
+    # Auto-zero switches about the preamplifier reset, load switches outside. The reset sits on the
+    # centre line, too close to it for o1 and o2 to share a track of two halves.
     set switches [list \
         [list $nmos load_switch vss x1 latch_b vss 0] [list $nmos az_switch l2 tp az vss 0] \
+        [list $nmos pre_reset o1 o2 cmr vss 0] \
         [list $nmos az_switch l1 tn az vss 1] [list $nmos load_switch vss x2 latch_b vss 1]]
     foreach slots [fit_rows $switches $nmos_budget] {
-        build_row $slots {{latch_b} {az}} {{vss} {x1 x2} {tp tn} {l1} {l2}} rails {latch_b az}
+        build_row $slots {{latch_b} {az} {cmr}} {{vss} {x1 x2} {tp tn} {o1} {o2} {l1} {l2}} rails {latch_b az cmr}
     }
 
     # Loads at the bottom over the vss rail, preamp pair outside. The latch loads
@@ -191,7 +193,7 @@ run_cell {
     route pair latch latch
 
     draw_wires
-    label_ports {vdd vss ibias tp tn latch latch_b az l1 l2}
+    label_ports {vdd vss ibias tp tn latch latch_b az cmr l1 l2}
     move_to_origin
     if {[info exists ::env(LAYOUT_DRC)]} {
         report_drc

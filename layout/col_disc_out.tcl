@@ -20,7 +20,9 @@ run_cell {
     region_begin
     region_row [slots_of [concat $nq_p $ng1_p [lreverse $ng2_p] $oout_p]] vdd
     region_row [slots_of [concat $nq_n $ng1_n [lreverse $ng2_n] $oout_n]]
-    region_row [slots_of $nqb_p] vdd
+    set precharge1 [list $::pmos sense_p ng1_x lat vdd vdd]
+    set precharge2 [list $::pmos sense_p ng2_x lat vdd vdd]
+    region_row [slots_of [concat [list $precharge1] $nqb_p [list $precharge2]]] vdd
     region_row [slots_of $nqb_n]
     foreach {left right} {l1 l2 g1 g2 ng1_x ng2_x} {
         region_pair $left $right

@@ -241,3 +241,11 @@ def test_wake_prints_nothing_when_the_last_row_is_wrong(tmp_path):
     assert "never settles" in output
     with pytest.raises(ngspice.SimulationError, match="t_wake_ns"):
         ngspice.printed(output, ["t_wake_ns"])
+
+
+def test_narrower_resolution_refuses_a_wider_window():
+    found = [(0.50, 0), (0.55, 1)]
+    assert offset.flip_point(found) == pytest.approx(0.525)
+    with pytest.raises(offset.OffsetError, match="wider than 0.02 mV"):
+        offset.flip_point(found, resolution=0.02)
+    assert offset.flip_point([(0.50, 0), (0.52, 1)], resolution=0.02) == pytest.approx(0.51)

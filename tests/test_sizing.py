@@ -61,7 +61,7 @@ def test_budget_at_slow_cold_matches_operating_point(tmp_path, slow_cold):
     deck = "\n".join([
         "* col_disc_amp operating point with the loop closed", kit.model_lines(corner),
         f".include {NETLIST}",
-        "xamp vdd 0 ibias tp tn 0 vdd vdd l1 l2 col_disc_amp",
+        "xamp vdd 0 ibias tp tn 0 vdd vdd 0 l1 l2 col_disc_amp",
         f"vdd vdd 0 {corner.vdd}", f"iref ibias 0 {predicted['ibias_ua']:.4f}u",
         ".control", "op",
         "let latch_cm=(v(l1)+v(l2))/2", "let latch_split=abs(v(l1)-v(l2))",
@@ -84,7 +84,7 @@ def test_gains_at_slow_cold_match_an_operating_point(tmp_path, slow_cold):
     cm, step = predicted["latch_cm_v"], 0.5e-3
     deck = "\n".join([
         "* col_disc_amp open-loop gains", kit.model_lines(corner), f".include {NETLIST}",
-        "xamp vdd 0 ibias tp tn 0 vdd 0 l1 l2 col_disc_amp",
+        "xamp vdd 0 ibias tp tn 0 vdd 0 0 l1 l2 col_disc_amp",
         f"vdd vdd 0 {corner.vdd}", f"iref ibias 0 {predicted['ibias_ua']:.4f}u",
         f"vp tp 0 {cm + step}", f"vn tn 0 {cm - step}",
         ".control", "op",

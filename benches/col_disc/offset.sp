@@ -1,7 +1,7 @@
 * col_disc residual input offset by a secant search over the input step
 
 .include setup.sp
-.param vdiff=0 history=-10m
+.param vdiff=0 first_rd=0.65 first_calib=0.35
 
 * The floating top plates are solved only to about reltol times their 0.27 V, and at the default
 * reltol of 1e-3 that has moved the flip point by 0.07 mV between time steps of 0.1 ns and 0.05 ns.
@@ -17,10 +17,11 @@ vlatch latch 0 pulse(0 {vdd} 260n 0.5n 0.5n 14.5n 160n)
 vref1 vref1 0 {vref}
 vref2 vref2 0 {vref}
 
-* Column line: the first row is a clear miss and the second carries the step vdiff. The last
-* decision moves the next flip point by 0.4 to 0.6 mV, so a first row that carried vdiff as well
-* would leave the second row's outcome not monotonic in vdiff between the two flip points.
-vvin vin 0 pwl(0 {vcol} 182.5n {vcol} 183n {vcol+history} 277.5n {vcol+history} 278n {vcol}
+* Column line: the first row falls from first_rd to first_calib, the history after which the
+* offset is largest at most corners (azocol sim offset --history), and the second row carries the
+* step vdiff at vcol. A first row that carried vdiff as well would leave the second row's outcome
+* not monotonic in vdiff wherever the last decision moves the next flip point (design review D13).
+vvin vin 0 pwl(0 {first_rd} 182.5n {first_rd} 183n {first_calib} 277.5n {first_calib} 278n {vcol}
 + 342.5n {vcol} 343n {vcol+vdiff})
 
 .control

@@ -43,6 +43,9 @@ The netlist path in use is **hdl21**, set in `azocol.toml`. The generators in `g
 | `azocol sim ref_switch` | on-resistance of the vref and reset switches from 0.2 V to 0.4 V at slow_cold, simulated and from the tables |
 | `azocol sim noise` | the noise study: a noise-only transient and flip rates against the `.noise` figure (`--corner`) |
 | `azocol sim offset` | the offset bench outside signoff at vcol 0.35, 0.5 and 0.65 V (`--corner`, and `--sample` for a mismatch sample) |
+| `azocol sim offset --history` | the offset without mismatch after a 10 mV miss, a 10 mV hit, a full-range rise and a full-range fall of the previous row, at both ends of the input range and every sign-off corner and crossing (`--corner`), on the flat netlist of `make extract` |
+| `azocol sim offset --nodes H1 H2` | every net's difference between two of those histories at the start of the second `rd` and at the strobe, referred to the input (`--corner`) |
+| `azocol sim column` | the offset and decision benches through a model of the pixel's column driver and through series resistors with 2 pF, at tt and slow_cold, and the largest source resistance that keeps the offset within 1 mV |
 | `azocol sim settings` | the benches at their committed settings against the settings they replaced, on the extracted netlist, with the difference of every figure against its bound |
 | `azocol sim current` | the supply current split into its parts on the extracted netlist, at `--corner` (tt by default) or at tt and every extreme of devices, supply, temperature and passives (`--grid`) |
 | `azocol sim cost` | processor time per simulated ns of the extracted `col_disc_ctl`, `col_disc_out` and `col_disc` at three settings, with their devices and parasitic capacitors |
@@ -59,7 +62,7 @@ The tables hold id, gm, gds, gmbs, vth, cgg, cgs, cgd and cdd per um of width, o
 | `azocol/` | the Python package: tables, sizing, netlist step |
 | `generators/` | Hdl21 generators, run in `.venv-hdl21` |
 | `layout/` | Magic Tcl that draws each cell from the sizes, and the three-column cells |
-| `benches/col_disc/` | ngspice benches: offset, noise, decision, power and wake |
+| `benches/col_disc/` | ngspice benches: offset, noise, decision, power and wake, and the column drivers of `azocol sim column` |
 | `signoff/` | `col_disc.toml`, the locked limits, `pending` |
 | `views/` | the committed LEF of `col_disc` |
 | `design/` | the committed sizing result |

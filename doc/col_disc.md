@@ -27,21 +27,31 @@ A row lasts 160 ns. `rd` is high from 0 to 60 ns, `calib` from 65 to 155 ns and 
 
 ### Phase logic
 
-`az` follows `rd` through two inverters. A chain of four inverters with 1.5 um devices delays `rd` by about 2 ns at fast_cold and 5 ns at slow_cold (`rdd`). The vref1 switch is driven by `rd` or `rdd`, so it opens after `az` and injects into the low-impedance reference (bottom-plate order). The vref2 switch is driven by `calib` and not `s1`, so the two references never meet. The reset pulse `cmr` is `rd` and not `rdd`, a pulse of the chain's delay at the start of `rd`. It puts both top plates on vref1, so every row starts from the same level whatever the previous row left behind (a 300 mV hit moves `tp` by about 0.27 V). The loop then settles the differential in a few ns and the common mode through the latch loads.
+`az` follows `rd` through two inverters. A chain of four inverters with 1.5 um devices delays `rd` (`rdd`). The vref1 switch is driven by `rd` or `rdd`, so it opens after `az` and injects into the low-impedance reference (bottom-plate order). The vref2 switch is driven by `calib` and not `s1`, so the two references never meet. The reset pulse `cmr` is `rd` and not `rdd`, a pulse of the chain's delay at the start of `rd`. It puts both top plates on vref1 and shorts the preamplifier outputs, so every auto-zero starts from the same state whatever the previous row left behind (a 300 mV hit moves `tp` by about 0.27 V, History of the previous row). The loop then settles the differential in a few ns and the common mode through the latch loads.
+
+The gates of the phase logic are slow at the cold and slow corners, because most of their pfets are 1 um long. These are the edges on the extracted netlist of this commit, from the raw files of `azocol sim offset --nodes` at each corner (second row, each edge at half supply, timed from the start of the edge of `rd` that causes it):
+
+| Corner | `az` closes | `cmr` rises | `az` opens | `s1` opens | `s2` closes |
+| --- | --- | --- | --- | --- | --- |
+| fast_cold | 1.5 ns | 4.9 ns | 2.2 ns | 12.6 ns | 16.2 ns |
+| tt | 1.9 ns | 7.1 ns | 3.0 ns | 18.5 ns | 23.4 ns |
+| slow_cold | 2.8 ns | 12.3 ns | 5.0 ns | 31.3 ns | 40.1 ns |
+
+At slow_cold the reference therefore moves to vref2 about 35 ns into `calib`, 40 ns before the strobe.
 
 While `pd` is high, `s1` and `cmr` are held on, so the top plates sit at vref1 and no node of the block floats. The gates next to the strobe path use pfets of 0.5 um, the rest 1 um, because a 0.35 um LVT pfet leaks about 0.26 uA per um at ff and 85 C.
 
 ### Output stage
 
-When the strobe rises, both latch nodes first charge together from the track level until the cross pair conducts, then split. The winner only climbs to about the latch's common source, 0.55 V at ff, 85 C and 1.14 V and 0.9 V at slow_cold, while the loser falls to 0 V. The sense gates `g1 = nand(l1, lat)` and `g2 = nand(l2, lat)` therefore have strong nfets (4 um by 0.15 um) and weak pfets (0.5 um by 0.5 um). A hold latch of two NAND gates keeps the decision to the next strobe, and `out = nor(qb, pd)`. `pd` is the third input of the gate that drives `qb`, so the hold latch is cleared while powered down and `out` stays 0 after a release until the first decision.
+When the strobe rises, both latch nodes first charge together from the track level until the cross pair conducts, then split. The winner only climbs to about the latch's common source, 0.55 V at ff, 85 C and 1.14 V and 0.9 V at slow_cold, while the loser falls to 0 V. The sense gates `g1 = nand(l1, lat)` and `g2 = nand(l2, lat)` therefore have strong nfets (4 um by 0.15 um) and weak pfets (0.5 um by 0.5 um). The strobe drives the nfet next to ground, and a weak pfet on the strobe (`mc1`, `mc2` in `col_disc_out`, 0.5 um by 0.5 um) holds the node between the two nfets at vdd while the strobe is low, so both sides start every strobe alike (D16). A hold latch of two NAND gates keeps the decision to the next strobe, and `out = nor(qb, pd)`. `pd` is the third input of the gate that drives `qb`, so the hold latch is cleared while powered down and `out` stays 0 after a release until the first decision.
 
 ### Power-down and wake-up
 
-`ibias` reaches the local diode through `mbs`, and `mbu` pulls `vbp` to vdd while `pd` is high. The tails have no switch of their own, which keeps the headroom. At a release `ibias` pulls `vbp` down through the gate capacitance of the diode and the 34 tail units, which the budget puts at 57 ns at tt and 86 ns at slow_cold, so at slow_cold the first `rd` starts while `vbp` is still settling. The wake bench still decides right from the first row at every corner (249.75 ns).
+`ibias` reaches the local diode through `mbs`, and `mbu` pulls `vbp` to vdd while `pd` is high. The tails have no switch of their own, which keeps the headroom. At a release `ibias` pulls `vbp` down through the gate capacitance of the diode and the 40 tail units, which the budget puts at 63 ns at tt and 95 ns at slow_cold, so at slow_cold the first `rd` starts while `vbp` is still settling. The wake bench still decides right from the first row at every corner (249.75 ns).
 
 ### Conditions of use
 
-The column line must settle the charge that `cin_p` draws during `rd` within the phase. A probe of the schematic at slow_cold with the column driven through 20 kOhm and 2 pF gave offsets of -16 to -20 mV after a 300 mV hit, with and without the common-mode reset, against under 1 mV from an ideal source. The systematic offset also moves with the source impedance of the column line by up to about 1 mV per kOhm (design review D8).
+The column line must settle the charge that `cin_p` draws during `rd` within the phase. With 2 pF of column line, the offset without mismatch stays within 1 mV after a full-range rise or fall of the previous row up to a source resistance of 3.0 kOhm, at tt and slow_cold and both ends of the input range. At 3.2 kOhm it reaches -1.01 mV (slow_cold, vcol 0.65 V, after a fall), through 5 kOhm -2.5 mV, and through 20 kOhm -64 to +62 mV with wrong decisions. A pixel source follower that settles the column within 15 ns (below) gives at most -0.39 mV. These are the figures of `azocol sim column` on the extracted netlist of this commit (Column driver).
 
 ## Central cells
 
@@ -54,13 +64,14 @@ The column line must settle the charge that `cin_p` draws during `rd` within the
 | tp, tn | both | top plates of `cin_p` and `cin_n`, the preamplifier inputs |
 | latch, latch_b | col_disc_amp | strobe and its complement. `latch_b` closes the latch loads, `latch` enables the cross-coupled pair |
 | az | col_disc_amp | auto-zero, connects `tp` to `l2` and `tn` to `l1` |
+| cmr | col_disc_amp | reset pulse, shorts the preamplifier outputs `o1` and `o2` through `meq` (1 um by 0.15 um) |
 | l1, l2 | col_disc_amp | latch nodes |
 | vin | col_disc_cin | column line, on the bottom plate of `cin_p` |
 | vr | col_disc_cin | reference side, on the bottom plate of `cin_n` |
 
 The preamplifier is a pfet pair with its n-well tied to the common source `sp`, a pfet tail and xhigh_po loads to ground. The latch input pair has the same form with its well at `sl`. In track mode its loads go to ground through nfet switches held on by `latch_b`. When `latch` rises the loads open, the source switch `mxs` closes and the cross-coupled nfets `mx1` and `mx2` regenerate. Both stages invert from gate to drain, so the loop is closed with each top plate going to the opposite latch node. The resulting loop is negative feedback for the differential signal.
 
-The tails mirror the diode `mb` in unit fingers, 2 for the diode, 8 for the preamplifier tail and 6 for the latch tail. Twenty more units (`mtb`) feed a node `sb`, which the pfet `msb` joins to the latch's common source `sl` while `latch_b` is low. Their gates stay on `vbp`, so only their drains are switched. During the strobe the latch nodes charge to the cross pair's threshold on 26 units instead of 6, and the strobe costs the supply only a tenth of the extra current, since it lasts 15 ns of each 160 ns row (design review D9, D10 and D12). `ibias` is made by the chip's bias DAC across an xhigh_po resistor, so the I R drops of the loads stay the same at every corner.
+The tails mirror the diode `mb` in unit fingers, 2 for the diode, 8 for the preamplifier tail and 6 for the latch tail. Twenty-four more units (`mtb`) feed a node `sb`, which the pfet `msb` joins to the latch's common source `sl` while `latch_b` is low. Their gates stay on `vbp`, so only their drains are switched. During the strobe the latch nodes charge to the cross pair's threshold on 30 units instead of 6, and the strobe costs the supply only a tenth of the extra current, since it lasts 15 ns of each 160 ns row (design review D9, D10, D12 and D17). `ibias` is made by the chip's bias DAC across an xhigh_po resistor, so the I R drops of the loads stay the same at every corner.
 
 ## Lookup tables
 
@@ -112,10 +123,11 @@ The mismatch fit draws 400 instances of each device at six sizes from the kit's 
 | --- | --- | --- |
 | Preamplifier pair, each side | 5 fingers of 4 um, L 1.0 um | gm/ID 16 at tt, 2 uA |
 | Latch pair, each side | 3 fingers of 4 um, L 0.75 um | gm/ID 16 at tt, 1.5 uA |
-| Tails and diode | 1 um fingers, L 1.0 um | 8 (preamplifier), 6 (latch), 20 (strobe) and 2 (diode) fingers |
-| Strobe switch | 4 um by 0.35 um | small drop with 20 units behind it |
+| Tails and diode | 1 um fingers, L 1.0 um | 8 (preamplifier), 6 (latch), 24 (strobe) and 2 (diode) fingers |
+| Strobe switch | 4 um by 0.35 um | small drop with 24 units behind it |
 | Loads | xhigh_po, 17.66 um and 23.52 um long, each in two straight pieces | I R of 0.26 V in both stages |
 | Auto-zero switches | 2 fingers of 2 um, L 0.15 um | 1.05 kOhm at slow_hot, the worst corner |
+| Preamplifier reset | 1 um by 0.15 um | about 4 kOhm at the outputs' level at slow_cold, against 150 kOhm of load |
 | Cross-coupled pair | 3 um by 0.6 um | 1.8 um2 each |
 | vref switches | 8 fingers of 2 um, L 0.15 um | 1.0 kOhm at 0.35 V and slow_cold |
 | Reset switches | 2 fingers of 2 um, L 0.15 um | 4 kOhm at 0.35 V and slow_cold |
@@ -140,7 +152,7 @@ The budget below is what `azocol size col_disc` printed from the tables and size
 | ibias (uA) | 1.00 | 0.87 | 0.87 | 1.18 | 1.18 | 1.18 | 1.18 | 0.87 |
 | Preamplifier tail (uA) | 3.97 | 3.44 | 3.03 | 4.64 | 5.07 | 4.98 | 4.07 | 3.46 |
 | Latch tail (uA) | 2.99 | 2.59 | 2.30 | 3.49 | 3.81 | 3.74 | 3.08 | 2.60 |
-| Latch tail added during the strobe (uA) | 9.96 | 8.64 | 7.66 | 11.65 | 12.71 | 12.48 | 10.29 | 8.68 |
+| Latch tail added during the strobe (uA) | 11.95 | 10.36 | 9.19 | 13.98 | 15.25 | 14.98 | 12.35 | 10.42 |
 | Supply current of these cells (uA) | 7.96 | 6.90 | 6.20 | 9.31 | 10.06 | 9.90 | 8.33 | 6.93 |
 | Preamplifier load (kOhm) | 130.0 | 149.5 | 149.5 | 110.5 | 110.5 | 110.5 | 110.5 | 149.5 |
 | Latch load (kOhm) | 173.3 | 199.2 | 199.2 | 147.3 | 147.3 | 147.3 | 147.3 | 199.2 |
@@ -168,13 +180,13 @@ The budget below is what `azocol size col_disc` printed from the tables and size
 | Noise up to the strobe (mV rms) | 0.242 | 0.267 | 0.202 | 0.208 | 0.285 | 0.288 | 0.218 | 0.191 |
 | Input noise (mV rms) | 0.397 | 0.419 | 0.320 | 0.363 | 0.472 | 0.473 | 0.362 | 0.319 |
 | Latch node capacitance (fF) | 19.4 | 20.1 | 17.3 | 18.3 | 21.5 | 21.4 | 17.3 | 18.3 |
-| Decision time (ns) | 2.89 | 3.62 | 4.19 | 2.22 | 2.20 | 2.39 | 3.63 | 2.64 |
-| Switch gates charged each row (fF) | 47 | 46 | 47 | 48 | 47 | 47 | 47 | 48 |
-| Supply current with switching (uA) | 9.24 | 8.04 | 7.25 | 10.78 | 11.62 | 11.40 | 9.63 | 8.12 |
-| Bias node settling after pd (ns) | 56.9 | 62.2 | 85.6 | 53.3 | 35.4 | 35.4 | 69.1 | 64.9 |
-| Wake-up to the first decision (ns) | 243 | 244 | 244 | 242 | 242 | 242 | 244 | 243 |
+| Decision time (ns) | 2.68 | 3.37 | 3.89 | 2.05 | 2.05 | 2.24 | 3.40 | 2.41 |
+| Switch gates charged each row (fF) | 48 | 47 | 48 | 49 | 48 | 48 | 48 | 49 |
+| Supply current with switching (uA) | 9.44 | 8.21 | 7.40 | 11.00 | 11.86 | 11.64 | 9.83 | 8.29 |
+| Bias node settling after pd (ns) | 63.3 | 69.1 | 95.1 | 59.3 | 39.3 | 39.3 | 76.7 | 72.2 |
+| Wake-up to the first decision (ns) | 243 | 243 | 244 | 242 | 242 | 242 | 243 | 242 |
 
-The estimates count the devices only, and the benches on the schematic agree with them at one point each. At tt the decision time is 2.89 ns against 3.13 ns from the decision bench and the noise 0.397 mV against 0.318 mV, and at slow_cold the phase margin is 63.5 degrees against 57.7 degrees from `azocol sim loop_gain`. The noise estimate is 25 percent over the bench, within the 40 percent that `tests/test_noise.py` allows. With the preamplifier tail at 8 pairs of units it had been 41 percent over (0.387 mV against 0.275 mV), mostly in the loop's term. The residual offset was 0.46 mV against 0.65 mV from 40 samples on the schematic before D12. After extraction the latch nodes carry about 20 fF of wiring more than the estimate counts, and the decision time at slow_cold is 9.25 ns against the estimate's 4.19 ns. The supply current at tt is 9.24 uA in the estimate, 10.64 uA from the power bench on the schematic and 13.41 uA on the extracted netlist. The estimate charges the switch gates once per row but no other gate and no wiring, and the logic nets alone carry 186 fF of wiring (Supply current).
+The estimates count the devices only, and the benches on the schematic agree with them at one point each. At tt the decision time is 2.68 ns against 3.15 ns from the decision bench and the noise 0.397 mV against 0.318 mV, and at slow_cold the phase margin is 63.5 degrees against 57.7 degrees from `azocol sim loop_gain`. The noise estimate is 25 percent over the bench, within the 40 percent that `tests/test_noise.py` allows. With the preamplifier tail at 8 pairs of units it had been 41 percent over (0.387 mV against 0.275 mV), mostly in the loop's term. The residual offset was 0.46 mV against 0.65 mV from 40 samples on the schematic before D12. After extraction the latch nodes carry about 20 fF of wiring more than the estimate counts, and the decision time at slow_cold is 9.09 ns against the estimate's 3.89 ns. The supply current at tt is 9.44 uA in the estimate, 10.95 uA from the power bench on the schematic and 13.92 uA on the extracted netlist. The estimate charges the switch gates once per row but no other gate and no wiring, and the logic nets alone carry 192 fF of wiring (Supply current).
 
 ## Loop gain
 
@@ -184,16 +196,16 @@ These are the figures of both commands on the sizes and the layout of this commi
 
 | Corner | T from the budget | T simulated | Unity-gain frequency (MHz) | Phase margin (degrees) | T extracted | Unity-gain frequency extracted (MHz) | Phase margin extracted (degrees) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 13.62 | 13.67 | 29.3 | 53.9 | 13.67 | 24.6 | 51.0 |
-| slow_hot | 12.29 | 12.39 | 21.3 | 57.5 | 12.39 | 18.3 | 54.6 |
-| slow_cold | 14.78 | 14.84 | 26.0 | 57.7 | 14.84 | 21.8 | 53.6 |
-| fast_cold | 16.42 | 16.43 | 43.8 | 48.6 | 16.43 | 36.0 | 45.7 |
-| fast_hot_high_supply | 10.68 | 11.16 | 33.6 | 51.2 | 11.17 | 28.3 | 49.4 |
-| fast_hot | 10.40 | 10.85 | 32.8 | 52.2 | 10.86 | 27.6 | 50.3 |
-| slow_cold_low_rc | 14.00 | 14.09 | 38.7 | 54.0 | 14.09 | 31.9 | 50.7 |
-| fast_cold_high_rc | 17.56 | 17.55 | 30.1 | 52.3 | 17.56 | 25.1 | 48.5 |
+| tt | 13.62 | 13.67 | 29.1 | 53.5 | 13.67 | 24.1 | 50.0 |
+| slow_hot | 12.29 | 12.39 | 21.2 | 57.1 | 12.39 | 17.9 | 53.5 |
+| slow_cold | 14.78 | 14.84 | 25.8 | 57.2 | 14.84 | 21.4 | 52.4 |
+| fast_cold | 16.42 | 16.43 | 43.5 | 48.2 | 16.43 | 35.2 | 44.8 |
+| fast_hot_high_supply | 10.68 | 11.16 | 33.5 | 50.9 | 11.17 | 27.8 | 48.5 |
+| fast_hot | 10.40 | 10.85 | 32.6 | 51.9 | 10.86 | 27.1 | 49.4 |
+| slow_cold_low_rc | 14.00 | 14.09 | 38.4 | 53.5 | 14.09 | 31.2 | 49.6 |
+| fast_cold_high_rc | 17.56 | 17.55 | 29.9 | 51.9 | 17.56 | 24.6 | 47.5 |
 
-The loop gain stays at 10 or more at every corner and crossing, and the phase margin at slow_cold, where the compensation is set, is 58 degrees on the schematic and 54 degrees on the extracted cells. It is lowest at fast_cold (49 and 46 degrees), where the loop is fastest. With the preamplifier tail at 8 pairs of units the margins had been 59 to 67 degrees on the schematic and 57 to 65 degrees extracted. The offset rows at fast_cold, which need the loop settled when `az` opens, are met there with 0.7 mV of margin. `tests/test_loop.py` repeats the simulation at slow_cold and fast_hot and checks T against the budget within 10 percent, T of at least 10 and a phase margin of at least 45 degrees. It also checks that the deck refuses a loop closed with the wrong polarity, whose phase is 180 degrees at low frequency although |T| is the same.
+The loop gain stays at 10 or more at every corner and crossing, and the phase margin at slow_cold, where the compensation is set, is 57 degrees on the schematic and 52 degrees on the extracted cells. It is lowest at fast_cold (48.2 and 44.8 degrees), where the loop is fastest. The preamplifier reset of D16 took 0.4 degrees on the schematic and 0.9 degrees after extraction at fast_cold, where the extracted margin is now under the 45 degrees we keep (`azocol:col_disc:phase_margin` in `signoff/pending`). The offset rows at fast_cold, which need the loop settled when `az` opens, are met there with 0.8 mV of margin, and the history study finds the offset at fast_cold within 0.07 mV over every kind of previous row. With the preamplifier tail at 8 pairs of units the margins had been 59 to 67 degrees on the schematic and 57 to 65 degrees extracted. `tests/test_loop.py` repeats the simulation at slow_cold and fast_hot and checks T against the budget within 10 percent, T of at least 10 and a phase margin of at least 45 degrees. It also checks that the deck refuses a loop closed with the wrong polarity, whose phase is 180 degrees at low frequency although |T| is the same.
 
 With the latch tail at 5 pairs of units and the preamplifier tail still at 6, the same deck gave phase margins of 43.1 (tt), 46.3 (slow_hot), 46.9 (slow_cold), 38.4 (fast_cold) and 43.9 degrees (fast_hot). With 6 latch pairs they fell to 32 to 40 degrees. With 5 latch pairs and the preamplifier at 8, the extracted cells of the first layout gave 41.8 degrees at fast_cold and 49.3 degrees at slow_cold.
 
@@ -205,11 +217,11 @@ Each cell is drawn by a Magic Tcl script in `layout/` from the sizes, with the k
 | --- | --- | --- |
 | input capacitors, `cin_p` over `cin_n` | `col_disc_cin` | 26.2 |
 | switch rows: reset switches, bias power-down, vref1 and vref2 switches | drawn in `col_disc` | 22.4 |
-| bias mirror, preamplifier, latch pair, cross-coupled pair, switches, loads | `col_disc_amp` | 73.6 |
-| sense gates, hold latch, output gate | `col_disc_out` | 26.2 |
+| bias mirror, preamplifier, latch pair, cross-coupled pair, switches, loads | `col_disc_amp` | 75.0 |
+| sense gates, hold latch, output gate | `col_disc_out` | 26.7 |
 | phase logic | `col_disc_ctl` | 37.5 |
 
-`col_disc` is 25 um by 189.9 um. In every cell, devices sit in rows, gate nets leave a row upwards and diffusion nets downwards into a channel of metal2 tracks, and a net in more than one channel gets a metal3 riser (`layout/channels.tcl` for the logic and the switch rows, `layout/common.tcl` for the central cell). The cells are joined on vertical metal4 lines, each in a lane of its own, which land by via3 on a riser of the net in each cell (`layout/floorplan.tcl`). Supply straps run on metal4 over the whole height at both sides, vdd in the outer lane and vss one lane inside it.
+`col_disc` is 25 um by 191.7 um. In every cell, devices sit in rows, gate nets leave a row upwards and diffusion nets downwards into a channel of metal2 tracks, and a net in more than one channel gets a metal3 riser (`layout/channels.tcl` for the logic and the switch rows, `layout/common.tcl` for the central cell). The cells are joined on vertical metal4 lines, each in a lane of its own, which land by via3 on a riser of the net in each cell (`layout/floorplan.tcl`). Supply straps run on metal4 over the whole height at both sides, vdd in the outer lane and vss one lane inside it.
 
 The floor plan keeps the two halves of the signal path alike, because a switched line that couples more into one half than into the other becomes offset (design review D11). `cin_n` is mirrored, so the top plates leave their capacitors sideways and run down either side of `cin_n`, and the reset switches are mirrored in the first switch row, whose channel holds no switched net. The strobe `lat` runs on the centre line, `az` and `lat_b` far out on either side, and `s1` and `s2` in the outermost lanes. The output stage sits right under the central cell, so the latch nodes stay short, with its sense gates mirrored about the centre line. `vin` leaves by the top edge towards the pixel matrix and `out` by the bottom edge, both on metal4.
 
@@ -227,7 +239,7 @@ Each bench is a plain ngspice deck in `benches/col_disc/` that includes `setup.s
 
 | Bench | Method | Figures |
 | --- | --- | --- |
-| offset | Each step is one transient of a wake-up and two rows. The first row is a clear miss (-10 mV), and the decision of the second, which carries the step, is the outcome. After steps of -2 and +2 mV, the next step goes where a secant through the last two steps crosses zero in `l1 - l2`, read at 419 ns and every ns from 421 ns to 438 ns. The latest read at which both steps stay within 200 mV is used, because `l1 - l2` follows the final decision more closely as the latch regenerates, while steps far from the flip saturate early. Once the estimate lies a fifth of the 0.1 mV resolution or more inside a step of 0.1 mV from a simulated miss or hit, that step is taken, and it usually closes the bracket. Steps from an end that keep landing on the end's own side double their distance from the second one on, and where the secant gives no usable step the deck bisects. The search ends at a simulated miss and hit at most 0.1 mV apart. A bracket that still touches plus or minus 100 mV, an outcome that is not monotonic or an undecided `out` prints no figure. The transients run at reltol 1e-4 with steps of at most 0.5 ns. | `residual_mv` |
+| offset | Each step is one transient of a wake-up and two rows. In the first row the column line falls from 0.65 V at `rd` to 0.35 V at `calib`, the previous row after which the offset is largest at most corners (History of the previous row), and the decision of the second, which carries the step, is the outcome. After steps of -2 and +2 mV, the next step goes where a secant through the last two steps crosses zero in `l1 - l2`, read at 419 ns and every ns from 421 ns to 438 ns. The latest read at which both steps stay within 200 mV is used, because `l1 - l2` follows the final decision more closely as the latch regenerates, while steps far from the flip saturate early. Once the estimate lies a fifth of the 0.1 mV resolution or more inside a step of 0.1 mV from a simulated miss or hit, that step is taken, and it usually closes the bracket. Steps from an end that keep landing on the end's own side double their distance from the second one on, and where the secant gives no usable step the deck bisects. The search ends at a simulated miss and hit at most 0.1 mV apart. A bracket that still touches plus or minus 100 mV, an outcome that is not monotonic or an undecided `out` prints no figure. The transients run at reltol 1e-4 with steps of at most 0.5 ns. | `residual_mv` |
 | noise | `.noise` in the auto-zero configuration gives the error stored on the plates, and `.noise` in the compare configuration the noise at `l1 - l2`, both referred to the input and integrated from 1.1 MHz to 10 GHz (`doc/col_disc_noise.md`) | `vn_in_mv` |
 | decision | its own `.noise`, then a `trnoise` source on `vin` sized so that the noise at the decision equals `vn_in_mv`, and rows of +2 mV and -2 mV at a 5 mV threshold, a 300 mV hit and -2 mV at a 20 mV threshold | `errors`, `t_decide_ns` |
 | power | six rows of alternating decisions at plus and minus 10 mV after two warm-up rows, and the powered-down state before the release | `i_avg_ua`, `i_pd_ua` |
@@ -237,11 +249,11 @@ Each bench is a plain ngspice deck in `benches/col_disc/` that includes `setup.s
 
 ### Bench settings
 
-The sign-off had taken 37 minutes on two cores, most of it in transients with steps of at most 0.1 ns, those of the offset bench at reltol 1e-5. The benches now take the loosest settings that leave their figures unchanged within the bounds below, and the offset bench's first row is a clear miss (design review D13).
+The sign-off had taken 37 minutes on two cores, most of it in transients with steps of at most 0.1 ns, those of the offset bench at reltol 1e-5. The benches now take the loosest settings that leave their figures unchanged within the bounds below, and the offset bench's first row is a clear decision (design review D13), a full-range fall since D16.
 
 | Bench | Settings before | Settings now |
 | --- | --- | --- |
-| offset | reltol 1e-5, steps of at most 0.1 ns, the step in both rows | reltol 1e-4, steps of at most 0.5 ns, a first row of -10 mV |
+| offset | reltol 1e-5, steps of at most 0.1 ns, the step in both rows | reltol 1e-4, steps of at most 0.5 ns, a first row of -10 mV (a full-range fall since D16) |
 | decision | reltol 1e-3, steps of at most 0.1 ns | reltol 1e-3, steps of at most 0.5 ns, the `trnoise` step |
 | power | reltol 1e-3, steps of at most 0.1 ns | reltol 1e-3, steps of at most 0.5 ns |
 | wake | 2 us with `pd` high, steps of at most 0.1 ns | 100 ns with `pd` high, steps of at most 0.5 ns |
@@ -265,19 +277,45 @@ On the extracted netlist of commit 8789c87 every one of the 84 comparisons was w
 
 An offset transient now costs 2.3 s of one core against 7.5 s before, and the search closes in 4.5 transients on average against 5.5 (tables under CI time).
 
-### Decision memory
+### History of the previous row
 
-The last decision moves the flip point of the next row. `azocol sim offset --extracted --history -2 --history 2` runs the offset bench with a first row of -2 mV and of +2 mV in place of its clear miss. These are its figures on the extracted netlist of the sizes and layout of issue 17, without mismatch, at vcol 0.5 V (vcol 0.35 V and 0.65 V lie within 0.025 mV of them).
+The offset must not depend on what the previous row carried. `azocol sim offset --history` runs the offset bench without mismatch on the flat netlist of `make extract`, with four kinds of first row in place of the bench's own: a 10 mV miss and a 10 mV hit at the level of the second row, a full-range rise (0.35 V at `rd`, 0.65 V at `calib`) and a full-range fall (0.65 V to 0.35 V). It runs at the five sign-off corners and the three crossings, at both ends of the input range, and searches the flip point down to 0.02 mV, because the bench's 0.1 mV would leave a shift between two histories 0.1 mV uncertain. The shift is the greatest offset less the least over the four histories, and we hold it to 0.2 mV. These are its figures before the mend, on the extracted netlist of commit 3128bb5, and after it, on that of this commit.
 
-| Corner | After a 2 mV miss (mV) | After a 2 mV hit (mV) | Shift (mV) |
-| --- | --- | --- | --- |
-| tt | -0.171 | +0.074 | 0.245 |
-| slow_hot | -0.403 | +0.296 | 0.699 |
-| slow_cold | -0.301 | +0.096 | 0.397 |
-| fast_cold | -0.266 | +0.173 | 0.439 |
-| fast_hot_high_supply | -0.270 | +0.036 | 0.306 |
+| Corner | vcol (V) | Before: miss, hit, rise, fall (mV) | Shift before (mV) | After: miss, hit, rise, fall (mV) | Shift after (mV) |
+| --- | --- | --- | --- | --- | --- |
+| tt | 0.35 | -0.161, +0.069, +0.303, -0.730 | 1.033 | -0.112, -0.100, -0.107, -0.126 | 0.026 |
+| tt | 0.65 | -0.155, +0.056, +0.751, -0.382 | 1.133 | -0.131, -0.107, -0.110, -0.135 | 0.028 |
+| slow_hot | 0.35 | -0.434, +0.339, +0.683, -0.219 | 1.117 | -0.223, -0.217, -0.182, -0.237 | 0.055 |
+| slow_hot | 0.65 | -0.434, +0.339, -0.283, -0.976 | 1.315 | -0.223, -0.217, -0.180, -0.237 | 0.057 |
+| slow_cold | 0.35 | -0.312, +0.103, +0.309, -0.460 | 0.769 | -0.247, -0.221, -0.207, -0.250 | 0.043 |
+| slow_cold | 0.65 | -0.311, +0.104, +0.126, -0.608 | 0.734 | -0.246, -0.241, -0.227, -0.238 | 0.019 |
+| fast_cold | 0.35 | -0.308, +0.237, +0.361, -0.464 | 0.825 | -0.161, -0.109, -0.136, -0.143 | 0.052 |
+| fast_cold | 0.65 | -0.321, +0.237, +0.312, -0.545 | 0.857 | -0.166, -0.118, -0.098, -0.158 | 0.068 |
+| fast_hot_high_supply | 0.35 | -0.284, +0.056, +0.132, -0.325 | 0.457 | -0.315, -0.158, -0.172, -0.331 | 0.173 |
+| fast_hot_high_supply | 0.65 | -0.293, +0.067, -0.118, -0.574 | 0.641 | -0.326, -0.168, -0.160, -0.325 | 0.166 |
+| fast_hot | 0.35 | -0.275, +0.029, +0.220, -0.458 | 0.678 | -0.316, -0.181, -0.182, -0.318 | 0.137 |
+| fast_hot | 0.65 | -0.275, +0.045, +0.107, -0.603 | 0.710 | -0.310, -0.164, -0.176, -0.318 | 0.154 |
+| slow_cold_low_rc | 0.35 | -0.158, +0.185, +0.301, -0.324 | 0.625 | -0.078, -0.077, -0.080, -0.074 | 0.006 |
+| slow_cold_low_rc | 0.65 | -0.158, +0.187, +0.379, -0.275 | 0.654 | -0.077, -0.077, -0.084, -0.081 | 0.007 |
+| fast_cold_high_rc | 0.35 | -0.231, +0.181, +0.551, -0.791 | 1.342 | -0.142, -0.090, -0.091, -0.123 | 0.052 |
+| fast_cold_high_rc | 0.65 | -0.219, +0.174, +0.796, -0.629 | 1.425 | -0.129, -0.090, -0.089, -0.131 | 0.042 |
 
-With the preamplifier tail at 8 pairs of units (commit 8789c87) the shift was 0.575 mV at tt, 0.529 mV at slow_hot, 0.406 mV at slow_cold and 0.587 mV at fast_cold. After a miss the flip point is the larger in magnitude at every corner, so the offset bench's first row is a miss. When both rows carried the step, the outcome of the second row was not monotonic between the two flip points, and the search reported whichever one its steps bracketed (D13). Between the sign-off runs of 5938e28 and of 8789c87, the residual of 21 of the 40 samples of `offset_sigma` moved by 0.49 to 0.67 mV, because the old search had found their flip point after a hit, and the other 19 moved by at most 0.13 mV. That mixture of two flip points had raised the sigma from 0.724 mV to 0.781 mV. The memory itself is not mended, and the offset after a hit or after a large swing of the column line is not judged in CI (`azocol:col_disc:memory` in `signoff/pending`).
+Two nodes kept the memory. `azocol sim offset --nodes miss hit` runs three transients at each end of the input range, the second row at zero step after each of the two histories and once more with a 1 mV step, and lists the difference of every net between the histories at the start of the second `rd` and at the strobe. At the strobe it divides each difference by the net's own change per volt of input step, so that it is referred to the input. Before the mend, at tt and vcol 0.35 V:
+
+- The node between the two nfets of each sense gate (`ng1_x`, `ng2_x`) differed by 0.14 V at the strobe. It floated while the strobe was low. The winner's side charged through its upper nfet while its latch node was still high after the strobe, and the loser's did not, so the next strobe's discharge kicked the latch nodes apart by the last decision.
+- The preamplifier outputs differed by 0.7 mV at the strobe (0.27 mV at the input), and the top plates by 0.19 mV. When `az` closes, the latch nodes still carry the last decision about 0.5 V apart, which drives `o1` and `o2` far apart (74 mV between the histories at the start of `rd`). Their pole is slow, because the loads are 130 to 150 kOhm, and the loop had not forgotten it when `az` opened. In a probe with the precharge alone at slow_hot, where `cmr` only rises 9 ns after `rd`, `o1 - o2` still differed by 46 mV between a miss and a hit when the pulse ended.
+
+Both are mended. The sense node is held at vdd while the strobe is low (Output stage), and `meq` shorts `o1` and `o2` during `cmr`. In netlist probes outside CI on the sizes before D17, the precharge alone still left shifts of up to 0.85 mV (slow_hot) and the reset alone up to 1.02 mV (fast_hot_high_supply). After the mend the same listing at tt gives `tp - tn`, `o1 - o2` and `l1 - l2` within 0.002 mV of each other at the strobe, referred to the input, and the sense nodes alike. The top plates and the preamplifier's common source move together by about 0.15 mV. The remaining shift of up to 0.17 mV at fast_hot_high_supply and fast_hot lies between the flat miss and the flat hit, with the stored state the same after both. We take it to be the held output, which loads the sense gates differently while the latch regenerates, and have not shown it apart.
+
+The precharge made every strobe discharge the sense node from vdd, which added 0.37 ns to the decision at slow_cold without noise (9.12 ns to 9.49 ns). The strobe boost therefore went from 20 to 24 units, which gives 8.97 ns and costs about 0.2 uA at fast_hot_high_supply (D17). The preamplifier reset puts about 1.7 fF of wiring and a switch junction on each output, and the loop's phase margin on the extracted cells at fast_cold fell from 45.7 to 44.8 degrees (Loop gain).
+
+The bench's first row is now the fall, the history after which the offset is largest at most points of the study, so `offset_nominal` and `offset_sigma` cover it in every sign-off run. With the fall first, `offset_sigma` rose from 0.666 mV to 0.719 mV.
+
+The issue that asked for this study had found +0.64 mV after a flat row at ss, -40 C, 1.14 V and low passives, on the netlist of commit 5938e28 and at a threshold of 5 mV. The same scan on that netlist gives +0.54 mV at 5 mV and -0.22 mV at 0 mV, so the history was not the cause (Threshold).
+
+### Threshold
+
+The threshold is vref2 - vref1, which moves the bottom plate of `cin_n` when `s2` closes. The offset bench runs at a threshold of 0 mV. A scan at thresholds of 0 and 20 mV on the extracted netlist of this commit, outside CI, gave flip points 3.36 mV above the threshold at slow_cold_low_rc, 1.80 mV at slow_cold and 0.60 mV at tt, relative to the offset at 0 mV. The benches move the column line 2.5 ns after `rd` falls, while `az` opens 2.2 to 5.0 ns after it (Phase logic), so the loop takes in part of the step before the plates float. With the step 7.5 ns after `rd` falls, the same scan gave -0.50, -0.85 and -0.00 mV. At the locked corners the figure that the specification judges is unaffected, since the step is near 0 at the flip point, and the decision bench's rows at 5 and 20 mV keep their 2 mV overdrive the right way round. A chip that moves the column line before `az` has opened would see a threshold up to a sixth larger than set. Neither the `az` path nor the bench timing is mended (`azocol:col_disc:threshold_gain` in `signoff/pending`).
 
 ## Sign-off after extraction
 
@@ -285,50 +323,80 @@ With the preamplifier tail at 8 pairs of units (commit 8789c87) the shift was 0.
 
 | Row | Limit | Worst | Where | tt | slow_hot | slow_cold | fast_cold | fast_hot_high_supply |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| offset_sigma (mV) | at most 1.0 | 0.666 | tt, 40 samples | 0.666 | | | | |
-| offset_nominal (mV) | -1.0 to 1.0 | -0.452 | slow_hot, vcol 0.35 V | -0.191 | -0.452 | -0.321 | -0.291 | -0.295 |
-| noise_rms (mV) | at most 0.6 | 0.393 | fast_hot_high_supply | 0.313 | 0.317 | 0.234 | 0.306 | 0.393 |
+| offset_sigma (mV) | at most 1.0 | 0.719 | tt, 40 samples | 0.719 | | | | |
+| offset_nominal (mV) | -1.0 to 1.0 | -0.322 | fast_hot_high_supply, vcol 0.65 V | -0.141 | -0.279 | -0.258 | -0.161 | -0.322 |
+| noise_rms (mV) | at most 0.6 | 0.392 | fast_hot_high_supply | 0.312 | 0.315 | 0.233 | 0.305 | 0.392 |
 | decision_errors | 0 | 0 | every corner and vcol | 0 | 0 | 0 | 0 | 0 |
-| decision_time (ns) | at most 10 | 9.25 | slow_cold, vcol 0.5 V | 5.48 | 7.40 | 9.25 | 4.05 | 4.46 |
-| current (uA) | at most 20 | 17.71 | fast_hot_high_supply | 13.41 | 11.93 | 10.45 | 15.20 | 17.71 |
+| decision_time (ns) | at most 10 | 9.09 | slow_cold, vcol 0.35 V | 5.46 | 7.61 | 9.09 | 4.04 | 4.34 |
+| current (uA) | at most 20 | 18.30 | fast_hot_high_supply | 13.92 | 12.39 | 10.85 | 15.76 | 18.30 |
 | wake (ns) | at most 300 | 249.75 | every corner | 249.75 | 249.75 | 249.75 | 249.75 | 249.75 |
-| pd_current (uA, stretch) | at most 0.1 | 0.452 | fast_hot_high_supply, missed | 0.0023 | 0.0068 | 0.00005 | 0.0003 | 0.452 |
+| pd_current (uA, stretch) | at most 0.1 | 0.463 | fast_hot_high_supply, missed | 0.0024 | 0.0070 | 0.00005 | 0.0003 | 0.463 |
 | width (um) | at most 25 | 25 | | | | | | |
-| height (um, stretch) | at most 120 | 189.9 | missed | | | | | |
+| height (um, stretch) | at most 120 | 191.7 | missed | | | | | |
 
-Every binding row is met. The decision time at slow_cold keeps 0.75 ns of margin and the supply current 2.3 uA. The CI run of commit 04d05f1 on two cores gave every figure of the table again, except the decision times, which differ by up to 0.6 ns from run to run because `trnoise` never repeats (worst 9.23 ns at slow_cold, vcol 0.35 V). The three planted faults were caught: `az_switch_open` by `offset_sigma` at 4.56 mV, `rails_to_edges` by LVS of `col_disc_x3` and `well_short_of_edge` by its DRC. Before the mend of D15, the CI run of commit 8789c87 on two cores gave 0.724 mV for `offset_sigma`, -0.473 mV for `offset_nominal` at fast_cold, 0.198 to 0.273 mV of noise, 9.01 ns of decision time at slow_cold and 13.38 to 19.91 uA of supply current at the four locked corners. The noise rose by about a sixth with half the preamplifier current. The offset without mismatch fell at tt (from -0.386 mV to -0.191 mV) and at fast_cold (from -0.473 mV to -0.291 mV), and rose at slow_hot (from -0.333 mV to -0.452 mV). The pd_current stretch row is missed at fast_hot_high_supply, where the LVT devices leak, and stays in `signoff/pending`.
+Every binding row is met. The decision time at slow_cold keeps 0.9 ns of margin and the supply current 1.7 uA. The mend of D16 and D17 raised the supply current by about 0.5 uA at every corner (17.71 uA to 18.30 uA at fast_hot_high_supply), and it moved the offset without mismatch towards zero at tt, slow_hot and fast_cold. Before it, a sign-off run of commit 04d05f1 on eight cores gave 0.666 mV for `offset_sigma`, -0.191 to -0.452 mV without mismatch (worst at slow_hot), 9.25 ns of decision time at slow_cold and 13.41 to 17.71 uA of supply current. The CI run of commit 04d05f1 on two cores gave every figure of that run again, except the decision times, which differ by up to 0.6 ns from run to run because `trnoise` never repeats (worst 9.23 ns at slow_cold, vcol 0.35 V). The three planted faults were caught: `az_switch_open` by `offset_sigma` at 4.56 mV, `rails_to_edges` by LVS of `col_disc_x3` and `well_short_of_edge` by its DRC. Before the mend of D15, the CI run of commit 8789c87 on two cores gave 0.724 mV for `offset_sigma`, -0.473 mV for `offset_nominal` at fast_cold, 0.198 to 0.273 mV of noise, 9.01 ns of decision time at slow_cold and 13.38 to 19.91 uA of supply current at the four locked corners. The noise rose by about a sixth with half the preamplifier current. The offset without mismatch fell at tt (from -0.386 mV to -0.191 mV) and at fast_cold (from -0.473 mV to -0.291 mV), and rose at slow_hot (from -0.333 mV to -0.452 mV). The pd_current stretch row is missed at fast_hot_high_supply, where the LVT devices leak, and stays in `signoff/pending`.
 
 The other crossings are not in the sign-off. The power bench runs at all of them in `azocol sim current --grid` (Supply current). Once on the extracted netlist of the earlier sizes, outside CI, the noise bench gave 0.345 mV at fast_hot (ff, 85 C, 1.14 V), 0.238 mV at slow_cold_low_rc and 0.215 mV at fast_cold_high_rc. The study of every figure at the crossings is not built yet (`azocol:col_disc:crossings`).
 
-The systematic offset moves with the source impedance of the column line (design review D8). A probe on an earlier netlist gave 0.66 mV at tt from the ideal source, 0.28 mV through 400 Ohm and 0.03 mV through 800 Ohm. The decision also remembers the previous one. After a -10 mV row the flip point was 0.03 mV at tt and -0.03 mV at fast_cold, after a +10 mV row 0.22 mV and 0.28 mV, on the schematic of issue 3 (`doc/col_disc_noise.md`).
+The systematic offset moves with the source impedance of the column line (design review D8, Column driver).
+
+## Column driver
+
+In use the column line is driven by the pixel's source follower through a row-select switch, with a current source at the bottom of the column and about 2 pF of line. The MIMOSA thesis (section 2.5.2) has its column settled within 15 ns. `benches/col_disc/column.sp` holds a model of that driver for the benches only, and a plain series resistor with the same 2 pF. `azocol sim column` moves the ideal source of the offset and decision benches to a pixel node, places the driver between it and `vin`, and runs both benches at tt and slow_cold, at both ends of the input range and after a full-range rise and fall. A DC sweep of the follower at each corner gives the pixel level for each column level and the follower's gain, and a step at the pixel node is divided by that gain, so that every offset is referred to the column line. It then bisects the series resistance for the largest at which the offset stays within 1 mV in every case.
+
+| Device | Size |
+| --- | --- |
+| source follower | 2 x nfet_01v8_lvt 4 um by 0.15 um |
+| row-select switch | 4 x nfet_01v8_lvt 4 um by 0.15 um, gate at 1.8 V |
+| column current source and its mirror diode | 8 x nfet_01v8_lvt 4 um by 0.5 um each, 100 uA into the diode |
+| column line | 2 pF |
+
+The row-select gate sits at 1.8 V, because with its gate at vdd the switch passes at most 0.50 V at tt and 0.36 V at slow_cold, its threshold rising with the column level. The column draws 93 to 101 uA, since the falling step slews 2 pF over 300 mV. The pixel node sits 0.71 to 0.85 V above the column, and the follower's gain is 0.85. The column settles to 1 mV in 6.8 ns (rise) and 11.3 ns (fall) at tt and in 6.2 and 10.6 ns at slow_cold.
+
+These are the figures of `azocol sim column` on the extracted netlist of this commit's layout, on 2026-12-22. Each offset cell gives the figure after a rise and after a fall. The decision time is the bench's worst over its rows, with `trnoise`, and since the rows alternate, a row decided wrong leaves `out` without an edge and that run gives no decision time.
+
+| Corner | Driver | Offset at 0.35 V (mV) | Offset at 0.65 V (mV) | Decision errors at 0.35 V, 0.65 V | Decision time at 0.35 V, 0.65 V (ns) |
+| --- | --- | --- | --- | --- | --- |
+| tt | ideal source | -0.067, -0.166 | -0.070, -0.130 | 0, 0 | 5.31, 5.45 |
+| tt | source follower | -0.217, -0.200 | -0.245, -0.207 | 0, 0 | 5.32, 5.28 |
+| tt | 1 kOhm | -0.237, -0.222 | -0.281, -0.237 | 0, 0 | 5.14, 5.28 |
+| tt | 5 kOhm | +1.243, -0.114 | -1.029, -2.482 | 0, 0 | 5.25, 5.16 |
+| tt | 20 kOhm | +62.1, +16.6 | -18.3, -63.8 | 0, 1 | 6.34, no edge |
+| slow_cold | ideal source | -0.233, -0.230 | -0.250, -0.256 | 0, 0 | 9.14, 8.87 |
+| slow_cold | source follower | -0.306, -0.347 | -0.393, -0.391 | 0, 0 | 8.79, 8.83 |
+| slow_cold | 1 kOhm | -0.375, -0.411 | -0.490, -0.470 | 0, 0 | 8.76, 8.72 |
+| slow_cold | 5 kOhm | -0.261, -0.953 | -1.658, -2.232 | 0, 1 | 8.49, no edge |
+| slow_cold | 20 kOhm | +58.9, +18.2 | -21.1, -61.7 | 0, 1 | 8.93, no edge |
+
+The bisection tried 2.24, 2.74, 3.03, 3.19 and 3.35 kOhm. 3.03 kOhm held (worst -0.950 mV) and 3.19 kOhm did not (-1.010 mV at slow_cold, vcol 0.65 V, after a fall), so the largest source resistance is 3.0 kOhm. The bench's 0.1 mV bracket leaves that figure uncertain by about 0.3 kOhm. On the extracted netlist of commit 3128bb5, before the mend of D16, the same study gave 2.0 kOhm.
 
 ## Supply current
 
 The supply current is the average current of `vdd` over six whole rows of the power bench, and it includes the 1 uA that the bias DAC draws out of `ibias`. `azocol sim current` splits it into its parts on the extracted netlist. Each transistor with a terminal on `vdd` is put on a supply net of its own part, which a 0 V source joins to `vdd`, and the part is the one that owns the net on the transistor's other side: the local bias node, the common source of the preamplifier, of the latch or of the strobe units, the gates of the switches, the nets of the phase logic or those of the output stage. The extracted netlist names every net, so every branch can be told apart there, and no part needs the schematic. What stays on `vdd` is the current of the wiring capacitance between `vdd` and other nets, which averages out over whole rows. The same run also gives each part with `pd` high, in the bench's window before the release. `azocol sim current --grid` runs tt and every combination of ss and ff devices, 1.14 V and 1.26 V, -40 C and 85 C, and low and high passives, 17 points in all, with the power bench as signoff runs it and the split beside it.
 
-These are the figures of `azocol sim current --grid` on 2026-12-22, before the mend on the extracted netlist of commit bfe1c76, and after it on the netlist that `signoff extract` writes from the layout of this commit (`make extract`), which `azocol sim current` reads.
+These are the figures of `azocol sim current --grid` on 2026-12-22, before the mend on the extracted netlist of commit bfe1c76, after it on that of commit 04d05f1, and with the memory mend of D16 and D17 on the netlist that `signoff extract` writes from the layout of this commit (`make extract`), which `azocol sim current` reads.
 
-| Devices | Temperature (C) | Supply (V) | Passives | Before (uA) | After (uA) | After, pd high (uA) |
-| --- | --- | --- | --- | --- | --- | --- |
-| tt | 27 | 1.2 | nom | 17.44 | 13.41 | 0.002 |
-| ss | -40 | 1.14 | low | 16.56 | 12.62 | 0.000 |
-| ss | -40 | 1.14 | high | 13.40 | 10.45 | 0.000 |
-| ss | 85 | 1.14 | low | 19.09 | 14.44 | 0.007 |
-| ss | 85 | 1.14 | high | 15.41 | 11.92 | 0.007 |
-| ss | -40 | 1.26 | low | 18.14 | 13.89 | 0.000 |
-| ss | -40 | 1.26 | high | 14.67 | 11.50 | 0.000 |
-| ss | 85 | 1.26 | low | 20.24 | 15.43 | 0.007 |
-| ss | 85 | 1.26 | high | 16.42 | 12.80 | 0.007 |
-| ff | -40 | 1.14 | low | 18.63 | 14.12 | 0.000 |
-| ff | -40 | 1.14 | high | 15.01 | 11.64 | 0.000 |
-| ff | 85 | 1.14 | low | 21.64 | 16.59 | 0.445 |
-| ff | 85 | 1.14 | high | 17.71 | 13.88 | 0.445 |
-| ff | -40 | 1.26 | low | 19.91 | 15.20 | 0.000 |
-| ff | -40 | 1.26 | high | 16.13 | 12.60 | 0.000 |
-| ff | 85 | 1.26 | low | 22.94 | 17.74 | 0.468 |
-| ff | 85 | 1.26 | high | 18.90 | 14.95 | 0.468 |
+| Devices | Temperature (C) | Supply (V) | Passives | Before (uA) | After (uA) | After, pd high (uA) | With D16 and D17 (uA) |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 27 | 1.2 | nom | 17.44 | 13.41 | 0.002 | 13.92 |
+| ss | -40 | 1.14 | low | 16.56 | 12.62 | 0.000 | 13.04 |
+| ss | -40 | 1.14 | high | 13.40 | 10.45 | 0.000 | 10.86 |
+| ss | 85 | 1.14 | low | 19.09 | 14.44 | 0.007 | 14.92 |
+| ss | 85 | 1.14 | high | 15.41 | 11.92 | 0.007 | 12.38 |
+| ss | -40 | 1.26 | low | 18.14 | 13.89 | 0.000 | 14.40 |
+| ss | -40 | 1.26 | high | 14.67 | 11.50 | 0.000 | 11.99 |
+| ss | 85 | 1.26 | low | 20.24 | 15.43 | 0.007 | 16.00 |
+| ss | 85 | 1.26 | high | 16.42 | 12.80 | 0.007 | 13.32 |
+| ff | -40 | 1.14 | low | 18.63 | 14.12 | 0.000 | 14.60 |
+| ff | -40 | 1.14 | high | 15.01 | 11.64 | 0.000 | 12.08 |
+| ff | 85 | 1.14 | low | 21.64 | 16.59 | 0.445 | 17.12 |
+| ff | 85 | 1.14 | high | 17.71 | 13.88 | 0.445 | 14.36 |
+| ff | -40 | 1.26 | low | 19.91 | 15.20 | 0.000 | 15.76 |
+| ff | -40 | 1.26 | high | 16.13 | 12.60 | 0.000 | 13.10 |
+| ff | 85 | 1.26 | low | 22.94 | 17.74 | 0.468 | 18.32 |
+| ff | 85 | 1.26 | high | 18.90 | 14.95 | 0.468 | 15.48 |
 
-Before the mend, 8 of the 17 points were above the 18 uA that we aim for, a tenth under the specification's 20 uA, and three above 20 uA. The current rises with 1/R of the xhigh_po resistors, because the bias DAC makes `ibias` across one, with the supply and with the leakage at ff and 85 C, so it peaks where all of them meet. No locked corner holds that point, so `signoff/col_disc.toml` adds it as the corner fast_hot_high_supply, where every row must hold in every sign-off run.
+Before the mend, 8 of the 17 points were above the 18 uA that we aim for, a tenth under the specification's 20 uA, and three above 20 uA. The current rises with 1/R of the xhigh_po resistors, because the bias DAC makes `ibias` across one, with the supply and with the leakage at ff and 85 C, so it peaks where all of them meet. No locked corner holds that point, so `signoff/col_disc.toml` adds it as the corner fast_hot_high_supply, where every row must hold in every sign-off run. The memory mend of D16 and D17 adds about 0.5 uA everywhere, and fast_hot_high_supply, at 18.32 uA, is again the one point above 18 uA. At tt the strobe units draw 0.18 uA more (24 units instead of 20), the output stage 0.18 uA more (the sense nodes are charged to vdd after every strobe), and the switch drivers and the phase logic 0.16 uA more (the reset pulse also drives `meq` and a rail across the central cell).
 
 | Part | tt before (uA) | tt after (uA) | ff, 85 C, 1.26 V, low before (uA) | ff, 85 C, 1.26 V, low after (uA) | ff, 85 C, 1.26 V, low after, pd high (uA) |
 | --- | --- | --- | --- | --- | --- |
@@ -344,7 +412,7 @@ Before the mend, 8 of the 17 points were above the 18 uA that we aim for, a tent
 
 The parts add up to the power bench's total within 0.03 percent at every point. The preamplifier tail was the largest part, 8 uA at tt. Its gain A0 depends on its gm/ID and its I R, not on its current, so with 4 pairs of units instead of 8 and loads of twice the resistance A0 and T stay the same (D15), and the tail carries 3.96 uA at tt and 5.10 uA at the worst point. The latch tail and the strobe units set the decision time at slow_cold, which keeps 0.75 ns of margin, so they stay. The phase logic and the switch drivers draw 3.9 uA at tt, and two thirds of the logic's charge goes into wiring (below). The output stage draws 0.6 uA at tt and 1.34 uA at the worst point, 0.22 uA of which flows with `pd` high as well. We take most of the rest to be the weak pfets of the sense gates conducting against their nfets while the winning latch node sits near the latch's common source through the strobe, which has not been measured apart. Sense pfets of 1 um length would halve that, but with them the row of the output stage is 24.76 um wide and does not fit the pitch. A shorter floor plan would shorten the logic lines.
 
-The phase logic's part at tt is compared with a hand calculation, C V f with each net charged once per row. `logic_estimate` in `azocol/current.py` takes the nets that the logic's pfets charge from `vdd`, adds the extracted wiring on them (186 fF), the gate capacitance of every transistor they drive from the tables (76 fF) and the drain junctions (14 fF), and gives 2.06 uA against 2.34 uA from the split, 12 percent low. C V f leaves out the short-circuit current of every edge. `tests/test_current.py` repeats both comparisons at tt on every run, the sum of the parts against the power bench within 2 percent and the hand calculation within 25 percent, and `tests/test_sizing.py` compares the budget's current (9.24 uA) with the power bench on the schematic (10.64 uA) within 20 percent.
+The phase logic's part at tt is compared with a hand calculation, C V f with each net charged once per row. `logic_estimate` in `azocol/current.py` takes the nets that the logic's pfets charge from `vdd`, adds the extracted wiring on them (192 fF), the gate capacitance of every transistor they drive from the tables (78 fF) and the drain junctions (14 fF), and gives 2.13 uA against 2.42 uA from the split, 12 percent low. C V f leaves out the short-circuit current of every edge. `tests/test_current.py` repeats both comparisons at tt on every run, the sum of the parts against the power bench within 2 percent and the hand calculation within 25 percent, and `tests/test_sizing.py` compares the budget's current (9.44 uA) with the power bench on the schematic (10.95 uA) within 20 percent.
 
 ## Studies
 
@@ -361,11 +429,11 @@ The figures are from `azocol sim ref_switch` on the sizes of commit 508a230.
 
 `azocol sim current` splits the supply current into its parts at the corners given (`--corner`, tt by default) or at all 17 points of the ranges (`--grid`), on the extracted netlist (Supply current).
 
-`azocol sim offset` runs the offset bench outside signoff at the corners given (`--corner`) and vcol of 0.35, 0.5 and 0.65 V, with a mismatch sample drawn by `--sample`. `azocol sim noise` runs the noise study (`doc/col_disc_noise.md`).
+`azocol sim offset` runs the offset bench outside signoff at the corners given (`--corner`) and vcol of 0.35, 0.5 and 0.65 V, with a mismatch sample drawn by `--sample`. `azocol sim offset --history` gives the offset after each kind of previous row and `azocol sim offset --nodes HISTORY HISTORY` the difference of every net between two of them (History of the previous row). `azocol sim column` runs the offset and decision benches through the column drivers (Column driver). `azocol sim noise` runs the noise study (`doc/col_disc_noise.md`).
 
 ## How the predictions are checked
 
-`tests/test_sizing.py` simulates the generated netlist of `col_disc_amp` at slow_cold. With the loop closed, the operating point gives the common modes, both tail voltages and the supply current, which the test compares with the budget within 5 percent or 20 mV. With the loop open and 1 mV across the inputs, a DC run gives A0 and A_latch, compared within 10 percent together with their sign. `tests/test_lut.py` compares table lookups with direct operating points of single devices within 2 percent, the noise densities with `.noise` of single devices within 2 percent, and the xhigh_po and MIM values with a direct simulation within 1 percent. `tests/test_switches.py` compares the vref switch's on-resistance with the table at 0.35 V within 10 percent. `tests/test_rows.py` checks the phase-margin estimate against hand results for one and two poles, and the junction capacitance against a hand sum. `tests/test_sizing.py` also compares the budget's supply current at tt with the power bench on the schematic within 20 percent, and `tests/test_current.py` checks the split of the supply current and the phase logic's C V f at tt (Supply current).
+`tests/test_sizing.py` simulates the generated netlist of `col_disc_amp` at slow_cold. With the loop closed, the operating point gives the common modes, both tail voltages and the supply current, which the test compares with the budget within 5 percent or 20 mV. With the loop open and 1 mV across the inputs, a DC run gives A0 and A_latch, compared within 10 percent together with their sign. `tests/test_lut.py` compares table lookups with direct operating points of single devices within 2 percent, the noise densities with `.noise` of single devices within 2 percent, and the xhigh_po and MIM values with a direct simulation within 1 percent. `tests/test_switches.py` compares the vref switch's on-resistance with the table at 0.35 V within 10 percent. `tests/test_rows.py` checks the phase-margin estimate against hand results for one and two poles, and the junction capacitance against a hand sum. `tests/test_sizing.py` also compares the budget's supply current at tt with the power bench on the schematic within 20 percent, and `tests/test_current.py` checks the split of the supply current and the phase logic's C V f at tt (Supply current). `tests/test_history.py` checks the history study's picks of the least, greatest and worst offset with unequal values in both orders, a shift and an offset just past their bounds, the node ranking's reference to the input, and refuses a missing run or a garbled raw file. `tests/test_column.py` compares the follower's pixel level at tt with the column level plus the VGS that the tables give at its drain current, within 15 mV, checks its settling within 15 ns from one short transient, and checks the bisection of the source resistance and the rewrite of both decks.
 
 ## CI time
 

@@ -11,3 +11,5 @@ Inputs written for the tests.
 | `decision_measure.toml` | `tests/test_noise.py` | synthetic `out` levels and delays for the decision bench's measurement part |
 | `cost_cell.spice` | `tests/test_cost.py` | a two-device cell as Magic extracts one, with its parasitic capacitors |
 | `split_cell.spice` | `tests/test_current.py` | a flat `col_disc` with one transistor of each part on vdd, an nfet, a resistor and wiring capacitors, for the split of the supply current |
+| `raw_*.txt` | `tests/test_history.py` | ascii raw files of a transient: three good points, a value that is not a number, a point short of its values, a sweep that is not a transient, and a text that is no raw file |
+| `column_decision*.txt` | `tests/test_column.py` | outputs of the decision bench through a column driver: figures printed, a row with no decision edge, a garbled figure and no error count |
