@@ -334,7 +334,7 @@ The threshold is vref2 - vref1, which moves the bottom plate of `cin_n` when `s2
 | width (um) | at most 25 | 25 | | | | | | |
 | height (um, stretch) | at most 120 | 191.7 | missed | | | | | |
 
-Every binding row is met. The decision time at slow_cold keeps 0.9 ns of margin and the supply current 1.7 uA. The mend of D16 and D17 raised the supply current by about 0.5 uA at every corner (17.71 uA to 18.30 uA at fast_hot_high_supply), and it moved the offset without mismatch towards zero at tt, slow_hot and fast_cold. Before it, a sign-off run of commit 04d05f1 on eight cores gave 0.666 mV for `offset_sigma`, -0.191 to -0.452 mV without mismatch (worst at slow_hot), 9.25 ns of decision time at slow_cold and 13.41 to 17.71 uA of supply current. The CI run of commit 04d05f1 on two cores gave every figure of that run again, except the decision times, which differ by up to 0.6 ns from run to run because `trnoise` never repeats (worst 9.23 ns at slow_cold, vcol 0.35 V). The three planted faults were caught: `az_switch_open` by `offset_sigma` at 4.56 mV, `rails_to_edges` by LVS of `col_disc_x3` and `well_short_of_edge` by its DRC. Before the mend of D15, the CI run of commit 8789c87 on two cores gave 0.724 mV for `offset_sigma`, -0.473 mV for `offset_nominal` at fast_cold, 0.198 to 0.273 mV of noise, 9.01 ns of decision time at slow_cold and 13.38 to 19.91 uA of supply current at the four locked corners. The noise rose by about a sixth with half the preamplifier current. The offset without mismatch fell at tt (from -0.386 mV to -0.191 mV) and at fast_cold (from -0.473 mV to -0.291 mV), and rose at slow_hot (from -0.333 mV to -0.452 mV). The pd_current stretch row is missed at fast_hot_high_supply, where the LVT devices leak, and stays in `signoff/pending`.
+Every binding row is met. The decision time at slow_cold keeps 0.9 ns of margin and the supply current 1.7 uA. The CI run of commit 79fd7ef on two cores gave every figure of the table again except the decision times (worst 9.08 ns at slow_cold, vcol 0.65 V), and caught the three planted faults, `az_switch_open` at 5.30 mV. The mend of D16 and D17 raised the supply current by about 0.5 uA at every corner (17.71 uA to 18.30 uA at fast_hot_high_supply), and it moved the offset without mismatch towards zero at tt, slow_hot and fast_cold. Before it, a sign-off run of commit 04d05f1 on eight cores gave 0.666 mV for `offset_sigma`, -0.191 to -0.452 mV without mismatch (worst at slow_hot), 9.25 ns of decision time at slow_cold and 13.41 to 17.71 uA of supply current. The CI run of commit 04d05f1 on two cores gave every figure of that run again, except the decision times, which differ by up to 0.6 ns from run to run because `trnoise` never repeats (worst 9.23 ns at slow_cold, vcol 0.35 V). The three planted faults were caught: `az_switch_open` by `offset_sigma` at 4.56 mV, `rails_to_edges` by LVS of `col_disc_x3` and `well_short_of_edge` by its DRC. Before the mend of D15, the CI run of commit 8789c87 on two cores gave 0.724 mV for `offset_sigma`, -0.473 mV for `offset_nominal` at fast_cold, 0.198 to 0.273 mV of noise, 9.01 ns of decision time at slow_cold and 13.38 to 19.91 uA of supply current at the four locked corners. The noise rose by about a sixth with half the preamplifier current. The offset without mismatch fell at tt (from -0.386 mV to -0.191 mV) and at fast_cold (from -0.473 mV to -0.291 mV), and rose at slow_hot (from -0.333 mV to -0.452 mV). The pd_current stretch row is missed at fast_hot_high_supply, where the LVT devices leak, and stays in `signoff/pending`.
 
 The other crossings are not in the sign-off. The power bench runs at all of them in `azocol sim current --grid` (Supply current). Once on the extracted netlist of the earlier sizes, outside CI, the noise bench gave 0.345 mV at fast_hot (ff, 85 C, 1.14 V), 0.238 mV at slow_cold_low_rc and 0.215 mV at fast_cold_high_rc. The study of every figure at the crossings is not built yet (`azocol:col_disc:crossings`).
 
@@ -439,16 +439,16 @@ The figures are from `azocol sim ref_switch` on the sizes of commit 508a230.
 
 `.ci/run` prints the time of each stage, and after the sign-off the table of `azocol times`, which reads the run folders of `signoff run`: the runs of each bench, the transient analyses in their logs, and the run time from each run's command line to the end of its log. All runs below used a clean clone limited to two cores with `taskset -c 0,1`, an empty HOME and a read-only copy of shared beside it, on 2026-12-22, with other work on the remaining cores of the machine.
 
-| Stage | 5938e28 (s) | 8789c87 (s) | 04d05f1 (s) |
-| --- | --- | --- | --- |
-| environments, tables, sizing, netlists and layout | 318 | 304 | 300 |
-| tests | 166 | 147 | 169 |
-| `signoff run` | 2255 | 647 | 953 |
-| of which the spec check | 1491 | 398 | 455 |
-| of which the planted faults | 749 | 249 | 497 |
-| whole `.ci/run` | 2739 | 1099 | 1422 |
+| Stage | 5938e28 (s) | 8789c87 (s) | 04d05f1 (s) | 79fd7ef (s) |
+| --- | --- | --- | --- | --- |
+| environments, tables, sizing, netlists and layout | 318 | 304 | 300 | 317 |
+| tests | 166 | 147 | 169 | 188 |
+| `signoff run` | 2255 | 647 | 953 | 1005 |
+| of which the spec check | 1491 | 398 | 455 | 494 |
+| of which the planted faults | 749 | 249 | 497 | 510 |
+| whole `.ci/run` | 2739 | 1099 | 1422 | 1510 |
 
-Commit 04d05f1 added the corner fast_hot_high_supply, the three-column cells and two layout faults. The spec check ran 85 bench runs instead of 76. The faults check spent most of its time in the 40 offset runs of `az_switch_open`, whose transients took 4.3 s each against 2.2 s in the run of 8789c87, and the cause of that has not been looked into.
+Commit 79fd7ef ran 228 offset transients in the spec check against 215, and the whole run took 25 minutes. Commit 04d05f1 added the corner fast_hot_high_supply, the three-column cells and two layout faults. The spec check ran 85 bench runs instead of 76. The faults check spent most of its time in the 40 offset runs of `az_switch_open`, whose transients took 4.3 s each against 2.2 s in the run of 8789c87, and the cause of that has not been looked into.
 
 The CI script of 5938e28 printed no stage times. Its test time is pytest's own, its sign-off time the sum of the checks' seconds in `report.json`, and the first row the rest of the whole run.
 
