@@ -14,7 +14,7 @@ import numpy as np
 from azocol import benches, history, kit, ngspice, offset
 
 COLUMN = benches.BENCHES / "column.sp"
-NETLIST = kit.ROOT / "build" / "extracted" / "col_disc.spice"
+NETLIST = history.NETLIST
 CORNERS = ("tt", "slow_cold")
 LEVELS = history.LEVELS
 HISTORIES = ("rise", "fall")
@@ -359,9 +359,9 @@ def run_offset(driver: Driver, case: tuple, mappings: dict, folder: Path, netlis
     name, vcol, history_name = case
     text = offset_deck(kit.corner_by_name(name), driver, mapping_of(driver, mappings, name), vcol, history_name,
                        netlist)
-    output = ngspice.run(text, Path(folder) / f"{name}_{driver.tag}_offset_{vcol:g}_{history_name}", "offset")
+    residual = offset.measure(text, Path(folder) / f"{name}_{driver.tag}_offset_{vcol:g}_{history_name}")
     return {"bench": "offset", "corner": name, "driver": driver.name, "ohms": driver.ohms, "vcol": vcol,
-            "history": history_name, "residual_mv": offset.read(output)}
+            "history": history_name, "residual_mv": residual}
 
 
 def run_decision(driver: Driver, name: str, vcol: float, mappings: dict, folder: Path, netlist: Path) -> dict:

@@ -63,12 +63,18 @@ def levels(history: str, vcol: float) -> tuple[float, float]:
     raise HistoryError(f"no history named {history!r}")
 
 
-def study(corner_names: list[str], folder: Path, vcols=LEVELS, histories=HISTORIES,
-          netlist: Path = NETLIST) -> list[dict]:
-    """The nominal residual offset after each history, at each corner and level of the second row."""
+def flat(netlist: Path) -> Path:
+    """The flat netlist by its absolute path, which every run folder can include."""
     netlist = Path(netlist).resolve()
     if not netlist.is_file():
         raise HistoryError(f"missing: {netlist} (make extract)")
+    return netlist
+
+
+def study(corner_names: list[str], folder: Path, vcols=LEVELS, histories=HISTORIES,
+          netlist: Path = NETLIST) -> list[dict]:
+    """The nominal residual offset after each history, at each corner and level of the second row."""
+    netlist = flat(netlist)
     jobs = [(name, vcol, history) for name in corner_names for vcol in vcols for history in histories]
 
     def one(job):
@@ -279,9 +285,7 @@ def nodes(corner_name: str, vcol: float, folder: Path, histories=("miss", "hit")
           netlist: Path = NETLIST) -> list[dict]:
     """The ranking of every net between two histories at a corner and level, from three transients."""
     corner = kit.corner_by_name(corner_name)
-    netlist = Path(netlist).resolve()
-    if not netlist.is_file():
-        raise HistoryError(f"missing: {netlist} (make extract)")
+    netlist = flat(netlist)
     first, second = (levels(name, vcol) for name in histories)
     jobs = [("first", first, 0.0), ("second", second, 0.0), ("stepped", first, GAIN_STEP)]
 

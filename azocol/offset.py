@@ -83,6 +83,11 @@ def run(corner_name: str, seed: int | None, vcol: float, folder: Path, first: tu
         if text.count(line) != 1:
             raise OffsetError(f"the offset bench holds {text.count(line)} lines {line!r}, not one")
         text = text.replace(line, f"let resolution = {resolution:g}")
+    return measure(text, folder, resolution)
+
+
+def measure(text: str, folder: Path, resolution: float = RESOLUTION_MV) -> float:
+    """Residual offset in mV from one run of an offset deck, its printed figure checked against its step log."""
     output = ngspice.run(text, Path(folder), "offset")
     residual = read(output, resolution)
     printed = ngspice.printed(output, ["residual_mv"])["residual_mv"]
