@@ -3,7 +3,7 @@ PYTHON = .venv/bin/python
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN = col_disc_amp col_disc_cin col_disc_ctl col_disc_out col_disc col_disc_x3 col_disc_x3m
 LAYOUT_TCL = layout/common.tcl layout/channels.tcl layout/floorplan.tcl layout/columns.tcl
-TOOLS = ngspice magic netgen klayout signoff
+TOOLS = ngspice magic netgen klayout xschem iverilog vvp signoff
 
 .PHONY: all tools venv lut size netlist layout extract signoff test clean
 
@@ -43,7 +43,8 @@ build/sizing/col_disc.json build/sizing/col_disc_sizes.tcl &: build/lut/.done bu
 netlist: build/netlist/.done
 
 # One generator run writes every cell of the block
-build/netlist/.done: build/sizing/col_disc.json .venv-hdl21/.done azocol.toml $(wildcard generators/*.py)
+build/netlist/.done: build/sizing/col_disc.json .venv-hdl21/.done azocol.toml azocol/netlist.py azocol/plain.py \
+		$(wildcard generators/*.py)
 	$(PYTHON) -m azocol netlist col_disc
 	touch $@
 

@@ -1,12 +1,12 @@
-"""Command line: azocol lut | size CELL | netlist CELL | sim STUDY | times [FOLDER]."""
+"""Command line: azocol lut | size CELL | netlist CELL | sim STUDY | datasheet CELL | times [FOLDER]."""
 
 import argparse
 import json
 import sys
 from pathlib import Path
 
-from azocol import (benches, column, cost, current, history, kit, loop, lut, mismatch, noise, ngspice, offset,
-                    runtime, settings, sizing, switches)
+from azocol import (benches, column, cost, crossings, current, curves, datasheet, history, kit, loop, lut, mismatch,
+                    noise, ngspice, offset, runtime, settings, sizing, switches)
 
 SIM = kit.ROOT / "build" / "sim"
 
@@ -63,6 +63,21 @@ def command_sim(args) -> int:
         table = settings.study_table(settings.study(folder))
     elif args.study == "cost":
         table = cost.study_table(cost.study(folder))
+    elif args.study == "crossings" and args.samples:
+        # Monte Carlo of the offset at the sign-off corners other than tt, whose sigma signoff judges
+        names = args.corner or [corner.name for corner in kit.signoff_corners() if corner.name != "tt"]
+        table = crossings.samples_table(crossings.samples(names, args.samples, folder / "samples"))
+    elif args.study == "crossings" and args.grid:
+        rows = crossings.study(current.grid(), folder / "grid", crossings.CHEAP)
+        table = crossings.study_table(rows, crossings.spec_rows())
+    elif args.study == "crossings":
+        corners = [kit.corner_by_name(name) for name in args.corner or []] or kit.CROSSINGS
+        rows = crossings.study(corners, folder / "points")
+        table = crossings.study_table(rows, crossings.spec_rows()) + "\n" + crossings.runs_table(rows)
+    elif args.study == "curves":
+        result = curves.study(folder)
+        print(f"wrote {curves.write(result).relative_to(kit.ROOT)}")
+        table = curves.study_table(result)
     elif args.study == "column":
         table = column.study_table(column.study(folder, args.corner or list(column.CORNERS)))
     elif args.study == "current":
@@ -76,6 +91,12 @@ def command_sim(args) -> int:
         table = loop.study_table(rows)
     (folder / "report.md").write_text(table)
     print(table, end="")
+    return 0
+
+
+def command_datasheet(args) -> int:
+    for path in datasheet.build(args.cell, args.run, args.out):
+        print(f"wrote {path}")
     return 0
 
 
@@ -100,11 +121,13 @@ def main(argv=None) -> int:
     netlist.set_defaults(function=command_netlist)
     sim = commands.add_parser("sim", help="run a design study outside signoff")
     sim.add_argument("study", choices=["loop_gain", "lookup", "ref_switch", "noise", "offset", "settings", "cost",
-                                       "current", "column"])
+                                       "current", "column", "crossings", "curves"])
     sim.add_argument("--corner", action="append",
                      help="noise, offset, column and current: this corner (repeatable); current also takes grid points")
     sim.add_argument("--grid", action="store_true",
-                     help="current: tt and every extreme of devices, supply, temperature and passives")
+                     help="current and crossings: tt and every extreme of devices, supply, temperature and passives")
+    sim.add_argument("--samples", type=int, help="crossings: the offset of this many mismatch samples at each "
+                                                  "sign-off corner but tt")
     sim.add_argument("--sample", type=int, help="offset: a mismatch sample drawn with this seed")
     sim.add_argument("--extracted", action="store_true",
                      help="loop_gain and offset on the netlists that signoff extracted")
@@ -116,6 +139,11 @@ def main(argv=None) -> int:
     sim.add_argument("--count", type=int, default=120, help="lookup points per device and table")
     sim.add_argument("--seed", type=int, default=1)
     sim.set_defaults(function=command_sim)
+    sheet = commands.add_parser("datasheet", help="write a block's datasheet from a sign-off run")
+    sheet.add_argument("cell", choices=["col_disc"])
+    sheet.add_argument("--run", type=Path, default=datasheet.RUN, help="the run folder of signoff run")
+    sheet.add_argument("--out", type=Path, default=datasheet.OUTPUT, help="the datasheet, with its plots beside it")
+    sheet.set_defaults(function=command_datasheet)
     times = commands.add_parser("times", help="runs, transients and run time per bench of a signoff run")
     times.add_argument("folder", nargs="?", type=Path, default=runtime.RUN_FOLDER)
     times.set_defaults(function=command_times)
@@ -125,6 +153,7 @@ def main(argv=None) -> int:
     except (kit.KitError, lut.TableError, ngspice.SimulationError, sizing.SizingError, loop.LoopError,
             switches.SwitchError, noise.NoiseError, offset.OffsetError, benches.BenchError,
             mismatch.MismatchError, settings.SettingsError, runtime.TimeTableError,
-            cost.CostError, current.CurrentError, history.HistoryError, column.ColumnError) as error:
+            cost.CostError, crossings.CrossingError, current.CurrentError, history.HistoryError,
+            column.ColumnError, curves.CurveError, datasheet.DatasheetError) as error:
         print(f"azocol: {error}", file=sys.stderr)
         return 1

@@ -4,7 +4,6 @@ import datetime
 import hashlib
 import math
 import re
-import shutil
 import subprocess
 from dataclasses import dataclass
 from pathlib import Path
@@ -493,15 +492,11 @@ def study(folder: Path, corners=CORNERS, netlist: Path = NETLIST, origin: str | 
     origin says where the netlist was extracted, when not by make extract in this tree.
     """
     corners = [kit.corner_by_name(name).name for name in corners]
-    source = Path(netlist).resolve()
-    if not source.is_file():
-        raise ColumnError(f"missing: {source} (make extract)")
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    # Every run reads one copy, because make extract can rewrite the netlist while the study runs
-    netlist = (folder / "col_disc.spice").resolve()
-    if netlist != source:
-        shutil.copyfile(source, netlist)
+    try:
+        netlist = history.copied(netlist, folder)
+    except history.HistoryError as error:
+        raise ColumnError(str(error)) from error
     mappings = dict(zip(corners, ngspice.run_all(
         corners, lambda name: transfer(kit.corner_by_name(name), FOLLOWER, folder / f"{name}_follower_sweep"))))
     currents = [{"corner": name, "vcol": level, "ua": 1e6 * mappings[name].current_at(level),

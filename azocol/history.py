@@ -6,6 +6,7 @@ bench takes it as its first row (first_rd, first_calib) and measures the flip po
 
 import bisect
 import math
+import shutil
 from pathlib import Path
 
 from azocol import benches, current, kit, ngspice, offset
@@ -69,6 +70,20 @@ def flat(netlist: Path) -> Path:
     if not netlist.is_file():
         raise HistoryError(f"missing: {netlist} (make extract)")
     return netlist
+
+
+def copied(netlist: Path, folder: Path) -> Path:
+    """The flat netlist copied into the study's folder, which every run of the study then reads.
+
+    A sign-off run or make extract can rewrite the netlist while a long study runs.
+    """
+    source = flat(netlist)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    copy = (folder / "col_disc.spice").resolve()
+    if copy != source:
+        shutil.copyfile(source, copy)
+    return copy
 
 
 def study(corner_names: list[str], folder: Path, vcols=LEVELS, histories=HISTORIES,

@@ -4,7 +4,7 @@ import subprocess
 import tomllib
 from pathlib import Path
 
-from azocol import kit
+from azocol import kit, plain
 
 SETTINGS = kit.ROOT / "azocol.toml"
 BLOCKS = {"col_disc": ["col_disc_amp", "col_disc_cin", "col_disc_ctl", "col_disc_out", "col_disc", "col_disc_x3",
@@ -39,9 +39,8 @@ def check_hdl21(python: Path = HDL21_PYTHON) -> None:
 
 def write(cell: str, sizing: Path = SIZING, out: Path = OUT, python: Path = HDL21_PYTHON,
           settings: Path = SETTINGS) -> Path:
-    path = netlist_path(settings)
-    if path == "plain":
-        raise kit.KitError("the plain-deck netlist path is not built yet; the committed path must be hdl21")
+    if netlist_path(settings) == "plain":
+        return plain.write(cell, out / f"{cell}.spice", sizing)
     check_hdl21(python)
     if not sizing.is_file():
         raise kit.KitError(f"no sizing result {sizing}; run azocol size col_disc")

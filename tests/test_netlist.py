@@ -34,10 +34,25 @@ def test_garbled_setting_fails(tmp_path, text):
         netlist.netlist_path(settings(tmp_path, text))
 
 
-def test_plain_path_is_refused_until_written(tmp_path):
-    committed = settings(tmp_path, '[netlist]\npath = "plain"\n')
-    with pytest.raises(kit.KitError, match="not built yet"):
-        netlist.write("col_disc_amp", out=tmp_path, settings=committed)
+def test_plain_path_writes_without_hdl21(tmp_path):
+    chosen = settings(tmp_path, '[netlist]\npath = "plain"\n')
+    for cell in netlist.BLOCKS["col_disc"]:
+        path = netlist.write(cell, out=tmp_path, python=tmp_path / "absent" / "python", settings=chosen)
+        assert path == tmp_path / f"{cell}.spice"
+        assert "written by azocol from the sizing result" in path.read_text().splitlines()[0]
+        assert re.search(rf"^\.subckt {cell} ", path.read_text(), flags=re.M)
+
+
+def test_plain_path_without_sizing_fails(tmp_path):
+    chosen = settings(tmp_path, '[netlist]\npath = "plain"\n')
+    with pytest.raises(kit.KitError, match="no sizing result"):
+        netlist.write("col_disc_amp", sizing=tmp_path / "absent.json", out=tmp_path, settings=chosen)
+
+
+def test_plain_path_with_unknown_cell_fails(tmp_path):
+    chosen = settings(tmp_path, '[netlist]\npath = "plain"\n')
+    with pytest.raises(kit.KitError, match="no cell 'col_disc_x4'"):
+        netlist.write("col_disc_x4", out=tmp_path, settings=chosen)
 
 
 def test_committed_path_is_hdl21():

@@ -1,0 +1,104 @@
+// Rows for the behavioural model of col_disc, timed as the ngspice rows deck
+
+`timescale 1ns / 1ps
+
+module col_disc_rows;
+
+    localparam real ROW_NS = 160.0;
+    // phase edges at half swing, as the 0.5 ns ramps of the ngspice deck cross it
+    localparam real EDGE_NS = 0.25;
+
+    real first_rd, pd_on, pd_off, powered;
+    real signal_level[0:63];
+    real reset_level[0:63];
+    integer rows, file, status;
+    reg [8*256-1:0] path;
+
+    real vin = 0.0;
+    real vref = 0.3;
+    real ibias = 1.0e-6;
+    reg rd = 1'b0, calib = 1'b0, latch = 1'b0, pd = 1'b1;
+    wire out;
+
+`ifdef USE_POWER_PINS
+    reg supply = 1'b0;
+    wire vdd = supply;
+    wire vss = 1'b0;
+`endif
+
+    col_disc dut (
+`ifdef USE_POWER_PINS
+        .vdd(vdd), .vss(vss),
+`endif
+        .vin(vin), .vref1(vref), .vref2(vref), .ibias(ibias),
+        .rd(rd), .calib(calib), .latch(latch), .pd(pd), .out(out)
+    );
+
+    // run settings
+    initial begin
+        if (!$value$plusargs("rows=%s", path) || !$value$plusargs("first_rd=%f", first_rd)
+                || !$value$plusargs("pd_on=%f", pd_on) || !$value$plusargs("pd_off=%f", pd_off)
+                || !$value$plusargs("powered=%f", powered))
+            $fatal(1, "missing plusarg: rows, first_rd, pd_on, pd_off and powered are needed");
+`ifdef USE_POWER_PINS
+        supply = powered > 0.5;
+`endif
+        file = $fopen(path, "r");
+        if (file == 0)
+            $fatal(1, "cannot open %0s", path);
+        rows = 0;
+        status = $fscanf(file, "%f %f\n", signal_level[rows], reset_level[rows]);
+        while (status == 2 && rows < 63) begin
+            rows = rows + 1;
+            status = $fscanf(file, "%f %f\n", signal_level[rows], reset_level[rows]);
+        end
+        if (rows == 0 || !$feof(file))
+            $fatal(1, "garbled rows file %0s", path);
+        $fclose(file);
+    end
+
+    // power-down
+    initial begin
+        #(20.0 + EDGE_NS) pd = 1'b0;
+        #(pd_on - $realtime + EDGE_NS) pd = 1'b1;
+        #(pd_off - $realtime + EDGE_NS) pd = 1'b0;
+    end
+
+    // phases
+    initial begin
+        #(first_rd + EDGE_NS);
+        forever begin
+            rd = 1'b1;
+            #60 rd = 1'b0;
+            #5 calib = 1'b1;
+            #75 latch = 1'b1;
+            #15 latch = 1'b0;
+            calib = 1'b0;
+            #5;
+        end
+    end
+
+    // column line, the signal level from 2.5 ns before rd to 7.5 ns after it
+    initial begin
+        #1;
+        vin = signal_level[0];
+        for (integer k = 0; k < rows; k = k + 1) begin
+            #(first_rd + ROW_NS * k - 2.0 - EDGE_NS - $realtime) vin = signal_level[k];
+            #70 vin = reset_level[k];
+        end
+    end
+
+    always @(out)
+        $display("out %.3f %b", $realtime, out);
+
+    // out 1 ns before the strobe of the next row
+    initial begin
+        #1;
+        for (integer k = 0; k < rows; k = k + 1) begin
+            #(first_rd + ROW_NS * k + 299.0 + EDGE_NS - $realtime);
+            $display("row %0d %b", k, out);
+        end
+        $finish;
+    end
+
+endmodule

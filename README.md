@@ -1,10 +1,10 @@
 # azocol
 
-azocol sizes analog blocks in the SKY130 low-threshold devices (`nfet_01v8_lvt`, and `pfet_01v8_lvt` at L of 0.35 um or more) for a 1.2 V supply. It builds its own gm/ID lookup tables in ngspice, sizes a block from them, writes the block through Hdl21 generators and draws it with Magic Tcl. The first block is `col_disc`, the column auto-zero discriminator of a monolithic pixel sensor. It is drawn whole in Magic within the 25 um column pitch, passes DRC and LVS alone and as three abutted columns, and meets every binding row of its specification on the extracted netlist with its five benches, at the four locked corners and at the corner of the most supply current (`doc/col_disc.md`). Its LEF is committed in `views/` and its sizing in `design/`. The symbol, the behavioural Verilog, the datasheet and the hit-buffer bitcell are on the open list in `signoff/pending`.
+azocol sizes analog blocks in the SKY130 low-threshold devices (`nfet_01v8_lvt`, and `pfet_01v8_lvt` at L of 0.35 um or more) for a 1.2 V supply. It builds its own gm/ID lookup tables in ngspice, sizes a block from them, writes the block through Hdl21 generators and draws it with Magic Tcl. The first block is `col_disc`, the column auto-zero discriminator of a monolithic pixel sensor. It is drawn whole in Magic within the 25 um column pitch, passes DRC and LVS alone and as three abutted columns, and meets every binding row of its specification on the extracted netlist with its five benches, at the four locked corners and at the corner of the most supply current (`doc/col_disc.md`). Its views (the LEF, an xschem symbol and a behavioural Verilog model) are committed in `views/`, its sizing in `design/`, and its datasheet, written from a sign-off run, in `doc/col_disc_datasheet.md`. Its figures at the crossings of the specification's ranges that no sign-off corner holds are in `doc/col_disc_crossings.md`. The hit-buffer bitcell and the open rows of the discriminator are on the open list in `signoff/pending`.
 
 ## Setting up a fresh machine
 
-The machine needs `ngspice`, `magic`, `netgen`, `klayout`, Python 3.11 and the SKY130A kit under `$PDK_ROOT`, which the project's machine image provides, and the sign-off command `signoff`. Everything else (two virtual environments, the tables, the sizing, the netlists and the layouts) is built by `make`.
+The machine needs `ngspice`, `magic`, `netgen`, `klayout`, `xschem`, Icarus Verilog (`iverilog`, `vvp`), Python 3.11 and the SKY130A kit under `$PDK_ROOT`, which the project's machine image provides, and the sign-off command `signoff`. Everything else (two virtual environments, the tables, the sizing, the netlists and the layouts) is built by `make`.
 
 Run the main job (tables, sizing, netlists, layouts and `signoff run signoff/col_disc.toml`):
 
@@ -18,7 +18,7 @@ Pass the tests (the same build up to the layouts, the flat netlist that `signoff
 make test
 ```
 
-`.ci/run` builds the environments, the tables, the sizing and netlists and the layouts, runs `make test` and then `make signoff`. It prints the time of each stage, the bench time table of the sign-off run (`azocol times`) and `signoff/pending`.
+`.ci/run` builds the environments, the tables, the sizing and netlists and the layouts, runs `make test` and then `make signoff`, and writes the datasheet again from that run into `build/datasheet/`. It prints the time of each stage, the bench time table of the sign-off run (`azocol times`) and `signoff/pending`.
 
 ## Sign-off
 
@@ -26,7 +26,7 @@ make test
 
 ## Netlist path
 
-The netlist path in use is **hdl21**, set in `azocol.toml`. The generators in `generators/` run in their own environment `.venv-hdl21` (hdl21 and sky130-hdl21 7.0.0). If that environment is missing or cannot import its packages, `azocol netlist` stops with an error and never falls back to another path by itself. The second path, **plain**, which writes the same cells as plain ngspice subcircuits from the sizing result, is not written yet and stands in `signoff/pending` as `azocol:col_disc:plain_netlist`.
+The netlist path in use is **hdl21**, set in `azocol.toml`. The generators in `generators/` run in their own environment `.venv-hdl21` (hdl21 and sky130-hdl21 7.0.0). If that environment is missing or cannot import its packages, `azocol netlist` stops with an error and never falls back to another path by itself. The second path, **plain**, writes the same cells as plain ngspice subcircuits from the sizing result in azocol itself (`azocol/plain.py`), without Hdl21. `tests/test_plain.py` compares every cell of both paths with netgen, finger by finger and with device sizes, and runs an operating point of `col_disc` from each.
 
 ## Commands
 
@@ -35,7 +35,7 @@ The netlist path in use is **hdl21**, set in `azocol.toml`. The generators in `g
 | `azocol lut` | `build/lut/DEVICE_PROCESS_TEMP.npz` for each locked corner and crossing, and `build/lut/passives_CORNER.json` |
 | `azocol lut --mismatch` | `build/lut/mismatch.json`, the Pelgrom coefficient of each device from a fixed-seed Monte Carlo at tt |
 | `azocol size col_disc` | `build/sizing/col_disc.json`, `col_disc_sizes.tcl` for the layout and `col_disc_budget.md` |
-| `azocol netlist col_disc` | `build/netlist/CELL.spice` for `col_disc`, its cells `col_disc_amp`, `col_disc_cin`, `col_disc_ctl` and `col_disc_out`, and the three-column cells `col_disc_x3` and `col_disc_x3m` |
+| `azocol netlist col_disc` | along the path of `azocol.toml`, `build/netlist/CELL.spice` for `col_disc`, its cells `col_disc_amp`, `col_disc_cin`, `col_disc_ctl` and `col_disc_out`, and the three-column cells `col_disc_x3` and `col_disc_x3m` |
 | `make layout` | `build/gds/CELL.gds`, `build/lef/CELL.lef` and `build/mag/CELL.taps` (the risers and tracks that the cell above lands on) from `layout/CELL.tcl`, for the four cells, then `col_disc`, then three columns abutted plain (`col_disc_x3`) and with the middle one mirrored (`col_disc_x3m`) |
 | `make extract` | `build/extracted/col_disc.spice`, the flat netlist of the layout from `signoff extract` |
 | `azocol sim loop_gain` | T, unity-gain frequency and phase margin of the auto-zero loop at every corner and crossing, `--extracted` on the cells that signoff extracted |
@@ -49,6 +49,9 @@ The netlist path in use is **hdl21**, set in `azocol.toml`. The generators in `g
 | `azocol sim settings` | the benches at their committed settings against the settings they replaced, on the extracted netlist, with the difference of every figure against its bound |
 | `azocol sim current` | the supply current split into its parts on the extracted netlist, at `--corner` (tt by default) or at tt and every extreme of devices, supply, temperature and passives (`--grid`) |
 | `azocol sim cost` | processor time per simulated ns of the extracted `col_disc_ctl`, `col_disc_out` and `col_disc` at three settings, with their devices and parasitic capacitors |
+| `azocol sim crossings` | every figure of the benches at the three crossings on the flat netlist of `make extract`, `--grid` the noise, power and wake benches at tt and every extreme of devices, supply, temperature and passives, `--samples N` the offset of N mismatch samples at each sign-off corner but tt |
+| `azocol sim curves` | `design/col_disc_curves.json`, the decision time against overdrive at tt and slow_cold and the wake-up waveform at tt, on the netlist of the last `signoff run` |
+| `azocol datasheet col_disc` | `doc/col_disc_datasheet.md` and its plots from a sign-off run (`--run`, default `build/signoff/col_disc`) and `design/col_disc_curves.json` (`--out` for another file) |
 | `azocol times [FOLDER]` | runs, transient analyses and run time per bench of a `signoff run` (default `build/signoff/col_disc`), and the seconds of each check |
 
 Run them as `.venv/bin/python -m azocol ...`. Table builds and simulations use one ngspice thread per run, each in its own folder, spread over `AZOCOL_JOBS` workers (all cores by default).
@@ -59,12 +62,12 @@ The tables hold id, gm, gds, gmbs, vth, cgg, cgs, cgd and cdd per um of width, o
 
 | Folder | Contents |
 | --- | --- |
-| `azocol/` | the Python package: tables, sizing, netlist step |
+| `azocol/` | the Python package: tables, sizing, both netlist paths and the netgen comparison, studies, datasheet |
 | `generators/` | Hdl21 generators, run in `.venv-hdl21` |
 | `layout/` | Magic Tcl that draws each cell from the sizes, and the three-column cells |
 | `benches/col_disc/` | ngspice benches: offset, noise, decision, power and wake, and the column drivers of `azocol sim column` |
 | `signoff/` | `col_disc.toml`, the locked limits, `pending` |
-| `views/` | the committed LEF of `col_disc` |
-| `design/` | the committed sizing result |
-| `doc/` | `design_review.rst` and the design notes |
+| `views/` | the committed LEF, the xschem symbol and the behavioural Verilog of `col_disc` |
+| `design/` | the committed sizing result and the datasheet's curves |
+| `doc/` | `design_review.rst`, the design notes, the crossings study and the datasheet with its plots |
 | `tests/` | pytest, with `cases/`, `fixtures/` and `faults/` |

@@ -336,7 +336,7 @@ The threshold is vref2 - vref1, which moves the bottom plate of `cin_n` when `s2
 
 Every binding row is met. The decision time at slow_cold keeps 0.9 ns of margin and the supply current 1.7 uA. The CI run of commit 79fd7ef on two cores gave every figure of the table again except the decision times (worst 9.08 ns at slow_cold, vcol 0.65 V), and caught the three planted faults, `az_switch_open` at 5.30 mV. The mend of D16 and D17 raised the supply current by about 0.5 uA at every corner (17.71 uA to 18.30 uA at fast_hot_high_supply), and it moved the offset without mismatch towards zero at tt, slow_hot and fast_cold. Before it, a sign-off run of commit 04d05f1 on eight cores gave 0.666 mV for `offset_sigma`, -0.191 to -0.452 mV without mismatch (worst at slow_hot), 9.25 ns of decision time at slow_cold and 13.41 to 17.71 uA of supply current. The CI run of commit 04d05f1 on two cores gave every figure of that run again, except the decision times, which differ by up to 0.6 ns from run to run because `trnoise` never repeats (worst 9.23 ns at slow_cold, vcol 0.35 V). The three planted faults were caught: `az_switch_open` by `offset_sigma` at 4.56 mV, `rails_to_edges` by LVS of `col_disc_x3` and `well_short_of_edge` by its DRC. Before the mend of D15, the CI run of commit 8789c87 on two cores gave 0.724 mV for `offset_sigma`, -0.473 mV for `offset_nominal` at fast_cold, 0.198 to 0.273 mV of noise, 9.01 ns of decision time at slow_cold and 13.38 to 19.91 uA of supply current at the four locked corners. The noise rose by about a sixth with half the preamplifier current. The offset without mismatch fell at tt (from -0.386 mV to -0.191 mV) and at fast_cold (from -0.473 mV to -0.291 mV), and rose at slow_hot (from -0.333 mV to -0.452 mV). The pd_current stretch row is missed at fast_hot_high_supply, where the LVT devices leak, and stays in `signoff/pending`.
 
-The other crossings are not in the sign-off. The power bench runs at all of them in `azocol sim current --grid` (Supply current). Once on the extracted netlist of the earlier sizes, outside CI, the noise bench gave 0.345 mV at fast_hot (ff, 85 C, 1.14 V), 0.238 mV at slow_cold_low_rc and 0.215 mV at fast_cold_high_rc. The study of every figure at the crossings is not built yet (`azocol:col_disc:crossings`).
+The other crossings are not in the sign-off. `azocol sim crossings` runs every bench at fast_hot (ff, 85 C, 1.14 V, low passives), slow_cold_low_rc and fast_cold_high_rc on the extracted netlist, the noise, power and wake benches over the whole grid of the ranges, and the offset over 40 mismatch samples at every sign-off corner. Every binding row holds at each of them, and the largest offset sigma, 0.821 mV, is at fast_hot_high_supply (`doc/col_disc_crossings.md`).
 
 The systematic offset moves with the source impedance of the column line (design review D8, Column driver).
 
@@ -429,7 +429,17 @@ The figures are from `azocol sim ref_switch` on the sizes of commit 508a230.
 
 `azocol sim current` splits the supply current into its parts at the corners given (`--corner`, tt by default) or at all 17 points of the ranges (`--grid`), on the extracted netlist (Supply current).
 
+`azocol sim crossings` runs the benches at the crossings, over the grid and with mismatch at every sign-off corner (`doc/col_disc_crossings.md`). `azocol sim curves` gives the decision time against overdrive and the wake-up waveform that the datasheet plots (`design/col_disc_curves.json`).
+
 `azocol sim offset` runs the offset bench outside signoff at the corners given (`--corner`) and vcol of 0.35, 0.5 and 0.65 V, with a mismatch sample drawn by `--sample`. `azocol sim offset --history` gives the offset after each kind of previous row and `azocol sim offset --nodes HISTORY HISTORY` the difference of every net between two of them (History of the previous row). `azocol sim column` runs the offset and decision benches through the column drivers (Column driver). `azocol sim noise` runs the noise study (`doc/col_disc_noise.md`).
+
+## Views and netlists
+
+The views that a chip integrator takes with the block are in `views/`: the LEF, an xschem symbol and a behavioural Verilog model. The symbol lists the pins in the order of the `.subckt` line, and `tests/test_symbol.py` netlists a schematic that places it with xschem in batch mode and compares the instance line with the built netlist and the LEF. The model stores the column line at the fall of `rd`, decides on the rise of `latch` and drives `out` after `T_DECIDE_NS`, the datasheet's worst decision time rounded to 0.1 ns. `tests/test_behaviour.py` runs twelve rows (plus and minus 2 mV at 0.35, 0.5 and 0.65 V, a 300 mV hit, a power-down and a release) through the model in Icarus Verilog and through the schematic in ngspice at tt, and the two give the same `out` in every row. The model takes no notice of `calib` or `ibias` and knows nothing of the offset or the noise. The schematic deck moves the column line 7.5 ns after `rd` falls, after `az` has opened (Threshold).
+
+The netlist step writes the cells along one of two paths, set in `azocol.toml`. The committed path runs the Hdl21 generators in `.venv-hdl21`. The plain path writes the same subcircuits from the sizing result in `azocol/plain.py`, without Hdl21. `tests/test_plain.py` compares each of the seven cells of both paths with netgen, one device per finger, with merging turned off and no tolerance on W, L or the resistor and capacitor sizes, because the kit's netgen setup merges parallel fingers and allows 1 percent in W and L. netgen pairs pins by name, so the test compares the `.subckt` port orders as well. It also runs an operating point of `col_disc` at tt from both paths, which gives the same 591 values.
+
+The datasheet `doc/col_disc_datasheet.md` is written by `azocol datasheet col_disc` from a sign-off run and from the committed curves, and CI writes it again from its own run into `build/datasheet/`.
 
 ## How the predictions are checked
 

@@ -13,3 +13,14 @@ Inputs written for the tests.
 | `split_cell.spice` | `tests/test_current.py` | a flat `col_disc` with one transistor of each part on vdd, an nfet, a resistor and wiring capacitors, for the split of the supply current |
 | `raw_*.txt` | `tests/test_history.py` | ascii raw files of a transient: three good points, a value that is not a number, a point short of its values, a sweep that is not a transient, and a text that is no raw file |
 | `column_decision*.txt` | `tests/test_column.py` | outputs of the decision bench through a column driver: figures printed, a row with no decision edge, a garbled figure and no error count |
+| `col_disc_symbol.sch` | `tests/test_symbol.py` | a schematic that places the `col_disc` symbol once, with a port on every pin |
+| `col_disc_symbol_open.sch` | `tests/test_symbol.py` | the same with `ibias` on a plain label, a net without a driver that xschem refuses |
+| `symbol_*.sym` | `tests/test_symbol.py` | the `col_disc` symbol with `vref1` and `vref2` swapped, with a pin box short of a coordinate and with a pin that has no direction |
+| `netlist_*.spice` | `tests/test_symbol.py` | a `.subckt` line of `col_disc` as Hdl21 writes it, an instance line as xschem writes it, both with `vref1` and `vref2` swapped, and both ending in a broken line |
+| `col_disc_rows.v` | `tests/test_behaviour.py` | testbench of the behavioural model, with the rows read from a file and the phases timed as in `col_disc_rows.sp` |
+| `col_disc_rows.sp` | `tests/test_behaviour.py` | the same rows on the schematic in ngspice, to which the test adds the column line and `pd` |
+| `rows_*.txt` | `tests/test_behaviour.py` | outputs of both row runs: good ones, a row printed twice, a level that is not a number, a level between the rails and an output without rows |
+| `datasheet_report_garbled.json` | `tests/test_datasheet.py` | a sign-off report cut off in the middle of its spec check |
+| `datasheet_bench_no_latch.sp` | `tests/test_datasheet.py` | the row phases of a bench whose strobe is a single step, not a pulse |
+| `datasheet_note_no_conditions.md` | `tests/test_datasheet.py` | a design note whose conditions of use give no source resistance, with one in a later section |
+| `curves_garbled.json` | `tests/test_curves.py` | the curves file cut off inside the first list of decision times |
