@@ -157,8 +157,9 @@ def read_run(path: Path) -> tuple[list[str], list[list[float]]]:
 def study(folder: Path, netlist: Path = NETLIST, corners=CORNERS, overdrives=OVERDRIVES_MV,
           origin: str = "signoff run") -> dict:
     folder = Path(folder)
+    source = Path(netlist).resolve()
     try:
-        netlist = history.copied(netlist, folder)
+        netlist = history.copied(source, folder)
         made = column.provenance(netlist, origin)
     except (history.HistoryError, column.ColumnError) as error:
         raise CurveError(str(error)) from error

@@ -1,3 +1,4 @@
+import math
 import re
 import shutil
 import subprocess
@@ -146,7 +147,8 @@ def test_model_delay_is_the_datasheets_worst_decision_time():
             if line.startswith("| decision_time |") and "| binding |" in line]
     assert len(rows) == 1, "the datasheet's specification table has no single decision_time row"
     worst = float(re.search(r"\| ([0-9.]+) ns \|", rows[0])[1])
-    assert T_DECIDE_NS == round(worst, 1)
+    # the model takes the worst figure rounded up to 0.1 ns, so it is never faster than the block
+    assert T_DECIDE_NS == math.ceil(round(worst * 10, 6)) / 10
 
 
 @pytest.mark.parametrize("text", ["module m #(parameter real T_DECIDE_NS = fast) ();\nendmodule\n",

@@ -9,7 +9,7 @@
 `timescale 1ns / 1ps
 
 module col_disc #(
-    // worst decision time of the datasheet (slow_cold), from the strobe to out
+    // strobe to out, the datasheet's worst decision time (slow_cold) rounded up to 0.1 ns
     parameter real T_DECIDE_NS = 9.1
 ) (
 `ifdef USE_POWER_PINS

@@ -6,7 +6,7 @@ This file is written by `azocol datasheet col_disc` (`azocol/datasheet.py`) from
 
 ## Sign-off run
 
-The specification, the figures per corner, the offset histogram and the supply current are from `signoff run signoff/col_disc.toml` with signoff 1.6c on commit 93defa2, dated 2026-12-22, on the netlist extracted from the layout. Its verdict was SIGNOFF PASS. The checks lock, drc, lvs, pex, lef, spec, rebuilt, faults passed, and goals had nothing to judge.
+The specification, the figures per corner, the offset histogram and the supply current are from `signoff run signoff/col_disc.toml` with signoff 1.6c on commit 384f505, dated 2026-12-22, on the netlist extracted from the layout. Its verdict was SIGNOFF PASS. The checks lock, drc, lvs, pex, lef, spec, rebuilt, faults passed, and goals had nothing to judge.
 
 | Corner | Process | Supply (V) | Temperature (C) | Resistors and capacitors |
 | --- | --- | --- | --- | --- |
@@ -50,7 +50,7 @@ A binding row must hold at every corner, and a stretch row is a goal that gates 
 | offset_nominal | residual input offset without mismatch, at both ends of the input range | at least -1, at most 1 mV | binding | -0.322 mV | fast_hot_high_supply vcol=0.65 | met |
 | noise_rms | input-referred rms noise from .noise, both samples of the double sampling | at most 0.6 mV | binding | 0.39162 mV | fast_hot_high_supply | met |
 | decision_errors | wrong decisions at 2 mV overdrive both ways, with trnoise sized from .noise | at most 0 decisions | binding | 0 decisions | tt vcol=0.35 | met |
-| decision_time | strobe to out at half supply, worst of both polarities, 2 mV overdrive | at most 10 ns | binding | 9.0515 ns | slow_cold vcol=0.65 | met |
+| decision_time | strobe to out at half supply, worst of both polarities, 2 mV overdrive | at most 10 ns | binding | 9.0112 ns | slow_cold vcol=0.6 | met |
 | current | average supply current at a 6.25 MHz row rate, bias included | at most 20 uA | binding | 18.3 uA | fast_hot_high_supply | met |
 | wake | power-down release to the first correct decision after which all are correct | at most 300 ns | binding | 249.75 ns | tt | met |
 | pd_current | supply current while powered down | at most 0.1 uA | stretch | 0.46313 uA | fast_hot_high_supply | missed (stretch) |
@@ -66,7 +66,7 @@ Each cell holds the worst value of the row at that corner, over the column level
 | offset_nominal | mV | -0.141 | -0.279 | -0.258 | -0.161 | -0.322 |
 | noise_rms | mV | 0.31152 | 0.31519 | 0.23292 | 0.30478 | 0.39162 |
 | decision_errors | decisions | 0 | 0 | 0 | 0 | 0 |
-| decision_time | ns | 5.6365 | 7.5898 | 9.0515 | 3.9815 | 4.5353 |
+| decision_time | ns | 5.4767 | 7.7349 | 9.0112 | 3.9683 | 4.4749 |
 | current | uA | 13.918 | 12.385 | 10.854 | 15.757 | 18.3 |
 | wake | ns | 249.75 | 249.75 | 249.75 | 249.75 | 249.75 |
 | pd_current | uA | 0.0023625 | 0.0070379 | 5.0685e-05 | 0.00025955 | 0.46313 |
@@ -96,7 +96,7 @@ The offset histogram and the supply current are the sign-off run's. The offset o
 
 ![Supply current per corner](col_disc_current.png)
 
-The decision time and the wake-up waveform are from `azocol sim curves` on commit 93defa2, dated 2026-12-22, on the extracted netlist `build/signoff/col_disc/netlists/col_disc.spice` (sha256 c77b1eee3f74). The decision time is the offset bench run as one transient with the column line stepped by the overdrive at vcol 0.5 V and equal references, after a row with the opposite decision. It is taken from the strobe to `out` at half supply. The overdrive is applied at the input, so the offset without mismatch (-0.14 mV at tt, -0.26 mV at slow_cold) gives a hit a little more overdrive than a miss.
+The decision time and the wake-up waveform are from `azocol sim curves` on commit 384f505, dated 2026-12-22, on the extracted netlist `build/signoff/col_disc/netlists/col_disc.spice` (sha256 c77b1eee3f74). The decision time is the offset bench run as one transient with the column line stepped by the overdrive at vcol 0.5 V and equal references, after a row with the opposite decision. It is taken from the strobe to `out` at half supply. The overdrive is applied at the input, so the offset without mismatch (-0.14 mV at tt, -0.26 mV at slow_cold) gives a hit a little more overdrive than a miss.
 
 ![Decision time against overdrive at tt and slow_cold](col_disc_decision.png)
 
