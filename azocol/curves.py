@@ -123,10 +123,10 @@ def decimate(times, values, tolerance: float = TOLERANCE) -> list[int]:
 # Decks
 
 def replace_control(text: str, control: str) -> str:
-    start, end = text.find(".control"), text.find(".endc")
-    if start < 0 or end < start:
-        raise CurveError("the bench has no control section")
-    return text[:start] + control + text[end:]
+    try:
+        return history.replace_control(text, control)
+    except history.HistoryError as error:
+        raise CurveError(str(error)) from error
 
 
 def overdrive_deck(corner: kit.Corner, polarity: str, overdrive_mv: float, netlist: Path, vcol: float = VCOL) -> str:

@@ -198,10 +198,15 @@ def node_deck(corner: kit.Corner, vcol: float, first: tuple[float, float], vdiff
     """The offset bench with one transient at the step vdiff in place of its search, every net written out."""
     text = benches.deck("offset", corner, {"vcol": vcol, "vdiff": vdiff, "first_rd": first[0],
                                            "first_calib": first[1]}, None, netlist=netlist, extracted=True)
+    return replace_control(text, ".control\nset noaskquit\nset filetype=ascii\ntran 0.1n 440n 0 0.5n\n"
+                                 "write nets.raw all\n")
+
+
+def replace_control(text: str, control: str) -> str:
+    """A bench with its control section, up to .endc, replaced."""
     start, end = text.find(".control"), text.find(".endc")
     if start < 0 or end < start:
-        raise HistoryError("the offset bench has no control section")
-    control = ".control\nset noaskquit\nset filetype=ascii\ntran 0.1n 440n 0 0.5n\nwrite nets.raw all\n"
+        raise HistoryError("the bench has no control section")
     return text[:start] + control + text[end:]
 
 

@@ -135,3 +135,26 @@ def test_curves_with_a_short_trace_are_refused(tmp_path):
     path.write_text(json.dumps(drawn))
     with pytest.raises(curves.CurveError, match="tt, hit is not a list of 8 numbers"):
         curves.load(path)
+
+
+@pytest.mark.parametrize("corner", curves.CORNERS)
+def test_curves_at_2_mv_against_the_decision_bench(corner):
+    # The datasheet's decision times come from signoff's decision bench, the worst of four column levels
+    # at 2 mV with trnoise, and the curves from the offset bench without noise, so they agree only to a
+    # few percent. A factor of two fails.
+    drawn = curves.load()
+    at = drawn["overdrive_mv"].index(2)
+    slowest = max(drawn["decision_ns"][corner][polarity][at] for polarity in curves.POLARITIES)
+    sheet = (kit.ROOT / "doc" / "col_disc_datasheet.md").read_text().splitlines()
+    header = next(line for line in sheet if line.startswith("| Row | Unit |"))
+    row = next(line for line in sheet if line.startswith("| decision_time | ns |"))
+    names = [cell.strip() for cell in header.strip("|").split("|")]
+    values = [cell.strip() for cell in row.strip("|").split("|")]
+    bench = float(values[names.index(corner)])
+    assert slowest == pytest.approx(bench, rel=0.15)
+
+
+def test_bench_without_a_control_section_is_refused():
+    assert curves.replace_control("t\n.control\nrun\n.endc\n.end\n", ".control\nop\n") == "t\n.control\nop\n.endc\n.end\n"
+    with pytest.raises(curves.CurveError, match="no control section"):
+        curves.replace_control("t\nv1 a 0 1\n.end\n", ".control\nop\n")
