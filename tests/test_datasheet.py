@@ -14,8 +14,18 @@ RUN = kit.ROOT / "tests" / "fixtures" / "datasheet_run"
 
 @pytest.fixture
 def run(tmp_path):
+    # The samples' logs are kept in one file, since the repository ignores .log files, and laid out
+    # here as signoff leaves them
     folder = tmp_path / "run"
-    shutil.copytree(RUN, folder)
+    shutil.copytree(RUN, folder, ignore=shutil.ignore_patterns("offset_samples.txt"))
+    log = None
+    for line in (RUN / "offset_samples.txt").read_text().splitlines():
+        if line.startswith("[") and line.endswith("]"):
+            log = folder / "spec" / "offset" / line[1:-1] / "run.log"
+            log.parent.mkdir(parents=True)
+        else:
+            with open(log, "a") as handle:
+                handle.write(line + "\n")
     return folder
 
 
