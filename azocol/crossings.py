@@ -52,7 +52,7 @@ def run_one(corner: kit.Corner, bench: str, vcol: float | None, folder: Path, ne
 
 
 def study(corners: list[kit.Corner], folder: Path, benches_run=tuple(FIGURES), netlist: Path = NETLIST) -> list[dict]:
-    netlist = history.flat(netlist)
+    netlist = history.copied(netlist, folder)
     jobs = [(corner, bench, vcol) for corner in corners for bench, vcol in runs(benches_run)]
 
     def one(job):
@@ -182,7 +182,7 @@ def runs_table(results: list[dict]) -> str:
 def samples(corner_names: list[str], count: int, folder: Path, vcol: float = 0.5,
             netlist: Path = NETLIST) -> list[dict]:
     """The offset of mismatch samples 1 to count at each corner, drawn by ngspice, not signoff's draws."""
-    netlist = history.flat(netlist)
+    netlist = history.copied(netlist, folder)
     jobs = [(name, seed) for name in corner_names for seed in range(1, count + 1)]
 
     def one(job):
