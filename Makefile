@@ -1,11 +1,11 @@
 PYTHON311 ?= $(shell command -v python3.11 || ls /root/.pyenv/versions/3.11*/bin/python3.11 2>/dev/null | head -n 1)
 PYTHON = .venv/bin/python
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-DRAWN = col_disc_amp col_disc_cin col_disc_ctl col_disc_out col_disc col_disc_x3 col_disc_x3m
+DRAWN = col_disc_amp col_disc_cin col_disc_ctl col_disc_out col_disc col_disc_x3 col_disc_x3m hitbuf_8t hitbuf_8t_x3
 LAYOUT_TCL = layout/common.tcl layout/channels.tcl layout/floorplan.tcl layout/columns.tcl
 TOOLS = ngspice magic netgen klayout xschem iverilog vvp signoff
 
-.PHONY: all tools venv lut size netlist layout extract signoff test clean
+.PHONY: all tools venv lut size netlist layout extract signoff signoff-col_disc signoff-hitbuf test clean
 
 all: signoff
 
@@ -35,17 +35,22 @@ build/lut/.done: .venv/.done azocol/lut.py azocol/kit.py signoff/col_disc.limits
 build/lut/mismatch.json: .venv/.done azocol/mismatch.py azocol/kit.py
 	$(PYTHON) -m azocol lut --mismatch
 
-size: build/sizing/col_disc.json
+size: build/sizing/col_disc.json build/sizing/hitbuf_8t.json
 
-build/sizing/col_disc.json build/sizing/col_disc_sizes.tcl &: build/lut/.done build/lut/mismatch.json azocol/sizing.py azocol/rows.py
+build/sizing/col_disc.json build/sizing/col_disc_sizes.tcl &: build/lut/.done build/lut/mismatch.json azocol/sizing.py $(wildcard azocol/col_disc/*.py)
 	$(PYTHON) -m azocol size col_disc
+
+build/sizing/hitbuf_8t.json build/sizing/hitbuf_8t_sizes.tcl &: build/lut/.done build/lut/mismatch.json azocol/sizing.py azocol/lut.py \
+		$(wildcard azocol/hitbuf/*.py) signoff/hitbuf.limits.toml signoff/hitbuf.toml
+	$(PYTHON) -m azocol size hitbuf_8t
 
 netlist: build/netlist/.done
 
-# One generator run writes every cell of the block
-build/netlist/.done: build/sizing/col_disc.json .venv-hdl21/.done azocol.toml azocol/netlist.py azocol/plain.py \
-		$(wildcard generators/*.py)
+# One generator run writes every cell of a block
+build/netlist/.done: build/sizing/col_disc.json build/sizing/hitbuf_8t.json .venv-hdl21/.done azocol.toml \
+		azocol/netlist.py azocol/plain.py $(wildcard generators/*.py)
 	$(PYTHON) -m azocol netlist col_disc
+	$(PYTHON) -m azocol netlist hitbuf_8t
 	touch $@
 
 layout: $(DRAWN:%=build/gds/%.gds)
@@ -63,12 +68,21 @@ build/gds/col_disc.gds: build/gds/col_disc_out.gds
 build/gds/col_disc_x3.gds: build/gds/col_disc.gds
 build/gds/col_disc_x3m.gds: build/gds/col_disc_x3.gds
 
-signoff: layout netlist
+build/gds/hitbuf_8t.gds: layout/hitbuf_8t.tcl layout/bitcell.tcl build/sizing/hitbuf_8t_sizes.tcl
+build/gds/hitbuf_8t_x3.gds: build/gds/hitbuf_8t.gds
+
+signoff: signoff-col_disc signoff-hitbuf
+
+signoff-col_disc: layout netlist
 	signoff run signoff/col_disc.toml
 
-# The flat netlist of the block as signoff extracts it, for the supply current split in the tests
+signoff-hitbuf: layout netlist
+	signoff run signoff/hitbuf.toml
+
+# The flat netlists of the blocks as signoff extracts them, for the supply current split and the SNM in the tests
 extract: layout netlist
 	signoff extract signoff/col_disc.toml col_disc
+	signoff extract signoff/hitbuf.toml hitbuf_8t
 
 # Two pytest runs side by side, since most tests wait on one ngspice run at a time
 TESTS_BENCHES = tests/test_noise.py tests/test_offset.py

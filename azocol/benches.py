@@ -1,4 +1,4 @@
-"""The committed col_disc benches assembled for runs outside signoff, as signoff assembles them."""
+"""The committed benches assembled for runs outside signoff, as signoff assembles them."""
 
 import re
 from pathlib import Path
@@ -9,6 +9,12 @@ BENCHES = kit.ROOT / "benches" / "col_disc"
 NETLIST = kit.ROOT / "build" / "netlist" / "col_disc.spice"
 # the flat netlist that signoff's pex step extracts from the layout
 EXTRACTED = kit.ROOT / "build" / "signoff" / "col_disc" / "netlists" / "col_disc.spice"
+# Bench folder, schematic and extracted netlist of each block, the discriminator's read when a deck is made
+BLOCKS = {
+    "col_disc": lambda: (BENCHES, NETLIST, EXTRACTED),
+    "hitbuf": lambda: (kit.ROOT / "benches" / "hitbuf", kit.ROOT / "build" / "netlist" / "hitbuf_8t.spice",
+                       kit.ROOT / "build" / "signoff" / "hitbuf" / "netlists" / "hitbuf_8t.spice"),
+}
 SETUP = ".include setup.sp"
 # In the extracted netlist a net n of the block's cell x1 is named x1_n
 INNER_PROBE = re.compile(r"\bxdut\.(\w+(?:\.\w+)+)")
@@ -23,7 +29,7 @@ def flat_probes(text: str) -> str:
 
 
 def deck(name: str, corner: kit.Corner, params: dict | None = None, seed: int | None = None,
-         netlist: Path | None = None, extracted: bool = False) -> str:
+         netlist: Path | None = None, extracted: bool = False, block: str = "col_disc") -> str:
     """The bench with the corner's models, the schematic cells and the parameters last.
 
     With a seed the process section's mismatch twin (tt_mm for tt) is loaded and ngspice draws the sample
@@ -31,10 +37,13 @@ def deck(name: str, corner: kit.Corner, params: dict | None = None, seed: int | 
     With extracted, the deck runs on a flat extracted netlist (signoff's, unless another is given) with
     setup.sp written in, and probes of inner nets take that netlist's names, as signoff writes them.
     """
+    if block not in BLOCKS:
+        raise BenchError(f"no benches for block {block!r}")
+    benches, schematic, flat = BLOCKS[block]()
     if netlist is None:
-        netlist = EXTRACTED if extracted else NETLIST
-    path = BENCHES / f"{name}.sp"
-    for needed in (path, BENCHES / "setup.sp", Path(netlist)):
+        netlist = flat if extracted else schematic
+    path = benches / f"{name}.sp"
+    for needed in (path, benches / "setup.sp", Path(netlist)):
         if not needed.is_file():
             raise BenchError(f"missing: {needed}")
     lines = path.read_text().splitlines()
@@ -45,10 +54,10 @@ def deck(name: str, corner: kit.Corner, params: dict | None = None, seed: int | 
     if SETUP not in [line.strip() for line in body]:
         raise BenchError(f"{path} has no line {SETUP!r}")
     if extracted:
-        setup = (BENCHES / "setup.sp").read_text().splitlines()[1:]
+        setup = (benches / "setup.sp").read_text().splitlines()[1:]
         body = [flat_probes(text) for line in body for text in (setup if line.strip() == SETUP else [line])]
     else:
-        body = [f".include {BENCHES / 'setup.sp'}" if line.strip() == SETUP else line for line in body]
+        body = [f".include {benches / 'setup.sp'}" if line.strip() == SETUP else line for line in body]
 
     models = kit.model_lines(corner).splitlines()
     if seed is not None:

@@ -7,6 +7,7 @@ from pathlib import Path
 
 from azocol import (benches, column, cost, crossings, current, curves, datasheet, history, kit, loop, lut, mismatch,
                     noise, ngspice, offset, runtime, settings, sizing, switches)
+from azocol.hitbuf import study as hitbuf_study
 
 SIM = kit.ROOT / "build" / "sim"
 
@@ -74,6 +75,8 @@ def command_sim(args) -> int:
         corners = [kit.corner_by_name(name) for name in args.corner or []] or kit.CROSSINGS
         rows = crossings.study(corners, folder / "points")
         table = crossings.study_table(rows, crossings.spec_rows()) + "\n" + crossings.runs_table(rows)
+    elif args.study == "hitbuf":
+        table = hitbuf_study.run(folder, args.grid, args.samples or 0)
     elif args.study == "curves":
         result = curves.study(folder)
         print(f"wrote {curves.write(result).relative_to(kit.ROOT)}")
@@ -121,13 +124,14 @@ def main(argv=None) -> int:
     netlist.set_defaults(function=command_netlist)
     sim = commands.add_parser("sim", help="run a design study outside signoff")
     sim.add_argument("study", choices=["loop_gain", "lookup", "ref_switch", "noise", "offset", "settings", "cost",
-                                       "current", "column", "crossings", "curves"])
+                                       "current", "column", "crossings", "curves", "hitbuf"])
     sim.add_argument("--corner", action="append",
                      help="noise, offset, column and current: this corner (repeatable); current also takes grid points")
     sim.add_argument("--grid", action="store_true",
-                     help="current and crossings: tt and every extreme of devices, supply, temperature and passives")
+                     help="current, crossings and hitbuf: tt and every extreme of devices, supply, temperature and passives")
     sim.add_argument("--samples", type=int, help="crossings: the offset of this many mismatch samples at each "
-                                                  "sign-off corner but tt")
+                                                  "sign-off corner but tt; hitbuf: the hold SNM and write trip of "
+                                                  "this many at every sign-off corner")
     sim.add_argument("--sample", type=int, help="offset: a mismatch sample drawn with this seed")
     sim.add_argument("--extracted", action="store_true",
                      help="loop_gain and offset on the netlists that signoff extracted")
@@ -154,6 +158,6 @@ def main(argv=None) -> int:
             switches.SwitchError, noise.NoiseError, offset.OffsetError, benches.BenchError,
             mismatch.MismatchError, settings.SettingsError, runtime.TimeTableError,
             cost.CostError, crossings.CrossingError, current.CurrentError, history.HistoryError,
-            column.ColumnError, curves.CurveError, datasheet.DatasheetError) as error:
+            column.ColumnError, curves.CurveError, datasheet.DatasheetError, hitbuf_study.StudyError) as error:
         print(f"azocol: {error}", file=sys.stderr)
         return 1

@@ -456,7 +456,7 @@ def provenance(netlist: Path, origin: str | None) -> dict:
     # A netlist from this tree depends on its layout and sizing, one from elsewhere only on the benches here
     inputs = ["benches/col_disc"]
     if origin is None:
-        inputs += ["layout", "generators", "design", "azocol/sizing.py", "azocol/netlist.py", "azocol.toml",
+        inputs += ["layout", "generators", "design", "azocol/sizing.py", "azocol/col_disc", "azocol/netlist.py", "azocol.toml",
                    "signoff/col_disc.toml"]
     return {"origin": origin or "make extract in this tree",
             "hash": hashlib.sha256(netlist.read_bytes()).hexdigest()[:12], "commit": commit,

@@ -5,7 +5,8 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from azocol import benches, kit, lut, ngspice, rows
+from azocol import benches, kit, lut, ngspice, sizing
+from azocol.col_disc import rows
 
 PARTS = {
     "bias": "bias diode and its power-down pull-up",
@@ -206,16 +207,7 @@ def check_sum(split: dict, bench: float) -> float:
 
 
 def grid() -> list[kit.Corner]:
-    """tt and every combination of the specification's extremes of devices, supply, temperature and passives."""
-    points = [kit.corner_by_name("tt")]
-    for process in ("ss", "ff"):
-        for vdd in (1.14, 1.26):
-            for temp in (-40.0, 85.0):
-                for passives in ("low", "high"):
-                    tag = f"{temp:g}".replace("-", "m")
-                    points.append(kit.Corner(f"{process}_{tag}c_{vdd:g}v_{passives}", process, vdd, temp,
-                                             passives, passives))
-    return points
+    return kit.grid()
 
 
 def point(name: str) -> kit.Corner:
@@ -341,11 +333,11 @@ def logic_estimate(netlist: str, corner: kit.Corner, table_n: lut.Table, table_p
         table = table_p if device.polarity == "pfet" else table_n
         if gate in gates:
             # the gate's charge over a whole swing, off at full VDS and on at none
-            gates[gate] += 0.5 * (rows.cap(table, fet, "cgg", 0.0, corner.vdd)
-                                  + rows.cap(table, fet, "cgg", corner.vdd, 0.0))
+            gates[gate] += 0.5 * (sizing.cap(table, fet, "cgg", 0.0, corner.vdd)
+                                  + sizing.cap(table, fet, "cgg", corner.vdd, 0.0))
         for net in {drain, source}:
             if net in junctions:
-                junctions[net] += rows.junction(fet, device.polarity)
+                junctions[net] += sizing.junction(fet, device.polarity)
     capacitance = sum(wiring.values()) + sum(gates.values()) + sum(junctions.values())
     return {"nets": sorted(switching), "wiring_ff": sum(wiring.values()) * 1e15,
             "gate_ff": sum(gates.values()) * 1e15, "junction_ff": sum(junctions.values()) * 1e15,

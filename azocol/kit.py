@@ -9,6 +9,8 @@ ROOT = Path(__file__).resolve().parent.parent
 KIT = "sky130"
 LIMITS = ROOT / "signoff" / "col_disc.limits.toml"
 CONFIG = ROOT / "signoff" / "col_disc.toml"
+HITBUF_LIMITS = ROOT / "signoff" / "hitbuf.limits.toml"
+HITBUF_CONFIG = ROOT / "signoff" / "hitbuf.toml"
 
 # Length bin edges of the kit's models over the range we tabulate, in um
 DEVICES = {
@@ -90,16 +92,29 @@ CROSSINGS = [
 ]
 
 
-def design_corners(limits: Path = LIMITS) -> list[Corner]:
+def design_corners(limits: Path = LIMITS, config: Path = CONFIG) -> list[Corner]:
     """The corners that signoff runs followed by the crossings."""
-    return signoff_corners(limits) + CROSSINGS
+    return signoff_corners(limits, config) + CROSSINGS
 
 
-def corner_by_name(name: str, limits: Path = LIMITS) -> Corner:
-    for corner in design_corners(limits):
+def corner_by_name(name: str, limits: Path = LIMITS, config: Path = CONFIG) -> Corner:
+    for corner in design_corners(limits, config):
         if corner.name == name:
             return corner
     raise KitError(f"no corner named {name!r} in {limits}")
+
+
+def grid() -> list[Corner]:
+    """tt and every combination of the specification's extremes of devices, supply, temperature and passives."""
+    points = [corner_by_name("tt")]
+    for process in ("ss", "ff"):
+        for vdd in (1.14, 1.26):
+            for temp in (-40.0, 85.0):
+                for passives in ("low", "high"):
+                    tag = f"{temp:g}".replace("-", "m")
+                    points.append(Corner(f"{process}_{tag}c_{vdd:g}v_{passives}", process, vdd, temp,
+                                         passives, passives))
+    return points
 
 
 def model_lines(corner: Corner, kit: str = KIT) -> str:

@@ -381,6 +381,7 @@ class Table:
     """One device at one process and temperature, per um of width of a finger of width w."""
 
     def __init__(self, path: Path):
+        self._currents = {}
         if not path.is_file():
             raise TableError(f"no table {path}; run azocol lut")
         try:
@@ -427,20 +428,41 @@ class Table:
         along_vsb = spline_weights(self.vsb, vsb)
         result = Values()
         for quantity in QUANTITIES:
-            block = self.values[quantity][row, columns]
-            plane = np.tensordot(along_vsb, np.tensordot(along_length, block, axes=1), axes=1)
-            start = 0
-            if quantity in LOGARITHMIC and quantity != "gds":
-                # id, gm and gmbs vanish at VDS = 0, so their log spline starts at the first step
-                if vds == 0.0:
-                    result[quantity] = np.zeros_like(vgs)
-                    continue
-                start = 1
-            line = plane[:, start:] @ spline_weights(self.vds[start:], vds)
-            curve = CubicSpline(self.vgs, line)(vgs)
-            result[quantity] = np.exp(curve) if quantity in LOGARITHMIC else curve
+            spline = self._spline(quantity, row, columns, along_length, along_vsb, vds)
+            if spline is None:
+                result[quantity] = np.zeros_like(vgs)
+            else:
+                result[quantity] = np.exp(spline(vgs)) if quantity in LOGARITHMIC else spline(vgs)
         self._noise_at(result, row, columns, along_length, vgs, vds, vsb)
         return result
+
+    def current(self, length: float, vgs, vds: float, vsb: float = 0.0, width: float = 2.0) -> np.ndarray:
+        """Drain current per um alone, as at() gives it, for searches that need many points. The current
+        along VGS is kept for each length, width and bias, since such searches come back to the same ones."""
+        vgs = np.atleast_1d(np.asarray(vgs, dtype=float))
+        self._check(length, vgs, vds, vsb, width)
+        key = (length, width, vds, vsb)
+        if key not in self._currents:
+            row = int(np.argmin(np.abs(self.widths - width)))
+            columns = self._columns(length)
+            inverse = 1.0 / self.lengths[columns]
+            along_length = spline_weights(inverse[::-1], 1.0 / length)[::-1]
+            self._currents[key] = self._spline("id", row, columns, along_length, spline_weights(self.vsb, vsb), vds)
+        spline = self._currents[key]
+        return np.zeros_like(vgs) if spline is None else np.exp(spline(vgs))
+
+    def _spline(self, quantity: str, row: int, columns: np.ndarray, along_length: np.ndarray,
+                along_vsb: np.ndarray, vds: float):
+        """The quantity along VGS at one bias, in logarithms where it is logarithmic, or None where it is 0."""
+        block = self.values[quantity][row, columns]
+        plane = np.tensordot(along_vsb, np.tensordot(along_length, block, axes=1), axes=1)
+        start = 0
+        if quantity in LOGARITHMIC and quantity != "gds":
+            # id, gm and gmbs vanish at VDS = 0, so their log spline starts at the first step
+            if vds == 0.0:
+                return None
+            start = 1
+        return CubicSpline(self.vgs, plane[:, start:] @ spline_weights(self.vds[start:], vds))
 
     def vgs_for(self, gm_id: float, length: float, vds: float, vsb: float = 0.0, width: float = 2.0) -> float:
         grid = np.linspace(self.vgs[1], self.vgs[-1], 2001)

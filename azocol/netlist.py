@@ -8,7 +8,8 @@ from azocol import kit, plain
 
 SETTINGS = kit.ROOT / "azocol.toml"
 BLOCKS = {"col_disc": ["col_disc_amp", "col_disc_cin", "col_disc_ctl", "col_disc_out", "col_disc", "col_disc_x3",
-                        "col_disc_x3m"]}
+                        "col_disc_x3m"],
+          "hitbuf_8t": ["hitbuf_8t", "hitbuf_8t_x3"]}
 SIZING = kit.ROOT / "build" / "sizing" / "col_disc.json"
 OUT = kit.ROOT / "build" / "netlist"
 HDL21_PYTHON = kit.ROOT / ".venv-hdl21" / "bin" / "python"
@@ -43,7 +44,7 @@ def write(cell: str, sizing: Path = SIZING, out: Path = OUT, python: Path = HDL2
         return plain.write(cell, out / f"{cell}.spice", sizing)
     check_hdl21(python)
     if not sizing.is_file():
-        raise kit.KitError(f"no sizing result {sizing}; run azocol size col_disc")
+        raise kit.KitError(f"no sizing result {sizing}; run azocol size with its block")
     target = out / f"{cell}.spice"
     result = subprocess.run([str(python), "netlist.py", cell, str(sizing), str(target)],
                             cwd=kit.ROOT / "generators", capture_output=True, text=True)
@@ -56,6 +57,8 @@ def main(name: str) -> int:
     cells = BLOCKS.get(name, [name])
     if not any(name in block or name == block_name for block_name, block in BLOCKS.items()):
         raise kit.KitError(f"no generator for {name!r}")
+    block = next(block_name for block_name, block in BLOCKS.items() if name in block or name == block_name)
+    sizing = SIZING.parent / f"{block}.json"
     for cell in cells:
-        print(f"wrote {write(cell).relative_to(kit.ROOT)}")
+        print(f"wrote {write(cell, sizing).relative_to(kit.ROOT)}")
     return 0

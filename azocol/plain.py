@@ -362,6 +362,38 @@ def col_disc_x3(cells: dict, name: str = "col_disc_x3") -> Cell:
     return m
 
 
+def hitbuf_8t(cells: dict) -> Cell:
+    size = sizes_of(cells, "hitbuf_8t")
+    m = Cell("hitbuf_8t", ["vdd", "vss", "wwl", "wbl", "wblb", "rwl", "rbl"])
+
+    # core, q on the wbl side
+    fingers(m, "pd_q", size.pull_down, NFET, d="q", g="qb", s="vss", b="vss")
+    fingers(m, "pu_q", size.pull_up, PFET, d="q", g="qb", s="vdd", b="vdd")
+    fingers(m, "pd_qb", size.pull_down, NFET, d="qb", g="q", s="vss", b="vss")
+    fingers(m, "pu_qb", size.pull_up, PFET, d="qb", g="q", s="vdd", b="vdd")
+    fingers(m, "wa_q", size.access, NFET, d="wbl", g="wwl", s="q", b="vss")
+    fingers(m, "wa_qb", size.access, NFET, d="wblb", g="wwl", s="qb", b="vss")
+
+    # read port
+    fingers(m, "rd", size.read_driver, NFET, d="rn", g="q", s="vss", b="vss")
+    fingers(m, "ra", size.read_access, NFET, d="rbl", g="rwl", s="rn", b="vss")
+    return m
+
+
+ROWS = 3
+
+
+def hitbuf_8t_x3(cells: dict) -> Cell:
+    cell = hitbuf_8t(cells)
+    ports = ["vdd", "vss", *(f"wwl_{row}" for row in range(ROWS)), "wbl", "wblb",
+             *(f"rwl_{row}" for row in range(ROWS)), "rbl"]
+    m = Cell("hitbuf_8t_x3", ports, [cell])
+    for row in range(ROWS):
+        m.instance(f"xrow{row}", cell, vdd="vdd", vss="vss", wwl=f"wwl_{row}", wbl="wbl", wblb="wblb",
+                   rwl=f"rwl_{row}", rbl="rbl")
+    return m
+
+
 # The three-column cells differ only in layout, where the middle column of x3m is mirrored.
 CELLS = {
     "col_disc_amp": col_disc_amp,
@@ -371,6 +403,8 @@ CELLS = {
     "col_disc": col_disc,
     "col_disc_x3": col_disc_x3,
     "col_disc_x3m": lambda cells: col_disc_x3(cells, "col_disc_x3m"),
+    "hitbuf_8t": hitbuf_8t,
+    "hitbuf_8t_x3": hitbuf_8t_x3,
 }
 
 

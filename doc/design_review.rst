@@ -172,3 +172,60 @@ The plan of the column discriminator was reviewed before design work began, and 
      - serious
      - A condition of use: ``azocol sim column`` finds the largest source resistance with 2 pF at which the offset stays within 1 mV after a full-range rise or fall at tt and slow_cold, 3.0 kOhm (2.0 kOhm before D16). A pixel source follower sized to settle the column within 15 ns (100 uA of column current, row select at 1.8 V) keeps it within -0.39 mV with no decision error.
      - The design note's conditions of use and Column driver section. ``tests/test_column.py`` checks the deck rewrite, the follower's level against the tables, its settling and the bisection. The datasheet that should carry the condition is not written yet (``azocol:col_disc:views``).
+
+Design review of hitbuf_8t
+==========================
+
+The plan of the hit-buffer bitcell was reviewed before its design work began (issue 10), by one reviewer who saw only the requirements, the plan and the locked limits. The reviewer worked by hand calculation and by DC sweeps, operating points and mismatch runs of the kit's models on a bitcell with sizes of its own (pull-downs and access devices 0.42 um by 0.15 um, pull-ups 0.42 um by 0.5 um, read stack 0.42 um by 0.15 um). Each finding is kept here with its failing case, its fix and what covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 8 26 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - A minimum access device does not write well above 300 mV. With access 0.42/0.15 and pull-ups 0.42/0.5 the trip at slow_cold is 320 mV nominal, and 30 mismatch samples give 267 mV at the least (sigma 21 mV). The narrow LVT nfet needs 0.73 V of VGS for 1 uA at that corner. Our own sizes (pull-downs 1.0 um, access 0.5 um, pull-ups 0.5/0.5) gave 309 mV on the schematic.
+     - moderate
+     - The pull-ups went to L of 1.0 um and the access devices to 1.0 um, which the sizing picks as the narrowest tabulated width that reaches 360 mV at slow_cold (300 mV and three sigma of the trip's spread). The trip is 393.5 mV on the extracted cell at slow_cold, and 30 samples of ngspice's own draw give 356.5 mV at the least.
+     - ``write_trip`` at every corner in every sign-off run. ``azocol sim hitbuf --samples 30`` outside CI (``doc/hitbuf_8t.md``). ``tests/test_hitbuf.py`` checks the pick of the access width just either side of the target and the budget's trip against the bench at slow_cold.
+   * - H2
+     - In plain ngspice with the mismatch sections, ``alterparam`` with ``reset`` draws a new sample and ``set rndseed`` in the control block comes too late. Two instances, one per butterfly curve, would also measure two different cells.
+     - moderate
+     - The hold bench has one instance and changes only its two forcing resistors with ``alter`` between the sweeps. Our own runs seed the sample with ``.option seed``.
+     - ``tests/test_hitbuf.py`` runs the forward sweep again after the backward one on a mismatch sample and requires the same curve, and requires unequal lobes. ``hold_snm`` over 30 samples in every sign-off run (474.18 to 495.85 mV on the extracted cell).
+   * - H3
+     - A DC operating point without a nodeset lands on the metastable point at every corner (0.631 V on both nodes at tt, 0.606 V at slow_cold), where a cell draws 1.9 uA at tt and 8.5 uA at fast_hot_high_supply. A read bench that trusted the power-up state gave 0.015 uA instead of 26 uA, and a write sweep without a nodeset 495 mV instead of about 390 mV.
+     - moderate
+     - The read bench writes a 1 through the write port before it reads and prints no figure if the cell does not hold it. The write bench sets the 1 by a nodeset and prints no figure if the sweep did not start from it. The pattern bench of the next issue must write every word before it reads it.
+     - ``tests/test_hitbuf.py`` runs the read bench on a cell written with a 0 and the write bench started from a 0, and both must give no figure. The pattern bench is not built yet (``hitbuf:spec:pattern``).
+   * - H4
+     - The locked limits hold five corners, fast_hot_high_supply among them, where the plan's text and the issue name four.
+     - moderate
+     - Every bench runs at all five, and the budget covers them and the three crossings.
+     - Every sign-off run (five corners for ``read_current`` and ``write_trip``).
+   * - H5
+     - Tables without a width axis would put a 0.42 um nfet's current at 1.5 times its own, 125 against 188 uA/um at slow_cold.
+     - moderate
+     - Our tables hold finger widths of 0.5, 1, 2 and 4 um, and the sizing takes only those widths, so every lookup is at the device's own width.
+     - ``tests/test_hitbuf.py`` compares the read current of the budget with the read bench at slow_cold within 15 percent. The extracted cell's read current equals the budget's to the third digit at every corner (``doc/hitbuf_8t.md``).
+   * - H6
+     - The read current is least at slow_hot (23.1 uA for 0.42/0.15), not at slow_cold, where the issue's test compares it.
+     - minor
+     - The sizing takes the least of both slow corners, and picks a 0.5 um stack (29.36 uA at slow_hot after extraction).
+     - ``read_current`` at every corner in every sign-off run. The test stays at slow_cold as the issue asks, and the budget table shows slow_hot as the worst corner.
+   * - H7
+     - 12 um2 is tight with taps in every cell, the pull-ups' poly pitch and LVT's implant rules. Mirrored rows must share the rails, the n-well across the vdd edge, the taps and the bit line positions, and the benches need stable names for ``q`` and ``qb``.
+     - minor
+     - The cell is drawn with its rails on the top and bottom edges, a merged well across the vdd edge, bit lines at fixed x and labels on ``q`` and ``qb``. It is 16.565 um2, and the area row is missed.
+     - ``hitbuf_8t_x3`` (three rows, the middle one mirrored) passes DRC and LVS in every sign-off run. The miss stands in ``signoff/pending`` (``azocol:hitbuf_8t:area``).
+   * - H8
+     - The SNM is overstated by up to 65 mV by taking the larger lobe or the mean of both across 30 samples. A second curve plotted against the wrong axis or a rotated-axes figure not divided by root 2 gives a wrong margin.
+     - minor
+     - The SNM code takes the smaller lobe, computes both lobes from the same pair of curves with the axes fixed by name (``hold_forward.txt`` holds qb against q), and reads the side of the square directly as a difference of q.
+     - ``tests/test_snm.py`` checks steep inverters against the hand figures of 0.5 and 0.7 V, unequal lobes in both orders, the direct square search against the rotated axes, and a cell that lost one state. ``tests/test_hitbuf.py`` compares both methods on the extracted cell within 5 mV.
+
+The reviewer also found the following to hold. The hold SNM is 466 to 534 mV nominal over the corners and at least 404 mV over 30 samples at ff, 85 C, 1.14 V. The off pull-up at L of 0.5 um leaks 0.021 uA at fast_hot_high_supply and the read stack's leakage with 8 cells on a bit line is 0.53 nA against at least 64.7 uA of read current. A read moves ``q`` by at most 20 mV, and ``rbl`` falls to half the supply 0.1 to 0.2 ns after ``rwl`` rises.

@@ -13,18 +13,22 @@ from col_disc_ctl import CtlParams, col_disc_ctl
 from col_disc_out import OutParams, col_disc_out
 from col_disc_x3 import col_disc_x3
 from device import Cap, Fet, Res
+from hitbuf_8t import BitcellParams, hitbuf_8t
+from hitbuf_8t_x3 import hitbuf_8t_x3
 
 GENERATORS = {
     "col_disc_amp": (col_disc_amp, AmpParams),
     "col_disc_cin": (col_disc_cin, CinParams),
     "col_disc_ctl": (col_disc_ctl, CtlParams),
     "col_disc_out": (col_disc_out, OutParams),
+    "hitbuf_8t": (hitbuf_8t, BitcellParams),
 }
 # The top cell's parameters hold those of its cells
 PARTS = {"amp": "col_disc_amp", "cin": "col_disc_cin", "ctl": "col_disc_ctl", "out": "col_disc_out"}
 TOP = {"col_disc": (col_disc, DiscParams, SwitchParams, PARTS)}
 # Arrays of the top cell, sized as the top cell
-ARRAYS = {"col_disc_x3": (col_disc_x3, "col_disc"), "col_disc_x3m": (col_disc_x3, "col_disc")}
+ARRAYS = {"col_disc_x3": (col_disc_x3, "col_disc"), "col_disc_x3m": (col_disc_x3, "col_disc"),
+          "hitbuf_8t_x3": (hitbuf_8t_x3, "hitbuf_8t")}
 KINDS = {"fet": Fet, "res": Res, "cap": Cap}
 
 

@@ -3,7 +3,8 @@ import json
 import numpy as np
 import pytest
 
-from azocol import kit, loop, sizing
+from azocol import kit, loop
+from azocol.col_disc import sizing as col_disc_sizing
 
 SIZING = kit.ROOT / "build" / "sizing" / "col_disc.json"
 AMP = kit.ROOT / "build" / "netlist" / "col_disc_amp.spice"
@@ -52,7 +53,7 @@ def two_pole(frequency, t0, first, second):
 def test_loop_gain_matches_budget(tmp_path, sized, name):
     result = measured(tmp_path, sized, name)
     assert result.t_dc == pytest.approx(budget_for(name, sized)[1]["loop_gain"], rel=0.1)
-    assert result.t_dc >= sizing.Targets().loop_gain_min
+    assert result.t_dc >= col_disc_sizing.Targets().loop_gain_min
     assert result.phase_margin_deg >= 45.0
 
 

@@ -54,6 +54,17 @@ def test_plain_matches_hdl21_with_device_sizes(written, tmp_path, cell):
     assert result.devices > 0 and result.nets > 0
 
 
+@pytest.mark.parametrize("cell", netlist.BLOCKS["hitbuf_8t"])
+def test_plain_bitcell_matches_hdl21_with_device_sizes(tmp_path, cell):
+    if not (BUILT / f"{cell}.spice").is_file():
+        pytest.fail("Hdl21 netlists of the bitcell missing, run make netlist first")
+    written = plain.write(cell, tmp_path / f"{cell}.spice", kit.ROOT / "build" / "sizing" / "hitbuf_8t.json")
+    result = compare.run(BUILT / f"{cell}.spice", written, cell, tmp_path / "run")
+    assert result.matched, result.differences
+    # the three-cell stack counts its three instances
+    assert result.devices == (8 if cell == "hitbuf_8t" else 3)
+
+
 def test_plain_files_name_their_source(written):
     for cell, path in written.items():
         assert path.read_text().splitlines()[0] == \

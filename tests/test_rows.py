@@ -2,14 +2,15 @@ import math
 
 import pytest
 
-from azocol import rows
+from azocol import sizing
+from azocol.col_disc import rows
 
 
 def test_junction_of_one_nfet_finger_by_hand():
     # 1 um finger: 0.29 um2 of area, 1.58 um of field edge, 1 um of gate edge
     expected = 1.21e-3 * 0.29e-12 + 3.23e-11 * 1.58e-6 + 1.80e-10 * 1e-6
-    assert rows.junction({"w": 1.0, "l": 0.15, "nf": 1}, "nfet") == pytest.approx(expected)
-    assert rows.junction({"w": 2.0, "l": 0.15, "nf": 2}, "nfet") == pytest.approx(2 * expected)
+    assert sizing.junction({"w": 1.0, "l": 0.15, "nf": 1}, "nfet") == pytest.approx(expected)
+    assert sizing.junction({"w": 2.0, "l": 0.15, "nf": 2}, "nfet") == pytest.approx(2 * expected)
 
 
 def loop_entry(gain=10.0):

@@ -4,6 +4,7 @@ import math
 import pytest
 
 from azocol import benches, kit, ngspice, sizing
+from azocol.col_disc import sizing as col_disc_sizing
 
 SIZING = kit.ROOT / "build" / "sizing" / "col_disc.json"
 NETLIST = kit.ROOT / "build" / "netlist" / "col_disc_amp.spice"
@@ -36,14 +37,14 @@ def test_by_current_rounds_to_whole_fingers():
 
 
 def test_sizes_tcl_lists_every_size():
-    text = sizing.sizes_tcl({"cell": {"pair": {"kind": "fet", "w": 8.0, "l": 0.5, "nf": 4}}})
+    text = sizing.sizes_tcl({"cell": {"pair": {"kind": "fet", "w": 8.0, "l": 0.5, "nf": 4}}}, "block")
     assert "set size(cell.pair.w) 8.0" in text and "set size(cell.pair.nf) 4" in text and "kind" not in text
 
 
 def test_sizes_tcl_keeps_cells_apart():
     # Two cells with a device of the same name must not overwrite each other
     text = sizing.sizes_tcl({"one": {"logic_n": {"kind": "fet", "w": 0.5, "l": 0.15, "nf": 1}},
-                             "two": {"logic_n": {"kind": "fet", "w": 1.0, "l": 0.15, "nf": 1}}})
+                             "two": {"logic_n": {"kind": "fet", "w": 1.0, "l": 0.15, "nf": 1}}}, "block")
     assert "set size(one.logic_n.w) 0.5" in text and "set size(two.logic_n.w) 1.0" in text
 
 
@@ -110,7 +111,7 @@ def test_budget_current_at_tt_matches_the_power_bench(tmp_path):
 
 def sized_cells(cell="col_disc_amp", **changes):
     cells = {name: {device: {"kind": "fet", "w": 2.0, "l": 1.0, "nf": 2} for device in kinds}
-             for name, kinds in sizing.FET_KINDS.items()}
+             for name, kinds in col_disc_sizing.FET_KINDS.items()}
     for name, entry in changes.items():
         cells[cell][name] = {"kind": "fet", **entry}
     return cells
@@ -125,11 +126,11 @@ def sized_cells(cell="col_disc_amp", **changes):
 ])
 def test_sizes_just_past_a_limit_are_refused(cell, changes, message):
     with pytest.raises(ValueError, match=message):
-        sizing.check_sizes(sized_cells(cell, **changes))
+        col_disc_sizing.check_sizes(sized_cells(cell, **changes))
 
 
 def test_sizes_at_the_limits_pass():
-    sizing.check_sizes(sized_cells(pre_pair={"w": 0.84, "l": 0.35, "nf": 2}, az_switch={"w": 0.42, "l": 0.15, "nf": 1}))
+    col_disc_sizing.check_sizes(sized_cells(pre_pair={"w": 0.84, "l": 0.35, "nf": 2}, az_switch={"w": 0.42, "l": 0.15, "nf": 1}))
 
 
 def loop_budgets(margin=50.0, **gains):
@@ -139,22 +140,22 @@ def loop_budgets(margin=50.0, **gains):
 @pytest.mark.parametrize("budgets", [loop_budgets(tt=13.7, fast_hot=9.99), loop_budgets(fast_hot=9.99, tt=13.7)])
 def test_loop_gain_just_under_the_minimum_is_refused(budgets):
     with pytest.raises(sizing.SizingError, match="9.99 at fast_hot"):
-        sizing.check_budget(budgets, sizing.Targets())
+        col_disc_sizing.check_budget(budgets, col_disc_sizing.Targets())
 
 
 def test_loop_gain_at_the_minimum_passes():
-    sizing.check_budget(loop_budgets(tt=13.7, fast_hot=10.0, slow_cold=14.9), sizing.Targets())
+    col_disc_sizing.check_budget(loop_budgets(tt=13.7, fast_hot=10.0, slow_cold=14.9), col_disc_sizing.Targets())
 
 
 def test_phase_margin_just_under_the_minimum_at_slow_cold_is_refused():
     with pytest.raises(sizing.SizingError, match="44.9 degrees at slow_cold"):
-        sizing.check_budget(loop_budgets(44.9, tt=13.7, slow_cold=14.9), sizing.Targets())
-    sizing.check_budget(loop_budgets(45.0, tt=13.7, slow_cold=14.9), sizing.Targets())
+        col_disc_sizing.check_budget(loop_budgets(44.9, tt=13.7, slow_cold=14.9), col_disc_sizing.Targets())
+    col_disc_sizing.check_budget(loop_budgets(45.0, tt=13.7, slow_cold=14.9), col_disc_sizing.Targets())
 
 
 def test_phase_margin_needs_slow_cold():
     with pytest.raises(sizing.SizingError, match="no slow_cold"):
-        sizing.check_budget(loop_budgets(tt=13.7, fast_hot=10.5), sizing.Targets())
+        col_disc_sizing.check_budget(loop_budgets(tt=13.7, fast_hot=10.5), col_disc_sizing.Targets())
 
 
 def row_budgets(**changes):
@@ -169,19 +170,19 @@ def row_budgets(**changes):
                                            ("decision_ns", "decision_time", 10.0), ("current_ua", "current", 20.0),
                                            ("wake_ns", "wake", 300.0)])
 def test_a_prediction_just_past_a_limit_is_named(key, row, limit):
-    assert sizing.predicted_misses(row_budgets(**{key: ("tt", limit)})) == []
-    misses = sizing.predicted_misses(row_budgets(**{key: ("tt", limit * 1.001)}))
+    assert col_disc_sizing.predicted_misses(row_budgets(**{key: ("tt", limit)})) == []
+    misses = col_disc_sizing.predicted_misses(row_budgets(**{key: ("tt", limit * 1.001)}))
     assert len(misses) == 1 and misses[0].startswith(f"{row}: ") and "at tt" in misses[0]
 
 
 def test_the_worst_corner_is_named_in_either_order():
-    first = sizing.predicted_misses(row_budgets(decision_ns=("slow_cold", 12.0)))
+    first = col_disc_sizing.predicted_misses(row_budgets(decision_ns=("slow_cold", 12.0)))
     budgets = row_budgets(decision_ns=("slow_cold", 12.0))[::-1]
-    assert first == sizing.predicted_misses(budgets) == ["decision_time: predicted 12 at slow_cold, limit 10"]
+    assert first == col_disc_sizing.predicted_misses(budgets) == ["decision_time: predicted 12 at slow_cold, limit 10"]
 
 
 def test_offset_sigma_is_judged_at_tt_only():
-    assert sizing.predicted_misses(row_budgets(offset_sigma_mv=("slow_cold", 1.5))) == []
+    assert col_disc_sizing.predicted_misses(row_budgets(offset_sigma_mv=("slow_cold", 1.5))) == []
 
 
 @pytest.mark.parametrize("text", ["", '[[spec]]\nname = "noise_rms"\nmin = 0\n'])
@@ -189,19 +190,19 @@ def test_limits_without_a_maximum_fail(tmp_path, text):
     limits = tmp_path / "limits.toml"
     limits.write_text(text)
     with pytest.raises(sizing.SizingError, match="no maximum"):
-        sizing.predicted_misses(row_budgets(), limits)
+        col_disc_sizing.predicted_misses(row_budgets(), limits)
 
 
 def test_missing_limits_fail(tmp_path):
     with pytest.raises(sizing.SizingError, match="missing"):
-        sizing.predicted_misses(row_budgets(), tmp_path / "absent.toml")
+        col_disc_sizing.predicted_misses(row_budgets(), tmp_path / "absent.toml")
 
 
 def test_sizing_covers_the_crossings():
     result = json.loads(SIZING.read_text())
     names = [entry["corner"] for entry in result["budget"]]
     assert names == [corner.name for corner in kit.design_corners()]
-    assert result["worst"]["loop_gain"][1] >= sizing.Targets().loop_gain_min
+    assert result["worst"]["loop_gain"][1] >= col_disc_sizing.Targets().loop_gain_min
 
 
 def test_budget_table_without_a_figure_fails():
@@ -209,7 +210,7 @@ def test_budget_table_without_a_figure_fails():
     entries = [dict(entry) for entry in result["budget"]]
     del entries[1]["noise_mv"]
     with pytest.raises(KeyError):
-        sizing.budget_table(entries)
+        col_disc_sizing.budget_table(entries)
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -217,6 +218,6 @@ def test_noise_just_over_the_design_target_is_named(order):
     budgets = [{"corner": "tt", "noise_mv": 0.35}, {"corner": "slow_cold", "noise_mv": 0.4001},
                {"corner": "fast_hot", "noise_mv": 0.9}][::order]
     # fast_hot is a crossing and not a locked corner, so it does not count against the target
-    assert sizing.noise_against_target(budgets, sizing.Targets()) == ("slow_cold", 0.4001, True)
+    assert col_disc_sizing.noise_against_target(budgets, col_disc_sizing.Targets()) == ("slow_cold", 0.4001, True)
     budgets = [{"corner": "tt", "noise_mv": 0.35}, {"corner": "slow_cold", "noise_mv": 0.4}][::order]
-    assert sizing.noise_against_target(budgets, sizing.Targets()) == ("slow_cold", 0.4, False)
+    assert col_disc_sizing.noise_against_target(budgets, col_disc_sizing.Targets()) == ("slow_cold", 0.4, False)

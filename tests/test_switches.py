@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from azocol import kit, lut, ngspice, sizing, switches
+from azocol.col_disc import sizing as col_disc_sizing
 
 
 def printed(currents, levels=switches.LEVELS):
@@ -45,4 +46,4 @@ def test_reference_switch_matches_table_at_slow_cold(tmp_path, tables_built):
     at = int(np.argmin(np.abs(switches.LEVELS - 0.35)))
     assert simulated[at] == pytest.approx(looked_up[at], rel=0.10)
     # the sizing's target at the highest reference level
-    assert simulated[at] <= 1.1 * sizing.Targets().ref_ohms
+    assert simulated[at] <= 1.1 * col_disc_sizing.Targets().ref_ohms

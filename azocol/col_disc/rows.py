@@ -2,9 +2,8 @@
 
 import math
 
-import numpy as np
-
 from azocol import kit, lut
+from azocol.sizing import cap, finger_of, junction
 
 BOLTZMANN = 1.380649e-23
 ROW_RATE = 6.25e6
@@ -17,33 +16,6 @@ OVERDRIVE = 2e-3
 LOGIC_STAGES = 4
 SLOPE_FACTOR = 3.0
 SENSE_OVERDRIVE = 0.1
-# Zero-bias junction capacitance of the LVT devices' drains (F/m2, F/m of field edge, F/m of gate edge),
-# from the kit's models; the tables hold no junctions
-JUNCTION = {"nfet": (1.21e-3, 3.23e-11, 1.80e-10), "pfet": (7.68e-4, 9.16e-11, 2.39e-10)}
-DIFFUSION = 0.29
-
-
-def finger_of(table: lut.Table, fet: dict) -> float:
-    """The tabulated finger width nearest to the device's, for capacitances only.
-
-    Capacitance per um hardly depends on the kit's width bins, unlike current, so a 3 um finger may borrow
-    the 4 um column here.
-    """
-    finger = fet["w"] / fet["nf"]
-    return float(table.widths[int(np.argmin(np.abs(table.widths - finger)))])
-
-
-def cap(table: lut.Table, fet: dict, quantity: str, vgs: float, vds: float, vsb: float = 0.0) -> float:
-    point = table.at(fet["l"], max(vgs, 0.0), min(max(vds, 0.0), 1.25), vsb, finger_of(table, fet))
-    return float(point[quantity][0]) * fet["w"]
-
-
-def junction(fet: dict, polarity: str) -> float:
-    """Drain junction of every finger, with the diffusion the generators write (0.29 um long)."""
-    area, field, edge = JUNCTION[polarity]
-    finger = fet["w"] / fet["nf"] * 1e-6
-    length = DIFFUSION * 1e-6
-    return fet["nf"] * (area * finger * length + field * (finger + 2 * length) + edge * finger)
 
 
 def kelvin(corner: kit.Corner) -> float:

@@ -1,0 +1,1 @@
+"""The column auto-zero discriminator."""

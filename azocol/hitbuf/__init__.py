@@ -1,0 +1,1 @@
+"""The 8T hit-buffer bitcell."""

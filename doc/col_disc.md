@@ -138,7 +138,7 @@ Both pairs sit with VSD equal to VSG plus the difference of the two common modes
 
 ### Budget
 
-The budget below is what `azocol size col_disc` printed from the tables and sizes of this commit, at the corners that signoff runs and the three crossings. The rows after the input capacitor are hand estimates of the specification's rows, made in `azocol/rows.py`:
+The budget below is what `azocol size col_disc` printed from the tables and sizes of this commit, at the corners that signoff runs and the three crossings. The rows after the input capacitor are hand estimates of the specification's rows, made in `azocol/col_disc/rows.py`:
 
 - The phase margin comes from three poles: the latch node with `cin` behind the az switch, the preamplifier output with the latch pair's gate and Miller capacitance, and the az switch against `cin`.
 - The residual offset adds the stored stages divided by 1 + T, the cross-coupled pair divided by A0 A_latch and 5 percent of the az switches' channel charge on `cin`.

@@ -24,3 +24,4 @@ Inputs written for the tests.
 | `datasheet_bench_no_latch.sp` | `tests/test_datasheet.py` | the row phases of a bench whose strobe is a single step, not a pulse |
 | `datasheet_note_no_conditions.md` | `tests/test_datasheet.py` | a design note whose conditions of use give no source resistance, with one in a later section |
 | `curves_garbled.json` | `tests/test_curves.py` | the curves file cut off inside the first list of decision times |
+| `hold_sweep_*.txt` | `tests/test_snm.py` | sweeps of the hold bench as wrdata writes them: a value that is not a number, a row short of a column, and an empty file |
