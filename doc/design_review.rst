@@ -176,7 +176,7 @@ The plan of the column discriminator was reviewed before design work began, and 
 Design review of hitbuf_8t
 ==========================
 
-The plan of the hit-buffer bitcell was reviewed before its design work began (issue 10), by one reviewer who saw only the requirements, the plan and the locked limits. The reviewer worked by hand calculation and by DC sweeps, operating points and mismatch runs of the kit's models on a bitcell with sizes of its own (pull-downs and access devices 0.42 um by 0.15 um, pull-ups 0.42 um by 0.5 um, read stack 0.42 um by 0.15 um). Each finding is kept here with its failing case, its fix and what covers it now.
+The plan of the hit-buffer bitcell was reviewed before its design work began (issue 10), by one reviewer who saw only the requirements, the plan and the locked limits. The reviewer worked with hand calculations and with DC sweeps, operating points and mismatch runs of the kit's models on a bitcell with sizes of its own (pull-downs and access devices 0.42 um by 0.15 um, pull-ups 0.42 um by 0.5 um, read stack 0.42 um by 0.15 um). Each finding is kept here with its failing case, its fix and what covers it now.
 
 .. list-table::
    :header-rows: 1

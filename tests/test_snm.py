@@ -17,9 +17,9 @@ def gentle(switching: float) -> snm.Curve:
     return snm.curve(INPUTS, VDD / (1.0 + np.exp(80.0 * (INPUTS - switching))))
 
 
-# lobes by hand
+# lobes against hand figures
 
-def test_steep_inverters_by_hand():
+def test_steep_inverters_against_hand_figures():
     # q low needs q under 0.5 V and qb over 0.7 V, a square of 0.5 V; q high needs q over 0.5 V and
     # qb under 0.7 V, a square of 0.7 V. The switching takes a few mV and the offsets are 3 mV apart,
     # which the 10 mV allowed covers.
