@@ -14,6 +14,9 @@ CELL = "hitbuf_8t"
 FET_KINDS = {CELL: {"pull_down": "nfet", "access": "nfet", "pull_up": "pfet", "read_driver": "nfet",
                     "read_access": "nfet"}}
 CELLS_ON_BIT_LINE = 8
+# Bisection steps of the write trip (0.08 mV at 1.26 V), and the lobe that still counts as holding
+WRITE_STEPS = 14
+HOLDS = 1e-3
 
 
 class FlatCurve(SizingError):
@@ -32,7 +35,7 @@ class Targets:
     read_widths: tuple = (0.5, 1.0, 2.0)
     read_length: float = 0.15
     read_current_target_ua: float = 25.0
-    # 300 mV and three sigma of the trip's spread from mismatch, which is about 20 mV at slow_cold
+    # 300 mV and three sigma of the trip's spread from mismatch, 14 to 17 mV at slow_cold over 30 samples
     write_trip_target_mv: float = 360.0
     snm_target_mv: float = 150.0
     sigmas: float = 3.0
@@ -137,10 +140,6 @@ def read_current(corner: kit.Corner, cell: dict, table_n: lut.Table) -> float:
     return current(table_n, driver, vdd, middle)
 
 
-WRITE_STEPS = 14
-HOLDS = 1e-3
-
-
 def write_trip(corner: kit.Corner, cell: dict, table_n: lut.Table, table_p: lut.Table) -> float:
     """The wbl level at which the high side flips, with wwl and wblb at the supply: the highest level at
     which the butterfly of the two halves, each tied to its bit line, has lost the lobe of q high."""
@@ -148,7 +147,7 @@ def write_trip(corner: kit.Corner, cell: dict, table_n: lut.Table, table_p: lut.
     forward = vtc(table_n, table_p, cell, vdd, vdd)
 
     def holds(level):
-        # A bit line that holds the high side within a few steps of ground leaves no lobe at all
+        # Near ground the bit line keeps the high side from rising at all, and too few points remain for a curve
         try:
             backward = vtc(table_n, table_p, cell, vdd, level)
         except FlatCurve:

@@ -22,7 +22,7 @@ The cell's specification is the locked `signoff/hitbuf.limits.toml`, judged on t
 | Read driver | `rd` | 0.5 | 0.15 | `q` |
 | Read access | `ra` | 0.5 | 0.15 | `rwl` |
 
-The cell ratio (pull-down over access, W/L) is 1 and the pull-up ratio (pull-up over access) is 0.075. A 6T cell needs a cell ratio near 2 because it is read through its access devices. This one is never read that way, and in the array every column of a word is driven whenever `wwl` rises, so a ratio of 1 is enough. With `wwl` high and both bit lines at the supply the table estimate still leaves 139 mV of margin at fast_hot_high_supply and more than 200 mV elsewhere.
+The cell ratio (pull-down over access, W/L) is 1 and the pull-up ratio (pull-up over access) is 0.075. A 6T cell needs a cell ratio near 2 because it is read through its access devices. This one is never read that way, and in the array every column of a word is driven whenever `wwl` rises, so a ratio of 1 is enough. With `wwl` high and both bit lines at the supply the table estimate still leaves 139 mV of margin at fast_hot_high_supply, 149 mV at the crossing fast_hot and more than 200 mV at the other corners.
 
 The pull-ups are long for two reasons. An L of 0.5 um or more keeps an off pull-up at 0.021 uA at fast, hot and high supply, where 0.35 um leaks 0.26 uA (the array's 64 cells would then draw most of its 20 uA). At L of 1.0 um the off current falls to 2.5 nA, and the weak pull-up lifts the write trip by about 30 mV at slow_cold.
 
@@ -31,7 +31,7 @@ The pull-ups are long for two reasons. An L of 0.5 um or more keeps an off pull-
 `azocol size hitbuf_8t` works from the same gm/ID tables as the discriminator, with every width on a tabulated finger width (0.5 or 1 um), since the kit's models are binned in W. Its steps are short.
 
 1. The pull-ups are fixed at 0.5 um by 1.0 um.
-2. The access devices get the narrowest tabulated width whose write trip at slow_cold reaches 360 mV. That is the 300 mV of the row plus three times the 15 to 20 mV that mismatch spreads the trip at slow_cold. A 0.5 um access device gives 342 mV, so the choice is 1.0 um. The pull-downs take the access width times the cell ratio.
+2. The access devices get the narrowest tabulated width whose write trip at slow_cold reaches 360 mV. That is the 300 mV of the row plus three times the 14 to 17 mV by which mismatch spreads the trip at slow_cold over 30 samples. A 0.5 um access device gives 342 mV, so the choice is 1.0 um. The pull-downs take the access width times the cell ratio.
 3. The read stack gets the narrowest tabulated width that carries 25 uA at both slow corners. This is 0.5 um at L of 0.15 um (29.4 uA at slow_hot). Its leakage with 8 cells on a bit line is under 1 nA at every corner, so the shortest length is taken.
 
 The hold margin comes from the transfer curves of the two halves of the core, each found in the tables by balancing the pull-down against the pull-up at every output level. The same SNM code as the hold bench then gives the two lobes. Its spread is the change of the lobe when each core device's threshold moves by 10 mV, weighted with that device's sigma from the fitted Pelgrom coefficient. The write trip is the highest `wbl` level at which the butterfly of the written cell (each half tied to its bit line through its access device) has lost the lobe of `q` high. The read current solves the stack's middle node so that both devices carry the same current.
@@ -46,7 +46,7 @@ The budget at every locked corner and crossing, against the extracted cell, is g
 | fast_cold | 506.1 | 512.3 | 476.5 | 586 | 572.6 | 94.7 | 94.73 | 0.00 |
 | fast_hot_high_supply | 452.7 | 454.1 | 421.7 | 655 | 637.6 | 79.1 | 79.09 | 0.65 |
 
-The budget is within 2 percent of the extracted hold SNM and within 3 percent of the write trip at every corner. The read current of the extracted cell equals the tables' figure to the third digit, and the schematic gives about 7 percent less (27.92 uA at slow_hot), because the schematic carries the generators' diffusion resistance squares (`nrd`, `nrs`) and the extracted devices carry none. `tests/test_hitbuf.py` compares the write trip and the read current at slow_cold and the hold SNM at tt with one ngspice run each of the benches on the schematic, within 10, 15 and 5 percent.
+The budget is within 2 percent of the extracted hold SNM and within 3 percent of the write trip at every corner. The read current of the extracted cell equals the tables' figure to the third digit, and the schematic gives about 7 percent less (27.92 uA at slow_hot), because the schematic carries the generators' diffusion resistance squares (`nrd`, `nrs`) and the extracted devices carry none. The schematic with those two parameters removed gives 29.36 uA there, as the extracted cell does. `tests/test_hitbuf.py` compares the write trip and the read current at slow_cold and the hold SNM at tt with one ngspice run each of the benches on the schematic, within 10, 15 and 5 percent.
 
 ## Benches
 
