@@ -69,7 +69,7 @@ def command_sim(args) -> int:
         names = args.corner or [corner.name for corner in kit.signoff_corners() if corner.name != "tt"]
         table = crossings.samples_table(crossings.samples(names, args.samples, folder / "samples"))
     elif args.study == "crossings" and args.grid:
-        rows = crossings.study(current.grid(), folder / "grid", crossings.CHEAP)
+        rows = crossings.study(kit.grid(), folder / "grid", crossings.CHEAP)
         table = crossings.study_table(rows, crossings.spec_rows())
     elif args.study == "crossings":
         corners = [kit.corner_by_name(name) for name in args.corner or []] or kit.CROSSINGS
@@ -85,7 +85,7 @@ def command_sim(args) -> int:
         table = column.study_table(column.study(folder, args.corner or list(column.CORNERS)))
     elif args.study == "current":
         # The split needs a flat netlist, so it always runs on the extracted one
-        corners = current.grid() if args.grid else [current.point(name) for name in args.corner or ["tt"]]
+        corners = kit.grid() if args.grid else [current.point(name) for name in args.corner or ["tt"]]
         table = current.study_table(current.study(corners, folder), current.TARGET)
     else:
         # The extracted cells are the ones that signoff's pex step leaves behind

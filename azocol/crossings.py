@@ -5,7 +5,7 @@ import statistics
 import tomllib
 from pathlib import Path
 
-from azocol import benches, column, current, datasheet, history, kit, ngspice, offset
+from azocol import benches, column, datasheet, history, kit, ngspice, offset
 
 # the runs that give every figure at one corner, with the column levels that the rows judge
 OFFSET_LEVELS = (0.35, 0.65)
@@ -211,7 +211,3 @@ def samples_table(rows: list[dict]) -> str:
         lines.append(f"| {corner} | {found['count']} | {found['mean_mv']:+.3f} | {found['sigma_mv']:.3f} "
                      f"| {found['largest_mv']:+.3f} |")
     return "\n".join(lines) + "\n"
-
-
-def grid() -> list[kit.Corner]:
-    return current.grid()

@@ -206,14 +206,10 @@ def check_sum(split: dict, bench: float) -> float:
     return difference
 
 
-def grid() -> list[kit.Corner]:
-    return kit.grid()
-
-
 def point(name: str) -> kit.Corner:
     """A locked corner, a crossing or a point of the grid, by name."""
     if POINT.match(name):
-        for corner in grid():
+        for corner in kit.grid():
             if corner.name == name:
                 return corner
         raise CurrentError(f"{name!r} is not a point of the grid")

@@ -72,7 +72,7 @@ def flat(netlist: Path) -> Path:
     return netlist
 
 
-def copied(netlist: Path, folder: Path) -> Path:
+def copied(netlist: Path, folder: Path, name: str = "col_disc.spice") -> Path:
     """The flat netlist copied into the study's folder, which every run of the study then reads.
 
     A sign-off run or make extract can rewrite the netlist while a long study runs.
@@ -80,7 +80,7 @@ def copied(netlist: Path, folder: Path) -> Path:
     source = flat(netlist)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    copy = (folder / "col_disc.spice").resolve()
+    copy = (folder / name).resolve()
     if copy != source:
         shutil.copyfile(source, copy)
     return copy

@@ -420,11 +420,7 @@ class Table:
     def at(self, length: float, vgs, vds: float, vsb: float = 0.0, width: float = 2.0) -> dict:
         vgs = np.atleast_1d(np.asarray(vgs, dtype=float))
         self._check(length, vgs, vds, vsb, width)
-        row = int(np.argmin(np.abs(self.widths - width)))
-        columns = self._columns(length)
-        # Cubic in 1/L within one model bin, never across a bin edge
-        inverse = 1.0 / self.lengths[columns]
-        along_length = spline_weights(inverse[::-1], 1.0 / length)[::-1]
+        row, columns, along_length = self._place(length, width)
         along_vsb = spline_weights(self.vsb, vsb)
         result = Values()
         for quantity in QUANTITIES:
@@ -443,13 +439,18 @@ class Table:
         self._check(length, vgs, vds, vsb, width)
         key = (length, width, vds, vsb)
         if key not in self._currents:
-            row = int(np.argmin(np.abs(self.widths - width)))
-            columns = self._columns(length)
-            inverse = 1.0 / self.lengths[columns]
-            along_length = spline_weights(inverse[::-1], 1.0 / length)[::-1]
+            row, columns, along_length = self._place(length, width)
             self._currents[key] = self._spline("id", row, columns, along_length, spline_weights(self.vsb, vsb), vds)
         spline = self._currents[key]
         return np.zeros_like(vgs) if spline is None else np.exp(spline(vgs))
+
+    def _place(self, length: float, width: float) -> tuple[int, np.ndarray, np.ndarray]:
+        """The width's row, the length's columns and their weights."""
+        row = int(np.argmin(np.abs(self.widths - width)))
+        columns = self._columns(length)
+        # Cubic in 1/L within one model bin, never across a bin edge
+        inverse = 1.0 / self.lengths[columns]
+        return row, columns, spline_weights(inverse[::-1], 1.0 / length)[::-1]
 
     def _spline(self, quantity: str, row: int, columns: np.ndarray, along_length: np.ndarray,
                 along_vsb: np.ndarray, vds: float):

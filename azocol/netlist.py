@@ -55,9 +55,9 @@ def write(cell: str, sizing: Path = SIZING, out: Path = OUT, python: Path = HDL2
 
 def main(name: str) -> int:
     cells = BLOCKS.get(name, [name])
-    if not any(name in block or name == block_name for block_name, block in BLOCKS.items()):
+    block = next((block_name for block_name, block in BLOCKS.items() if name in block or name == block_name), None)
+    if block is None:
         raise kit.KitError(f"no generator for {name!r}")
-    block = next(block_name for block_name, block in BLOCKS.items() if name in block or name == block_name)
     sizing = SIZING.parent / f"{block}.json"
     for cell in cells:
         print(f"wrote {write(cell, sizing).relative_to(kit.ROOT)}")

@@ -134,7 +134,7 @@ def test_worst_of_nothing_or_a_broken_point_fails(points):
 
 
 def test_grid_holds_tt_and_every_extreme():
-    points = current.grid()
+    points = kit.grid()
     assert len(points) == 17 and len({point.name for point in points}) == 17
     assert points[0].name == "tt"
     combinations = {(p.process, p.vdd, p.temp, p.res) for p in points[1:]}

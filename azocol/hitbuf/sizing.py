@@ -101,9 +101,10 @@ def hold_margin(corner: kit.Corner, cell: dict, tables: dict, avt: dict, sigmas:
     low, high = snm.lobes(nominal, nominal)
     step = 0.01
     spreads = []
+    devices = [(cell["pull_down"], NFET, vtc(table_n, table_p, cell, corner.vdd, None, step, 0.0)),
+               (cell["pull_up"], PFET, vtc(table_n, table_p, cell, corner.vdd, None, 0.0, step))]
     for side in ("forward", "backward"):
-        for fet, device, shifts in ((cell["pull_down"], NFET, (step, 0.0)), (cell["pull_up"], PFET, (0.0, step))):
-            shifted = vtc(table_n, table_p, cell, corner.vdd, None, *shifts)
+        for fet, device, shifted in devices:
             curves = (shifted, nominal) if side == "forward" else (nominal, shifted)
             slope = (snm.lobes(*curves)[0] - low) / step
             spreads.append(slope * avt[device] / math.sqrt(fet["w"] * fet["l"]))

@@ -1,11 +1,10 @@
 """The bitcell's benches outside signoff: the crossings, the whole grid of the ranges and mismatch samples
 at every sign-off corner, on the extracted netlist of make extract."""
 
-import shutil
 import statistics
 from pathlib import Path
 
-from azocol import benches, kit, ngspice
+from azocol import benches, history, kit, ngspice
 from azocol.hitbuf import snm
 
 NETLIST = kit.ROOT / "build" / "extracted" / "hitbuf_8t.spice"
@@ -16,16 +15,6 @@ LIMITS = {"hold": 150.0, "read": 20.0, "write": 300.0}
 
 class StudyError(Exception):
     pass
-
-
-def copied(netlist: Path, folder: Path) -> Path:
-    """The netlist copied into the study's folder, so that make extract during a study cannot change it."""
-    if not Path(netlist).is_file():
-        raise StudyError(f"missing: {netlist}; run make extract")
-    folder.mkdir(parents=True, exist_ok=True)
-    copy = folder / "hitbuf_8t.spice"
-    shutil.copyfile(netlist, copy)
-    return copy
 
 
 def run_one(corner: kit.Corner, bench: str, folder: Path, netlist: Path, seed: int | None = None) -> float:
@@ -39,7 +28,7 @@ def run_one(corner: kit.Corner, bench: str, folder: Path, netlist: Path, seed: i
 
 def points(corners: list[kit.Corner], folder: Path, netlist: Path = NETLIST) -> list[dict]:
     """Every bench once at each corner, without mismatch."""
-    netlist = copied(netlist, folder)
+    netlist = history.copied(netlist, folder, "hitbuf_8t.spice")
     jobs = [(corner, bench) for corner in corners for bench in FIGURES]
 
     def one(job):
@@ -55,7 +44,7 @@ def samples(corners: list[kit.Corner], count: int, folder: Path, netlist: Path =
     """Mismatch samples drawn with seeds 1 to count, which are not signoff's samples of those numbers."""
     if count < 2:
         raise StudyError("a spread needs at least two samples")
-    netlist = copied(netlist, folder)
+    netlist = history.copied(netlist, folder, "hitbuf_8t.spice")
     jobs = [(corner, bench, seed) for corner in corners for bench in benches_run for seed in range(1, count + 1)]
 
     def one(job):
