@@ -209,36 +209,50 @@ def test_search_without_a_bracket_prints_no_figure(tmp_path, flip_mv, polarity, 
 WAKE = kit.ROOT / "benches" / "col_disc" / "wake.sp"
 
 
-def wake_output(tmp_path, bad_row: int, bad_shift: float = 0.15, bad_polarity: int = 1) -> str:
-    params = f".param bad_row={bad_row} bad_shift={bad_shift} bad_polarity={bad_polarity}"
+def wake_output(tmp_path, bad_row: int, bad_lead: float = 100e-9, bad_shift: float = 0.15,
+                bad_polarity: int = 1) -> str:
+    params = (f".param bad_row={bad_row} bad_lead={bad_lead:g} bad_shift={bad_shift} "
+              f"bad_polarity={bad_polarity}")
     return standin_run(tmp_path, WAKE, "wake rule on the stand-in", params, "wake_standin.spice", "wake")
 
 
-def case_times(output: str) -> list[float]:
-    return [float(line.split()[5]) for line in output.splitlines() if line.startswith("wake_case") and line.endswith(" ns")]
+def case_times(output: str) -> dict:
+    """Each case's time by its lead, shift and polarity."""
+    times = {}
+    for line in output.splitlines():
+        fields = line.split()
+        if line.startswith("wake_case") and line.endswith(" ns"):
+            times[(fields[2], float(fields[4]), int(float(fields[6])))] = float(fields[7])
+    return times
 
 
 def test_wake_all_right_takes_the_miss_rule(tmp_path):
     output = wake_output(tmp_path, bad_row=-1)
-    # a first hit crosses 245 ns after the release, a first miss counts at its strobe plus 10 ns
-    assert case_times(output) == pytest.approx([245.0, 249.75, 245.0, 249.75], abs=0.01)
+    # a first hit crosses lead plus 145 ns after the release, a first miss counts at its strobe plus 10 ns
+    times = case_times(output)
+    assert len(times) == 12
+    for (lead, shift, polarity), time in times.items():
+        lead_ns = {"100n": 100, "40n": 40, "15n": 15}[lead]
+        assert time == pytest.approx(lead_ns + (145.0 if polarity > 0 else 149.75), abs=0.01)
     assert ngspice.printed(output, ["t_wake_ns"])["t_wake_ns"] == pytest.approx(249.75, abs=0.01)
 
 
-@pytest.mark.parametrize("bad_row, bad_shift, bad_polarity, expected", [
-    (1, 0.15, 1, 569.75),
-    (2, 0.15, -1, 729.75),
-    (0, -0.15, 1, 409.75),
+# a wrong row in a case of each lead, so the worst is found whichever case holds it
+@pytest.mark.parametrize("bad_row, bad_lead, bad_shift, bad_polarity, expected", [
+    (1, 100e-9, 0.15, 1, 569.75),
+    (2, 40e-9, 0.15, -1, 669.75),
+    (0, 15e-9, -0.15, 1, 324.75),
+    (0, 40e-9, 0.15, 1, 349.75),
 ])
-def test_wake_reports_the_worst_case_wherever_it_is(tmp_path, bad_row, bad_shift, bad_polarity, expected):
-    output = wake_output(tmp_path, bad_row, bad_shift, bad_polarity)
-    assert max(case_times(output)) == pytest.approx(expected, abs=0.01)
+def test_wake_reports_the_worst_case_wherever_it_is(tmp_path, bad_row, bad_lead, bad_shift, bad_polarity, expected):
+    output = wake_output(tmp_path, bad_row, bad_lead, bad_shift, bad_polarity)
+    assert max(case_times(output).values()) == pytest.approx(expected, abs=0.01)
     assert ngspice.printed(output, ["t_wake_ns"])["t_wake_ns"] == pytest.approx(expected, abs=0.01)
 
 
 def test_wake_prints_nothing_when_the_last_row_is_wrong(tmp_path):
-    output = wake_output(tmp_path, bad_row=5, bad_shift=-0.15, bad_polarity=-1)
-    assert "never settles" in output
+    output = wake_output(tmp_path, bad_row=5, bad_lead=15e-9, bad_shift=-0.15, bad_polarity=-1)
+    assert "wake_case lead 15n shift -0.15 polarity -1 never settles" in output
     with pytest.raises(ngspice.SimulationError, match="t_wake_ns"):
         ngspice.printed(output, ["t_wake_ns"])
 

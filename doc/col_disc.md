@@ -243,7 +243,7 @@ Each bench is a plain ngspice deck in `benches/col_disc/` that includes `setup.s
 | noise | `.noise` in the auto-zero configuration gives the error stored on the plates, and `.noise` in the compare configuration the noise at `l1 - l2`, both referred to the input and integrated from 1.1 MHz to 10 GHz (`doc/col_disc_noise.md`) | `vn_in_mv` |
 | decision | its own `.noise`, then a `trnoise` source on `vin` sized so that the noise at the decision equals `vn_in_mv`, and rows of +2 mV and -2 mV at a 5 mV threshold, a 300 mV hit and -2 mV at a 20 mV threshold | `errors`, `t_decide_ns` |
 | power | six rows of alternating decisions at plus and minus 10 mV after two warm-up rows, and the powered-down state before the release | `i_avg_ua`, `i_pd_ua` |
-| wake | 100 ns with `pd` high, then six rows of alternating plus and minus 2 mV, with the idle column 0.15 V above and then 0.15 V below the first signal level and with either polarity first. A row that leaves `out` unchanged counts as decided 10 ns after its strobe | `t_wake_ns`, the worst of the four cases |
+| wake | 100 ns with `pd` high, then six rows of alternating plus and minus 2 mV from a first `rd` 100, 40 or 15 ns after the release, with the idle column 0.15 V above and then 0.15 V below the first signal level and with either polarity first. A row that leaves `out` unchanged counts as decided 10 ns after its strobe | `t_wake_ns`, the worst of the twelve cases |
 
 `azocol/offset.py` recomputes the offset bench's figure from the steps that the deck echoes and refuses a log that is empty, garbled, unbracketed, not monotonic or wider than 0.1 mV. `azocol/noise.py` holds the same `trnoise` scaling as the decision bench. `tests/test_offset.py` and `tests/test_noise.py` run each deck once at tt and check that the deck and the Python rule agree.
 
