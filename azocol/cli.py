@@ -7,6 +7,7 @@ from pathlib import Path
 
 from azocol import (benches, column, cost, crossings, current, curves, datasheet, history, kit, loop, lut, mismatch,
                     noise, ngspice, offset, runtime, settings, sizing, switches)
+from azocol.col_disc import wake
 from azocol.hitbuf import study as hitbuf_study
 
 SIM = kit.ROOT / "build" / "sim"
@@ -75,6 +76,11 @@ def command_sim(args) -> int:
         corners = [kit.corner_by_name(name) for name in args.corner or []] or kit.CROSSINGS
         rows = crossings.study(corners, folder / "points")
         table = crossings.study_table(rows, crossings.spec_rows()) + "\n" + crossings.runs_table(rows)
+    elif args.study == "wake":
+        if args.line:
+            folder = folder / f"line_{args.line:g}pf"
+        table = wake.study_table(wake.study(args.corner or list(wake.CORNERS), folder, line_pf=args.line),
+                                 wake.limit())
     elif args.study == "hitbuf":
         table = hitbuf_study.run(folder, args.grid, args.samples or 0)
     elif args.study == "curves":
@@ -124,9 +130,9 @@ def main(argv=None) -> int:
     netlist.set_defaults(function=command_netlist)
     sim = commands.add_parser("sim", help="run a design study outside signoff")
     sim.add_argument("study", choices=["loop_gain", "lookup", "ref_switch", "noise", "offset", "settings", "cost",
-                                       "current", "column", "crossings", "curves", "hitbuf"])
+                                       "current", "column", "crossings", "curves", "hitbuf", "wake"])
     sim.add_argument("--corner", action="append",
-                     help="noise, offset, column and current: this corner (repeatable); current also takes grid points")
+                     help="noise, offset, column, current and wake: this corner (repeatable); current also takes grid points")
     sim.add_argument("--grid", action="store_true",
                      help="current, crossings and hitbuf: tt and every extreme of devices, supply, temperature and passives")
     sim.add_argument("--samples", type=int, help="crossings: the offset of this many mismatch samples at each "
@@ -140,6 +146,8 @@ def main(argv=None) -> int:
                           "range, on the flat netlist of make extract")
     sim.add_argument("--nodes", nargs=2, choices=history.HISTORIES, metavar="HISTORY",
                      help="offset: every net's difference between two histories at rd and at the strobe")
+    sim.add_argument("--line", type=float, default=0.0,
+                     help="wake: this many pF of the chip's ibias line on the pin, held at 0 V while pd is high")
     sim.add_argument("--count", type=int, default=120, help="lookup points per device and table")
     sim.add_argument("--seed", type=int, default=1)
     sim.set_defaults(function=command_sim)
@@ -158,6 +166,7 @@ def main(argv=None) -> int:
             switches.SwitchError, noise.NoiseError, offset.OffsetError, benches.BenchError,
             mismatch.MismatchError, settings.SettingsError, runtime.TimeTableError,
             cost.CostError, crossings.CrossingError, current.CurrentError, history.HistoryError,
-            column.ColumnError, curves.CurveError, datasheet.DatasheetError, hitbuf_study.StudyError) as error:
+            column.ColumnError, curves.CurveError, datasheet.DatasheetError, hitbuf_study.StudyError,
+            wake.WakeError) as error:
         print(f"azocol: {error}", file=sys.stderr)
         return 1

@@ -12,11 +12,13 @@ import tomllib
 from pathlib import Path
 
 from azocol import curves, kit
+from azocol.col_disc import wake
 
 RUN = kit.ROOT / "build" / "signoff" / "col_disc"
 OUTPUT = kit.ROOT / "doc" / "col_disc_datasheet.md"
 NOTE = kit.ROOT / "doc" / "col_disc.md"
 POWER_BENCH = kit.ROOT / "benches" / "col_disc" / "power.sp"
+WAKE_BENCH = kit.ROOT / "benches" / "col_disc" / "wake.sp"
 TYPICAL = "tt"
 
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Status"]
@@ -119,6 +121,31 @@ def column_limit(note: Path = NOTE) -> tuple[str, str]:
     if not resistance or not line:
         raise DatasheetError(f"{note}: the conditions of use give no source resistance with its column line")
     return resistance.group(1), line.group(1)
+
+
+def wake_leads(bench: Path = WAKE_BENCH) -> list[float]:
+    """The wake bench's releases before the first rd, in ns, from its loop over leads."""
+    if not Path(bench).is_file():
+        raise DatasheetError(f"missing: {bench}")
+    loops = [line.split()[2:] for line in Path(bench).read_text().splitlines()
+             if line.split()[:2] == ["foreach", "lead"]]
+    if len(loops) != 1 or not loops[0]:
+        raise DatasheetError(f"{bench} has no single loop over leads")
+    return [round(seconds(text) * 1e9, 3) for text in loops[0]]
+
+
+def wake_study(note: Path = NOTE) -> float:
+    """The longest wake-up over every release phase of the study, in ns, as the design note gives it."""
+    if not Path(note).is_file():
+        raise DatasheetError(f"missing: {note}")
+    try:
+        text = section(section(Path(note).read_text(), "## The block"), "### Power-down and wake-up")
+    except DatasheetError as error:
+        raise DatasheetError(f"{note}: {error}") from error
+    found = re.search(r"the wake-up takes at most (\d+(?:\.\d+)?) ns", text)
+    if not found:
+        raise DatasheetError(f"{note}: the wake-up section gives no longest wake-up over the release phases")
+    return float(found.group(1))
 
 
 def seconds(text: str) -> float:
@@ -530,7 +557,7 @@ def passives(corner: kit.Corner) -> str:
 
 
 def document(result: dict, drawn: dict, commit: str, date: str, timing: dict, port_table: list[str],
-             column: tuple[str, str]) -> str:
+             column: tuple[str, str], release: tuple[list[float], float]) -> str:
     report = result["report"]
     rows = result["rows"]
     names = [corner.name for corner in result["corners"]]
@@ -566,7 +593,15 @@ def document(result: dict, drawn: dict, commit: str, date: str, timing: dict, po
               "| Phase | From (ns) | To (ns) | What happens |", "| --- | --- | --- | --- |"]
     lines += [f"| {name} | {begin:g} | {end:g} | {PHASES[name]} |"
               for name, (begin, end) in sorted(timing["windows"].items(), key=lambda item: item[1])]
-    lines += ["", "`pd` high powers the block down and holds `out` at 0 until the first decision after a release.", ""]
+    leads, longest = release
+    lines += ["", "`pd` high powers the block down and holds `out` at 0 until the first decision after a release. "
+              "The wake row's figure is the worst of releases " + ", ".join(f"{lead:g}" for lead in leads[:-1])
+              + f" and {leads[-1]:g} ns before the first `rd`. On the extracted netlist, `azocol sim wake` "
+              f"releases `pd` at {len(wake.BEFORE_NS) + len(wake.INSIDE_NS)} phases spread over the whole row, "
+              f"from {min(wake.BEFORE_NS):g} to {max(wake.BEFORE_NS):g} ns before an `rd` and from "
+              f"{min(wake.INSIDE_NS):g} to {max(wake.INSIDE_NS):g} ns after one, and the wake-up takes at most "
+              f"{longest:g} ns at the sign-off corners and the three crossings (`doc/col_disc.md`, Power-down and "
+              "wake-up).", ""]
 
     lines += ["## Specification", "",
               "A binding row must hold at every corner, and a stretch row is a goal that gates nothing. The worst "
@@ -645,7 +680,7 @@ def document(result: dict, drawn: dict, commit: str, date: str, timing: dict, po
 
 def build(cell: str = "col_disc", run: Path = RUN, out: Path = OUTPUT, curves_path: Path = curves.OUTPUT,
           commit: str | None = None, limits: Path = kit.LIMITS, config: Path = kit.CONFIG,
-          note: Path = NOTE, bench: Path = POWER_BENCH) -> list[Path]:
+          note: Path = NOTE, bench: Path = POWER_BENCH, wake_bench: Path = WAKE_BENCH) -> list[Path]:
     """Write the datasheet and its plots; the commit is the checkout's unless given."""
     if cell != "col_disc":
         raise DatasheetError(f"no datasheet for {cell!r}, only col_disc")
@@ -658,7 +693,8 @@ def build(cell: str = "col_disc", run: Path = RUN, out: Path = OUTPUT, curves_pa
     if commit is None:
         commit = commit_of(result["report"])
     date = datetime.datetime.fromtimestamp((run / "report.json").stat().st_mtime, datetime.timezone.utc)
-    text = document(result, drawn, commit, date.date().isoformat(), phases(bench), ports(note), column_limit(note))
+    text = document(result, drawn, commit, date.date().isoformat(), phases(bench), ports(note), column_limit(note),
+                    (wake_leads(wake_bench), wake_study(note)))
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
     written = plots(result, drawn, out.parent)

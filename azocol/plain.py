@@ -338,6 +338,11 @@ def col_disc(cells: dict) -> Cell:
     # power-down of the local bias node
     fingers(m, "mbs", size.bias_switch, NFET, d="ibias", g="pdb", s="vbp", b="vss")
     fingers(m, "mbu", size.bias_pullup, PFET, d="vbp", g="pdb", s="vdd", b="vdd")
+
+    # wake-up kick on the ibias pin, for as long as the timer takes to discharge the sink's gate
+    fingers(m, "mkp", size.kick_pullup, PFET, d="kick", g="pdb", s="vdd", b="vdd")
+    fingers(m, "mkt", size.kick_timer, NFET, d="kick", g="pdb", s="vss", b="vss")
+    fingers(m, "mks", size.kick_sink, NFET, d="ibias", g="kick", s="vss", b="vss")
     return m
 
 

@@ -16,6 +16,9 @@ class SwitchParams:
     reset_switch = h.Param(dtype=Fet, desc="common-mode reset of each top plate to vr")
     bias_switch = h.Param(dtype=Fet, desc="series switch from the ibias pin to the local bias node")
     bias_pullup = h.Param(dtype=Fet, desc="pulls the local bias node to vdd while powered down")
+    kick_pullup = h.Param(dtype=Fet, desc="holds the kick's gate at vdd while powered down")
+    kick_timer = h.Param(dtype=Fet, desc="long nfet that discharges the kick's gate after a release")
+    kick_sink = h.Param(dtype=Fet, desc="draws charge out of the ibias pin while its gate is high")
 
 
 @h.paramclass
@@ -42,6 +45,7 @@ def col_disc(params: DiscParams) -> h.Module:
         out = h.Inout()
         vbp, vr, tp, tn, l1, l2 = h.Signals(6)
         az, s1, s2, cmr, lat, lat_b, pdb = h.Signals(7)
+        kick = h.Signal()
 
     m = col_disc
     sw = params.switches
@@ -67,4 +71,9 @@ def col_disc(params: DiscParams) -> h.Module:
     # power-down of the local bias node
     fingers(m, "mbs", sw.bias_switch, NFET, d=m.ibias, g=m.pdb, s=m.vbp, b=m.vss)
     fingers(m, "mbu", sw.bias_pullup, PFET, d=m.vbp, g=m.pdb, s=m.vdd, b=m.vdd)
+
+    # wake-up kick on the ibias pin, for as long as the timer takes to discharge the sink's gate
+    fingers(m, "mkp", sw.kick_pullup, PFET, d=m.kick, g=m.pdb, s=m.vdd, b=m.vdd)
+    fingers(m, "mkt", sw.kick_timer, NFET, d=m.kick, g=m.pdb, s=m.vss, b=m.vss)
+    fingers(m, "mks", sw.kick_sink, NFET, d=m.ibias, g=m.kick, s=m.vss, b=m.vss)
     return m

@@ -133,11 +133,15 @@ run_cell {
     region_begin
     # Reset switches mirrored about the centre line in the first row, so tp and tn
     # see the same layout, share their channel with no switched net and cross the
-    # reference switches' gate tracks alike on their way down
+    # reference switches' gate tracks alike on their way down. The wake-up kick's
+    # sink and timer sit left of the bias switch, with its riser in lane -280, so
+    # the kick's gate shares a track with pdb and tp with tn, and the row keeps its
+    # height.
     region_row [slots_of [list \
-        [list $nmos reset_switch tp cmr vr vss 0] [list $nmos bias_switch ibias pdb vbp vss] \
+        [list $nmos reset_switch tp cmr vr vss 0] [list $nmos kick_sink ibias kick vss vss] \
+        [list $nmos kick_timer kick pdb vss vss 1] [list $nmos bias_switch ibias pdb vbp vss] \
         [list $nmos reset_switch tn cmr vr vss 1]]]
-    region_row [slots_of [list [list $pmos bias_pullup vbp pdb vdd vdd]]] vdd
+    region_row [slots_of [list [list $pmos kick_pullup kick pdb vdd vdd] [list $pmos bias_pullup vbp pdb vdd vdd]]] vdd
     region_row [slots_of [list [list $nmos ref_switch vref1 s1 vr vss]]]
     region_row [slots_of [list [list $nmos ref_switch vref2 s2 vr vss]]]
     foreach net {ibias vref1 vref2} {
@@ -147,6 +151,7 @@ run_cell {
     set stripe [metal4_of col_disc_cin vr]
     set vr_lane [expr {([lindex $stripe 0] + [lindex $stripe 2]) / 2}]
     region_lane vr $vr_lane
+    region_lane kick -280
     region_lane tp [lane_of tp_side]
     region_lane tn [lane_of tn_side]
     foreach net {tp tn vbp s1 s2 cmr pdb} {
@@ -275,6 +280,13 @@ run_cell {
     # Inner nets by their schematic names, for the benches' probes
     foreach net {tp tn vr l1 l2 vbp az lat lat_b s1 s2 cmr pdb} {
         label_on $net metal4 [line_box $net]
+    }
+    foreach segment $::segments {
+        lassign $segment name box
+        if {$name eq "kick"} {
+            label_on kick metal2 $box
+            break
+        }
     }
 
     move_to_origin

@@ -294,6 +294,27 @@ def test_ports_and_column_limit_from_the_note():
     assert datasheet.column_limit() == ("3.0", "2")
 
 
+def test_wake_leads_from_the_bench(tmp_path):
+    assert datasheet.wake_leads() == [100, 40, 15]
+    bench = tmp_path / "wake.sp"
+    bench.write_text(datasheet.WAKE_BENCH.read_text().replace("foreach lead 100n 40n 15n", "foreach lead 100n forty"))
+    with pytest.raises(datasheet.DatasheetError, match="not a time"):
+        datasheet.wake_leads(bench)
+    bench.write_text(datasheet.WAKE_BENCH.read_text().replace("foreach lead 100n 40n 15n", ""))
+    with pytest.raises(datasheet.DatasheetError, match="no single loop"):
+        datasheet.wake_leads(bench)
+
+
+def test_wake_study_from_the_note(tmp_path):
+    assert 0 < datasheet.wake_study() <= 300
+    with pytest.raises(datasheet.DatasheetError, match="no section '### Power-down and wake-up'"):
+        datasheet.wake_study(CASES / "datasheet_note_no_conditions.md")
+    note = tmp_path / "note.md"
+    note.write_text(datasheet.NOTE.read_text().replace("the wake-up takes at most", "the wake-up takes"))
+    with pytest.raises(datasheet.DatasheetError, match="no longest wake-up"):
+        datasheet.wake_study(note)
+
+
 def test_note_without_the_column_limit_is_refused():
     assert datasheet.ports(CASES / "datasheet_note_no_conditions.md")[-1].startswith("| out |")
     with pytest.raises(datasheet.DatasheetError, match="no source resistance"):

@@ -221,3 +221,27 @@ def test_noise_just_over_the_design_target_is_named(order):
     assert col_disc_sizing.noise_against_target(budgets, col_disc_sizing.Targets()) == ("slow_cold", 0.4001, True)
     budgets = [{"corner": "tt", "noise_mv": 0.35}, {"corner": "slow_cold", "noise_mv": 0.4}][::order]
     assert col_disc_sizing.noise_against_target(budgets, col_disc_sizing.Targets()) == ("slow_cold", 0.4, False)
+
+
+def test_bias_settling_at_slow_cold_matches_the_wake_bench(tmp_path, slow_cold):
+    # The budget's kick and the rest of the bias node's charge against the schematic's bias node after a
+    # release at 100 ns, within a factor of 2 either way
+    predicted, corner = slow_cold
+    text = benches.deck("wake", corner)
+    start, end = text.index(".control"), text.index(".endc")
+    control = "\n".join([".control", "tran 0.1n 400n 0 0.5n",
+                         "meas tran held find v(xdut.kick) at=99n",
+                         "meas tran gone find v(xdut.kick) at=199n",
+                         "print held gone", "wrdata bias.txt v(xdut.vbp)", ""])
+    output = ngspice.run(text[:start] + control + text[end:], tmp_path / "wake", "wake")
+    simulated = ngspice.printed(output, ["held", "gone"])
+    # the kick's gate is held at vdd while powered down and has fallen to 0 before the first row
+    assert simulated["held"] == pytest.approx(corner.vdd, abs=0.05)
+    assert simulated["gone"] < 0.05
+
+    # the last time the bias node lies 20 mV or more from its value at 350 ns, after the release
+    rows = [[float(field) for field in line.split()] for line in (tmp_path / "wake" / "bias.txt").read_text().splitlines()]
+    final = next(value for time, value in rows if time >= 350e-9)
+    away = [time for time, value in rows if 100.5e-9 < time < 350e-9 and abs(value - final) >= 0.02]
+    settle_ns = (away[-1] - 100.5e-9) * 1e9
+    assert 0.5 < predicted["bias_settle_ns"] / settle_ns < 2.0

@@ -138,20 +138,46 @@ def switched_cap(cells: dict, corner: kit.Corner, table_n: lut.Table) -> float:
     return sum(count * cap(table_n, fet, "cgg", corner.vdd, 0.0) for fet, count in gates)
 
 
-def wake(cells: dict, entry: dict, corner: kit.Corner, table_p: lut.Table, decision_ns: float) -> dict:
+def long_fet(table: lut.Table, fet: dict, quantity: str, vgs: float, vds: float) -> float:
+    """A quantity of a device longer than the tables, from their longest column scaled in length: current
+    as 1/L and capacitance as L, each times the width. The table's nearest finger width stands in for the
+    device's, which is close enough for the kick's estimate."""
+    longest = float(table.lengths.max())
+    point = table.at(longest, max(vgs, 0.0), min(max(vds, 0.0), 1.25), 0.0, finger_of(table, fet))
+    scale = longest / fet["l"] if quantity == "id" else fet["l"] / longest
+    return float(point[quantity][0]) * fet["w"] * scale
+
+
+def wake(cells: dict, entry: dict, corner: kit.Corner, table_n: lut.Table, table_p: lut.Table,
+         decision_ns: float) -> dict:
     """Release of pd to the first decision: the bias node falls from vdd to the diode voltage, charged by
-    ibias through the gate capacitance of the diode and every tail."""
-    amp = cells["col_disc_amp"]
+    ibias through the gate capacitance of the diode and every tail, and by the kick on the ibias pin while
+    the timer discharges the sink's gate from vdd to the sink's threshold."""
+    amp, top = cells["col_disc_amp"], cells["col_disc"]
     gates = [amp["bias"], amp["pre_tail"], amp["latch_tail"], amp["latch_boost"]]
     swing = entry["diode_vsg_v"]
     # average of the gate capacitance between off and the operating point
     capacitance = sum(0.5 * (cap(table_p, fet, "cgg", 0.0, 0.5) + cap(table_p, fet, "cgg", swing, 0.5))
                       for fet in gates)
-    settle = capacitance * swing / (entry["ibias_ua"] * 1e-6)
+
+    # Kick: the timer takes the sink's gate charge from vdd down to the sink's threshold, and the sink's
+    # current over that ramp is averaged by Simpson's rule. The pin starts the kick near 0 V, so the gate
+    # capacitance is taken at a drain voltage of 0.
+    sink, timer, pin = top["kick_sink"], top["kick_timer"], entry["ibias_pin_v"]
+    threshold = float(table_n.at(table_n.lengths.max(), corner.vdd, pin, 0.0, finger_of(table_n, sink))["vth"][0])
+    ramp = [corner.vdd, (corner.vdd + threshold) / 2, threshold]
+    gate = 0.5 * (long_fet(table_n, sink, "cgg", ramp[0], 0.0) + long_fet(table_n, sink, "cgg", ramp[2], 0.0))
+    timer_current = sum(weight * long_fet(table_n, timer, "id", corner.vdd, level)
+                        for weight, level in zip((1, 4, 1), ramp)) / 6
+    kick = gate * (corner.vdd - threshold) / timer_current
+    drawn = kick * sum(weight * long_fet(table_n, sink, "id", level, pin) for weight, level in zip((1, 4, 1), ramp)) / 6
+    settle = kick + max(capacitance * swing - drawn, 0.0) / (entry["ibias_ua"] * 1e-6)
+
     # the first row is right when the bias settles well inside its rd, one row later otherwise
     rows = 0 if settle < WAKE_TO_RD + 30e-9 else math.ceil((settle - WAKE_TO_RD - 30e-9) / ROW)
     first = WAKE_TO_RD + RD_TO_STROBE - 100e-9 + rows * ROW + decision_ns * 1e-9
-    return {"bias_node_ff": capacitance * 1e15, "bias_settle_ns": settle * 1e9, "wake_ns": first * 1e9}
+    return {"bias_node_ff": capacitance * 1e15, "kick_ns": kick * 1e9, "kick_fc": drawn * 1e15,
+            "bias_settle_ns": settle * 1e9, "wake_ns": first * 1e9}
 
 
 def phase_margin(entry: dict, cin: float, node_cap: float, output_cap: float) -> dict:

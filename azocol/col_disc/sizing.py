@@ -50,6 +50,10 @@ class Targets:
     driver_p_length: float = 0.5
     sense_length: float = 0.15
     delay_length: float = 1.5
+    kick_timer_width: float = 0.42
+    kick_timer_length: float = 4.0
+    kick_sink_width: float = 2.0
+    kick_sink_length: float = 3.0
 
 
 FET_KINDS = {
@@ -60,7 +64,8 @@ FET_KINDS = {
                      "switch_n": "nfet", "switch_p": "pfet", "driver_n": "nfet", "driver_p": "pfet"},
     "col_disc_out": {"sense_n": "nfet", "sense_p": "pfet", "logic_n": "nfet", "logic_p": "pfet",
                      "driver_n": "nfet", "driver_p": "pfet"},
-    "col_disc": {"ref_switch": "nfet", "reset_switch": "nfet", "bias_switch": "nfet", "bias_pullup": "pfet"},
+    "col_disc": {"ref_switch": "nfet", "reset_switch": "nfet", "bias_switch": "nfet", "bias_pullup": "pfet",
+                 "kick_pullup": "pfet", "kick_timer": "nfet", "kick_sink": "nfet"},
 }
 
 
@@ -124,6 +129,11 @@ def size(targets: Targets, tables: dict, passives: dict) -> dict:
     # strong nfets and weak pfets put the sense gates' threshold under the latch's top level
     sense_n, sense_p = Fet(4.0, t.sense_length, 1), Fet(0.5, 0.5, 1)
 
+    # Wake-up kick on the ibias pin. The long timer discharges the sink's gate for 10 to 20 ns after a
+    # release, so the sink draws the bias node's gate charge at about the rate the delay allows.
+    kick_timer = Fet(t.kick_timer_width, t.kick_timer_length, 1)
+    kick_sink = Fet(t.kick_sink_width, t.kick_sink_length, 1)
+
     side = round(round_up(rc.side_for(t.cin), 0.05), 2)
     return {
         "col_disc_amp": {
@@ -146,6 +156,7 @@ def size(targets: Targets, tables: dict, passives: dict) -> dict:
         "col_disc": {
             "ref_switch": ref_switch.as_dict(), "reset_switch": reset_switch.as_dict(),
             "bias_switch": Fet(0.5, 0.5, 1).as_dict(), "bias_pullup": Fet(0.5, t.driver_p_length, 1).as_dict(),
+            "kick_pullup": logic_p.as_dict(), "kick_timer": kick_timer.as_dict(), "kick_sink": kick_sink.as_dict(),
         },
     }
 
@@ -239,7 +250,7 @@ def budget(corner: kit.Corner, cells: dict, targets: Targets, tables: dict, pass
     entry["switched_ff"] = rows.switched_cap(cells, corner, table_n) * 1e15
     entry["current_ua"] = (entry["supply_ua"] + entry["switched_ff"] * 1e-15 * corner.vdd * rows.ROW_RATE * 1e6
                            + entry["latch_boost_ua"] * rows.STROBE / rows.ROW)
-    entry.update(rows.wake(cells, entry, corner, table_p, entry["decision_ns"]))
+    entry.update(rows.wake(cells, entry, corner, table_n, table_p, entry["decision_ns"]))
     return entry
 
 
@@ -264,6 +275,7 @@ BUDGET_ROWS = [
     ("noise_compare_mv", "Noise up to the strobe (mV rms)", 3), ("noise_mv", "Input noise (mV rms)", 3),
     ("latch_node_ff", "Latch node capacitance (fF)", 1), ("decision_ns", "Decision time (ns)", 2),
     ("switched_ff", "Switch gates charged each row (fF)", 0), ("current_ua", "Supply current with switching (uA)", 2),
+    ("kick_ns", "Wake-up kick after pd (ns)", 1), ("kick_fc", "Charge drawn by the kick (fC)", 0),
     ("bias_settle_ns", "Bias node settling after pd (ns)", 1), ("wake_ns", "Wake-up to the first decision (ns)", 0),
 ]
 

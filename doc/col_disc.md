@@ -24,6 +24,9 @@ A row lasts 160 ns. `rd` is high from 0 to 60 ns, `calib` from 65 to 155 ns and 
 | `mc1`, `mc2` | 2 fingers of 2 um, L 0.15 um | common-mode reset of `tp` and `tn` to `vr` (gate `cmr`) |
 | `mbs` | 0.5 um by 0.5 um nfet | connects the `ibias` pin to the local bias node `vbp` while `pd` is low |
 | `mbu` | 0.5 um by 0.5 um pfet | pulls `vbp` to vdd while `pd` is high, which turns every tail off |
+| `mkp` | 0.5 um by 1 um pfet | holds `kick`, the gate of the wake-up kick, at vdd while `pd` is high |
+| `mkt` | 0.42 um by 4 um nfet | discharges `kick` after a release, which sets the kick's length |
+| `mks` | 2 um by 3 um nfet | the kick, which draws charge out of the `ibias` pin while `kick` is high |
 
 ### Phase logic
 
@@ -47,7 +50,13 @@ When the strobe rises, both latch nodes first charge together from the track lev
 
 ### Power-down and wake-up
 
-`ibias` reaches the local diode through `mbs`, and `mbu` pulls `vbp` to vdd while `pd` is high. The tails have no switch of their own, which keeps the headroom. At a release `ibias` pulls `vbp` down through the gate capacitance of the diode and the 40 tail units, which the budget puts at 63 ns at tt and 95 ns at slow_cold, so at slow_cold the first `rd` starts while `vbp` is still settling. The wake bench still decides right from the first row at every corner (249.75 ns).
+`ibias` reaches the local diode through `mbs`, and `mbu` pulls `vbp` to vdd while `pd` is high. The tails have no switch of their own, which keeps the headroom. At a release `vbp` must fall from vdd to the diode's level, and the gates of the diode and the 40 tail units hold about 0.1 pC at slow_cold, which `ibias` alone would take about 150 ns to draw. A row that auto-zeroes while `vbp` is still falling stores its offsets at tail currents that keep rising until its strobe, and at slow_cold it then decides a 2 mV hit as a miss.
+
+The kick on the `ibias` pin draws most of that charge within 15 ns of the release. While `pd` is high, `mkp` holds the gate `kick` of the sink `mks` at vdd, and the bias DAC holds the pin near 0 V, so the sink draws nothing. After the release `mbs` closes, and `mks` draws charge out of `vbp` until the long timer `mkt` has taken `kick` under the sink's threshold, about 14 ns after the release at slow_cold and 10 ns at fast_hot_high_supply. A slow corner makes the sink weaker and the timer slower together, so the kick's charge varies less than either. It is sized for slow_cold, which needs the most charge, and it overshoots at the other corners, where the diode then pulls `vbp` back with its full current. On the extracted netlist `vbp` comes within 20 mV of its final 0.42 V 12 ns after the release at slow_cold and dips 36 mV below it. At tt it dips 136 mV below 0.67 V and is within 20 mV after 40 ns, and at fast_hot_high_supply it dips 210 mV below 0.90 V and is within 20 mV after 55 ns. With the sink at 1.5 um instead of 2 um, every release of the study below still decides right from the first row at slow_cold and slow_cold_low_rc.
+
+`azocol sim wake` runs the wake bench on the flat netlist of `make extract` with `pd` released at 32 phases spread over the whole row, from 0 to 150 ns before an `rd` with the phases starting at that `rd`, and from 2 to 135 ns after an `rd` that rose while `pd` was high. At the five sign-off corners and the three crossings the wake-up takes at most 299.75 ns, for a release 150 ns before an `rd`, where a first row that leaves `out` at 0 counts 10 ns after its strobe. Every release before an `rd` and every release up to 30 ns into one is decided right from the first row. A release 40 or 50 ns into an `rd` leaves too little of that row's auto-zero, and that row may decide wrong, so the next row is the first right one (at most 269.75 ns). The sign-off's wake bench releases `pd` 100, 40 and 15 ns before the first `rd` and gives 249.75 ns at every corner.
+
+These figures hold with the bench's bias DAC, whose leg adds only its own drain to the pin. The chip's `ibias` line adds capacitance that the DAC holds at 0 V while `pd` is high and that shares its charge with `vbp` at the release. With 0.5 pF on the pin every phase of the study holds at every corner (`azocol sim wake --line 0.5`). With 0.7 pF a release 0 to 2 ns into an `rd` decides that row wrong at slow_cold, and the wake-up takes 309.75 ns (`--line 0.7`), so the line's capacitance is a condition of use.
 
 ### Conditions of use
 
@@ -145,7 +154,7 @@ The budget below is what `azocol size col_disc` printed from the tables and size
 - The noise adds the loop's input density over a noise bandwidth of pi/2 times its unity-gain frequency, kT/C of the vref1 switch, and the same density up to the strobe through the preamplifier's and the latch's output poles, all divided by the attenuation of `cin` against the preamplifier's input. Flicker noise is left out, since the two samples lie 80 ns apart.
 - The decision time adds the charge of both latch nodes from the track level to the cross pair's VGS, the regeneration from A0 A_latch times 2 mV, the winner's climb to the sense gate's threshold and four logic stages. The latch node's capacitance counts the drain junctions, which the tables do not hold.
 - The supply current adds the gate charge of every switch that toggles once per row.
-- The wake-up adds the discharge of the bias node through the gate capacitance of the diode and tails, and the first row's decision.
+- The wake-up adds the kick, while the timer takes the sink's gate from vdd to its threshold and the sink draws its current averaged over that ramp, the rest of the bias node's charge drawn by ibias alone, and the first row's decision. The kick's devices are longer than the tables, so their current and capacitance are scaled from the tables' 2 um column as 1/L and L.
 
 | Quantity | tt | slow_hot | slow_cold | fast_cold | fast_hot_high_supply | fast_hot | slow_cold_low_rc | fast_cold_high_rc |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -183,7 +192,9 @@ The budget below is what `azocol size col_disc` printed from the tables and size
 | Decision time (ns) | 2.68 | 3.37 | 3.89 | 2.05 | 2.05 | 2.24 | 3.40 | 2.41 |
 | Switch gates charged each row (fF) | 48 | 47 | 48 | 49 | 48 | 48 | 48 | 49 |
 | Supply current with switching (uA) | 9.44 | 8.21 | 7.40 | 11.00 | 11.86 | 11.64 | 9.83 | 8.29 |
-| Bias node settling after pd (ns) | 63.3 | 69.1 | 95.1 | 59.3 | 39.3 | 39.3 | 76.7 | 72.2 |
+| Wake-up kick after pd (ns) | 4.8 | 7.3 | 4.7 | 3.0 | 4.7 | 5.3 | 4.7 | 3.0 |
+| Charge drawn by the kick (fC) | 68 | 70 | 60 | 66 | 73 | 62 | 60 | 66 |
+| Bias node settling after pd (ns) | 4.8 | 7.3 | 30.5 | 6.4 | 4.7 | 5.3 | 30.7 | 3.0 |
 | Wake-up to the first decision (ns) | 243 | 243 | 244 | 242 | 242 | 242 | 243 | 242 |
 
 The estimates count the devices only, and the benches on the schematic agree with them at one point each. At tt the decision time is 2.68 ns against 3.15 ns from the decision bench and the noise 0.397 mV against 0.318 mV, and at slow_cold the phase margin is 63.5 degrees against 57.7 degrees from `azocol sim loop_gain`. The noise estimate is 25 percent over the bench, within the 40 percent that `tests/test_noise.py` allows. With the preamplifier tail at 8 pairs of units it had been 41 percent over (0.387 mV against 0.275 mV), mostly in the loop's term. The residual offset was 0.46 mV against 0.65 mV from 40 samples on the schematic before D12. After extraction the latch nodes carry about 20 fF of wiring more than the estimate counts, and the decision time at slow_cold is 9.09 ns against the estimate's 3.89 ns. The supply current at tt is 9.44 uA in the estimate, 10.95 uA from the power bench on the schematic and 13.92 uA on the extracted netlist. The estimate charges the switch gates once per row but no other gate and no wiring, and the logic nets alone carry 192 fF of wiring (Supply current).
