@@ -9,7 +9,7 @@ from azocol import benches, kit, lut, ngspice, sizing
 from azocol.col_disc import rows
 
 PARTS = {
-    "bias": "bias diode and its power-down pull-up",
+    "bias": "bias diode, its power-down pull-up and the wake-up kick",
     "pre_tail": "preamplifier tail",
     "latch_tail": "latch tail",
     "boost": "latch tail units of the strobe",
@@ -20,7 +20,7 @@ PARTS = {
 
 # A device on vdd belongs to the part that owns the net on its other side
 NETS = {
-    "vbp": "bias", "xxamp_sp": "pre_tail", "xxamp_sl": "latch_tail", "xxamp_sb": "boost",
+    "vbp": "bias", "kick": "bias", "xxamp_sp": "pre_tail", "xxamp_sl": "latch_tail", "xxamp_sb": "boost",
     "s1": "switches", "s2": "switches", "cmr": "switches", "az": "switches", "xxctl_os2_x": "switches",
     "lat": "logic", "lat_b": "logic", "pdb": "logic", "out": "output",
 }

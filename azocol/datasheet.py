@@ -123,6 +123,20 @@ def column_limit(note: Path = NOTE) -> tuple[str, str]:
     return resistance.group(1), line.group(1)
 
 
+def ibias_line(note: Path = NOTE) -> str:
+    """The largest capacitance of the chip's ibias line on the pin in pF, as the conditions of use write it."""
+    if not Path(note).is_file():
+        raise DatasheetError(f"missing: {note}")
+    try:
+        text = section(section(Path(note).read_text(), "## The block"), "### Conditions of use")
+    except DatasheetError as error:
+        raise DatasheetError(f"{note}: {error}") from error
+    found = re.search(r"`ibias` line may put at most (\d+(?:\.\d+)?) pF on the pin", text)
+    if not found:
+        raise DatasheetError(f"{note}: the conditions of use give no largest capacitance of the ibias line")
+    return found.group(1)
+
+
 def wake_leads(bench: Path = WAKE_BENCH) -> list[float]:
     """The wake bench's releases before the first rd, in ns, from its loop over leads."""
     if not Path(bench).is_file():
@@ -557,7 +571,7 @@ def passives(corner: kit.Corner) -> str:
 
 
 def document(result: dict, drawn: dict, commit: str, date: str, timing: dict, port_table: list[str],
-             column: tuple[str, str], release: tuple[list[float], float]) -> str:
+             column: tuple[str, str], release: tuple[list[float], float], line: str) -> str:
     report = result["report"]
     rows = result["rows"]
     names = [corner.name for corner in result["corners"]]
@@ -638,7 +652,9 @@ def document(result: dict, drawn: dict, commit: str, date: str, timing: dict, po
               "column line |",
               "| References vref1 and vref2 | 0.25 V to 0.35 V, threshold vref2 - vref1 |",
               "| ibias | 1 uA drawn out of the block by a bias DAC that tracks the xhigh_po resistor (1/R), a leg "
-              "of its own for each column |", "",
+              "of its own for each column |",
+              f"| Capacitance of the ibias line | at most {line} pF, held at 0 V by the bias DAC while `pd` is "
+              "high |", "",
               f"The column line must settle the charge that `cin_p` draws during `rd`. Up to {resistance} kOhm "
               "the offset without mismatch stays within 1 mV after a full-range step of the previous row "
               "(`azocol sim column`, `doc/col_disc.md`). The bias DAC makes `ibias` across an xhigh_po resistor, "
@@ -694,7 +710,7 @@ def build(cell: str = "col_disc", run: Path = RUN, out: Path = OUTPUT, curves_pa
         commit = commit_of(result["report"])
     date = datetime.datetime.fromtimestamp((run / "report.json").stat().st_mtime, datetime.timezone.utc)
     text = document(result, drawn, commit, date.date().isoformat(), phases(bench), ports(note), column_limit(note),
-                    (wake_leads(wake_bench), wake_study(note)))
+                    (wake_leads(wake_bench), wake_study(note)), ibias_line(note))
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
     written = plots(result, drawn, out.parent)

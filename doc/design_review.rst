@@ -172,6 +172,12 @@ The plan of the column discriminator was reviewed before design work began, and 
      - serious
      - A condition of use: ``azocol sim column`` finds the largest source resistance with 2 pF at which the offset stays within 1 mV after a full-range rise or fall at tt and slow_cold, 3.0 kOhm (2.0 kOhm before D16). A pixel source follower sized to settle the column within 15 ns (100 uA of column current, row select at 1.8 V) keeps it within -0.39 mV with no decision error.
      - The design note's conditions of use and Column driver section. ``tests/test_column.py`` checks the deck rewrite, the follower's level against the tables, its settling and the bisection. The datasheet that should carry the condition is not written yet (``azocol:col_disc:views``).
+   * - D20
+     - A ``pd`` release 15 to 60 ns before ``rd`` decided the first row wrong at slow_cold.
+     - serious
+     - A kick on the ``ibias`` pin draws the gate charge of ``vbp`` within 15 ns.
+     - The wake bench's three leads and ``azocol sim wake``.
+
 
 Design review of hitbuf_8t
 ==========================

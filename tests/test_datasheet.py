@@ -294,6 +294,16 @@ def test_ports_and_column_limit_from_the_note():
     assert datasheet.column_limit() == ("3.0", "2")
 
 
+def test_ibias_line_from_the_note(tmp_path):
+    assert datasheet.ibias_line() == "0.3"
+    with pytest.raises(datasheet.DatasheetError, match="no largest capacitance"):
+        datasheet.ibias_line(CASES / "datasheet_note_no_conditions.md")
+    note = tmp_path / "note.md"
+    note.write_text(datasheet.NOTE.read_text().replace("line may put at most 0.3 pF", "line may put 0.3 pF"))
+    with pytest.raises(datasheet.DatasheetError, match="no largest capacitance"):
+        datasheet.ibias_line(note)
+
+
 def test_wake_leads_from_the_bench(tmp_path):
     assert datasheet.wake_leads() == [100, 40, 15]
     bench = tmp_path / "wake.sp"

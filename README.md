@@ -59,6 +59,7 @@ The netlist path in use is **hdl21**, set in `azocol.toml`. The generators in `g
 | `azocol sim current` | the supply current split into its parts on the extracted netlist, at `--corner` (tt by default) or at tt and every extreme of devices, supply, temperature and passives (`--grid`) |
 | `azocol sim cost` | processor time per simulated ns of the extracted `col_disc_ctl`, `col_disc_out` and `col_disc` at three settings, with their devices and parasitic capacitors |
 | `azocol sim crossings` | every figure of the benches at the three crossings on the flat netlist of `make extract`, `--grid` the noise, power and wake benches at tt and every extreme of devices, supply, temperature and passives, `--samples N` the offset of N mismatch samples at each sign-off corner but tt |
+| `azocol sim wake` | the wake bench with `pd` released at 32 phases of the row at every sign-off corner and crossing, on the flat netlist of `make extract` (`--corner`, and `--line` for pF of the chip's `ibias` line on the pin) |
 | `azocol sim curves` | `design/col_disc_curves.json`, the decision time against overdrive at tt and slow_cold and the wake-up waveform at tt, on the netlist of the last `signoff run` |
 | `azocol sim hitbuf` | the bitcell's hold SNM, read current and write trip at every sign-off corner and crossing on the flat netlist of `make extract`, `--grid` at tt and every extreme of the ranges, `--samples N` the hold SNM and write trip of N mismatch samples at every sign-off corner |
 | `azocol datasheet col_disc` | `doc/col_disc_datasheet.md` and its plots from a sign-off run (`--run`, default `build/signoff/col_disc`) and `design/col_disc_curves.json` (`--out` for another file) |
@@ -72,7 +73,7 @@ The tables hold id, gm, gds, gmbs, vth, cgg, cgs, cgd and cdd per um of width, o
 
 | Folder | Contents |
 | --- | --- |
-| `azocol/` | the Python package: tables, shared sizing helpers, both netlist paths and the netgen comparison at the top, the discriminator's sizing and estimates in `azocol/col_disc/`, the bitcell's sizing, SNM and study in `azocol/hitbuf/`. The discriminator's studies and datasheet still sit at the top |
+| `azocol/` | the Python package: tables, shared sizing helpers, both netlist paths and the netgen comparison at the top, the discriminator's sizing, estimates and release-phase study in `azocol/col_disc/`, the bitcell's sizing, SNM and study in `azocol/hitbuf/`. The discriminator's studies and datasheet still sit at the top |
 | `generators/` | Hdl21 generators, run in `.venv-hdl21` |
 | `layout/` | Magic Tcl that draws each cell from the sizes, the three-column cells and the three-row bitcell stack |
 | `benches/col_disc/` | ngspice benches: offset, noise, decision, power and wake, and the column drivers of `azocol sim column` |

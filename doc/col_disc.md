@@ -36,9 +36,9 @@ The gates of the phase logic are slow at the cold and slow corners, because most
 
 | Corner | `az` closes | `cmr` rises | `az` opens | `s1` opens | `s2` closes |
 | --- | --- | --- | --- | --- | --- |
-| fast_cold | 1.5 ns | 4.9 ns | 2.2 ns | 12.6 ns | 16.2 ns |
-| tt | 1.9 ns | 7.1 ns | 3.0 ns | 18.5 ns | 23.4 ns |
-| slow_cold | 2.8 ns | 12.3 ns | 5.0 ns | 31.3 ns | 40.1 ns |
+| fast_cold | 1.4 ns | 4.9 ns | 2.1 ns | 12.5 ns | 16.1 ns |
+| tt | 1.8 ns | 7.1 ns | 3.0 ns | 18.4 ns | 23.4 ns |
+| slow_cold | 2.8 ns | 12.3 ns | 5.0 ns | 31.3 ns | 40.0 ns |
 
 At slow_cold the reference therefore moves to vref2 about 35 ns into `calib`, 40 ns before the strobe.
 
@@ -56,11 +56,11 @@ The kick on the `ibias` pin draws most of that charge within 15 ns of the releas
 
 `azocol sim wake` runs the wake bench on the flat netlist of `make extract` with `pd` released at 32 phases spread over the whole row, from 0 to 150 ns before an `rd` with the phases starting at that `rd`, and from 2 to 135 ns after an `rd` that rose while `pd` was high. At the five sign-off corners and the three crossings the wake-up takes at most 299.75 ns, for a release 150 ns before an `rd`, where a first row that leaves `out` at 0 counts 10 ns after its strobe. Every release before an `rd` and every release up to 30 ns into one is decided right from the first row. A release 40 or 50 ns into an `rd` leaves too little of that row's auto-zero, and that row may decide wrong, so the next row is the first right one (at most 269.75 ns). The sign-off's wake bench releases `pd` 100, 40 and 15 ns before the first `rd` and gives 249.75 ns at every corner.
 
-These figures hold with the bench's bias DAC, whose leg adds only its own drain to the pin. The chip's `ibias` line adds capacitance that the DAC holds at 0 V while `pd` is high and that shares its charge with `vbp` at the release. With 0.5 pF on the pin every phase of the study holds at every corner (`azocol sim wake --line 0.5`). With 0.7 pF a release 0 to 2 ns into an `rd` decides that row wrong at slow_cold, and the wake-up takes 309.75 ns (`--line 0.7`), so the line's capacitance is a condition of use.
+These figures hold with the bench's bias DAC, whose leg adds only its own drain to the pin. The chip's `ibias` line adds capacitance that the DAC holds at 0 V while `pd` is high and that shares its charge with `vbp` at the release. With 0.3 pF on the pin every phase of the study holds at every corner (`azocol sim wake --line 0.3`). With 0.5 pF a release 10 ns before an `rd` decides the first row wrong at slow_hot (319.75 ns), and with 0.7 pF a release 0 to 2 ns into an `rd` decides that row wrong at slow_cold (309.75 ns, `--line 0.7` at slow_cold and fast_hot_high_supply only), so the line's capacitance is a condition of use.
 
 ### Conditions of use
 
-The column line must settle the charge that `cin_p` draws during `rd` within the phase. With 2 pF of column line, the offset without mismatch stays within 1 mV after a full-range rise or fall of the previous row up to a source resistance of 3.0 kOhm, at tt and slow_cold and both ends of the input range. At 3.2 kOhm it reaches -1.01 mV (slow_cold, vcol 0.65 V, after a fall), through 5 kOhm -2.5 mV, and through 20 kOhm -64 to +62 mV with wrong decisions. A pixel source follower that settles the column within 15 ns (below) gives at most -0.39 mV. These are the figures of `azocol sim column` on the extracted netlist of this commit (Column driver).
+The column line must settle the charge that `cin_p` draws during `rd` within the phase. With 2 pF of column line, the offset without mismatch stays within 1 mV after a full-range rise or fall of the previous row up to a source resistance of 3.0 kOhm, at tt and slow_cold and both ends of the input range. At 3.2 kOhm it reaches -1.00 mV (slow_cold, vcol 0.65 V, after a fall), through 5 kOhm -2.5 mV, and through 20 kOhm -64 to +62 mV with wrong decisions. A pixel source follower that settles the column within 15 ns (below) gives at most -0.38 mV. These are the figures of `azocol sim column` on the extracted netlist of this commit (Column driver). The chip's `ibias` line may put at most 0.3 pF on the pin, because the bias DAC holds it at 0 V while `pd` is high and it shares that charge with `vbp` at a release (Power-down and wake-up).
 
 ## Central cells
 
@@ -227,14 +227,14 @@ Each cell is drawn by a Magic Tcl script in `layout/` from the sizes, with the k
 | From the top | Cell | Height (um) |
 | --- | --- | --- |
 | input capacitors, `cin_p` over `cin_n` | `col_disc_cin` | 26.2 |
-| switch rows: reset switches, bias power-down, vref1 and vref2 switches | drawn in `col_disc` | 22.4 |
+| switch rows: reset switches, bias power-down, wake-up kick, vref1 and vref2 switches | drawn in `col_disc` | 22.4 |
 | bias mirror, preamplifier, latch pair, cross-coupled pair, switches, loads | `col_disc_amp` | 75.0 |
 | sense gates, hold latch, output gate | `col_disc_out` | 26.7 |
 | phase logic | `col_disc_ctl` | 37.5 |
 
 `col_disc` is 25 um by 191.7 um. In every cell, devices sit in rows, gate nets leave a row upwards and diffusion nets downwards into a channel of metal2 tracks, and a net in more than one channel gets a metal3 riser (`layout/channels.tcl` for the logic and the switch rows, `layout/common.tcl` for the central cell). The cells are joined on vertical metal4 lines, each in a lane of its own, which land by via3 on a riser of the net in each cell (`layout/floorplan.tcl`). Supply straps run on metal4 over the whole height at both sides, vdd in the outer lane and vss one lane inside it.
 
-The floor plan keeps the two halves of the signal path alike, because a switched line that couples more into one half than into the other becomes offset (design review D11). `cin_n` is mirrored, so the top plates leave their capacitors sideways and run down either side of `cin_n`, and the reset switches are mirrored in the first switch row, whose channel holds no switched net. The strobe `lat` runs on the centre line, `az` and `lat_b` far out on either side, and `s1` and `s2` in the outermost lanes. The output stage sits right under the central cell, so the latch nodes stay short, with its sense gates mirrored about the centre line. `vin` leaves by the top edge towards the pixel matrix and `out` by the bottom edge, both on metal4.
+The floor plan keeps the two halves of the signal path alike, because a switched line that couples more into one half than into the other becomes offset (design review D11). `cin_n` is mirrored, so the top plates leave their capacitors sideways and run down either side of `cin_n`, and the reset switches are mirrored in the first switch row, whose channel holds no switched net. The kick's sink and timer sit between them, and `kick`, which moves only at a release, lies on the track of `tp` and `tn` between the two. The strobe `lat` runs on the centre line, `az` and `lat_b` far out on either side, and `s1` and `s2` in the outermost lanes. The output stage sits right under the central cell, so the latch nodes stay short, with its sense gates mirrored about the centre line. `vin` leaves by the top edge towards the pixel matrix and `out` by the bottom edge, both on metal4.
 
 ### Columns side by side
 
@@ -294,29 +294,29 @@ The offset must not depend on what the previous row carried. `azocol sim offset 
 
 | Corner | vcol (V) | Before: miss, hit, rise, fall (mV) | Shift before (mV) | After: miss, hit, rise, fall (mV) | Shift after (mV) |
 | --- | --- | --- | --- | --- | --- |
-| tt | 0.35 | -0.161, +0.069, +0.303, -0.730 | 1.033 | -0.112, -0.100, -0.107, -0.126 | 0.026 |
-| tt | 0.65 | -0.155, +0.056, +0.751, -0.382 | 1.133 | -0.131, -0.107, -0.110, -0.135 | 0.028 |
-| slow_hot | 0.35 | -0.434, +0.339, +0.683, -0.219 | 1.117 | -0.223, -0.217, -0.182, -0.237 | 0.055 |
-| slow_hot | 0.65 | -0.434, +0.339, -0.283, -0.976 | 1.315 | -0.223, -0.217, -0.180, -0.237 | 0.057 |
-| slow_cold | 0.35 | -0.312, +0.103, +0.309, -0.460 | 0.769 | -0.247, -0.221, -0.207, -0.250 | 0.043 |
-| slow_cold | 0.65 | -0.311, +0.104, +0.126, -0.608 | 0.734 | -0.246, -0.241, -0.227, -0.238 | 0.019 |
-| fast_cold | 0.35 | -0.308, +0.237, +0.361, -0.464 | 0.825 | -0.161, -0.109, -0.136, -0.143 | 0.052 |
-| fast_cold | 0.65 | -0.321, +0.237, +0.312, -0.545 | 0.857 | -0.166, -0.118, -0.098, -0.158 | 0.068 |
-| fast_hot_high_supply | 0.35 | -0.284, +0.056, +0.132, -0.325 | 0.457 | -0.315, -0.158, -0.172, -0.331 | 0.173 |
-| fast_hot_high_supply | 0.65 | -0.293, +0.067, -0.118, -0.574 | 0.641 | -0.326, -0.168, -0.160, -0.325 | 0.166 |
-| fast_hot | 0.35 | -0.275, +0.029, +0.220, -0.458 | 0.678 | -0.316, -0.181, -0.182, -0.318 | 0.137 |
-| fast_hot | 0.65 | -0.275, +0.045, +0.107, -0.603 | 0.710 | -0.310, -0.164, -0.176, -0.318 | 0.154 |
-| slow_cold_low_rc | 0.35 | -0.158, +0.185, +0.301, -0.324 | 0.625 | -0.078, -0.077, -0.080, -0.074 | 0.006 |
-| slow_cold_low_rc | 0.65 | -0.158, +0.187, +0.379, -0.275 | 0.654 | -0.077, -0.077, -0.084, -0.081 | 0.007 |
-| fast_cold_high_rc | 0.35 | -0.231, +0.181, +0.551, -0.791 | 1.342 | -0.142, -0.090, -0.091, -0.123 | 0.052 |
-| fast_cold_high_rc | 0.65 | -0.219, +0.174, +0.796, -0.629 | 1.425 | -0.129, -0.090, -0.089, -0.131 | 0.042 |
+| tt | 0.35 | -0.161, +0.069, +0.303, -0.730 | 1.033 | -0.110, -0.078, -0.086, -0.108 | 0.032 |
+| tt | 0.65 | -0.155, +0.056, +0.751, -0.382 | 1.133 | -0.106, -0.075, -0.082, -0.117 | 0.042 |
+| slow_hot | 0.35 | -0.434, +0.339, +0.683, -0.219 | 1.117 | -0.202, -0.197, -0.180, -0.207 | 0.027 |
+| slow_hot | 0.65 | -0.434, +0.339, -0.283, -0.976 | 1.315 | -0.202, -0.197, -0.163, -0.199 | 0.039 |
+| slow_cold | 0.35 | -0.312, +0.103, +0.309, -0.460 | 0.769 | -0.196, -0.190, -0.189, -0.200 | 0.011 |
+| slow_cold | 0.65 | -0.311, +0.104, +0.126, -0.608 | 0.734 | -0.215, -0.190, -0.210, -0.217 | 0.027 |
+| fast_cold | 0.35 | -0.308, +0.237, +0.361, -0.464 | 0.825 | -0.132, -0.094, -0.079, -0.122 | 0.053 |
+| fast_cold | 0.65 | -0.321, +0.237, +0.312, -0.545 | 0.857 | -0.130, -0.089, -0.090, -0.134 | 0.045 |
+| fast_hot_high_supply | 0.35 | -0.284, +0.056, +0.132, -0.325 | 0.457 | -0.306, -0.148, -0.148, -0.304 | 0.158 |
+| fast_hot_high_supply | 0.65 | -0.293, +0.067, -0.118, -0.574 | 0.641 | -0.292, -0.152, -0.137, -0.294 | 0.157 |
+| fast_hot | 0.35 | -0.275, +0.029, +0.220, -0.458 | 0.678 | -0.299, -0.156, -0.145, -0.297 | 0.154 |
+| fast_hot | 0.65 | -0.275, +0.045, +0.107, -0.603 | 0.710 | -0.293, -0.156, -0.162, -0.296 | 0.140 |
+| slow_cold_low_rc | 0.35 | -0.158, +0.185, +0.301, -0.324 | 0.625 | -0.029, -0.037, -0.040, -0.035 | 0.011 |
+| slow_cold_low_rc | 0.65 | -0.158, +0.187, +0.379, -0.275 | 0.654 | -0.038, -0.037, -0.044, -0.040 | 0.007 |
+| fast_cold_high_rc | 0.35 | -0.231, +0.181, +0.551, -0.791 | 1.342 | -0.127, -0.075, -0.081, -0.116 | 0.052 |
+| fast_cold_high_rc | 0.65 | -0.219, +0.174, +0.796, -0.629 | 1.425 | -0.120, -0.092, -0.093, -0.108 | 0.028 |
 
 Two nodes kept the memory. `azocol sim offset --nodes miss hit` runs three transients at each end of the input range, the second row at zero step after each of the two histories and once more with a 1 mV step, and lists the difference of every net between the histories at the start of the second `rd` and at the strobe. At the strobe it divides each difference by the net's own change per volt of input step, so that it is referred to the input. Before the mend, at tt and vcol 0.35 V:
 
 - The node between the two nfets of each sense gate (`ng1_x`, `ng2_x`) differed by 0.14 V at the strobe. It floated while the strobe was low. The winner's side charged through its upper nfet while its latch node was still high after the strobe, and the loser's did not, so the next strobe's discharge kicked the latch nodes apart by the last decision.
 - The preamplifier outputs differed by 0.7 mV at the strobe (0.27 mV at the input), and the top plates by 0.19 mV. When `az` closes, the latch nodes still carry the last decision about 0.5 V apart, which drives `o1` and `o2` far apart (74 mV between the histories at the start of `rd`). Their pole is slow, because the loads are 130 to 150 kOhm, and the loop had not forgotten it when `az` opened. In a probe with the precharge alone at slow_hot, where `cmr` only rises 9 ns after `rd`, `o1 - o2` still differed by 46 mV between a miss and a hit when the pulse ended.
 
-Both are mended. The sense node is held at vdd while the strobe is low (Output stage), and `meq` shorts `o1` and `o2` during `cmr`. In netlist probes outside CI on the sizes before D17, the precharge alone still left shifts of up to 0.85 mV (slow_hot) and the reset alone up to 1.02 mV (fast_hot_high_supply). After the mend the same listing at tt gives `tp - tn`, `o1 - o2` and `l1 - l2` within 0.002 mV of each other at the strobe, referred to the input, and the sense nodes alike. The top plates and the preamplifier's common source move together by about 0.15 mV. The remaining shift of up to 0.17 mV at fast_hot_high_supply and fast_hot lies between the flat miss and the flat hit, with the stored state the same after both. We take it to be the held output, which loads the sense gates differently while the latch regenerates, and have not shown it apart.
+Both are mended. The sense node is held at vdd while the strobe is low (Output stage), and `meq` shorts `o1` and `o2` during `cmr`. In netlist probes outside CI on the sizes before D17, the precharge alone still left shifts of up to 0.85 mV (slow_hot) and the reset alone up to 1.02 mV (fast_hot_high_supply). After the mend the same listing at tt gives `tp - tn`, `o1 - o2` and `l1 - l2` within 0.002 mV of each other at the strobe, referred to the input, and the sense nodes alike. The top plates and the preamplifier's common source move together by about 0.15 mV. The remaining shift of up to 0.16 mV at fast_hot_high_supply and fast_hot lies between the flat miss and the flat hit, with the stored state the same after both. We take it to be the held output, which loads the sense gates differently while the latch regenerates, and have not shown it apart.
 
 The precharge made every strobe discharge the sense node from vdd, which added 0.37 ns to the decision at slow_cold without noise (9.12 ns to 9.49 ns). The strobe boost therefore went from 20 to 24 units, which gives 8.97 ns and costs about 0.2 uA at fast_hot_high_supply (D17). The preamplifier reset puts about 1.7 fF of wiring and a switch junction on each output, and the loop's phase margin on the extracted cells at fast_cold fell from 45.7 to 44.8 degrees (Loop gain).
 
@@ -326,7 +326,7 @@ The issue that asked for this study had found +0.64 mV after a flat row at ss, -
 
 ### Threshold
 
-The threshold is vref2 - vref1, which moves the bottom plate of `cin_n` when `s2` closes. The offset bench runs at a threshold of 0 mV. A scan at thresholds of 0 and 20 mV on the extracted netlist of this commit, outside CI, gave flip points 3.36 mV above the threshold at slow_cold_low_rc, 1.80 mV at slow_cold and 0.60 mV at tt, relative to the offset at 0 mV. The benches move the column line 2.5 ns after `rd` falls, while `az` opens 2.2 to 5.0 ns after it (Phase logic), so the loop takes in part of the step before the plates float. With the step 7.5 ns after `rd` falls, the same scan gave -0.50, -0.85 and -0.00 mV. At the locked corners the figure that the specification judges is unaffected, since the step is near 0 at the flip point, and the decision bench's rows at 5 and 20 mV keep their 2 mV overdrive the right way round. A chip that moves the column line before `az` has opened would see a threshold up to a sixth larger than set. Neither the `az` path nor the bench timing is mended (`azocol:col_disc:threshold_gain` in `signoff/pending`).
+The threshold is vref2 - vref1, which moves the bottom plate of `cin_n` when `s2` closes. The offset bench runs at a threshold of 0 mV. A scan at thresholds of 0 and 20 mV on the extracted netlist of commit 79fd7ef, the layout before the wake-up kick, outside CI, gave flip points 3.36 mV above the threshold at slow_cold_low_rc, 1.80 mV at slow_cold and 0.60 mV at tt, relative to the offset at 0 mV. The benches move the column line 2.5 ns after `rd` falls, while `az` opens 2.1 to 5.0 ns after it (Phase logic), so the loop takes in part of the step before the plates float. With the step 7.5 ns after `rd` falls, the same scan gave -0.50, -0.85 and -0.00 mV. At the locked corners the figure that the specification judges is unaffected, since the step is near 0 at the flip point, and the decision bench's rows at 5 and 20 mV keep their 2 mV overdrive the right way round. A chip that moves the column line before `az` has opened would see a threshold up to a sixth larger than set. Neither the `az` path nor the bench timing is mended (`azocol:col_disc:threshold_gain` in `signoff/pending`).
 
 ## Sign-off after extraction
 
@@ -364,50 +364,50 @@ In use the column line is driven by the pixel's source follower through a row-se
 
 The row-select gate sits at 1.8 V, because with its gate at vdd the switch passes at most 0.50 V at tt and 0.36 V at slow_cold, its threshold rising with the column level. The column draws 93 to 101 uA, since the falling step slews 2 pF over 300 mV. The pixel node sits 0.71 to 0.85 V above the column, and the follower's gain is 0.85. The column settles to 1 mV in 6.8 ns (rise) and 11.3 ns (fall) at tt and in 6.2 and 10.6 ns at slow_cold.
 
-These are the figures of `azocol sim column` on the extracted netlist of this commit's layout, on 2026-12-22. Each offset cell gives the figure after a rise and after a fall. The decision time is the bench's worst over its rows, with `trnoise`, and since the rows alternate, a row decided wrong leaves `out` without an edge and that run gives no decision time.
+These are the figures of `azocol sim column` on the extracted netlist of this commit's layout, on 2026-12-23. Each offset cell gives the figure after a rise and after a fall. The decision time is the bench's worst over its rows, with `trnoise`, and since the rows alternate, a row decided wrong leaves `out` without an edge and that run gives no decision time.
 
 | Corner | Driver | Offset at 0.35 V (mV) | Offset at 0.65 V (mV) | Decision errors at 0.35 V, 0.65 V | Decision time at 0.35 V, 0.65 V (ns) |
 | --- | --- | --- | --- | --- | --- |
-| tt | ideal source | -0.067, -0.166 | -0.070, -0.130 | 0, 0 | 5.31, 5.45 |
-| tt | source follower | -0.217, -0.200 | -0.245, -0.207 | 0, 0 | 5.32, 5.28 |
-| tt | 1 kOhm | -0.237, -0.222 | -0.281, -0.237 | 0, 0 | 5.14, 5.28 |
-| tt | 5 kOhm | +1.243, -0.114 | -1.029, -2.482 | 0, 0 | 5.25, 5.16 |
-| tt | 20 kOhm | +62.1, +16.6 | -18.3, -63.8 | 0, 1 | 6.34, no edge |
-| slow_cold | ideal source | -0.233, -0.230 | -0.250, -0.256 | 0, 0 | 9.14, 8.87 |
-| slow_cold | source follower | -0.306, -0.347 | -0.393, -0.391 | 0, 0 | 8.79, 8.83 |
-| slow_cold | 1 kOhm | -0.375, -0.411 | -0.490, -0.470 | 0, 0 | 8.76, 8.72 |
-| slow_cold | 5 kOhm | -0.261, -0.953 | -1.658, -2.232 | 0, 1 | 8.49, no edge |
-| slow_cold | 20 kOhm | +58.9, +18.2 | -21.1, -61.7 | 0, 1 | 8.93, no edge |
+| tt | ideal source | -0.126, -0.148 | -0.042, -0.157 | 0, 0 | 5.30, 5.20 |
+| tt | source follower | -0.213, -0.199 | -0.232, -0.238 | 0, 0 | 5.40, 5.22 |
+| tt | 1 kOhm | -0.237, -0.207 | -0.270, -0.255 | 0, 0 | 5.25, 5.19 |
+| tt | 5 kOhm | +1.239, -0.136 | -1.024, -2.454 | 0, 0 | 5.08, 5.30 |
+| tt | 20 kOhm | +61.8, +16.4 | -18.5, -64.1 | 0, 1 | 5.88, no edge |
+| slow_cold | ideal source | -0.207, -0.224 | -0.237, -0.241 | 0, 0 | 8.82, 8.99 |
+| slow_cold | source follower | -0.303, -0.317 | -0.383, -0.358 | 0, 0 | 8.79, 8.79 |
+| slow_cold | 1 kOhm | -0.346, -0.393 | -0.488, -0.445 | 0, 0 | 8.83, 8.72 |
+| slow_cold | 5 kOhm | -0.218, -0.920 | -1.673, -2.257 | 0, 1 | 8.48, no edge |
+| slow_cold | 20 kOhm | +58.4, +17.7 | -21.6, -62.2 | 0, 1 | no edge, no edge |
 
-The bisection tried 2.24, 2.74, 3.03, 3.19 and 3.35 kOhm. 3.03 kOhm held (worst -0.950 mV) and 3.19 kOhm did not (-1.010 mV at slow_cold, vcol 0.65 V, after a fall), so the largest source resistance is 3.0 kOhm. The bench's 0.1 mV bracket leaves that figure uncertain by about 0.3 kOhm. On the extracted netlist of commit 3128bb5, before the mend of D16, the same study gave 2.0 kOhm.
+The bisection tried 2.24, 2.74, 3.03, 3.19 and 3.35 kOhm. 3.03 kOhm held (worst -0.960 mV) and 3.19 kOhm did not (-1.004 mV at slow_cold, vcol 0.65 V, after a fall), so the largest source resistance is 3.0 kOhm. The bench's 0.1 mV bracket leaves that figure uncertain by about 0.3 kOhm. On the extracted netlist of commit 3128bb5, before the mend of D16, the same study gave 2.0 kOhm.
 
 ## Supply current
 
 The supply current is the average current of `vdd` over six whole rows of the power bench, and it includes the 1 uA that the bias DAC draws out of `ibias`. `azocol sim current` splits it into its parts on the extracted netlist. Each transistor with a terminal on `vdd` is put on a supply net of its own part, which a 0 V source joins to `vdd`, and the part is the one that owns the net on the transistor's other side: the local bias node, the common source of the preamplifier, of the latch or of the strobe units, the gates of the switches, the nets of the phase logic or those of the output stage. The extracted netlist names every net, so every branch can be told apart there, and no part needs the schematic. What stays on `vdd` is the current of the wiring capacitance between `vdd` and other nets, which averages out over whole rows. The same run also gives each part with `pd` high, in the bench's window before the release. `azocol sim current --grid` runs tt and every combination of ss and ff devices, 1.14 V and 1.26 V, -40 C and 85 C, and low and high passives, 17 points in all, with the power bench as signoff runs it and the split beside it.
 
-These are the figures of `azocol sim current --grid` on 2026-12-22, before the mend on the extracted netlist of commit bfe1c76, after it on that of commit 04d05f1, and with the memory mend of D16 and D17 on the netlist that `signoff extract` writes from the layout of this commit (`make extract`), which `azocol sim current` reads.
+These are the figures of `azocol sim current --grid`, before the mend on the extracted netlist of commit bfe1c76 and after it on that of commit 04d05f1 (2026-12-22), and with the memory mend of D16 and D17 and the wake-up kick on the netlist that `signoff extract` writes from the layout of this commit (`make extract`, 2026-12-23), which `azocol sim current` reads.
 
-| Devices | Temperature (C) | Supply (V) | Passives | Before (uA) | After (uA) | After, pd high (uA) | With D16 and D17 (uA) |
+| Devices | Temperature (C) | Supply (V) | Passives | Before (uA) | After (uA) | After, pd high (uA) | With D16, D17 and the kick (uA) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 27 | 1.2 | nom | 17.44 | 13.41 | 0.002 | 13.92 |
-| ss | -40 | 1.14 | low | 16.56 | 12.62 | 0.000 | 13.04 |
+| tt | 27 | 1.2 | nom | 17.44 | 13.41 | 0.002 | 13.91 |
+| ss | -40 | 1.14 | low | 16.56 | 12.62 | 0.000 | 13.03 |
 | ss | -40 | 1.14 | high | 13.40 | 10.45 | 0.000 | 10.86 |
 | ss | 85 | 1.14 | low | 19.09 | 14.44 | 0.007 | 14.92 |
 | ss | 85 | 1.14 | high | 15.41 | 11.92 | 0.007 | 12.38 |
-| ss | -40 | 1.26 | low | 18.14 | 13.89 | 0.000 | 14.40 |
-| ss | -40 | 1.26 | high | 14.67 | 11.50 | 0.000 | 11.99 |
-| ss | 85 | 1.26 | low | 20.24 | 15.43 | 0.007 | 16.00 |
+| ss | -40 | 1.26 | low | 18.14 | 13.89 | 0.000 | 14.39 |
+| ss | -40 | 1.26 | high | 14.67 | 11.50 | 0.000 | 11.98 |
+| ss | 85 | 1.26 | low | 20.24 | 15.43 | 0.007 | 15.99 |
 | ss | 85 | 1.26 | high | 16.42 | 12.80 | 0.007 | 13.32 |
-| ff | -40 | 1.14 | low | 18.63 | 14.12 | 0.000 | 14.60 |
-| ff | -40 | 1.14 | high | 15.01 | 11.64 | 0.000 | 12.08 |
+| ff | -40 | 1.14 | low | 18.63 | 14.12 | 0.000 | 14.59 |
+| ff | -40 | 1.14 | high | 15.01 | 11.64 | 0.000 | 12.07 |
 | ff | 85 | 1.14 | low | 21.64 | 16.59 | 0.445 | 17.12 |
-| ff | 85 | 1.14 | high | 17.71 | 13.88 | 0.445 | 14.36 |
-| ff | -40 | 1.26 | low | 19.91 | 15.20 | 0.000 | 15.76 |
+| ff | 85 | 1.14 | high | 17.71 | 13.88 | 0.445 | 14.37 |
+| ff | -40 | 1.26 | low | 19.91 | 15.20 | 0.000 | 15.75 |
 | ff | -40 | 1.26 | high | 16.13 | 12.60 | 0.000 | 13.10 |
-| ff | 85 | 1.26 | low | 22.94 | 17.74 | 0.468 | 18.32 |
+| ff | 85 | 1.26 | low | 22.94 | 17.74 | 0.468 | 18.33 |
 | ff | 85 | 1.26 | high | 18.90 | 14.95 | 0.468 | 15.48 |
 
-Before the mend, 8 of the 17 points were above the 18 uA that we aim for, a tenth under the specification's 20 uA, and three above 20 uA. The current rises with 1/R of the xhigh_po resistors, because the bias DAC makes `ibias` across one, with the supply and with the leakage at ff and 85 C, so it peaks where all of them meet. No locked corner holds that point, so `signoff/col_disc.toml` adds it as the corner fast_hot_high_supply, where every row must hold in every sign-off run. The memory mend of D16 and D17 adds about 0.5 uA everywhere, and fast_hot_high_supply, at 18.32 uA, is again the one point above 18 uA. At tt the strobe units draw 0.18 uA more (24 units instead of 20), the output stage 0.18 uA more (the sense nodes are charged to vdd after every strobe), and the switch drivers and the phase logic 0.16 uA more (the reset pulse also drives `meq` and a rail across the central cell).
+Before the mend, 8 of the 17 points were above the 18 uA that we aim for, a tenth under the specification's 20 uA, and three above 20 uA. The current rises with 1/R of the xhigh_po resistors, because the bias DAC makes `ibias` across one, with the supply and with the leakage at ff and 85 C, so it peaks where all of them meet. No locked corner holds that point, so `signoff/col_disc.toml` adds it as the corner fast_hot_high_supply, where every row must hold in every sign-off run. The memory mend of D16 and D17 adds about 0.5 uA everywhere, and fast_hot_high_supply, at 18.33 uA with the kick, is again the one point above 18 uA. The kick draws nothing while the rows run, and with `pd` high its sink's drain sits on the pin, which the bias DAC holds near 0 V. At tt the strobe units draw 0.18 uA more (24 units instead of 20), the output stage 0.18 uA more (the sense nodes are charged to vdd after every strobe), and the switch drivers and the phase logic 0.16 uA more (the reset pulse also drives `meq` and a rail across the central cell).
 
 | Part | tt before (uA) | tt after (uA) | ff, 85 C, 1.26 V, low before (uA) | ff, 85 C, 1.26 V, low after (uA) | ff, 85 C, 1.26 V, low after, pd high (uA) |
 | --- | --- | --- | --- | --- | --- |
