@@ -10,7 +10,7 @@
 
 module col_disc #(
     // strobe to out, the datasheet's worst decision time (slow_cold) rounded up to 0.1 ns
-    parameter real T_DECIDE_NS = 9.1
+    parameter real T_DECIDE_NS = 9.2
 ) (
 `ifdef USE_POWER_PINS
     inout vdd,

@@ -197,7 +197,7 @@ The budget below is what `azocol size col_disc` printed from the tables and size
 | Bias node settling after pd (ns) | 4.8 | 7.3 | 30.5 | 6.4 | 4.7 | 5.3 | 30.7 | 3.0 |
 | Wake-up to the first decision (ns) | 243 | 243 | 244 | 242 | 242 | 242 | 243 | 242 |
 
-The estimates count the devices only, and the benches on the schematic agree with them at one point each. At tt the decision time is 2.68 ns against 3.15 ns from the decision bench and the noise 0.397 mV against 0.318 mV, and at slow_cold the phase margin is 63.5 degrees against 57.7 degrees from `azocol sim loop_gain`. The noise estimate is 25 percent over the bench, within the 40 percent that `tests/test_noise.py` allows. With the preamplifier tail at 8 pairs of units it had been 41 percent over (0.387 mV against 0.275 mV), mostly in the loop's term. The residual offset was 0.46 mV against 0.65 mV from 40 samples on the schematic before D12. After extraction the latch nodes carry about 20 fF of wiring more than the estimate counts, and the decision time at slow_cold is 9.09 ns against the estimate's 3.89 ns. The supply current at tt is 9.44 uA in the estimate, 10.95 uA from the power bench on the schematic and 13.92 uA on the extracted netlist. The estimate charges the switch gates once per row but no other gate and no wiring, and the logic nets alone carry 192 fF of wiring (Supply current).
+The estimates count the devices only, and the benches on the schematic agree with them at one point each. The bias node's settling at slow_cold, 30.5 ns in the budget, comes to within 20 mV of its final level 31.1 ns after the release on the schematic, although there the kick overshoots by 100 mV and the budget's kick falls short and leaves the rest to `ibias`. At tt the decision time is 2.68 ns against 3.15 ns from the decision bench and the noise 0.397 mV against 0.318 mV, and at slow_cold the phase margin is 63.5 degrees against 57.7 degrees from `azocol sim loop_gain`. The noise estimate is 25 percent over the bench, within the 40 percent that `tests/test_noise.py` allows. With the preamplifier tail at 8 pairs of units it had been 41 percent over (0.387 mV against 0.275 mV), mostly in the loop's term. The residual offset was 0.46 mV against 0.65 mV from 40 samples on the schematic before D12. After extraction the latch nodes carry about 20 fF of wiring more than the estimate counts, and the decision time at slow_cold is 9.09 ns against the estimate's 3.89 ns. The supply current at tt is 9.44 uA in the estimate, 10.95 uA from the power bench on the schematic and 13.92 uA on the extracted netlist. The estimate charges the switch gates once per row but no other gate and no wiring, and the logic nets alone carry 192 fF of wiring (Supply current).
 
 ## Loop gain
 
@@ -330,24 +330,24 @@ The threshold is vref2 - vref1, which moves the bottom plate of `cin_n` when `s2
 
 ## Sign-off after extraction
 
-`signoff run signoff/col_disc.toml` judges every row on the netlist that Magic extracts from the layout of `col_disc`, at the four locked corners and at fast_hot_high_supply (ff, 85 C, 1.26 V, low passives), which `signoff/col_disc.toml` adds because the supply current peaks there (Supply current). These are its figures from a run on eight cores on 2026-12-22 of the sizes and layout of this commit, with 40 mismatch samples at tt for `offset_sigma`. Where a row has several vcol values, the table gives the worst at each corner.
+`signoff run signoff/col_disc.toml` judges every row on the netlist that Magic extracts from the layout of `col_disc`, at the four locked corners and at fast_hot_high_supply (ff, 85 C, 1.26 V, low passives), which `signoff/col_disc.toml` adds because the supply current peaks there (Supply current). These are its figures from a run on eight cores on 2026-12-23 of the sizes and layout of commit 173d25a, which this commit keeps, with 40 mismatch samples at tt for `offset_sigma`. The run ended SIGNOFF PASS. Where a row has several vcol values, the table gives the worst at each corner.
 
 | Row | Limit | Worst | Where | tt | slow_hot | slow_cold | fast_cold | fast_hot_high_supply |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| offset_sigma (mV) | at most 1.0 | 0.719 | tt, 40 samples | 0.719 | | | | |
-| offset_nominal (mV) | -1.0 to 1.0 | -0.322 | fast_hot_high_supply, vcol 0.65 V | -0.141 | -0.279 | -0.258 | -0.161 | -0.322 |
+| offset_sigma (mV) | at most 1.0 | 0.610 | tt, 40 samples | 0.610 | | | | |
+| offset_nominal (mV) | -1.0 to 1.0 | -0.308 | fast_hot_high_supply, vcol 0.65 V | -0.143 | -0.229 | -0.242 | -0.145 | -0.308 |
 | noise_rms (mV) | at most 0.6 | 0.392 | fast_hot_high_supply | 0.312 | 0.315 | 0.233 | 0.305 | 0.392 |
 | decision_errors | 0 | 0 | every corner and vcol | 0 | 0 | 0 | 0 | 0 |
-| decision_time (ns) | at most 10 | 9.09 | slow_cold, vcol 0.35 V | 5.46 | 7.61 | 9.09 | 4.04 | 4.34 |
-| current (uA) | at most 20 | 18.30 | fast_hot_high_supply | 13.92 | 12.39 | 10.85 | 15.76 | 18.30 |
+| decision_time (ns) | at most 10 | 9.19 | slow_cold, vcol 0.65 V | 5.51 | 7.50 | 9.19 | 4.00 | 4.74 |
+| current (uA) | at most 20 | 18.30 | fast_hot_high_supply | 13.92 | 12.38 | 10.85 | 15.75 | 18.30 |
 | wake (ns) | at most 300 | 249.75 | every corner | 249.75 | 249.75 | 249.75 | 249.75 | 249.75 |
 | pd_current (uA, stretch) | at most 0.1 | 0.463 | fast_hot_high_supply, missed | 0.0024 | 0.0070 | 0.00005 | 0.0003 | 0.463 |
 | width (um) | at most 25 | 25 | | | | | | |
 | height (um, stretch) | at most 120 | 191.7 | missed | | | | | |
 
-Every binding row is met. The decision time at slow_cold keeps 0.9 ns of margin and the supply current 1.7 uA. The CI run of commit 79fd7ef on two cores gave every figure of the table again except the decision times (worst 9.08 ns at slow_cold, vcol 0.65 V), and caught the three planted faults, `az_switch_open` at 5.30 mV. The mend of D16 and D17 raised the supply current by about 0.5 uA at every corner (17.71 uA to 18.30 uA at fast_hot_high_supply), and it moved the offset without mismatch towards zero at tt, slow_hot and fast_cold. Before it, a sign-off run of commit 04d05f1 on eight cores gave 0.666 mV for `offset_sigma`, -0.191 to -0.452 mV without mismatch (worst at slow_hot), 9.25 ns of decision time at slow_cold and 13.41 to 17.71 uA of supply current. The CI run of commit 04d05f1 on two cores gave every figure of that run again, except the decision times, which differ by up to 0.6 ns from run to run because `trnoise` never repeats (worst 9.23 ns at slow_cold, vcol 0.35 V). The three planted faults were caught: `az_switch_open` by `offset_sigma` at 4.56 mV, `rails_to_edges` by LVS of `col_disc_x3` and `well_short_of_edge` by its DRC. Before the mend of D15, the CI run of commit 8789c87 on two cores gave 0.724 mV for `offset_sigma`, -0.473 mV for `offset_nominal` at fast_cold, 0.198 to 0.273 mV of noise, 9.01 ns of decision time at slow_cold and 13.38 to 19.91 uA of supply current at the four locked corners. The noise rose by about a sixth with half the preamplifier current. The offset without mismatch fell at tt (from -0.386 mV to -0.191 mV) and at fast_cold (from -0.473 mV to -0.291 mV), and rose at slow_hot (from -0.333 mV to -0.452 mV). The pd_current stretch row is missed at fast_hot_high_supply, where the LVT devices leak, and stays in `signoff/pending`.
+Every binding row is met. The decision time at slow_cold keeps 0.8 ns of margin and the supply current 1.7 uA. The wake-up kick added three devices that are off while the rows run. Against the run of commit 384f505, before the kick, the supply current and the noise are the same within 0.01 uA and 0.001 mV, the offset without mismatch moved by at most 0.05 mV, and `offset_sigma` fell from 0.719 to 0.610 mV. The extracted netlist now lists its devices in another order, and the crossings study shows that with ngspice's own draws this alone gives other samples for the same seeds (`doc/col_disc_crossings.md`). We take the change of the sigma to be one of the draw, which we have not traced in signoff's own draws. The CI run of commit 79fd7ef on two cores gave every figure of the table again except the decision times (worst 9.08 ns at slow_cold, vcol 0.65 V), and caught the three planted faults, `az_switch_open` at 5.30 mV. The mend of D16 and D17 raised the supply current by about 0.5 uA at every corner (17.71 uA to 18.30 uA at fast_hot_high_supply), and it moved the offset without mismatch towards zero at tt, slow_hot and fast_cold. Before it, a sign-off run of commit 04d05f1 on eight cores gave 0.666 mV for `offset_sigma`, -0.191 to -0.452 mV without mismatch (worst at slow_hot), 9.25 ns of decision time at slow_cold and 13.41 to 17.71 uA of supply current. The CI run of commit 04d05f1 on two cores gave every figure of that run again, except the decision times, which differ by up to 0.6 ns from run to run because `trnoise` never repeats (worst 9.23 ns at slow_cold, vcol 0.35 V). The three planted faults were caught: `az_switch_open` by `offset_sigma` at 4.56 mV, `rails_to_edges` by LVS of `col_disc_x3` and `well_short_of_edge` by its DRC. Before the mend of D15, the CI run of commit 8789c87 on two cores gave 0.724 mV for `offset_sigma`, -0.473 mV for `offset_nominal` at fast_cold, 0.198 to 0.273 mV of noise, 9.01 ns of decision time at slow_cold and 13.38 to 19.91 uA of supply current at the four locked corners. The noise rose by about a sixth with half the preamplifier current. The offset without mismatch fell at tt (from -0.386 mV to -0.191 mV) and at fast_cold (from -0.473 mV to -0.291 mV), and rose at slow_hot (from -0.333 mV to -0.452 mV). The pd_current stretch row is missed at fast_hot_high_supply, where the LVT devices leak, and stays in `signoff/pending`.
 
-The other crossings are not in the sign-off. `azocol sim crossings` runs every bench at fast_hot (ff, 85 C, 1.14 V, low passives), slow_cold_low_rc and fast_cold_high_rc on the extracted netlist, the noise, power and wake benches over the whole grid of the ranges, and the offset over 40 mismatch samples at every sign-off corner. Every binding row holds at each of them, and the largest offset sigma, 0.821 mV, is at fast_hot_high_supply (`doc/col_disc_crossings.md`).
+The other crossings are not in the sign-off. `azocol sim crossings` runs every bench at fast_hot (ff, 85 C, 1.14 V, low passives), slow_cold_low_rc and fast_cold_high_rc on the extracted netlist, the noise, power and wake benches over the whole grid of the ranges, and the offset over 40 mismatch samples at every sign-off corner. Every binding row holds at each of them, and the largest offset sigma, 0.929 mV, is at fast_hot_high_supply (`doc/col_disc_crossings.md`).
 
 The systematic offset moves with the source impedance of the column line (design review D8, Column driver).
 
@@ -454,7 +454,7 @@ The datasheet `doc/col_disc_datasheet.md` is written by `azocol datasheet col_di
 
 ## How the predictions are checked
 
-`tests/test_sizing.py` simulates the generated netlist of `col_disc_amp` at slow_cold. With the loop closed, the operating point gives the common modes, both tail voltages and the supply current, which the test compares with the budget within 5 percent or 20 mV. With the loop open and 1 mV across the inputs, a DC run gives A0 and A_latch, compared within 10 percent together with their sign. `tests/test_lut.py` compares table lookups with direct operating points of single devices within 2 percent, the noise densities with `.noise` of single devices within 2 percent, and the xhigh_po and MIM values with a direct simulation within 1 percent. `tests/test_switches.py` compares the vref switch's on-resistance with the table at 0.35 V within 10 percent. `tests/test_rows.py` checks the phase-margin estimate against hand results for one and two poles, and the junction capacitance against a hand sum. `tests/test_sizing.py` also compares the budget's supply current at tt with the power bench on the schematic within 20 percent, and `tests/test_current.py` checks the split of the supply current and the phase logic's C V f at tt (Supply current). `tests/test_history.py` checks the history study's picks of the least, greatest and worst offset with unequal values in both orders, a shift and an offset just past their bounds, the node ranking's reference to the input, and refuses a missing run or a garbled raw file. `tests/test_column.py` compares the follower's pixel level at tt with the column level plus the VGS that the tables give at its drain current, within 15 mV, checks its settling within 15 ns from one short transient, and checks the bisection of the source resistance and the rewrite of both decks.
+`tests/test_sizing.py` simulates the generated netlist of `col_disc_amp` at slow_cold. With the loop closed, the operating point gives the common modes, both tail voltages and the supply current, which the test compares with the budget within 5 percent or 20 mV. With the loop open and 1 mV across the inputs, a DC run gives A0 and A_latch, compared within 10 percent together with their sign. `tests/test_lut.py` compares table lookups with direct operating points of single devices within 2 percent, the noise densities with `.noise` of single devices within 2 percent, and the xhigh_po and MIM values with a direct simulation within 1 percent. `tests/test_switches.py` compares the vref switch's on-resistance with the table at 0.35 V within 10 percent. `tests/test_rows.py` checks the phase-margin estimate against hand results for one and two poles, and the junction capacitance against a hand sum. `tests/test_sizing.py` also compares the budget's supply current at tt with the power bench on the schematic within 20 percent, and the budget's bias node settling at slow_cold with the schematic's within a factor of 2, after checking that the kick's gate is held at vdd while `pd` is high and has fallen before the first row, and `tests/test_current.py` checks the split of the supply current and the phase logic's C V f at tt (Supply current). `tests/test_history.py` checks the history study's picks of the least, greatest and worst offset with unequal values in both orders, a shift and an offset just past their bounds, the node ranking's reference to the input, and refuses a missing run or a garbled raw file. `tests/test_column.py` compares the follower's pixel level at tt with the column level plus the VGS that the tables give at its drain current, within 15 mV, checks its settling within 15 ns from one short transient, and checks the bisection of the source resistance and the rewrite of both decks.
 
 ## CI time
 

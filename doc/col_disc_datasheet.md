@@ -6,7 +6,7 @@ This file is written by `azocol datasheet col_disc` (`azocol/datasheet.py`) from
 
 ## Sign-off run
 
-The specification, the figures per corner, the offset histogram and the supply current are from `signoff run signoff/col_disc.toml` with signoff 1.6c on commit 384f505, dated 2026-12-22, on the netlist extracted from the layout. Its verdict was SIGNOFF PASS. The checks lock, drc, lvs, pex, lef, spec, rebuilt, faults passed, and goals had nothing to judge.
+The specification, the figures per corner, the offset histogram and the supply current are from `signoff run signoff/col_disc.toml` with signoff 1.6c on commit 173d25a, dated 2026-12-23, on the netlist extracted from the layout. Its verdict was SIGNOFF PASS. The checks lock, drc, lvs, pex, lef, spec, rebuilt, faults passed, and goals had nothing to judge.
 
 | Corner | Process | Supply (V) | Temperature (C) | Resistors and capacitors |
 | --- | --- | --- | --- | --- |
@@ -38,7 +38,7 @@ A row lasts 160 ns (6.25 MHz). The phases swing from ground to vdd and are given
 | calib | 65 | 155 | vref2 reaches `cin_n`, and the column line moves to its reset level |
 | latch | 140 | 155 | the strobe, on whose rising edge the latch decides and `out` updates |
 
-`pd` high powers the block down and holds `out` at 0 until the first decision after a release.
+`pd` high powers the block down and holds `out` at 0 until the first decision after a release. The wake row's figure is the worst of releases 100, 40 and 15 ns before the first `rd`. On the extracted netlist, `azocol sim wake` releases `pd` at 32 phases spread over the whole row, from 0 to 150 ns before an `rd` and from 2 to 135 ns after one, and the wake-up takes at most 299.75 ns at the sign-off corners and the three crossings (`doc/col_disc.md`, Power-down and wake-up).
 
 ## Specification
 
@@ -46,12 +46,12 @@ A binding row must hold at every corner, and a stretch row is a goal that gates 
 
 | Row | Description | Limit | Kind | Worst | Where | Status |
 | --- | --- | --- | --- | --- | --- | --- |
-| offset_sigma | residual input offset after auto-zero, one sigma over mismatch | at most 1 mV | binding | 0.71851 mV | tt, sigma of 40 samples | met |
-| offset_nominal | residual input offset without mismatch, at both ends of the input range | at least -1, at most 1 mV | binding | -0.322 mV | fast_hot_high_supply vcol=0.65 | met |
-| noise_rms | input-referred rms noise from .noise, both samples of the double sampling | at most 0.6 mV | binding | 0.39162 mV | fast_hot_high_supply | met |
+| offset_sigma | residual input offset after auto-zero, one sigma over mismatch | at most 1 mV | binding | 0.60974 mV | tt, sigma of 40 samples | met |
+| offset_nominal | residual input offset without mismatch, at both ends of the input range | at least -1, at most 1 mV | binding | -0.308 mV | fast_hot_high_supply vcol=0.65 | met |
+| noise_rms | input-referred rms noise from .noise, both samples of the double sampling | at most 0.6 mV | binding | 0.39164 mV | fast_hot_high_supply | met |
 | decision_errors | wrong decisions at 2 mV overdrive both ways, with trnoise sized from .noise | at most 0 decisions | binding | 0 decisions | tt vcol=0.35 | met |
-| decision_time | strobe to out at half supply, worst of both polarities, 2 mV overdrive | at most 10 ns | binding | 9.0112 ns | slow_cold vcol=0.6 | met |
-| current | average supply current at a 6.25 MHz row rate, bias included | at most 20 uA | binding | 18.3 uA | fast_hot_high_supply | met |
+| decision_time | strobe to out at half supply, worst of both polarities, 2 mV overdrive | at most 10 ns | binding | 9.1944 ns | slow_cold vcol=0.65 | met |
+| current | average supply current at a 6.25 MHz row rate, bias included | at most 20 uA | binding | 18.297 uA | fast_hot_high_supply | met |
 | wake | power-down release to the first correct decision after which all are correct | at most 300 ns | binding | 249.75 ns | tt | met |
 | pd_current | supply current while powered down | at most 0.1 uA | stretch | 0.46313 uA | fast_hot_high_supply | missed (stretch) |
 | width | fits the 25 um column pitch | at most 25 um | binding | 25 um | the bounding box of col_disc | met |
@@ -63,13 +63,13 @@ Each cell holds the worst value of the row at that corner, over the column level
 
 | Row | Unit | tt | slow_hot | slow_cold | fast_cold | fast_hot_high_supply |
 | --- | --- | --- | --- | --- | --- | --- |
-| offset_nominal | mV | -0.141 | -0.279 | -0.258 | -0.161 | -0.322 |
-| noise_rms | mV | 0.31152 | 0.31519 | 0.23292 | 0.30478 | 0.39162 |
+| offset_nominal | mV | -0.143 | -0.229 | -0.242 | -0.145 | -0.308 |
+| noise_rms | mV | 0.31154 | 0.31522 | 0.23295 | 0.30478 | 0.39164 |
 | decision_errors | decisions | 0 | 0 | 0 | 0 | 0 |
-| decision_time | ns | 5.4767 | 7.7349 | 9.0112 | 3.9683 | 4.4749 |
-| current | uA | 13.918 | 12.385 | 10.854 | 15.757 | 18.3 |
+| decision_time | ns | 5.5079 | 7.4986 | 9.1944 | 3.9966 | 4.735 |
+| current | uA | 13.915 | 12.382 | 10.847 | 15.754 | 18.297 |
 | wake | ns | 249.75 | 249.75 | 249.75 | 249.75 | 249.75 |
-| pd_current | uA | 0.0023625 | 0.0070379 | 5.0685e-05 | 0.00025955 | 0.46313 |
+| pd_current | uA | 0.0023637 | 0.00704 | 5.1823e-05 | 0.00026081 | 0.46313 |
 
 The rows offset_sigma (tt, sigma of 40 samples), width (the bounding box of col_disc), height (the bounding box of col_disc) have one value each, given above.
 
@@ -85,6 +85,7 @@ The block is specified under these conditions.
 | Source resistance of the column line | at most 3.0 kOhm with 2 pF of column line |
 | References vref1 and vref2 | 0.25 V to 0.35 V, threshold vref2 - vref1 |
 | ibias | 1 uA drawn out of the block by a bias DAC that tracks the xhigh_po resistor (1/R), a leg of its own for each column |
+| Capacitance of the ibias line | at most 0.3 pF, held at 0 V by the bias DAC while `pd` is high |
 
 The column line must settle the charge that `cin_p` draws during `rd`. Up to 3.0 kOhm the offset without mismatch stays within 1 mV after a full-range step of the previous row (`azocol sim column`, `doc/col_disc.md`). The bias DAC makes `ibias` across an xhigh_po resistor, so I R of the block's loads, which sets the gains of the preamplifier and the latch, is the same at every corner.
 
@@ -96,7 +97,7 @@ The offset histogram and the supply current are the sign-off run's. The offset o
 
 ![Supply current per corner](col_disc_current.png)
 
-The decision time and the wake-up waveform are from `azocol sim curves` on commit 384f505, dated 2026-12-22, on the extracted netlist `build/signoff/col_disc/netlists/col_disc.spice` (sha256 c77b1eee3f74). The decision time is the offset bench run as one transient with the column line stepped by the overdrive at vcol 0.5 V and equal references, after a row with the opposite decision. It is taken from the strobe to `out` at half supply. The overdrive is applied at the input, so the offset without mismatch (-0.14 mV at tt, -0.26 mV at slow_cold) gives a hit a little more overdrive than a miss.
+The decision time and the wake-up waveform are from `azocol sim curves` on commit ddbf073, dated 2026-12-23, on the extracted netlist `build/signoff/col_disc/netlists/col_disc.spice` (sha256 2cce2a0b2201). The decision time is the offset bench run as one transient with the column line stepped by the overdrive at vcol 0.5 V and equal references, after a row with the opposite decision. It is taken from the strobe to `out` at half supply. The overdrive is applied at the input, so the offset without mismatch (-0.14 mV at tt, -0.24 mV at slow_cold) gives a hit a little more overdrive than a miss.
 
 ![Decision time against overdrive at tt and slow_cold](col_disc_decision.png)
 
