@@ -108,14 +108,19 @@ def ports(note: Path = NOTE) -> list[str]:
     return table
 
 
-def column_limit(note: Path = NOTE) -> tuple[str, str]:
-    """The largest source resistance of the column line in kOhm and the column line's capacitance in pF, as written."""
+def block_section(note: Path, heading: str) -> str:
+    """A subsection of the design note's section on the block."""
     if not Path(note).is_file():
         raise DatasheetError(f"missing: {note}")
     try:
-        text = section(section(Path(note).read_text(), "## The block"), "### Conditions of use")
+        return section(section(Path(note).read_text(), "## The block"), heading)
     except DatasheetError as error:
         raise DatasheetError(f"{note}: {error}") from error
+
+
+def column_limit(note: Path = NOTE) -> tuple[str, str]:
+    """The largest source resistance of the column line in kOhm and the column line's capacitance in pF, as written."""
+    text = block_section(note, "### Conditions of use")
     resistance = re.search(r"up to a source resistance of (\d+(?:\.\d+)?) kOhm", text)
     line = re.search(r"With (\d+(?:\.\d+)?) pF of column line", text)
     if not resistance or not line:
@@ -125,13 +130,8 @@ def column_limit(note: Path = NOTE) -> tuple[str, str]:
 
 def ibias_line(note: Path = NOTE) -> str:
     """The largest capacitance of the chip's ibias line on the pin in pF, as the conditions of use write it."""
-    if not Path(note).is_file():
-        raise DatasheetError(f"missing: {note}")
-    try:
-        text = section(section(Path(note).read_text(), "## The block"), "### Conditions of use")
-    except DatasheetError as error:
-        raise DatasheetError(f"{note}: {error}") from error
-    found = re.search(r"`ibias` line may put at most (\d+(?:\.\d+)?) pF on the pin", text)
+    found = re.search(r"`ibias` line may put at most (\d+(?:\.\d+)?) pF on the pin",
+                      block_section(note, "### Conditions of use"))
     if not found:
         raise DatasheetError(f"{note}: the conditions of use give no largest capacitance of the ibias line")
     return found.group(1)
@@ -150,13 +150,7 @@ def wake_leads(bench: Path = WAKE_BENCH) -> list[float]:
 
 def wake_study(note: Path = NOTE) -> float:
     """The longest wake-up over every release phase of the study, in ns, as the design note gives it."""
-    if not Path(note).is_file():
-        raise DatasheetError(f"missing: {note}")
-    try:
-        text = section(section(Path(note).read_text(), "## The block"), "### Power-down and wake-up")
-    except DatasheetError as error:
-        raise DatasheetError(f"{note}: {error}") from error
-    found = re.search(r"the wake-up takes at most (\d+(?:\.\d+)?) ns", text)
+    found = re.search(r"the wake-up takes at most (\d+(?:\.\d+)?) ns", block_section(note, "### Power-down and wake-up"))
     if not found:
         raise DatasheetError(f"{note}: the wake-up section gives no longest wake-up over the release phases")
     return float(found.group(1))

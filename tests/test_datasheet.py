@@ -294,14 +294,23 @@ def test_ports_and_column_limit_from_the_note():
     assert datasheet.column_limit() == ("3.0", "2")
 
 
-def test_ibias_line_from_the_note(tmp_path):
+def test_ibias_line_and_wake_study_from_the_note():
     assert datasheet.ibias_line() == "0.3"
-    with pytest.raises(datasheet.DatasheetError, match="no largest capacitance"):
-        datasheet.ibias_line(CASES / "datasheet_note_no_conditions.md")
+    assert 0 < datasheet.wake_study() <= 300
+
+
+# the case note has conditions of use without the ibias line and no wake-up section
+@pytest.mark.parametrize("read, phrase, match, absent", [
+    (datasheet.ibias_line, "line may put at most", "no largest capacitance", "no largest capacitance"),
+    (datasheet.wake_study, "the wake-up takes at most", "no longest wake-up", "no section '### Power-down and wake-up'"),
+])
+def test_note_without_the_figure_is_refused(tmp_path, read, phrase, match, absent):
+    with pytest.raises(datasheet.DatasheetError, match=absent):
+        read(CASES / "datasheet_note_no_conditions.md")
     note = tmp_path / "note.md"
-    note.write_text(datasheet.NOTE.read_text().replace("line may put at most 0.3 pF", "line may put 0.3 pF"))
-    with pytest.raises(datasheet.DatasheetError, match="no largest capacitance"):
-        datasheet.ibias_line(note)
+    note.write_text(datasheet.NOTE.read_text().replace(phrase, phrase.replace("at most", "about")))
+    with pytest.raises(datasheet.DatasheetError, match=match):
+        read(note)
 
 
 def test_wake_leads_from_the_bench(tmp_path):
@@ -313,16 +322,6 @@ def test_wake_leads_from_the_bench(tmp_path):
     bench.write_text(datasheet.WAKE_BENCH.read_text().replace("foreach lead 100n 40n 15n", ""))
     with pytest.raises(datasheet.DatasheetError, match="no single loop"):
         datasheet.wake_leads(bench)
-
-
-def test_wake_study_from_the_note(tmp_path):
-    assert 0 < datasheet.wake_study() <= 300
-    with pytest.raises(datasheet.DatasheetError, match="no section '### Power-down and wake-up'"):
-        datasheet.wake_study(CASES / "datasheet_note_no_conditions.md")
-    note = tmp_path / "note.md"
-    note.write_text(datasheet.NOTE.read_text().replace("the wake-up takes at most", "the wake-up takes"))
-    with pytest.raises(datasheet.DatasheetError, match="no longest wake-up"):
-        datasheet.wake_study(note)
 
 
 def test_note_without_the_column_limit_is_refused():
