@@ -1,5 +1,6 @@
 import math
 
+import numpy as np
 import pytest
 
 from azocol import sizing
@@ -32,3 +33,25 @@ def test_two_equal_poles_at_unity_give_forty_five_degrees_more_loss():
     result = rows.phase_margin(loop_entry(), 300e-15, 1e-30, second_cap)
     assert 40.0 < result["phase_margin_deg"] < 60.0
     assert result["phase_margin_deg"] < rows.phase_margin(loop_entry(), 300e-15, 1e-30, second_cap / 2)["phase_margin_deg"]
+
+
+class LongestColumn:
+    """A table whose longest column, 2 um, gives 1 uA and 2 fF per um at every bias."""
+    lengths = np.array([0.15, 1.0, 2.0])
+    widths = np.array([0.5, 1.0, 2.0, 4.0])
+
+    def at(self, length, vgs, vds, vsb=0.0, width=2.0):
+        assert length == 2.0
+        return {"id": [1e-6], "cgg": [2e-15]}
+
+
+def test_long_device_scales_from_the_longest_column_by_hand():
+    fet = {"w": 2.0, "l": 4.0, "nf": 1}
+    assert rows.long_fet(LongestColumn(), fet, "id", 1.0, 0.5) == pytest.approx(2 * 1e-6 * 2.0 / 4.0)
+    assert rows.long_fet(LongestColumn(), fet, "cgg", 1.0, 0.5) == pytest.approx(2 * 2e-15 * 4.0 / 2.0)
+    assert rows.long_fet(LongestColumn(), {**fet, "l": 2.0}, "id", 1.0, 0.5) == pytest.approx(2e-6)
+
+
+def test_device_within_the_tables_is_refused():
+    with pytest.raises(sizing.SizingError, match="within the tables"):
+        rows.long_fet(LongestColumn(), {"w": 2.0, "l": 1.99, "nf": 1}, "id", 1.0, 0.5)

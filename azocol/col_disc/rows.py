@@ -3,7 +3,7 @@
 import math
 
 from azocol import kit, lut
-from azocol.sizing import cap, finger_of, junction
+from azocol.sizing import SizingError, cap, finger_of, junction
 
 BOLTZMANN = 1.380649e-23
 ROW_RATE = 6.25e6
@@ -143,6 +143,8 @@ def long_fet(table: lut.Table, fet: dict, quantity: str, vgs: float, vds: float)
     as 1/L and capacitance as L, each times the width. The table's nearest finger width stands in for the
     device's, which is close enough for the kick's estimate."""
     longest = float(table.lengths.max())
+    if fet["l"] < longest:
+        raise SizingError(f"a device of L {fet['l']} um lies within the tables, so look it up instead")
     point = table.at(longest, max(vgs, 0.0), min(max(vds, 0.0), 1.25), 0.0, finger_of(table, fet))
     scale = longest / fet["l"] if quantity == "id" else fet["l"] / longest
     return float(point[quantity][0]) * fet["w"] * scale
