@@ -129,7 +129,7 @@ def size(targets: Targets, tables: dict, passives: dict) -> dict:
     # strong nfets and weak pfets put the sense gates' threshold under the latch's top level
     sense_n, sense_p = Fet(4.0, t.sense_length, 1), Fet(0.5, 0.5, 1)
 
-    # Wake-up kick on the ibias pin. The long timer discharges the sink's gate for 10 to 20 ns after a
+    # Wake-up kick on the ibias pin. The long timer discharges the sink's gate in 10 to 15 ns after a
     # release, so the sink draws the bias node's gate charge at about the rate the delay allows.
     kick_timer = Fet(t.kick_timer_width, t.kick_timer_length, 1)
     kick_sink = Fet(t.kick_sink_width, t.kick_sink_length, 1)
