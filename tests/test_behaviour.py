@@ -2,16 +2,18 @@ import math
 import re
 import shutil
 import subprocess
+from dataclasses import dataclass
 from pathlib import Path
 
 import pytest
 
-from azocol import kit, ngspice, views
+from azocol import benches, current, kit, ngspice, views
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 MODEL = ROOT / "views" / "col_disc.v"
 NETLIST = ROOT / "build" / "netlist" / "col_disc.spice"
+EXTRACTED = current.NETLIST
 SETUP = ROOT / "benches" / "col_disc" / "setup.sp"
 DATASHEET = ROOT / "doc" / "col_disc_datasheet.md"
 
@@ -19,93 +21,115 @@ FIRST_RD_NS = 120.0
 ROW_NS = 160.0
 T_DECIDE_NS = views.verilog_parameter(MODEL, "T_DECIDE_NS")
 
-# Column line in each row, the level during rd and the level from 7.5 ns after rd falls
-ROWS = [
-    (0.50, 0.502), (0.50, 0.498),
-    (0.35, 0.352), (0.35, 0.348),
-    (0.65, 0.652), (0.65, 0.648),
-    (0.35, 0.65),
-    (0.50, 0.498),
-    (0.50, 0.502),
-    (0.50, 0.502),
-    (0.50, 0.48),
-    (0.50, 0.502),
-]
-
 
 def start(row):
     return FIRST_RD_NS + ROW_NS * row
 
 
-# pd rises during the rd of row 9 and is released just after the rd of row 10. Row 10 then decides
-# from the level at the release without an auto-zero, so it carries a clear miss and never a hit.
-PD_ON_NS = start(9) + 20.0
-PD_OFF_NS = start(10) + 62.0
+@dataclass(frozen=True)
+class Sequence:
+    """Rows of the comparison: the column line of each row during rd and from 7.5 ns after rd falls,
+    the windows in which pd is high (rise and fall in ns), and the references."""
+    rows: list
+    windows: list
+    vref1: float = 0.3
+    vref2: float = 0.3
+
+
+# Plus and minus 2 mV at both ends and the middle of the input range, a 300 mV hit and a power-down.
+# pd rises during the rd of row 9 and is released just after the rd of row 10.
+NORMAL = Sequence(
+    rows=[(0.50, 0.502), (0.50, 0.498), (0.35, 0.352), (0.35, 0.348), (0.65, 0.652), (0.65, 0.648),
+          (0.35, 0.65), (0.50, 0.498), (0.50, 0.502), (0.50, 0.502), (0.50, 0.48), (0.50, 0.502)],
+    windows=[(start(9) + 20.0, start(10) + 62.0)])
 
 # out of each row, read 1 ns before the next strobe: row 8's hit is hidden by pd, row 9 reads the
 # cleared latch after the release, row 11 is the first auto-zeroed row after it
 EXPECTED = [1, 0, 1, 0, 1, 0, 1, 0, 0, 0, 0, 1]
 
+# A 10 mV threshold, pd high from the strobe of row 2 to 62 ns into row 4, after that row's rd has
+# fallen, and again from 10 to 30 ns into row 6, inside its rd. Row 4 has no auto-zero after the
+# release, and its column line rises 5 mV more than the threshold.
+LATE = Sequence(
+    rows=[(0.50, 0.50 + step) for step in (0.015, 0.005, 0.04, 0.04, 0.015, -0.02, 0.015, 0.005, 0.015, 0.005)],
+    windows=[(start(2) + 150.0, start(4) + 62.0), (start(6) + 10.0, start(6) + 30.0)],
+    vref1=0.30, vref2=0.31)
 
-def run_model(folder, power_pins=True, powered=True, rows_text=None):
+
+def run_model(folder, sequence=NORMAL, power_pins=True, powered=True, rows_text=None):
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             pytest.fail(f"{tool} is not installed")
     folder.mkdir(parents=True, exist_ok=True)
     rows = folder / "rows.txt"
-    rows.write_text(rows_text if rows_text is not None else "".join(f"{a:g} {b:g}\n" for a, b in ROWS))
+    rows.write_text(rows_text if rows_text is not None else "".join(f"{a:g} {b:g}\n" for a, b in sequence.rows))
+    windows = folder / "pd.txt"
+    windows.write_text("".join(f"{on:g} {off:g}\n" for on, off in sequence.windows))
     defines = ["-DUSE_POWER_PINS"] if power_pins else []
     compiled = subprocess.run(["iverilog", "-g2012", *defines, "-o", str(folder / "rows.vvp"), str(MODEL),
                                str(CASES / "col_disc_rows.v")], capture_output=True, text=True)
     if compiled.returncode != 0:
         pytest.fail(f"iverilog failed: {compiled.stdout}{compiled.stderr}")
     return subprocess.run(["vvp", "-n", str(folder / "rows.vvp"), f"+rows={rows}", f"+first_rd={FIRST_RD_NS:g}",
-                           f"+pd_on={PD_ON_NS:g}", f"+pd_off={PD_OFF_NS:g}", f"+powered={int(powered)}"],
-                          capture_output=True, text=True)
+                           f"+pd={windows}", f"+vref1={sequence.vref1:g}", f"+vref2={sequence.vref2:g}",
+                           f"+powered={int(powered)}"], capture_output=True, text=True)
 
 
-def model_rows(folder, **options):
-    result = run_model(folder, **options)
+def model_rows(folder, sequence=NORMAL, **options):
+    result = run_model(folder, sequence, **options)
     if result.returncode != 0:
         pytest.fail(f"vvp exited {result.returncode}: {result.stdout}{result.stderr}")
-    return result.stdout
+    return views.verilog_rows(result.stdout, len(sequence.rows)), result.stdout
 
 
-def column_sources():
-    points = [(0.0, ROWS[0][0])]
-    for row, (signal, reset) in enumerate(ROWS):
+def sources(sequence):
+    points = [(0.0, sequence.rows[0][0])]
+    for row, (signal, reset) in enumerate(sequence.rows):
         points += [(start(row) - 2.5, points[-1][1]), (start(row) - 2.0, signal),
                    (start(row) + 67.5, signal), (start(row) + 68.0, reset)]
     column = " ".join(f"{time:g}n {level:g}" for time, level in points)
-    return [f"vvin vin 0 pwl({column})",
-            f"vpd pd 0 pwl(0 {{vdd}} 20n {{vdd}} 20.5n 0 {PD_ON_NS:g}n 0 {PD_ON_NS + 0.5:g}n {{vdd}}"
-            f" {PD_OFF_NS:g}n {{vdd}} {PD_OFF_NS + 0.5:g}n 0)"]
+    pd = "0 {vdd} 20n {vdd} 20.5n 0" + "".join(f" {on:g}n 0 {on + 0.5:g}n {{vdd}} {off:g}n {{vdd}} {off + 0.5:g}n 0"
+                                               for on, off in sequence.windows)
+    return [f"vvin vin 0 pwl({column})", f"vpd pd 0 pwl({pd})",
+            f"vref1 vref1 0 {sequence.vref1:g}", f"vref2 vref2 0 {sequence.vref2:g}"]
 
 
-def schematic_deck():
-    for needed in (NETLIST, SETUP):
+def block_deck(sequence, corner_name="tt", extracted=False):
+    """The rows deck on the schematic, or on the flat netlist of make extract with setup.sp written in."""
+    netlist = EXTRACTED if extracted else NETLIST
+    for needed in (netlist, SETUP):
         if not needed.is_file():
-            pytest.fail(f"missing, run make netlist first: {needed}")
+            pytest.fail(f"missing, run make netlist and make extract first: {needed}")
     lines = (CASES / "col_disc_rows.sp").read_text().splitlines()
     if ".include setup.sp" not in lines:
         pytest.fail("col_disc_rows.sp no longer includes setup.sp")
-    body = [f".include {SETUP}" if line == ".include setup.sp" else line for line in lines[1:]]
-    corner = kit.corner_by_name("tt")
-    return "\n".join([lines[0], kit.model_lines(corner).rstrip("\n"), f".include {NETLIST}", *body, *column_sources(),
-                      f".param vdd={corner.vdd:g} first_rd={FIRST_RD_NS:g}n rows={len(ROWS)}", ".end"]) + "\n"
+    if extracted:
+        setup = [benches.flat_probes(line) for line in SETUP.read_text().splitlines()[1:]]
+    else:
+        setup = [f".include {SETUP}"]
+    body = [text for line in lines[1:] for text in (setup if line == ".include setup.sp" else [line])]
+    corner = kit.corner_by_name(corner_name)
+    return "\n".join([lines[0], kit.model_lines(corner).rstrip("\n"), f".include {netlist}", *body,
+                      *sources(sequence),
+                      f".param vdd={corner.vdd:g} first_rd={FIRST_RD_NS:g}n rows={len(sequence.rows)}", ".end"]) + "\n"
+
+
+def block_rows(folder, sequence, corner_name="tt", extracted=False):
+    output = ngspice.run(block_deck(sequence, corner_name, extracted), folder, "rows")
+    return views.spice_rows(output, len(sequence.rows))
 
 
 @pytest.mark.parametrize("power_pins", [True, False])
 def test_model_decides_the_rows(tmp_path, power_pins):
-    assert views.verilog_rows(model_rows(tmp_path, power_pins=power_pins), len(ROWS)) == EXPECTED
+    assert model_rows(tmp_path, power_pins=power_pins)[0] == EXPECTED
 
 
 def test_model_without_power_is_unknown(tmp_path):
-    assert views.verilog_rows(model_rows(tmp_path, powered=False), len(ROWS)) == [None] * len(ROWS)
+    assert model_rows(tmp_path, powered=False)[0] == [None] * len(NORMAL.rows)
 
 
 def test_model_decision_delay(tmp_path):
-    changes = [line.split() for line in model_rows(tmp_path).splitlines() if line.startswith("out ")]
+    changes = [line.split() for line in model_rows(tmp_path)[1].splitlines() if line.startswith("out ")]
     rises = [float(time) for _, time, level in changes if level == "1"]
     assert rises[0] == pytest.approx(start(0) + 140.25 + T_DECIDE_NS, abs=1e-3)
 
@@ -116,12 +140,20 @@ def test_garbled_rows_file_stops_the_model(tmp_path):
 
 
 def test_model_matches_schematic(tmp_path):
-    model = views.verilog_rows(model_rows(tmp_path / "verilog"), len(ROWS))
-    output = ngspice.run(schematic_deck(), tmp_path / "spice", "rows")
-    schematic = views.spice_rows(output, len(ROWS))
-    different = [row for row in range(len(ROWS)) if model[row] != schematic[row]]
+    model = model_rows(tmp_path / "verilog")[0]
+    schematic = block_rows(tmp_path / "spice", NORMAL)
+    different = [row for row in range(len(NORMAL.rows)) if model[row] != schematic[row]]
     assert different == [], f"model {model}, schematic {schematic}"
     assert schematic == EXPECTED
+
+
+@pytest.mark.xfail(strict=True, reason="listed as azocol:col_disc:view_wake in signoff/pending")
+def test_model_after_a_late_release_matches_the_extracted_block_at_slow_cold(tmp_path):
+    # A row that the model decides (0 or 1) must be the extracted block's decision at slow_cold.
+    model = model_rows(tmp_path / "verilog", LATE)[0]
+    block = block_rows(tmp_path / "spice", LATE, "slow_cold", extracted=True)
+    different = [row for row in range(len(LATE.rows)) if model[row] is not None and model[row] != block[row]]
+    assert different == [], f"model {model}, extracted block {block}"
 
 
 def test_readers_on_good_outputs():

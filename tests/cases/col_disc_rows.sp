@@ -4,12 +4,10 @@
 .param first_rd=120n rows=12
 .options reltol=1e-4
 
-* The test adds the column line vvin and pd vpd, and sets first_rd and rows
+* The test adds the column line vvin, pd vpd and the references vref1 and vref2, and sets first_rd and rows
 vrd rd 0 pulse(0 {vdd} {first_rd} 0.5n 0.5n 59.5n 160n)
 vcalib calib 0 pulse(0 {vdd} {first_rd+65n} 0.5n 0.5n 89.5n 160n)
 vlatch latch 0 pulse(0 {vdd} {first_rd+140n} 0.5n 0.5n 14.5n 160n)
-vref1 vref1 0 {vref}
-vref2 vref2 0 {vref}
 
 .csparam first_rd={first_rd}
 .csparam rows={rows}

@@ -8,14 +8,17 @@ module col_disc_rows;
     // phase edges at half swing, as the 0.5 ns ramps of the ngspice deck cross it
     localparam real EDGE_NS = 0.25;
 
-    real first_rd, pd_on, pd_off, powered;
+    real first_rd, powered;
     real signal_level[0:63];
     real reset_level[0:63];
-    integer rows, file, status;
-    reg [8*256-1:0] path;
+    real pd_on[0:7];
+    real pd_off[0:7];
+    integer rows, windows, file, status;
+    reg [8*256-1:0] path, pd_path;
 
     real vin = 0.0;
-    real vref = 0.3;
+    real vref1 = 0.3;
+    real vref2 = 0.3;
     real ibias = 1.0e-6;
     reg rd = 1'b0, calib = 1'b0, latch = 1'b0, pd = 1'b1;
     wire out;
@@ -30,16 +33,16 @@ module col_disc_rows;
 `ifdef USE_POWER_PINS
         .vdd(vdd), .vss(vss),
 `endif
-        .vin(vin), .vref1(vref), .vref2(vref), .ibias(ibias),
+        .vin(vin), .vref1(vref1), .vref2(vref2), .ibias(ibias),
         .rd(rd), .calib(calib), .latch(latch), .pd(pd), .out(out)
     );
 
     // run settings
     initial begin
         if (!$value$plusargs("rows=%s", path) || !$value$plusargs("first_rd=%f", first_rd)
-                || !$value$plusargs("pd_on=%f", pd_on) || !$value$plusargs("pd_off=%f", pd_off)
-                || !$value$plusargs("powered=%f", powered))
-            $fatal(1, "missing plusarg: rows, first_rd, pd_on, pd_off and powered are needed");
+                || !$value$plusargs("pd=%s", pd_path) || !$value$plusargs("vref1=%f", vref1)
+                || !$value$plusargs("vref2=%f", vref2) || !$value$plusargs("powered=%f", powered))
+            $fatal(1, "missing plusarg: rows, first_rd, pd, vref1, vref2 and powered are needed");
 `ifdef USE_POWER_PINS
         supply = powered > 0.5;
 `endif
@@ -55,13 +58,28 @@ module col_disc_rows;
         if (rows == 0 || !$feof(file))
             $fatal(1, "garbled rows file %0s", path);
         $fclose(file);
+        // power-down windows, the rise and the fall of pd in ns, in order
+        file = $fopen(pd_path, "r");
+        if (file == 0)
+            $fatal(1, "cannot open %0s", pd_path);
+        windows = 0;
+        status = $fscanf(file, "%f %f\n", pd_on[windows], pd_off[windows]);
+        while (status == 2 && windows < 7) begin
+            windows = windows + 1;
+            status = $fscanf(file, "%f %f\n", pd_on[windows], pd_off[windows]);
+        end
+        if (!$feof(file))
+            $fatal(1, "garbled power-down file %0s", pd_path);
+        $fclose(file);
     end
 
-    // power-down
+    // power-down, released at 20 ns and then high in each window
     initial begin
         #(20.0 + EDGE_NS) pd = 1'b0;
-        #(pd_on - $realtime + EDGE_NS) pd = 1'b1;
-        #(pd_off - $realtime + EDGE_NS) pd = 1'b0;
+        for (integer k = 0; k < windows; k = k + 1) begin
+            #(pd_on[k] - $realtime + EDGE_NS) pd = 1'b1;
+            #(pd_off[k] - $realtime + EDGE_NS) pd = 1'b0;
+        end
     end
 
     // phases
