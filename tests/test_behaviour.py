@@ -8,6 +8,7 @@ from pathlib import Path
 import pytest
 
 from azocol import benches, current, kit, ngspice, views
+from azocol.col_disc import wake
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -17,9 +18,11 @@ EXTRACTED = current.NETLIST
 SETUP = ROOT / "benches" / "col_disc" / "setup.sp"
 DATASHEET = ROOT / "doc" / "col_disc_datasheet.md"
 
-FIRST_RD_NS = 120.0
+# The first strobe comes 320 ns after the release of pd at 20 ns, past the wake-up limit
+FIRST_RD_NS = 200.0
 ROW_NS = 160.0
 T_DECIDE_NS = views.verilog_parameter(MODEL, "T_DECIDE_NS")
+T_WAKE_NS = views.verilog_parameter(MODEL, "T_WAKE_NS")
 
 
 def start(row):
@@ -40,12 +43,15 @@ class Sequence:
 # pd rises during the rd of row 9 and is released just after the rd of row 10.
 NORMAL = Sequence(
     rows=[(0.50, 0.502), (0.50, 0.498), (0.35, 0.352), (0.35, 0.348), (0.65, 0.652), (0.65, 0.648),
-          (0.35, 0.65), (0.50, 0.498), (0.50, 0.502), (0.50, 0.502), (0.50, 0.48), (0.50, 0.502)],
+          (0.35, 0.65), (0.50, 0.498), (0.50, 0.502), (0.50, 0.502), (0.50, 0.48), (0.50, 0.502),
+          (0.50, 0.498)],
     windows=[(start(9) + 20.0, start(10) + 62.0)])
 
-# out of each row, read 1 ns before the next strobe: row 8's hit is hidden by pd, row 9 reads the
-# cleared latch after the release, row 11 is the first auto-zeroed row after it
-EXPECTED = [1, 0, 1, 0, 1, 0, 1, 0, 0, 0, 0, 1]
+# out of each row, read 1 ns before the next strobe: row 8's hit is hidden by pd and row 9 reads the
+# cleared latch after the release. The strobes of rows 10 and 11 come 78 and 238 ns after the release,
+# which the block decides but does not guarantee, so the model gives x there. Row 12 is guaranteed.
+EXPECTED = [1, 0, 1, 0, 1, 0, 1, 0, 0, 0, None, None, 0]
+SCHEMATIC = [1, 0, 1, 0, 1, 0, 1, 0, 0, 0, 0, 1, 0]
 
 # A 10 mV threshold, pd high from the strobe of row 2 to 62 ns into row 4, after that row's rd has
 # fallen, and again from 10 to 30 ns into row 6, inside its rd. Row 4 has no auto-zero after the
@@ -54,6 +60,9 @@ LATE = Sequence(
     rows=[(0.50, 0.50 + step) for step in (0.015, 0.005, 0.04, 0.04, 0.015, -0.02, 0.015, 0.005, 0.015, 0.005)],
     windows=[(start(2) + 150.0, start(4) + 62.0), (start(6) + 10.0, start(6) + 30.0)],
     vref1=0.30, vref2=0.31)
+# The strobes of rows 4 to 7 come 78, 238, 110 and 270 ns after a release, and the power-down in
+# row 6 clears out before row 5 is read
+LATE_EXPECTED = [1, 0, 0, 0, None, 0, None, None, 1, 0]
 
 
 def run_model(folder, sequence=NORMAL, power_pins=True, powered=True, rows_text=None):
@@ -63,16 +72,16 @@ def run_model(folder, sequence=NORMAL, power_pins=True, powered=True, rows_text=
     folder.mkdir(parents=True, exist_ok=True)
     rows = folder / "rows.txt"
     rows.write_text(rows_text if rows_text is not None else "".join(f"{a:g} {b:g}\n" for a, b in sequence.rows))
-    windows = folder / "pd.txt"
-    windows.write_text("".join(f"{on:g} {off:g}\n" for on, off in sequence.windows))
+    windows = [f"+pd_{edge}{k}={time:g}" for k, window in enumerate(sequence.windows)
+               for edge, time in zip(("on", "off"), window)]
     defines = ["-DUSE_POWER_PINS"] if power_pins else []
     compiled = subprocess.run(["iverilog", "-g2012", *defines, "-o", str(folder / "rows.vvp"), str(MODEL),
                                str(CASES / "col_disc_rows.v")], capture_output=True, text=True)
     if compiled.returncode != 0:
         pytest.fail(f"iverilog failed: {compiled.stdout}{compiled.stderr}")
     return subprocess.run(["vvp", "-n", str(folder / "rows.vvp"), f"+rows={rows}", f"+first_rd={FIRST_RD_NS:g}",
-                           f"+pd={windows}", f"+vref1={sequence.vref1:g}", f"+vref2={sequence.vref2:g}",
-                           f"+powered={int(powered)}"], capture_output=True, text=True)
+                           f"+vref1={sequence.vref1:g}", f"+vref2={sequence.vref2:g}", f"+powered={int(powered)}",
+                           f"+windows={len(sequence.windows)}", *windows], capture_output=True, text=True)
 
 
 def model_rows(folder, sequence=NORMAL, **options):
@@ -139,21 +148,51 @@ def test_garbled_rows_file_stops_the_model(tmp_path):
     assert result.returncode != 0 and "garbled rows file" in result.stdout + result.stderr
 
 
+def decided_differently(model, block):
+    """Rows that the model decides (0 or 1) otherwise than the block."""
+    return [row for row, (ours, theirs) in enumerate(zip(model, block, strict=True))
+            if ours is not None and ours != theirs]
+
+
 def test_model_matches_schematic(tmp_path):
     model = model_rows(tmp_path / "verilog")[0]
     schematic = block_rows(tmp_path / "spice", NORMAL)
-    different = [row for row in range(len(NORMAL.rows)) if model[row] != schematic[row]]
-    assert different == [], f"model {model}, schematic {schematic}"
-    assert schematic == EXPECTED
+    assert decided_differently(model, schematic) == [], f"model {model}, schematic {schematic}"
+    assert schematic == SCHEMATIC
 
 
-@pytest.mark.xfail(strict=True, reason="listed as azocol:col_disc:view_wake in signoff/pending")
 def test_model_after_a_late_release_matches_the_extracted_block_at_slow_cold(tmp_path):
-    # A row that the model decides (0 or 1) must be the extracted block's decision at slow_cold.
     model = model_rows(tmp_path / "verilog", LATE)[0]
     block = block_rows(tmp_path / "spice", LATE, "slow_cold", extracted=True)
-    different = [row for row in range(len(LATE.rows)) if model[row] is not None and model[row] != block[row]]
-    assert different == [], f"model {model}, extracted block {block}"
+    assert decided_differently(model, block) == [], f"model {model}, extracted block {block}"
+    assert model == LATE_EXPECTED
+
+
+def test_rows_decided_differently():
+    assert decided_differently([1, None, 0], [1, 0, 1]) == [2]
+    assert decided_differently([1, None, 0], [0, 1, 0]) == [0]
+    with pytest.raises(ValueError):
+        decided_differently([1, 0], [1])
+
+
+ALTERNATING = [(0.50, 0.502), (0.50, 0.498)] * 3
+
+
+@pytest.mark.parametrize("release_ns, expected", [
+    # the strobe of row 3 comes 301 ns after the release, just past the wake-up limit
+    (start(2) - 1.0, [1, 0, None, 0, 1, 0]),
+    # 299 ns, just short of it, so row 4 is the first guaranteed row
+    (start(2) + 1.0, [1, 0, None, None, 1, 0]),
+    # a release while latch is high, 5 ns after the strobe of row 2
+    (start(2) + 145.0, [1, 0, None, None, 1, 0]),
+])
+def test_model_is_unknown_until_the_wake_up_limit(tmp_path, release_ns, expected):
+    sequence = Sequence(ALTERNATING, [(start(1) + 150.0, release_ns)])
+    assert model_rows(tmp_path, sequence)[0] == expected
+
+
+def test_model_wake_up_is_the_specifications_limit():
+    assert T_WAKE_NS == wake.limit()
 
 
 def test_readers_on_good_outputs():

@@ -1,7 +1,7 @@
 * col_disc rows of the behavioural comparison
 
 .include setup.sp
-.param first_rd=120n rows=12
+.param first_rd=200n rows=13
 .options reltol=1e-4
 
 * The test adds the column line vvin, pd vpd and the references vref1 and vref2, and sets first_rd and rows

@@ -8,13 +8,13 @@ module col_disc_rows;
     // phase edges at half swing, as the 0.5 ns ramps of the ngspice deck cross it
     localparam real EDGE_NS = 0.25;
 
-    real first_rd, powered;
+    real first_rd, powered, edge_on, edge_off;
     real signal_level[0:63];
     real reset_level[0:63];
     real pd_on[0:7];
     real pd_off[0:7];
     integer rows, windows, file, status;
-    reg [8*256-1:0] path, pd_path;
+    reg [8*256-1:0] path;
 
     real vin = 0.0;
     real vref1 = 0.3;
@@ -40,9 +40,9 @@ module col_disc_rows;
     // run settings
     initial begin
         if (!$value$plusargs("rows=%s", path) || !$value$plusargs("first_rd=%f", first_rd)
-                || !$value$plusargs("pd=%s", pd_path) || !$value$plusargs("vref1=%f", vref1)
-                || !$value$plusargs("vref2=%f", vref2) || !$value$plusargs("powered=%f", powered))
-            $fatal(1, "missing plusarg: rows, first_rd, pd, vref1, vref2 and powered are needed");
+                || !$value$plusargs("vref1=%f", vref1) || !$value$plusargs("vref2=%f", vref2)
+                || !$value$plusargs("powered=%f", powered))
+            $fatal(1, "missing plusarg: rows, first_rd, vref1, vref2 and powered are needed");
 `ifdef USE_POWER_PINS
         supply = powered > 0.5;
 `endif
@@ -59,18 +59,15 @@ module col_disc_rows;
             $fatal(1, "garbled rows file %0s", path);
         $fclose(file);
         // power-down windows, the rise and the fall of pd in ns, in order
-        file = $fopen(pd_path, "r");
-        if (file == 0)
-            $fatal(1, "cannot open %0s", pd_path);
-        windows = 0;
-        status = $fscanf(file, "%f %f\n", pd_on[windows], pd_off[windows]);
-        while (status == 2 && windows < 7) begin
-            windows = windows + 1;
-            status = $fscanf(file, "%f %f\n", pd_on[windows], pd_off[windows]);
+        if (!$value$plusargs("windows=%d", windows) || windows < 0 || windows > 8)
+            $fatal(1, "missing plusarg windows, or more than 8 windows");
+        for (integer k = 0; k < windows; k = k + 1) begin
+            if (!$value$plusargs($sformatf("pd_on%0d=%%f", k), edge_on)
+                    || !$value$plusargs($sformatf("pd_off%0d=%%f", k), edge_off))
+                $fatal(1, "missing plusarg pd_on%0d or pd_off%0d", k, k);
+            pd_on[k] = edge_on;
+            pd_off[k] = edge_off;
         end
-        if (!$feof(file))
-            $fatal(1, "garbled power-down file %0s", pd_path);
-        $fclose(file);
     end
 
     // power-down, released at 20 ns and then high in each window

@@ -17,7 +17,7 @@ Inputs written for the tests.
 | `col_disc_symbol_open.sch` | `tests/test_symbol.py` | the same with `ibias` on a plain label, a net without a driver that xschem refuses |
 | `symbol_*.sym` | `tests/test_symbol.py` | the `col_disc` symbol with `vref1` and `vref2` swapped, with a pin box short of a coordinate and with a pin that has no direction |
 | `netlist_*.spice` | `tests/test_symbol.py` | a `.subckt` line of `col_disc` as Hdl21 writes it, an instance line as xschem writes it, both with `vref1` and `vref2` swapped, and both ending in a broken line |
-| `col_disc_rows.v` | `tests/test_behaviour.py` | testbench of the behavioural model, with the rows and the power-down windows read from files, the references from arguments and the phases timed as in `col_disc_rows.sp` |
+| `col_disc_rows.v` | `tests/test_behaviour.py` | testbench of the behavioural model, with the rows read from a file, the power-down windows and the references from arguments and the phases timed as in `col_disc_rows.sp` |
 | `col_disc_rows.sp` | `tests/test_behaviour.py` | the same rows in ngspice, on the schematic or the extracted netlist, to which the test adds the column line, `pd` and the references |
 | `rows_*.txt` | `tests/test_behaviour.py` | outputs of both row runs: good ones, a row printed twice, a level that is not a number, a level between the rails and an output without rows |
 | `datasheet_report_garbled.json` | `tests/test_datasheet.py` | a sign-off report cut off in the middle of its spec check |
