@@ -28,6 +28,15 @@ def flat_probes(text: str) -> str:
     return INNER_PROBE.sub(lambda match: "xdut." + match.group(1).replace(".", "_"), text)
 
 
+def with_setup(body: list[str], folder: Path, extracted: bool) -> list[str]:
+    """The deck's lines with its line .include setup.sp made an include of the folder's setup.sp, or for a
+    flat extracted netlist replaced by setup.sp's lines, with probes of inner nets in that netlist's names."""
+    if not extracted:
+        return [f".include {folder / 'setup.sp'}" if line.strip() == SETUP else line for line in body]
+    setup = (folder / "setup.sp").read_text().splitlines()[1:]
+    return [flat_probes(text) for line in body for text in (setup if line.strip() == SETUP else [line])]
+
+
 def deck(name: str, corner: kit.Corner, params: dict | None = None, seed: int | None = None,
          netlist: Path | None = None, extracted: bool = False, block: str = "col_disc") -> str:
     """The bench with the corner's models, the schematic cells and the parameters last.
@@ -53,11 +62,7 @@ def deck(name: str, corner: kit.Corner, params: dict | None = None, seed: int | 
     body = lines[1:ends[-1]]
     if SETUP not in [line.strip() for line in body]:
         raise BenchError(f"{path} has no line {SETUP!r}")
-    if extracted:
-        setup = (benches / "setup.sp").read_text().splitlines()[1:]
-        body = [flat_probes(text) for line in body for text in (setup if line.strip() == SETUP else [line])]
-    else:
-        body = [f".include {benches / 'setup.sp'}" if line.strip() == SETUP else line for line in body]
+    body = with_setup(body, benches, extracted)
 
     models = kit.model_lines(corner).splitlines()
     if seed is not None:

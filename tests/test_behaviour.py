@@ -112,11 +112,7 @@ def block_deck(sequence, corner_name="tt", extracted=False):
     lines = (CASES / "col_disc_rows.sp").read_text().splitlines()
     if ".include setup.sp" not in lines:
         pytest.fail("col_disc_rows.sp no longer includes setup.sp")
-    if extracted:
-        setup = [benches.flat_probes(line) for line in SETUP.read_text().splitlines()[1:]]
-    else:
-        setup = [f".include {SETUP}"]
-    body = [text for line in lines[1:] for text in (setup if line == ".include setup.sp" else [line])]
+    body = benches.with_setup(lines[1:], SETUP.parent, extracted)
     corner = kit.corner_by_name(corner_name)
     return "\n".join([lines[0], kit.model_lines(corner).rstrip("\n"), f".include {netlist}", *body,
                       *sources(sequence),
