@@ -19,6 +19,7 @@ OUTPUT = kit.ROOT / "doc" / "col_disc_datasheet.md"
 NOTE = kit.ROOT / "doc" / "col_disc.md"
 POWER_BENCH = kit.ROOT / "benches" / "col_disc" / "power.sp"
 WAKE_BENCH = kit.ROOT / "benches" / "col_disc" / "wake.sp"
+SETUP = kit.ROOT / "benches" / "col_disc" / "setup.sp"
 TYPICAL = "tt"
 
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Status"]
@@ -154,6 +155,20 @@ def wake_study(note: Path = NOTE) -> float:
     if not found:
         raise DatasheetError(f"{note}: the wake-up section gives no longest wake-up over the release phases")
     return float(found.group(1))
+
+
+def output_load(setup: Path = SETUP) -> float:
+    """The capacitance that the benches put on out, in fF."""
+    if not Path(setup).is_file():
+        raise DatasheetError(f"missing: {setup}")
+    loads = [line.split() for line in Path(setup).read_text().splitlines()
+             if line[:1].lower() == "c" and line.split()[1:3] == ["out", "0"]]
+    if len(loads) != 1 or len(loads[0]) != 4:
+        raise DatasheetError(f"{setup} has no single capacitor from out to ground")
+    match = re.fullmatch(r"(\d+(?:\.\d+)?)([fp])", loads[0][3].lower())
+    if not match:
+        raise DatasheetError(f"{setup}: {loads[0][3]!r} is not a capacitance")
+    return float(match.group(1)) * (1e3 if match.group(2) == "p" else 1.0)
 
 
 def seconds(text: str) -> float:
@@ -565,7 +580,7 @@ def passives(corner: kit.Corner) -> str:
 
 
 def document(result: dict, drawn: dict, commit: str, date: str, timing: dict, port_table: list[str],
-             column: tuple[str, str], release: tuple[list[float], float], line: str) -> str:
+             column: tuple[str, str], release: tuple[list[float], float], line: str, load: float) -> str:
     report = result["report"]
     rows = result["rows"]
     names = [corner.name for corner in result["corners"]]
@@ -620,6 +635,10 @@ def document(result: dict, drawn: dict, commit: str, date: str, timing: dict, po
         lines.append(f"| {row['name']} | {row['about']} | {row['limit']} {row['unit']} | "
                      f"{'stretch' if row['stretch'] else 'binding'} | {number(row['worst'])} {row['unit']} | "
                      f"{row['where']} | {row['status']} |")
+    lines += ["", f"The {NOMINAL_ROW} row is simulated with an ideal source on the column line, and the source resistance "
+              "of the column line adds to it (Conditions of use). The offset rows and the 2 mV decision are "
+              f"specified at a threshold of 0 mV, and {DECISION_ROW} holds for the phase edges and the load on `out` "
+              "of the conditions of use."]
 
     lines += ["", "## Figures per corner", "",
               "Each cell holds the worst value of the row at that corner, over the column levels where the row "
@@ -645,6 +664,8 @@ def document(result: dict, drawn: dict, commit: str, date: str, timing: dict, po
               f"| Source resistance of the column line | at most {resistance} kOhm with {capacitance} pF of "
               "column line |",
               "| References vref1 and vref2 | 0.25 V to 0.35 V, threshold vref2 - vref1 |",
+              f"| Edges of `rd`, `calib` and `latch` at the pins | {timing['edge_ns']:g} ns from ground to vdd |",
+              f"| Load on `out` | {load:g} fF |",
               "| ibias | 1 uA drawn out of the block by a bias DAC that tracks the xhigh_po resistor (1/R), a leg "
               "of its own for each column |",
               f"| Capacitance of the ibias line | at most {line} pF, held at 0 V by the bias DAC while `pd` is "
@@ -653,7 +674,13 @@ def document(result: dict, drawn: dict, commit: str, date: str, timing: dict, po
               "the offset without mismatch stays within 1 mV after a full-range step of the previous row "
               "(`azocol sim column`, `doc/col_disc.md`). The bias DAC makes `ibias` across an xhigh_po resistor, "
               "so I R of the block's loads, which sets the gains of the preamplifier and the latch, is the same at "
-              "every corner.", ""]
+              "every corner.", "",
+              "A threshold set by vref2 - vref1 acts smaller than set at slow_cold, by 0.85 mV at 20 mV "
+              "(`doc/col_disc.md`, Threshold). There a threshold of +100 mV (vref1 0.25 V, vref2 0.35 V) decides a "
+              "rise of 98 mV as a hit, which is wrong at 2 mV overdrive.", "",
+              f"The decision time is judged with {timing['edge_ns']:g} ns edges and {load:g} fF on `out`. At "
+              "slow_cold an inv_1 input with 50 fF on `out` takes it past 10 ns (`doc/col_disc.md`, Conditions of "
+              "use).", ""]
 
     offsets = next(row for row in rows if row["name"] == NOMINAL_ROW)["corners"]
     shown = [offsets[name]["value"] for name in drawn["decision_ns"] if name in offsets]
@@ -690,7 +717,8 @@ def document(result: dict, drawn: dict, commit: str, date: str, timing: dict, po
 
 def build(cell: str = "col_disc", run: Path = RUN, out: Path = OUTPUT, curves_path: Path = curves.OUTPUT,
           commit: str | None = None, limits: Path = kit.LIMITS, config: Path = kit.CONFIG,
-          note: Path = NOTE, bench: Path = POWER_BENCH, wake_bench: Path = WAKE_BENCH) -> list[Path]:
+          note: Path = NOTE, bench: Path = POWER_BENCH, wake_bench: Path = WAKE_BENCH,
+          setup: Path = SETUP) -> list[Path]:
     """Write the datasheet and its plots; the commit is the checkout's unless given."""
     if cell != "col_disc":
         raise DatasheetError(f"no datasheet for {cell!r}, only col_disc")
@@ -704,7 +732,7 @@ def build(cell: str = "col_disc", run: Path = RUN, out: Path = OUTPUT, curves_pa
         commit = commit_of(result["report"])
     date = datetime.datetime.fromtimestamp((run / "report.json").stat().st_mtime, datetime.timezone.utc)
     text = document(result, drawn, commit, date.date().isoformat(), phases(bench), ports(note), column_limit(note),
-                    (wake_leads(wake_bench), wake_study(note)), ibias_line(note))
+                    (wake_leads(wake_bench), wake_study(note)), ibias_line(note), output_load(setup))
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
     written = plots(result, drawn, out.parent)

@@ -1,7 +1,7 @@
 Design review of col_disc
 =========================
 
-The plan of the column discriminator was reviewed before design work began, and a second set of cases was added later. P1 and P2 came from probing the landed tool and sizing from outside its own tests (issue 8). D1 to D8 come from a review of the plan of the complete circuit (reference switches, common-mode reset, phase logic, output stage and power-down), worked through on a transistor-level model of the block with sizes of its own for the parts not yet sized, and from probes of the schematic that followed (issue 3). D9 to D12 come from the first sign-off runs on the extracted layout and from a review of the plan of the strobe boost, worked through on the extracted netlist (issue 4). D13 came from comparing bench settings on the extracted netlist while the sign-off was made cheaper (issue 16). D14 and D15 came from the three-column cells and from the power bench over every extreme of the specification's ranges (issue 17). D16 to D19 came from the study of the offset after each kind of previous row, from a review of the plan of its mend worked through on the schematic, and from the column driver model (issue 18). Each finding is kept here with its failing case, its fix and what covers it now. "Not built yet" means the part or bench that would show the case does not exist, and the matching row stays in ``signoff/pending``.
+The plan of the column discriminator was reviewed before design work began, and a second set of cases was added later. P1 and P2 came from probing the landed tool and sizing from outside its own tests (issue 8). D1 to D8 come from a review of the plan of the complete circuit (reference switches, common-mode reset, phase logic, output stage and power-down), worked through on a transistor-level model of the block with sizes of its own for the parts not yet sized, and from probes of the schematic that followed (issue 3). D9 to D12 come from the first sign-off runs on the extracted layout and from a review of the plan of the strobe boost, worked through on the extracted netlist (issue 4). D13 came from comparing bench settings on the extracted netlist while the sign-off was made cheaper (issue 16). D14 and D15 came from the three-column cells and from the power bench over every extreme of the specification's ranges (issue 17). D16 to D19 came from the study of the offset after each kind of previous row, from a review of the plan of its mend worked through on the schematic, and from the column driver model (issue 18). D20 came from the wake-up study (issue 31) and D21 from the datasheet's conditions of use (issue 33). Each finding is kept here with its failing case, its fix and what covers it now. "Not built yet" means the part or bench that would show the case does not exist, and the matching row stays in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -165,18 +165,23 @@ The plan of the column discriminator was reviewed before design work began, and 
    * - D18
      - The issue that asked for the history study had found +0.64 mV after a flat row at ss, -40 C, 1.14 V and low passives, on the netlist of 5938e28 with a 5 mV threshold. The same scan on that netlist gave +0.54 mV at 5 mV and -0.22 mV at 0 mV, so the threshold moved it and the history did not. On this commit's netlist a 20 mV threshold flips 3.36 mV high at slow_cold_low_rc, 1.80 mV at slow_cold and 0.60 mV at tt. The benches move the column line 2.5 ns after ``rd`` falls, and ``az`` opens 2.2 to 5.0 ns after it, so the closed loop takes in part of the step. With the step 7.5 ns after ``rd`` falls the same scan gave -0.50, -0.85 and -0.00 mV.
      - moderate
-     - Not mended. The offset rows judge a threshold of 0 mV, where the step at the flip point is near zero, and the decision bench's rows at 5 and 20 mV keep their 2 mV overdrive the right way round. A faster ``az`` path (the inverter before it has a 1 um pfet) or a column line that moves only once ``az`` has opened would remove it.
-     - ``azocol:col_disc:threshold_gain`` in ``signoff/pending``. No bench or row judges a threshold other than 0 mV.
+     - Not mended. The offset rows judge a threshold of 0 mV, where the step at the flip point is near zero, and the decision bench's rows at 5 and 20 mV keep their 2 mV overdrive the right way round with the benches' early step. A faster ``az`` path (the inverter before it has a 1 um pfet) would remove the part of the early step. A column line that moves once ``az`` has opened leaves the threshold acting smaller than set (D21).
+     - ``azocol:col_disc:threshold_gain`` in ``signoff/pending``. No row judges a threshold other than 0 mV in the row timing.
    * - D19
      - The benches drive ``vin`` from an ideal source. Through 20 kOhm and 2 pF the offset reaches -64 to +62 mV after a full-range row at tt and slow_cold, with a wrong decision at vcol 0.65 V, and through 5 kOhm up to -2.5 mV.
      - serious
      - A condition of use: ``azocol sim column`` finds the largest source resistance with 2 pF at which the offset stays within 1 mV after a full-range rise or fall at tt and slow_cold, 3.0 kOhm (2.0 kOhm before D16). A pixel source follower sized to settle the column within 15 ns (100 uA of column current, row select at 1.8 V) keeps it within -0.39 mV with no decision error.
-     - The design note's conditions of use and Column driver section. ``tests/test_column.py`` checks the deck rewrite, the follower's level against the tables, its settling and the bisection. The datasheet that should carry the condition is not written yet (``azocol:col_disc:views``).
+     - The conditions of use of the design note and the datasheet, and the design note's Column driver section. ``tests/test_column.py`` checks the deck rewrite, the follower's level against the tables, its settling and the bisection.
    * - D20
      - A ``pd`` release 15 to 60 ns before ``rd`` decided the first row wrong at slow_cold.
      - serious
      - A kick on the ``ibias`` pin draws the gate charge of ``vbp`` within 15 ns.
      - The wake bench's three leads and ``azocol sim wake``.
+   * - D21
+     - At slow_cold a +100 mV threshold decides a 98 mV rise as a hit, and 50 fF on ``out`` delays the decision past 10 ns.
+     - moderate
+     - Conditions of use: 0 mV threshold, 0.5 ns edges, 10 fF.
+     - ``azocol:col_disc:threshold_gain``
 
 
 Design review of hitbuf_8t

@@ -64,6 +64,8 @@ def test_datasheet_builds_from_the_run(run, tmp_path):
            "18.3 uA | fast_hot_high_supply | met |" in text
     assert "| pd_current |" in text and "| stretch | 0.46313 uA | fast_hot_high_supply | missed (stretch) |" in text
     assert "at most 3.0 kOhm with 2 pF of column line" in text
+    assert "| Edges of `rd`, `calib` and `latch` at the pins | 0.5 ns from ground to vdd |" in text
+    assert "| Load on `out` | 10 fF |" in text
     assert "| calib | 65 | 155 |" in text
     for path in written[1:]:
         assert path.suffix == ".png" and 0 < path.stat().st_size < 60_000
@@ -322,6 +324,29 @@ def test_wake_leads_from_the_bench(tmp_path):
     bench.write_text(datasheet.WAKE_BENCH.read_text().replace("foreach lead 100n 40n 15n", ""))
     with pytest.raises(datasheet.DatasheetError, match="no single loop"):
         datasheet.wake_leads(bench)
+
+
+def test_load_on_out_from_the_setup(tmp_path):
+    assert datasheet.output_load() == 10
+    setup = tmp_path / "setup.sp"
+    for line, value in [("cout out 0 10f", 10), ("Cout out 0 0.05p", 50)]:
+        setup.write_text(datasheet.SETUP.read_text().replace("cout out 0 10f", line))
+        assert datasheet.output_load(setup) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("line, match", [
+    ("", "no single capacitor"),
+    ("cout out 0 10f\ncextra out 0 5f", "no single capacitor"),
+    ("cout out 0 ten", "not a capacitance"),
+    ("cout out 0 10n", "not a capacitance"),
+])
+def test_setup_without_a_single_load_is_refused(tmp_path, line, match):
+    setup = tmp_path / "setup.sp"
+    setup.write_text(datasheet.SETUP.read_text().replace("cout out 0 10f", line))
+    with pytest.raises(datasheet.DatasheetError, match=match):
+        datasheet.output_load(setup)
+    with pytest.raises(datasheet.DatasheetError, match="missing"):
+        datasheet.output_load(tmp_path / "none.sp")
 
 
 def test_note_without_the_column_limit_is_refused():

@@ -8,7 +8,7 @@ The discriminator compares the column line's signal level with its reset level a
 | --- | --- | --- |
 | vdd, vss | supply | 1.2 V and ground |
 | vin | input | column line, on the bottom plate of `cin_p` |
-| vref1, vref2 | input | threshold references, 0.25 V to 0.35 V, threshold vref2 - vref1 |
+| vref1, vref2 | input | threshold references, 0.25 V to 0.35 V, threshold vref2 - vref1 with a gain error (Conditions of use) |
 | ibias | input | 1 uA drawn out of the block by the chip's bias DAC, a mirror leg of its own for each column |
 | rd, calib, latch | input | row phases |
 | pd | input | power-down |
@@ -61,6 +61,10 @@ These figures hold with the bench's bias DAC, whose leg adds only its own drain 
 ### Conditions of use
 
 The column line must settle the charge that `cin_p` draws during `rd` within the phase. With 2 pF of column line, the offset without mismatch stays within 1 mV after a full-range rise or fall of the previous row up to a source resistance of 3.0 kOhm, at tt and slow_cold and both ends of the input range. At 3.2 kOhm it reaches -1.00 mV (slow_cold, vcol 0.65 V, after a fall), through 5 kOhm -2.5 mV, and through 20 kOhm -64 to +62 mV with wrong decisions. A pixel source follower that settles the column within 15 ns (below) gives at most -0.38 mV. These are the figures of `azocol sim column` on the extracted netlist of this commit (Column driver). The chip's `ibias` line may put at most 0.3 pF on the pin, because the bias DAC holds it at 0 V while `pd` is high and it shares that charge with `vbp` at a release (Power-down and wake-up).
+
+The offset and the 2 mV decision are specified at a threshold of 0 mV. A threshold set by vref2 - vref1 acts smaller than set at slow_cold (Threshold). There a threshold of +100 mV (vref1 0.25 V, vref2 0.35 V) decides a rise of 98 mV as a hit, which is wrong at 2 mV overdrive.
+
+The decision time holds for phase edges of 0.5 ns from ground to vdd at the pins and 10 fF on `out`, as the benches drive and load the block. The rows deck of `tests/test_behaviour.py`, run outside CI on the extracted netlist of this commit's layout at slow_cold without noise, with plus and minus 2 mV at vcol 0.35, 0.5 and 0.65 V, gave a worst decision time of 8.80 ns with these, 9.28 ns with 2 ns edges, 10.04 ns with an inv_1 input and 50 fF on `out`, and 10.54 ns with both. An inv_1 input with 50 fF on `out` therefore fails the specification's 10 ns.
 
 ## Central cells
 
@@ -326,7 +330,13 @@ The issue that asked for this study had found +0.64 mV after a flat row at ss, -
 
 ### Threshold
 
-The threshold is vref2 - vref1, which moves the bottom plate of `cin_n` when `s2` closes. The offset bench runs at a threshold of 0 mV. A scan at thresholds of 0 and 20 mV on the extracted netlist of commit 79fd7ef, the layout before the wake-up kick, outside CI, gave flip points 3.36 mV above the threshold at slow_cold_low_rc, 1.80 mV at slow_cold and 0.60 mV at tt, relative to the offset at 0 mV. The benches move the column line 2.5 ns after `rd` falls, while `az` opens 2.1 to 5.0 ns after it (Phase logic), so the loop takes in part of the step before the plates float. With the step 7.5 ns after `rd` falls, the same scan gave -0.50, -0.85 and -0.00 mV. At the locked corners the figure that the specification judges is unaffected, since the step is near 0 at the flip point, and the decision bench's rows at 5 and 20 mV keep their 2 mV overdrive the right way round. A chip that moves the column line before `az` has opened would see a threshold up to a sixth larger than set. Neither the `az` path nor the bench timing is mended (`azocol:col_disc:threshold_gain` in `signoff/pending`).
+The threshold is vref2 - vref1, which moves the bottom plate of `cin_n` when `s2` closes. It does not act exactly as set, and how it errs depends on when the column line moves against the opening of `az`, 2.1 to 5.0 ns after `rd` falls (Phase logic).
+
+The benches move the column line 2.5 ns after `rd` falls, before `az` has opened at the slow corners, so the loop takes in part of the step and the threshold acts larger than set. A scan at thresholds of 0 and 20 mV on the extracted netlist of commit 79fd7ef, the layout before the wake-up kick, outside CI, gave flip points 3.36 mV above the threshold at slow_cold_low_rc, 1.80 mV at slow_cold and 0.60 mV at tt, relative to the offset at 0 mV.
+
+In the row timing of the datasheet the column line moves at the rise of `calib`, after `az` has opened, and the threshold then acts smaller than set. With the step 7.5 ns after `rd` falls, the same scan gave -0.50, -0.85 and -0.00 mV. The rows deck of `tests/test_behaviour.py` with the column line moved at the rise of `calib`, vref1 at 0.25 V and vref2 at 0.35 V, run outside CI on the extracted netlist of this commit's layout, decides rises of 98 and 102 mV at vcol 0.35, 0.45 and 0.55 V. At slow_cold it decides every 98 mV rise as a hit, and the flip lies between rises of 97 and 98 mV at vcol 0.35 and 0.55 V. At the other four sign-off corners every row is decided right. We have not traced the cause of the smaller threshold.
+
+The offset rows judge a threshold of 0 mV, where the step at the flip point is near 0 and its timing does not matter. The decision bench's rows at 5 and 20 mV keep their 2 mV overdrive the right way round, but with the benches' early step and not with the row timing. The 2 mV decision is therefore specified at a threshold of 0 mV only (Conditions of use). Neither the `az` path nor the bench timing is mended (`azocol:col_disc:threshold_gain` in `signoff/pending`).
 
 ## Sign-off after extraction
 

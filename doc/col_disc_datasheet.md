@@ -6,7 +6,7 @@ This file is written by `azocol datasheet col_disc` (`azocol/datasheet.py`) from
 
 ## Sign-off run
 
-The specification, the figures per corner, the offset histogram and the supply current are from `signoff run signoff/col_disc.toml` with signoff 1.6c on commit 173d25a, dated 2026-12-23, on the netlist extracted from the layout. Its verdict was SIGNOFF PASS. The checks lock, drc, lvs, pex, lef, spec, rebuilt, faults passed, and goals had nothing to judge.
+The specification, the figures per corner, the offset histogram and the supply current are from `signoff run signoff/col_disc.toml` with signoff 1.6c on commit c2f7dd0, dated 2026-12-23, on the netlist extracted from the layout. Its verdict was SIGNOFF PASS. The checks lock, drc, lvs, pex, lef, spec, rebuilt, faults passed, and goals had nothing to judge.
 
 | Corner | Process | Supply (V) | Temperature (C) | Resistors and capacitors |
 | --- | --- | --- | --- | --- |
@@ -22,7 +22,7 @@ The specification, the figures per corner, the offset histogram and the supply c
 | --- | --- | --- |
 | vdd, vss | supply | 1.2 V and ground |
 | vin | input | column line, on the bottom plate of `cin_p` |
-| vref1, vref2 | input | threshold references, 0.25 V to 0.35 V, threshold vref2 - vref1 |
+| vref1, vref2 | input | threshold references, 0.25 V to 0.35 V, threshold vref2 - vref1 with a gain error (Conditions of use) |
 | ibias | input | 1 uA drawn out of the block by the chip's bias DAC, a mirror leg of its own for each column |
 | rd, calib, latch | input | row phases |
 | pd | input | power-down |
@@ -57,6 +57,8 @@ A binding row must hold at every corner, and a stretch row is a goal that gates 
 | width | fits the 25 um column pitch | at most 25 um | binding | 25 um | the bounding box of col_disc | met |
 | height | height | at most 120 um | stretch | 191.71 um | the bounding box of col_disc | missed (stretch) |
 
+The offset_nominal row is simulated with an ideal source on the column line, and the source resistance of the column line adds to it (Conditions of use). The offset rows and the 2 mV decision are specified at a threshold of 0 mV, and decision_time holds for the phase edges and the load on `out` of the conditions of use.
+
 ## Figures per corner
 
 Each cell holds the worst value of the row at that corner, over the column levels where the row is judged at several.
@@ -84,10 +86,16 @@ The block is specified under these conditions.
 | Column line vin | 0.35 V to 0.65 V |
 | Source resistance of the column line | at most 3.0 kOhm with 2 pF of column line |
 | References vref1 and vref2 | 0.25 V to 0.35 V, threshold vref2 - vref1 |
+| Edges of `rd`, `calib` and `latch` at the pins | 0.5 ns from ground to vdd |
+| Load on `out` | 10 fF |
 | ibias | 1 uA drawn out of the block by a bias DAC that tracks the xhigh_po resistor (1/R), a leg of its own for each column |
 | Capacitance of the ibias line | at most 0.3 pF, held at 0 V by the bias DAC while `pd` is high |
 
 The column line must settle the charge that `cin_p` draws during `rd`. Up to 3.0 kOhm the offset without mismatch stays within 1 mV after a full-range step of the previous row (`azocol sim column`, `doc/col_disc.md`). The bias DAC makes `ibias` across an xhigh_po resistor, so I R of the block's loads, which sets the gains of the preamplifier and the latch, is the same at every corner.
+
+A threshold set by vref2 - vref1 acts smaller than set at slow_cold, by 0.85 mV at 20 mV (`doc/col_disc.md`, Threshold). There a threshold of +100 mV (vref1 0.25 V, vref2 0.35 V) decides a rise of 98 mV as a hit, which is wrong at 2 mV overdrive.
+
+The decision time is judged with 0.5 ns edges and 10 fF on `out`. At slow_cold an inv_1 input with 50 fF on `out` takes it past 10 ns (`doc/col_disc.md`, Conditions of use).
 
 ## Plots
 
