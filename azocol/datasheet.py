@@ -678,9 +678,8 @@ def document(result: dict, drawn: dict, commit: str, date: str, timing: dict, po
               "A threshold set by vref2 - vref1 acts smaller than set at slow_cold, by 0.85 mV at 20 mV "
               "(`doc/col_disc.md`, Threshold). There a threshold of +100 mV (vref1 0.25 V, vref2 0.35 V) decides a "
               "rise of 98 mV as a hit, which is wrong at 2 mV overdrive.", "",
-              f"The decision time is judged with {timing['edge_ns']:g} ns edges and {load:g} fF on `out`. At "
-              "slow_cold an inv_1 input with 50 fF on `out` takes it past 10 ns (`doc/col_disc.md`, Conditions of "
-              "use).", ""]
+              "At slow_cold an inv_1 input with 50 fF on `out` takes the decision past 10 ns (`doc/col_disc.md`, "
+              "Conditions of use).", ""]
 
     offsets = next(row for row in rows if row["name"] == NOMINAL_ROW)["corners"]
     shown = [offsets[name]["value"] for name in drawn["decision_ns"] if name in offsets]

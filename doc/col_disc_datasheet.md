@@ -6,7 +6,7 @@ This file is written by `azocol datasheet col_disc` (`azocol/datasheet.py`) from
 
 ## Sign-off run
 
-The specification, the figures per corner, the offset histogram and the supply current are from `signoff run signoff/col_disc.toml` with signoff 1.6c on commit c2f7dd0, dated 2026-12-23, on the netlist extracted from the layout. Its verdict was SIGNOFF PASS. The checks lock, drc, lvs, pex, lef, spec, rebuilt, faults passed, and goals had nothing to judge.
+The specification, the figures per corner, the offset histogram and the supply current are from `signoff run signoff/col_disc.toml` with signoff 1.6c on commit 173d25a, dated 2026-12-23, on the netlist extracted from the layout. Its verdict was SIGNOFF PASS. The checks lock, drc, lvs, pex, lef, spec, rebuilt, faults passed, and goals had nothing to judge.
 
 | Corner | Process | Supply (V) | Temperature (C) | Resistors and capacitors |
 | --- | --- | --- | --- | --- |
@@ -95,7 +95,7 @@ The column line must settle the charge that `cin_p` draws during `rd`. Up to 3.0
 
 A threshold set by vref2 - vref1 acts smaller than set at slow_cold, by 0.85 mV at 20 mV (`doc/col_disc.md`, Threshold). There a threshold of +100 mV (vref1 0.25 V, vref2 0.35 V) decides a rise of 98 mV as a hit, which is wrong at 2 mV overdrive.
 
-The decision time is judged with 0.5 ns edges and 10 fF on `out`. At slow_cold an inv_1 input with 50 fF on `out` takes it past 10 ns (`doc/col_disc.md`, Conditions of use).
+At slow_cold an inv_1 input with 50 fF on `out` takes the decision past 10 ns (`doc/col_disc.md`, Conditions of use).
 
 ## Plots
 
