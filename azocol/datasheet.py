@@ -636,7 +636,7 @@ def document(result: dict, drawn: dict, commit: str, date: str, timing: dict, po
                      f"{'stretch' if row['stretch'] else 'binding'} | {number(row['worst'])} {row['unit']} | "
                      f"{row['where']} | {row['status']} |")
     lines += ["", f"The {NOMINAL_ROW} row is simulated with an ideal source on the column line, and the source resistance "
-              "of the column line adds to it (Conditions of use). The offset rows and the 2 mV decision are "
+              "of the column line moves it (Conditions of use). The offset rows and the 2 mV decision are "
               f"specified at a threshold of 0 mV, and {DECISION_ROW} holds for the phase edges and the load on `out` "
               "of the conditions of use."]
 

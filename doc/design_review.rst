@@ -178,7 +178,7 @@ The plan of the column discriminator was reviewed before design work began, and 
      - A kick on the ``ibias`` pin draws the gate charge of ``vbp`` within 15 ns.
      - The wake bench's three leads and ``azocol sim wake``.
    * - D21
-     - At slow_cold a +100 mV threshold decides a 98 mV rise as a hit, and 50 fF on ``out`` delays the decision past 10 ns.
+     - At slow_cold a +100 mV threshold decides a 98 mV rise as a hit, and an inv_1 input with 50 fF on ``out`` delays the decision past 10 ns.
      - moderate
      - Conditions of use: 0 mV threshold, 0.5 ns edges, 10 fF.
      - ``azocol:col_disc:threshold_gain``

@@ -57,7 +57,7 @@ A binding row must hold at every corner, and a stretch row is a goal that gates 
 | width | fits the 25 um column pitch | at most 25 um | binding | 25 um | the bounding box of col_disc | met |
 | height | height | at most 120 um | stretch | 191.71 um | the bounding box of col_disc | missed (stretch) |
 
-The offset_nominal row is simulated with an ideal source on the column line, and the source resistance of the column line adds to it (Conditions of use). The offset rows and the 2 mV decision are specified at a threshold of 0 mV, and decision_time holds for the phase edges and the load on `out` of the conditions of use.
+The offset_nominal row is simulated with an ideal source on the column line, and the source resistance of the column line moves it (Conditions of use). The offset rows and the 2 mV decision are specified at a threshold of 0 mV, and decision_time holds for the phase edges and the load on `out` of the conditions of use.
 
 ## Figures per corner
 
