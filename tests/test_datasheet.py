@@ -332,6 +332,8 @@ def test_load_on_out_from_the_setup(tmp_path):
     for line, value in [("cout out 0 10f", 10), ("Cout out 0 0.05p", 50)]:
         setup.write_text(datasheet.SETUP.read_text().replace("cout out 0 10f", line))
         assert datasheet.output_load(setup) == pytest.approx(value)
+    with pytest.raises(datasheet.DatasheetError, match="missing"):
+        datasheet.output_load(tmp_path / "none.sp")
 
 
 @pytest.mark.parametrize("line, match", [
@@ -345,8 +347,6 @@ def test_setup_without_a_single_load_is_refused(tmp_path, line, match):
     setup.write_text(datasheet.SETUP.read_text().replace("cout out 0 10f", line))
     with pytest.raises(datasheet.DatasheetError, match=match):
         datasheet.output_load(setup)
-    with pytest.raises(datasheet.DatasheetError, match="missing"):
-        datasheet.output_load(tmp_path / "none.sp")
 
 
 def test_note_without_the_column_limit_is_refused():
