@@ -456,7 +456,7 @@ The figures are from `azocol sim ref_switch` on the sizes of commit 508a230.
 
 ## Views and netlists
 
-The views that a chip integrator takes with the block are in `views/`: the LEF, an xschem symbol and a behavioural Verilog model. The symbol lists the pins in the order of the `.subckt` line, and `tests/test_symbol.py` netlists a schematic that places it with xschem in batch mode and compares the instance line with the built netlist and the LEF. The model stores the column line at the fall of `rd`, decides on the rise of `latch` and drives `out` after `T_DECIDE_NS`, the datasheet's worst decision time rounded up to 0.1 ns. After a release of `pd`, `out` stays 0 to the first strobe, and the model decides only from the first strobe `T_WAKE_NS` (300 ns, the wake row's limit) or more after the release. An earlier strobe, or a release while `latch` is high, makes `out` unknown (x) until then, because the block does not guarantee that decision: with `pd` released 62 ns into a row, after its `rd`, the row has no auto-zero, and the extracted block at slow_cold decides a rise of 15 mV against a 10 mV threshold as a miss. `tests/test_behaviour.py` runs thirteen rows (plus and minus 2 mV at 0.35, 0.5 and 0.65 V, a 300 mV hit, a power-down and a release) through the model in Icarus Verilog and through the schematic in ngspice at tt, and ten rows with that late release and a short power-down inside an `rd` through the model and the flat netlist of `make extract` at slow_cold. In both, every row that the model decides is the block's decision. The model takes no notice of `calib` or `ibias` and knows nothing of the offset or the noise. The schematic deck moves the column line 7.5 ns after `rd` falls, after `az` has opened (Threshold).
+The views that a chip integrator takes with the block are in `views/`: the LEF, an xschem symbol and a behavioural Verilog model. The symbol lists the pins in the order of the `.subckt` line, and `tests/test_symbol.py` netlists a schematic that places it with xschem in batch mode and compares the instance line with the built netlist and the LEF. The model stores the column line at the fall of `rd`, decides on the rise of `latch` and drives `out` after `T_DECIDE_NS`, the datasheet's worst decision time rounded up to 0.1 ns. After a release of `pd`, `out` stays 0 to the first strobe, and the model decides only from the first strobe `T_WAKE_NS` (300 ns, the wake row's limit) or more after the release. An earlier strobe, or a release while `latch` is high, makes `out` unknown (x) until then, because the block does not guarantee that decision: with `pd` released 62 ns into a row, after its `rd`, the row has no auto-zero, and the extracted block at slow_cold decides a rise of 15 mV against a 10 mV threshold as a miss. `tests/test_behaviour.py` runs thirteen rows (plus and minus 2 mV at 0.35, 0.5 and 0.65 V, a 300 mV hit, a power-down and a release) through the model in Icarus Verilog and through the schematic in ngspice at tt, and ten rows with that late release and a short power-down inside an `rd` through the model and the flat netlist of `make extract` at slow_cold. In both, every row that the model decides is the block's decision. The model takes no notice of `calib` or `ibias` and knows nothing of the offset, the noise or the threshold's gain error (Threshold). The schematic deck moves the column line 7.5 ns after `rd` falls, after `az` has opened (Threshold).
 
 The netlist step writes the cells along one of two paths, set in `azocol.toml`. The committed path runs the Hdl21 generators in `.venv-hdl21`. The plain path writes the same subcircuits from the sizing result in `azocol/plain.py`, without Hdl21. `tests/test_plain.py` compares each of the seven cells of both paths with netgen, one device per finger, with merging turned off and no tolerance on W, L or the resistor and capacitor sizes, because the kit's netgen setup merges parallel fingers and allows 1 percent in W and L. netgen pairs pins by name, so the test compares the `.subckt` port orders as well. It also runs an operating point of `col_disc` at tt from both paths, which gives the same 591 values.
 
